@@ -1,0 +1,3 @@
+"""amplegate: high-drive static CMOS cells for IHP SG13G2."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,158 @@
+# Cell list and cell builds
+
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import draw, lef, place, route, schematic, verilog
+from .function import FunctionError, parse
+from .template import WF_DEFAULT, Template, TemplateError
+
+ROLES = ("logic", "tap")
+STRAPS = ("m1",)
+KEYS = {"name", "function", "drive", "wf", "strap", "kit", "role"}
+
+
+class LibraryError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    name: str
+    function: str
+    drive: int
+    wf: float
+    strap: str
+    kit: str
+    role: str
+
+
+def _entry(raw, number):
+    where = f"library/cells.toml, cell {number}"
+    if not isinstance(raw, dict):
+        raise LibraryError(f"{where}: an entry is not a table")
+    name = raw.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise LibraryError(f"{where}: name {name!r} is missing or not a cell name")
+    where = f"library/cells.toml, cell {name}"
+    unknown = sorted(set(raw) - KEYS)
+    if unknown:
+        raise LibraryError(f"{where}: unknown key {', '.join(unknown)}")
+    role = raw.get("role", "logic")
+    if role not in ROLES:
+        raise LibraryError(f"{where}: role {role!r} is not one of {', '.join(ROLES)}")
+    kit = raw.get("kit")
+    if not isinstance(kit, str) or not kit:
+        raise LibraryError(f"{where}: kit counterpart is missing (write \"none\" where there is none)")
+    wf = raw.get("wf", WF_DEFAULT)
+    if isinstance(wf, bool) or not isinstance(wf, (int, float)):
+        raise LibraryError(f"{where}: wf {wf!r} is not a number")
+    try:
+        wf = Template(float(wf)).wf
+    except TemplateError as error:
+        raise LibraryError(f"{where}: {error}") from None
+    strap = raw.get("strap", "m1")
+    if strap not in STRAPS:
+        raise LibraryError(f"{where}: strap {strap!r} is not one of {', '.join(STRAPS)}")
+    if role == "tap":
+        if "function" in raw or "drive" in raw:
+            raise LibraryError(f"{where}: a tap has no function or drive")
+        return Entry(name, "", 0, wf, strap, kit, role)
+    function = raw.get("function")
+    if not isinstance(function, str):
+        raise LibraryError(f"{where}: function is missing")
+    try:
+        parse(function)
+    except FunctionError as error:
+        raise LibraryError(f"{where}: {error}") from None
+    drive = raw.get("drive")
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise LibraryError(f"{where}: drive {drive!r} must be a whole number of 1 or more")
+    return Entry(name, function, drive, wf, strap, kit, role)
+
+
+def load(path="library/cells.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise LibraryError(f"{path}: no such cell list")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LibraryError(f"{path}: {error}") from None
+    cells = data.get("cell")
+    if not isinstance(cells, list) or not cells:
+        raise LibraryError(f"{path}: no [[cell]] entries")
+    unknown = sorted(set(data) - {"cell"})
+    if unknown:
+        raise LibraryError(f"{path}: unknown table {', '.join(unknown)}")
+    entries = [_entry(raw, number + 1) for number, raw in enumerate(cells)]
+    names = [entry.name for entry in entries]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise LibraryError(f"{path}: cell {', '.join(doubled)} is listed twice")
+    return entries
+
+
+@dataclass
+class Built:
+    name: str
+    width: float
+    height: float
+    seconds: float
+    tracks: int = 0
+    breaks: int = 0
+
+    @property
+    def area(self):
+        return round(self.width * self.height, 4)
+
+
+def build(entry, gds_folder="build/gds", views="views"):
+    """Schematic, layout, LEF and Verilog of one cell."""
+    start = time.perf_counter()
+    template = Template(entry.wf)
+    views = Path(views)
+
+    if entry.role == "tap":
+        netlist = schematic.empty(entry.name)
+        drawing = draw.draw_tap(entry.name, template)
+        model = verilog.empty_text(entry.name)
+        tracks = breaks = 0
+        options = {"subclass": "WELLTAP"}
+    else:
+        function = parse(entry.function)
+        netlist = schematic.build(entry.name, function, entry.drive, entry.wf)
+        placement = place.single_pair(netlist)
+        width = template.width_for(placement.extent())
+        routing = route.single_pair(placement, netlist, template, width)
+        drawing = draw.draw_cell(placement, routing, template, width)
+        model = verilog.model_text(entry.name, function)
+        tracks, breaks = routing.tracks, placement.breaks
+        options = {}
+
+    # views
+    (views / "cdl").mkdir(parents=True, exist_ok=True)
+    (views / "cdl" / f"{entry.name}.cdl").write_text(netlist.text())
+    (views / "verilog").mkdir(parents=True, exist_ok=True)
+    (views / "verilog" / f"{entry.name}.v").write_text(model)
+    layout = drawing.layout()
+    Path(gds_folder).mkdir(parents=True, exist_ok=True)
+    layout.write(str(Path(gds_folder) / f"{entry.name}.gds"))
+    lef.write(views / "lef" / f"{entry.name}.lef", layout.top_cell(), netlist, drawing.width, **options)
+    return Built(entry.name, drawing.width, drawing.height, time.perf_counter() - start, tracks, breaks)
+
+
+def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
+    entries = load(path)
+    (Path(views) / "lef").mkdir(parents=True, exist_ok=True)
+    (Path(views) / "lef" / "site.lef").write_text(lef.site_text())
+    results = []
+    for entry in entries:
+        print(f"building {entry.name}", flush=True)
+        built = build(entry, gds_folder, views)
+        print(f"  {entry.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, "
+              f"{built.seconds:.2f} s", flush=True)
+        results.append(built)
+    return results

@@ -1,0 +1,176 @@
+# Row template
+
+import math
+from dataclasses import dataclass
+
+from .rules import GATE_LENGTH, rule, snap
+
+ROW_HEIGHT = 5.04
+SITE_NAME = "AmplegateSite"
+SITE_WIDTH = 0.48
+METAL1_PITCH = 0.42
+METAL1_OFFSET = 0.0
+METAL2_PITCH = 0.48
+METAL2_OFFSET = 0.24
+
+RAIL_WIDTH = 0.48
+NMOS_BOTTOM = 0.30
+PMOS_TOP = 4.72
+WELL_BOTTOM = 2.52
+NWELL_OVERHANG = 0.24
+PSD_OVERHANG = 0.08
+
+# Kit unit inverter (sg13g2_inv_1 netlist)
+UNIT_NMOS_WIDTH = 0.74
+UNIT_PMOS_WIDTH = 1.12
+PMOS_RATIO = 1.5
+
+WF_MIN = 0.40
+WF_MAX = 1.20
+WF_DEFAULT = 1.00
+
+# Half of each spacing rule, kept from the side edges
+EDGE_KEEP = {
+    "Activ": rule("Act.b") / 2,
+    "GatPoly": rule("Gat.b") / 2,
+    "Metal1": rule("M1.b") / 2,
+    "Metal2": round(rule("M2.b") / 2, 3),
+}
+
+# Metal1 wire on a channel track: wide enough for a Via1 with its enclosure
+TRACK_WIDTH = rule("V1.a") + 2 * rule("V1.c")
+STRAP_WIDTH = rule("Cnt.a")
+VIA_STRAP_WIDTH = rule("V1.a") + 2 * rule("V1.c")
+VIA_PITCH = 0.41
+
+CONTACT = rule("Cnt.a")
+CONTACT_PITCH = rule("Cnt.a") + rule("Cnt.b")
+PAD = rule("Cnt.a") + 2 * rule("Cnt.d")
+
+# Gate pitches
+GATE_PITCH_CONTACT = GATE_LENGTH + 2 * rule("Cnt.f") + rule("Cnt.a")
+GATE_PITCH_SAME_TRACK = PAD + rule("Gat.b")
+GATE_PITCH_OTHER_TRACK = 0.435
+
+# Gate end cap and pad distance to Activ
+GATE_END = rule("Gat.c")
+PAD_TO_ACTIV = rule("Cnt.a") / 2 + rule("Cnt.e")
+
+
+class TemplateError(ValueError):
+    pass
+
+
+def on_grid(value):
+    return abs(value / 0.005 - round(value / 0.005)) < 1e-6
+
+
+def check_finger_width(wf):
+    if not isinstance(wf, (int, float)) or isinstance(wf, bool) or math.isnan(wf):
+        raise TemplateError(f"finger width {wf!r} is not a number")
+    if wf < WF_MIN - 1e-9 or wf > WF_MAX + 1e-9:
+        raise TemplateError(
+            f"finger width {wf:g} um is outside {WF_MIN:.2f} to {WF_MAX:.2f} um: below it no drain "
+            "contact keeps its spacing to the VSS rail, above it the channel holds fewer than three tracks")
+    if not on_grid(wf):
+        raise TemplateError(f"finger width {wf:g} um is off the 5 nm grid")
+    return round(wf, 3)
+
+
+def finger_count(drive, wf):
+    """Fingers of every transistor of a stage of this drive."""
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise TemplateError(f"drive {drive!r} must be a whole number of 1 or more")
+    return math.ceil(round(drive * UNIT_NMOS_WIDTH / wf, 6))
+
+
+def pmos_finger_width(wf):
+    return snap(PMOS_RATIO * wf + 1e-9)
+
+
+@dataclass(frozen=True)
+class Column:
+    """Contact rows of one diffusion column: (bottom, top) of every contact."""
+    contacts: tuple
+
+    @property
+    def bottom(self):
+        return self.contacts[0][0]
+
+    @property
+    def top(self):
+        return self.contacts[-1][1]
+
+
+def _contact_rows(low, high):
+    count = int((high - low + rule("Cnt.b")) / CONTACT_PITCH + 1e-9)
+    if count < 1:
+        return None
+    span = count * CONTACT + (count - 1) * rule("Cnt.b")
+    start = snap(low + (high - low - span) / 2)
+    return Column(tuple((snap(start + n * CONTACT_PITCH), snap(start + n * CONTACT_PITCH + CONTACT))
+                        for n in range(count)))
+
+
+class Template:
+    """Every number of the row template at one finger width."""
+
+    def __init__(self, wf=WF_DEFAULT):
+        self.wf = check_finger_width(wf)
+        self.wp = pmos_finger_width(self.wf)
+        self.height = ROW_HEIGHT
+        self.nmos = (NMOS_BOTTOM, snap(NMOS_BOTTOM + self.wf))
+        self.pmos = (snap(PMOS_TOP - self.wp), PMOS_TOP)
+        self.vss_rail = (-RAIL_WIDTH / 2, RAIL_WIDTH / 2)
+        self.vdd_rail = (ROW_HEIGHT - RAIL_WIDTH / 2, ROW_HEIGHT + RAIL_WIDTH / 2)
+        self.well_bottom = WELL_BOTTOM
+
+        # contact rows of the four kinds of diffusion column
+        enclose, space, cap = rule("Cnt.c"), rule("M1.b"), rule("M1.c1")
+        self.nmos_rail = _contact_rows(self.nmos[0] + enclose, self.nmos[1] - enclose)
+        self.nmos_inner = _contact_rows(max(self.nmos[0] + enclose, self.vss_rail[1] + space + cap),
+                                        self.nmos[1] - enclose)
+        self.pmos_rail = _contact_rows(self.pmos[0] + enclose, self.pmos[1] - enclose)
+        self.pmos_inner = _contact_rows(self.pmos[0] + enclose,
+                                        min(self.pmos[1] - enclose, self.vdd_rail[0] - space - cap))
+        if not all((self.nmos_rail, self.nmos_inner, self.pmos_rail, self.pmos_inner)):
+            raise TemplateError(f"finger width {self.wf:g} um leaves no room for a drain contact")
+
+        # strap ends, with their end caps
+        self.nmos_strap_top = snap(max(self.nmos_rail.top, self.nmos_inner.top) + cap)
+        self.pmos_strap_bottom = snap(min(self.pmos_rail.bottom, self.pmos_inner.bottom) - cap)
+
+        # channel between the Activ regions
+        self.channel = (self.nmos[1], self.pmos[0])
+        self.tracks = tuple(
+            y for y in self._track_centres()
+            if y - TRACK_WIDTH / 2 >= self.nmos_strap_top + space - 1e-9
+            and y + TRACK_WIDTH / 2 <= self.pmos_strap_bottom - space + 1e-9)
+        self.pad_tracks = tuple(
+            y for y in self._track_centres()
+            if y - PAD_TO_ACTIV >= self.nmos[1] - 1e-9 and y + PAD_TO_ACTIV <= self.pmos[0] + 1e-9)
+
+    def _track_centres(self):
+        first = math.ceil(self.channel[0] / METAL1_PITCH)
+        last = math.floor(self.channel[1] / METAL1_PITCH)
+        return [snap(n * METAL1_PITCH) for n in range(first, last + 1)]
+
+    def width_for(self, extent):
+        """Cell width in whole sites that holds drawn content up to x = extent."""
+        return round(math.ceil(round(extent / SITE_WIDTH, 6)) * SITE_WIDTH, 3)
+
+    def metal2_tracks(self, width):
+        count = int(round((width - METAL2_OFFSET) / METAL2_PITCH + 0.5))
+        return [snap(METAL2_OFFSET + n * METAL2_PITCH) for n in range(count)
+                if METAL2_OFFSET + n * METAL2_PITCH < width]
+
+    def table(self):
+        """(item, value, rule) rows for the template document."""
+        return [
+            ("Row height", f"{self.height:.2f}", ""),
+            ("Site", f"{SITE_NAME}, {SITE_WIDTH:.2f} x {self.height:.2f}", ""),
+            ("NMOS Activ", f"{self.nmos[0]:.2f} to {self.nmos[1]:.2f}", "Act.b"),
+            ("PMOS Activ", f"{self.pmos[0]:.2f} to {self.pmos[1]:.2f}", "NW.c, pSD.i"),
+            ("Channel tracks", ", ".join(f"{y:.2f}" for y in self.tracks), "M1.b"),
+            ("Gate pad tracks", ", ".join(f"{y:.2f}" for y in self.pad_tracks), "Cnt.e"),
+        ]
