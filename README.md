@@ -1,0 +1,65 @@
+# amplegate
+
+amplegate is a Python generator of high-drive static CMOS cells for the IHP SG13G2 process, and the cell library that it builds. The cells serve the digital side of a 77 GHz radar synthesiser (divider control, phase-detector and lock logic), where they must switch with the least energy at 1.2 V.
+
+Every transistor of a cell keeps one finger width Wf, and drive is set only by the finger count Nf. A cell is described by a function string, a drive and Wf. From these the generator writes the schematic in the kit's CDL form, places and routes the fingers, draws the layout with klayout.db, and derives the LEF and the Verilog model. Cells sit on their own 5.04 um row template with the site AmplegateSite, so they do not abut the kit's sg13g2_stdcell cells. The template is described in doc/template.rst.
+
+## Cells
+
+| Cell | Function | Drive | Wf (um) | Nf | Size (um) | Area (um2) | Kit counterpart | Kit area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| INV_8 | Y = !A | 8 | 1.00 | 6 | 3.84 x 5.04 | 19.35 | sg13g2_inv_8 | 18.14 |
+| TAP | well and substrate ties, row end cap | | 1.00 | | 0.96 x 5.04 | 4.84 | none | |
+
+The areas are those that `signoff run signoff/amplegate.toml` reports (INV_8.area_um2 = 19.354, TAP.area_um2 = 4.8384). Kit areas are from the kit's typical Liberty. The cells are tapless, so you must place a TAP at both ends of every row and close enough that every transistor lies within 20 um of a TAP in its own row.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with klayout, ortools, numpy, jinja2 and pytest | the generator and its tests (installed into .venv by .ci/run) |
+| `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs |
+| Magic 8.3 and ngspice 45 | the own RC extraction and logic-level check (`make standin`) |
+| the IHP SG13G2 kit under $PDK_ROOT | rules, DRC and LVS decks, device models |
+
+`signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, `SIGNOFF FAIL` and `SIGNOFF ERROR` mean that the run failed.
+
+The statement of work names z3-solver or ortools for the solver, and ortools (CP-SAT) is used.
+
+## Use
+
+Build one cell from a function string:
+
+    amplegate build INV --drive 8 --wf 1.00
+
+The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value.
+
+Build the library:
+
+    make library
+
+This builds every cell of library/cells.toml into build/gds and build/views. The committed views in views/ are refreshed from such a build by `make views`, and sign-off compares the two.
+
+Run the tests:
+
+    make check
+
+`make check` is the test command, and CI runs it through .ci/run. It runs the unit tests, builds the library, runs the own RC extraction and level check, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
+
+## Open items
+
+signoff/pending lists everything of the statement of work that is not built or not met yet, one row each with its reason. Rows under `amplegate` are signoff's own items. Rows under `sow` are cells, studies, faults and views still to come.
+
+Signoff's RC extraction cannot yet serve a tapless cell, because it leaves the PMOS well as a separate net that no resistor joins to VDD. That row starts with `tool:`. Until it is resolved, `make standin` extracts each logic cell with Magic's resistance extraction on its own, ties the well and substrate to the rails as the row's TAP does, and checks every input vector at the typical and slow corners.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| amplegate/ | the generator |
+| library/cells.toml | the library's cells: function, drive, Wf, strap and kit counterpart |
+| views/ | committed CDL, LEF and Verilog, written by the generator |
+| benches/ | ngspice benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests |
+| doc/ | the template and the design review table |
