@@ -129,7 +129,7 @@ def parse(text):
         return Function(word, "DFRQ", ("D", "CLK", "RESET_B"), ("Q",), (), "Q = D at the rising CLK, 0 while RESET_B is low")
 
     # NAND and NOR
-    match = re.fullmatch(r"(NAND|NOR)(\d+)", word)
+    match = re.fullmatch(r"(NAND|NOR)([1-9][0-9]*|0)", word)
     if match:
         width = int(match.group(2))
         if not 2 <= width <= MAX_WIDTH:
@@ -138,7 +138,7 @@ def parse(text):
         return Function(word, match.group(1), stage.inputs, ("Y",), (stage,), expression)
 
     # AND-OR-INVERT and OR-AND-INVERT
-    match = re.fullmatch(r"(AOI|OAI)(\d*)", word)
+    match = re.fullmatch(r"(AOI|OAI)([0-9]*)", word)
     if match:
         kind, digits = match.groups()
         if not digits:

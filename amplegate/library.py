@@ -29,14 +29,14 @@ class Entry:
     role: str
 
 
-def _entry(raw, number):
-    where = f"library/cells.toml, cell {number}"
+def _entry(raw, number, source="library/cells.toml"):
+    where = f"{source}, cell {number}"
     if not isinstance(raw, dict):
         raise LibraryError(f"{where}: an entry is not a table")
     name = raw.get("name")
     if not isinstance(name, str) or not name.isidentifier():
         raise LibraryError(f"{where}: name {name!r} is missing or not a cell name")
-    where = f"library/cells.toml, cell {name}"
+    where = f"{source}, cell {name}"
     unknown = sorted(set(raw) - KEYS)
     if unknown:
         raise LibraryError(f"{where}: unknown key {', '.join(unknown)}")
@@ -87,7 +87,7 @@ def load(path="library/cells.toml"):
     unknown = sorted(set(data) - {"cell"})
     if unknown:
         raise LibraryError(f"{path}: unknown table {', '.join(unknown)}")
-    entries = [_entry(raw, number + 1) for number, raw in enumerate(cells)]
+    entries = [_entry(raw, number + 1, str(path)) for number, raw in enumerate(cells)]
     names = [entry.name for entry in entries]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:

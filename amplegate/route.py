@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from .rules import GATE_LENGTH, rule, snap
-from .template import CONTACT, PAD, STRAP_WIDTH, TRACK_WIDTH
+from .template import CONTACT, METAL1_PITCH, PAD, STRAP_WIDTH, TRACK_WIDTH
 
 
 class RoutingError(ValueError):
@@ -42,9 +42,8 @@ def single_pair(placement, schematic, template, width):
     nmos = next(device for device in schematic.transistors if device.polarity == "n")
     output, gate = nmos.drain, nmos.gate
     routing = Routing()
-    if len(template.tracks) < 4 or template.pad_tracks[0] != template.tracks[0]:
-        raise RoutingError(f"{placement.cell}: the channel at Wf {template.wf:g} holds {len(template.tracks)} tracks "
-                           "from its lowest pad track, and a single pair needs four")
+    if not template.tracks:
+        raise RoutingError(f"{placement.cell}: the channel at Wf {template.wf:g} holds no track")
     half = STRAP_WIDTH / 2
     metal2 = template.metal2_tracks(width)
 
@@ -67,15 +66,22 @@ def single_pair(placement, schematic, template, width):
     routing.add("Metal1", output, *wire)
     routing.pins[output] = [wire]
 
-    # poly comb on the lowest pad track
+    # poly comb on the lowest pad track whose pin clears the straps and the output track
+    space = rule("M1.b")
+    combs = [y for y in template.pad_tracks
+             if y - VIA_REACH >= template.nmos_strap_top + space - 1e-9
+             and y + METAL1_PITCH + VIA_REACH + space <= output_track - TRACK_WIDTH / 2 + 1e-9]
+    if not combs:
+        raise RoutingError(f"{placement.cell}: at Wf {template.wf:g} no pad track leaves room for a two-track gate pin "
+                           f"below the output track at {output_track:.2f}")
+    comb_track = combs[0]
     gates = [slot.x for slot in placement.gates()]
-    comb_track = template.pad_tracks[0]
     comb = (gates[0] - GATE_LENGTH / 2, comb_track - PAD / 2, gates[-1] + GATE_LENGTH / 2, comb_track + PAD / 2)
     routing.add("GatPoly", gate, *comb)
 
     # gate pin on a Metal2 track clear of the drain straps
     pin_half = TRACK_WIDTH / 2
-    upper = template.tracks[1]
+    upper = comb_track + METAL1_PITCH
     clear = half + rule("M1.b") + pin_half
     candidates = [x for x in metal2
                   if all(abs(x - drain) >= clear - 1e-9 for drain in drains)

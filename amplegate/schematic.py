@@ -1,5 +1,6 @@
 # Schematic writer
 
+import math
 from dataclasses import dataclass
 
 from .function import Device, Parallel, Series
@@ -104,7 +105,7 @@ def build(cell, function, drive, wf):
         raise SchematicError(f"{cell}: the {function.kind} topology has no schematic in this release")
 
     for index, stage in enumerate(function.stages):
-        fingers = finger_count(max(1, round(drive * stage.drive_scale)), wf)
+        fingers = finger_count(max(1, math.ceil(round(drive * stage.drive_scale, 6))), wf)
         found = []
         down_nodes.wire(stage.pull_down, stage.output, "VSS", found)
         for gate, drain, source in found:

@@ -71,7 +71,7 @@ def check_finger_width(wf):
     if wf < WF_MIN - 1e-9 or wf > WF_MAX + 1e-9:
         raise TemplateError(
             f"finger width {wf:g} um is outside {WF_MIN:.2f} to {WF_MAX:.2f} um: below it no drain "
-            "contact keeps its spacing to the VSS rail, above it the channel holds fewer than three tracks")
+            "contact keeps its spacing to the VSS rail, above it the channel between the Activ regions is too narrow to route")
     if not on_grid(wf):
         raise TemplateError(f"finger width {wf:g} um is off the 5 nm grid")
     return round(wf, 3)

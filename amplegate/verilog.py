@@ -5,6 +5,8 @@ def expression(function):
     """Verilog expression of each output."""
     if function.kind == "TIE":
         return {"HI": "1'b1", "LO": "1'b0"}
+    if not function.stages:
+        raise ValueError(f"{function.name}: the {function.kind} topology has no Verilog model in this release")
     text = function.expression.replace("!", "~")
     return {function.outputs[0]: text}
 

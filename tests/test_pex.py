@@ -89,22 +89,24 @@ def test_spiceinit_sets_one_thread_first(tmp_path):
 
 
 @tools
-def test_inverter_levels_after_extraction(tmp_path):
-    entry = next(entry for entry in library.load() if entry.name == "INV_8")
+def test_inverter_levels_after_extraction(tmp_path, repository):
+    entry = next(entry for entry in library.load(repository / "library" / "cells.toml") if entry.name == "INV_8")
     library.build(entry, tmp_path / "gds", tmp_path / "views")
     netlist, ports, devices, resistors = pex.extract("INV_8", tmp_path / "gds" / "INV_8.gds", tmp_path / "pex")
     print(f"INV_8: {devices} fingers, {resistors} resistors")
     assert devices == 12 and resistors > 0
-    rows = pex.check_levels("INV_8", "INV", netlist, ports, tmp_path / "levels")
+    rows = pex.check_levels("INV_8", "INV", netlist, ports, tmp_path / "levels",
+                            repository / "signoff" / "amplegate.limits.toml")
     assert len(rows) == 4
     assert all(not misses for *_, misses in rows)
 
 
 @tools
-def test_swapped_supplies_are_caught(tmp_path):
-    entry = next(entry for entry in library.load() if entry.name == "INV_8")
+def test_swapped_supplies_are_caught(tmp_path, repository):
+    entry = next(entry for entry in library.load(repository / "library" / "cells.toml") if entry.name == "INV_8")
     library.build(entry, tmp_path / "gds", tmp_path / "views")
     netlist, ports, *_ = pex.extract("INV_8", tmp_path / "gds" / "INV_8.gds", tmp_path / "pex")
     swapped = ["VDD" if port == "VSS" else "VSS" if port == "VDD" else port for port in ports]
-    rows = pex.check_levels("INV_8", "INV", netlist, swapped, tmp_path / "levels")
+    rows = pex.check_levels("INV_8", "INV", netlist, swapped, tmp_path / "levels",
+                            repository / "signoff" / "amplegate.limits.toml")
     assert any(misses for *_, misses in rows)

@@ -1,0 +1,110 @@
+# Cell list loader
+
+import pytest
+
+from amplegate import library
+from amplegate.library import Entry, LibraryError
+
+GOOD = """
+[[cell]]
+name = "INV_8"
+function = "INV"
+drive = 8
+wf = 1.00
+strap = "m1"
+kit = "sg13g2_inv_8"
+
+[[cell]]
+name = "NAND2_4"
+function = "NAND2"
+drive = 4
+wf = 0.80
+kit = "none"
+
+[[cell]]
+name = "TAP"
+role = "tap"
+kit = "none"
+"""
+
+INVERTER = """
+[[cell]]
+name = "INV_8"
+function = "INV"
+drive = 8
+kit = "sg13g2_inv_8"
+"""
+
+# case: cell list, words the message must contain
+BAD_CELLS = {
+    "no name": (INVERTER + '\n[[cell]]\nfunction = "INV"\ndrive = 2\nkit = "none"\n', ["cell 2", "name"]),
+    "bad function": ('[[cell]]\nname = "XOR2_1"\nfunction = "XOR2"\ndrive = 1\nkit = "none"\n',
+                     ["XOR2_1", "'XOR2'"]),
+    "drive 0": ('[[cell]]\nname = "INV_0"\nfunction = "INV"\ndrive = 0\nkit = "none"\n', ["INV_0", "drive 0"]),
+    "missing kit": ('[[cell]]\nname = "INV_2"\nfunction = "INV"\ndrive = 2\n', ["INV_2", "kit"]),
+    "unknown key": (INVERTER + 'colour = "red"\n', ["INV_8", "colour"]),
+    "wf 0.395": (INVERTER + "wf = 0.395\n", ["INV_8", "0.395"]),
+    "tap with drive": ('[[cell]]\nname = "TAP"\nrole = "tap"\ndrive = 1\nkit = "none"\n', ["TAP", "drive"]),
+}
+
+
+# good lists
+def test_good_list_gives_its_entries(write_cells):
+    entries = library.load(write_cells(GOOD))
+    assert entries == [
+        Entry("INV_8", "INV", 8, 1.0, "m1", "sg13g2_inv_8", "logic"),
+        Entry("NAND2_4", "NAND2", 4, 0.8, "m1", "none", "logic"),
+        Entry("TAP", "", 0, 1.0, "m1", "none", "tap"),
+    ]
+
+
+def test_project_list_holds_inverter_and_tap(repository):
+    entries = {entry.name: entry for entry in library.load(repository / "library" / "cells.toml")}
+    assert {"INV_8", "TAP"} <= set(entries)
+    assert (entries["INV_8"].function, entries["INV_8"].drive, entries["INV_8"].wf) == ("INV", 8, 1.0)
+    assert entries["TAP"].role == "tap"
+
+
+# refused files
+def test_missing_file_is_named(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(LibraryError, match="absent.toml"):
+        library.load(path)
+
+
+def test_garbled_toml_names_the_file(write_cells):
+    path = write_cells('[[cell]\nname = "INV_8"\n')
+    with pytest.raises(LibraryError) as caught:
+        library.load(path)
+    assert str(path) in str(caught.value)
+
+
+def test_list_without_cells_names_the_file(write_cells):
+    path = write_cells('title = "empty"\n')
+    with pytest.raises(LibraryError, match=r"no \[\[cell\]\] entries") as caught:
+        library.load(path)
+    assert str(path) in str(caught.value)
+
+
+def test_duplicate_cell_is_named(write_cells):
+    path = write_cells(INVERTER + INVERTER)
+    with pytest.raises(LibraryError, match="INV_8 is listed twice") as caught:
+        library.load(path)
+    assert str(path) in str(caught.value)
+
+
+# refused entries
+@pytest.mark.parametrize("case", list(BAD_CELLS))
+def test_bad_entry_is_refused_by_cell(write_cells, case):
+    text, words = BAD_CELLS[case]
+    with pytest.raises(LibraryError) as caught:
+        library.load(write_cells(text))
+    for word in words:
+        assert word in str(caught.value)
+
+
+def test_bad_entry_names_the_loaded_file(write_cells):
+    path = write_cells(BAD_CELLS["bad function"][0])
+    with pytest.raises(LibraryError) as caught:
+        library.load(path)
+    assert str(path) in str(caught.value)

@@ -1,0 +1,147 @@
+# Cell views: LEF, Verilog and GDS
+
+import re
+
+import klayout.db as db
+import pytest
+
+from amplegate import library, verilog
+from amplegate.function import parse
+from amplegate.route import RoutingError
+
+
+@pytest.fixture(scope="module")
+def project_views(tmp_path_factory, repository):
+    folder = tmp_path_factory.mktemp("library")
+
+    # build INV_8 and TAP from the project list
+    built = {}
+    for entry in library.load(repository / "library" / "cells.toml"):
+        if entry.name in ("INV_8", "TAP"):
+            print(f"building {entry.name}")
+            built[entry.name] = library.build(entry, gds_folder=folder / "gds", views=folder / "views")
+    return folder, built
+
+
+def lef_text(folder, cell):
+    return (folder / "views" / "lef" / f"{cell}.lef").read_text()
+
+
+def pin_block(lef, pin):
+    match = re.search(rf"^  PIN {pin}\n(.*?)^  END {pin}$", lef, re.M | re.S)
+    assert match, f"no PIN {pin} in the LEF"
+    return match.group(1)
+
+
+def pin_value(lef, pin, keyword):
+    match = re.search(rf"{keyword} ([0-9.]+) ;", pin_block(lef, pin))
+    assert match, f"no {keyword} on pin {pin}"
+    return float(match.group(1))
+
+
+def gds_labels(path, layer=(8, 25)):
+    layout = db.Layout()
+    layout.read(str(path))
+    index = layout.find_layer(*layer)
+    if index is None:
+        return set()
+    return {shape.text_string for shape in layout.top_cell().shapes(index).each() if shape.is_text()}
+
+
+# macro outline
+def test_inverter_lef_size_and_site(project_views):
+    lef = lef_text(project_views[0], "INV_8")
+    assert "  SIZE 3.840 BY 5.040 ;" in lef.splitlines()
+    assert "  SITE AmplegateSite ;" in lef.splitlines()
+
+
+def test_tap_lef_is_a_well_tap(project_views):
+    lines = lef_text(project_views[0], "TAP").splitlines()
+    assert "  CLASS CORE WELLTAP ;" in lines
+    assert "  SIZE 0.960 BY 5.040 ;" in lines
+    assert "  SITE AmplegateSite ;" in lines
+
+
+# antenna areas
+def test_input_gate_area_matches_hand_value(project_views):
+    # Compare with a hand calculation, 6 fingers * 0.13 um * (1.00 + 1.50) um = 1.95 um2,
+    # so a change in the drawn gates shows up here.
+    lef = lef_text(project_views[0], "INV_8")
+    assert pin_value(lef, "A", "ANTENNAGATEAREA") == pytest.approx(1.95, abs=1e-4)
+
+
+def test_output_diffusion_area_matches_hand_value(project_views):
+    # Compare with a hand calculation, 3 drain columns * (0.51 - 0.13) um * (1.00 + 1.50) um
+    # = 2.85 um2, where 0.51 um is the gate pitch and 0.13 um the gate length.
+    lef = lef_text(project_views[0], "INV_8")
+    assert pin_value(lef, "Y", "ANTENNADIFFAREA") == pytest.approx(2.85, abs=1e-4)
+
+
+def test_supply_pins_carry_no_antenna_area(project_views):
+    lef = lef_text(project_views[0], "INV_8")
+    for pin in ("VDD", "VSS"):
+        assert "ANTENNA" not in pin_block(lef, pin)
+
+
+# Verilog model
+def test_inverter_verilog_model(project_views):
+    model = (project_views[0] / "views" / "verilog" / "INV_8.v").read_text()
+    assert "module INV_8 (Y, A);" in model
+    assert "  assign Y = ~A;" in model.splitlines()
+
+
+def test_flip_flop_verilog_is_refused():
+    with pytest.raises(ValueError, match="no Verilog model"):
+        verilog.model_text("DFRQ_1", parse("DFRQ"))
+
+
+# GDS labels
+def test_inverter_gds_labels(project_views):
+    assert gds_labels(project_views[0] / "gds" / "INV_8.gds") == {"A", "Y", "VDD", "VSS"}
+
+
+def test_tap_gds_labels(project_views):
+    assert gds_labels(project_views[0] / "gds" / "TAP.gds") == {"VDD", "VSS"}
+
+
+# other finger widths
+def test_narrow_finger_inverter_is_laid_out(tmp_path, logic_entry):
+    built = library.build(logic_entry("INV_8N", "INV", 8, 0.40), gds_folder=tmp_path / "gds",
+                          views=tmp_path / "views")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "INV_8N.gds"))
+    assert layout.top_cell().name == "INV_8N"
+    assert not layout.top_cell().bbox().empty()
+
+    # check 15 fingers at 0.51 um pitch with 0.255 um at each end, exactly 17 sites
+    assert built.width == pytest.approx(8.16)
+    assert gds_labels(tmp_path / "gds" / "INV_8N.gds") == {"A", "Y", "VDD", "VSS"}
+    assert "ng=15" in (tmp_path / "views" / "cdl" / "INV_8N.cdl").read_text()
+
+
+@pytest.mark.xfail(strict=True, raises=RoutingError,
+                   reason="listed miss: the single-pair router needs a two-track gate pin below the output track, "
+                          "which Wf 1.20 with its two channel tracks cannot hold")
+def test_widest_finger_inverter_is_laid_out(tmp_path, logic_entry):
+    library.build(logic_entry("INV_8W", "INV", 8, 1.20), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    assert (tmp_path / "gds" / "INV_8W.gds").is_file()
+
+
+@pytest.mark.xfail(strict=True, raises=RoutingError,
+                   reason="listed miss: the single-pair router needs a two-track gate pin below the output track, "
+                          "which Wf 1.10 with its three channel tracks cannot hold")
+def test_wide_finger_inverter_is_laid_out(tmp_path, logic_entry):
+    library.build(logic_entry("INV_8W", "INV", 8, 1.10), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+
+
+def test_inverter_at_pad_track_gap_is_laid_out(tmp_path, logic_entry):
+    library.build(logic_entry("INV_8M", "INV", 8, 0.74), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+
+
+@pytest.mark.xfail(strict=True, raises=RoutingError,
+                   reason="listed miss: with one or two fingers the poly comb is too short to reach a Metal2 "
+                          "track clear of the drain straps, so no gate pin is placed")
+@pytest.mark.parametrize("drive", [1, 2])
+def test_small_inverter_is_laid_out(tmp_path, logic_entry, drive):
+    library.build(logic_entry(f"INV_{drive}", "INV", drive, 1.00), gds_folder=tmp_path / "gds",
+                  views=tmp_path / "views")
