@@ -1,0 +1,126 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 1 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
+
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 1 runs every check of INV_8 and TAP. The drc, abutment, lvs, lef, original and rebuilt checks pass, and TAP's supply-current bench stands in for its logic. The pex and logic items of INV_8 are open with a tool row in signoff/pending, and ``make standin`` checks INV_8 on its own RC extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-1
+     - At Wf 1.20 the channel holds three Metal1 tracks, and a gate pad blocks vertical Metal1 beside it (0.045 from a strap against M1.b 0.18). AOI21_4 in three mirrored legs needs five nets across one cut (A1, A2, B1, Y and the pull-up node), and NAND4_2 and AOI22_2 need five or six.
+     - blocks use cases 1 and 3
+     - The default Wf is 1.00, which gives four channel tracks. A second finger pattern groups the fingers of each transistor under a poly comb. Metal2 is used inside cells, vertical on source and drain columns and horizontal where Metal1 runs out, and every piece is OBS in the LEF.
+     - tests/test_template.py checks the four channel tracks at Wf 1.00, and the signoff run in CI runs DRC and LVS of INV_8 and TAP. The test that counts nets per cut against the tracks at each cell's Wf, for every cell of library/cells.toml, comes in step 2 with NAND2_4, AOI21_4 and OAI21_4. NAND4_2 and AOI22_2 join it in step 5.
+   * - DR-2
+     - In the AOI21 pull-up the node between A1, A2 and B1 has odd degree, so every unbroken order ends on it and two mirrored legs share it, while a schematic of one line per leg keeps the legs apart. netgen counted 13 devices against 16 and reported "Netlists do not match", so the A1 and B1 swap fault could not turn a pass into a fail.
+     - blocks use case 1
+     - The schematic takes the kit's form, with one line per logical transistor, ng = Nf and one net per internal node. The layout joins every piece of each net.
+     - tests/test_schematic.py checks the kit's form, one line per logical transistor with ng = Nf (in part). The LVS of AOI21_4 and OAI21_4 at Nf 3 comes in step 2, and the A1 and B1 fault entry in step 3.
+   * - DR-3
+     - Pads of a split column on 2.10 and 2.52 are 0.30 tall, so they lie 0.12 apart against Gat.b 0.18, which the kit's DRC flags. TIEHL is one split column and DFRQ_2 needs several.
+     - blocks use case 3
+     - The pads of a split column lie at least two tracks apart (1.68 and 2.52), which needs Wf of 1.16 or less.
+     - DRC of TIEHL in step 5 and of DFRQ_2 in step 8. The drawer of step 1 refuses a split column.
+   * - DR-4
+     - At a gate pitch of 0.31 a pad edge lies 0.095 from the neighbouring poly line in the channel, against Gat.b 0.18. The width objective would choose 0.31 inside the clocked inverters of DFRQ_2.
+     - blocks use case 3
+     - Gates with no contact between them are placed 0.48 apart when both pads lie on one track and 0.435 apart when the pads lie on different tracks.
+     - DRC of the series stacks of NAND4_2 in step 5 and of DFRQ_2 in step 8.
+   * - DR-5
+     - A cell at a row end failed NW.c and pSD.c. Its PMOS Activ lay 0.105 from the side edge where NWell and pSD stopped, against 0.31 and 0.18, and OpenROAD's tapcell put no TAP at the row ends.
+     - blocks the routed block's DRC
+     - NWell reaches 0.24 and pSD 0.08 past both side edges, as the kit's cells draw them, and TAP also serves as the end cap.
+     - The overhangs are set in amplegate/template.py and drawn by amplegate/draw.py, and TAP is the end cap in the signoff run in CI, whose DRC places every cell between TAPs. The DRC of the routed block in signoff's routed check comes in step 7.
+   * - DR-6
+     - With tapcell's checkerboard at -distance 20, the first TAP of odd rows stood at 39.36 um and 20.64 um was left after the last one, which breaks the tap rule within a row.
+     - degrades a result
+     - A TAP is placed at both ends of every row and at a spacing that keeps every point within 20 um of a TAP in its own row, to keep LU.a and LU.b of the SG13G2 layout rules.
+     - A flow test on the tap positions comes with the placement of step 6, and signoff's placement check and DRC of the routed block in step 7.
+   * - DR-7
+     - A via-1 on every contact row of a strap breaks V1.b, because contacts at a pitch of 0.34 leave 0.15 between vias of 0.19, against 0.22. A strap 0.16 wide cannot enclose a via (V1.c).
+     - degrades use case 5
+     - Via-1 is placed at a pitch of 0.41 or more, the strap is widened to 0.21 where a via lands, and the contacts are the same in both strap modes.
+     - The via-1 pitch 0.41 and the strap width 0.21 are set in amplegate/template.py (``VIA_PITCH``, ``VIA_STRAP_WIDTH``). The Metal1 plus Metal2 variant of each cell and its DRC come with the metal stack study in step 11. Until then the generator refuses ``--strap m1m2``.
+   * - DR-8
+     - At Wf 0.30 the only drain contact lies 0.13 from the VSS rail edge, against M1.b 0.18.
+     - degrades a result
+     - Wf is limited to 0.40 to 1.20.
+     - tests/test_template.py refuses Wf 0.395 and 1.205 with a message and accepts 0.40 and 1.20 (in part). The DRC of a cell built at Wf 0.40 in CI comes when signoff/amplegate.toml lists such a cell. A one-off signoff run of drc, lvs, lef and abutment on INV drive 8 at Wf 0.40, 0.74 and 1.075 and INV drive 3 at Wf 1.00, taken while step 1 was built, found no violation, but it is not part of CI.
+   * - DR-9
+     - The C V\ :sup:`2` check failed on correct cells. For BUF_8 the planned C left out the gate capacitance of the internal net (ratio 1.64), and for a lightly loaded inverter PSP reads cdd of about 0 for the off device (ratios 1.47 and 1.70).
+     - blocks use case 4
+     - C adds cjd and twice cgdol of every device on a switching net and cgg of every gate on an internal switching net. The check is made at the lightest and the heaviest load.
+     - The energy cross-check test at both loads comes with the energy study in step 10.
+   * - DR-10
+     - A 7 by 7 grid took 5 to 8 s on kit RC netlists, so every side state over the full grid puts AOI33_1 at about 214 s a corner and the library past its budget. A 100 ps step is no way out, because it moves delays by up to 9.2%.
+     - degrades the 60-minute CI
+     - Side states are simulated at the four corners of the grid, and the full grid runs only for the slowest state and any within 5% of it. The transient step is 10 ps. DFRQ_2 constraints are bracketed from the kit's values (the design review gives 3 by 3 grids, the architecture 4 by 4 as in the kit's Liberty).
+     - The characterisation time per cell and corner printed by CI, and signoff's arc checks, come with characterisation in step 4.
+   * - DR-11
+     - At the last step about 99 grids a corner at three corners take 22 minutes of characterisation on 2 cores before the block, the study and sign-off, which puts CI past 60 minutes.
+     - blocks the 60-minute requirement
+     - The pruning of DR-10, and the time of each stage printed by ``make check`` against the budget table of the architecture.
+     - ``make check`` prints the time of each stage from step 1.
+   * - DR-12
+     - signoff times a block at a slow corner with maximum RC and at a fast corner with minimum RC. With the fast corner planned for the last step, the clocked block could not be signed off.
+     - blocks use case 3
+     - The fast corner comes with the clocked block, and the flow runs CORNERS = slow fast. The design review puts this in step 8, and the architecture's twelve steps put it in step 9.
+     - signoff's corner and slack checks on the block come in step 9.
+   * - DR-13
+     - On a mock library plain abc used neither OAI21_4 nor NAND4_2, and the area script dropped AOI22_2, which fails signoff's routed check.
+     - blocks use case 3
+     - The RTL instantiates one of every logic cell where its function fits, marked dont_touch, and the flow stops after synthesis if a row cell is missing.
+     - The flow's cell census after synthesis comes in step 6, and signoff's routed check in step 7.
+   * - DR-14
+     - INV_8 on the reset fan-out inverts RESET_B and holds every register in reset. Without registers it has no load and is removed.
+     - degrades a result
+     - INV_8 drives MOD from its active-low internal signal, and the reset fan-out stays non-inverting.
+     - The block's bench and gate-level simulation come with the clocked block in step 9.
+   * - DR-15
+     - The first step needed ten of fourteen modules before its first clean sign-off run, and the block step held a platform, routing and timing at two corners. DFRQ_2 needs its own layout step before its arcs.
+     - degrades the schedule
+     - Twelve steps, with INV_8 and TAP first, the CP-SAT placer and router next and solver trust apart. The block is split into placement, then routing and timing, and the layout of DFRQ_2 comes before its arcs.
+     - The twelve-step plan itself. Step 1 holds INV_8 and TAP only.
+   * - DR-16
+     - Two ngspice jobs on two cores with the kit's .spiceinit unchanged took 306 s for four grid points, against 1.7 s with ``set num_threads=1``. OMP_NUM_THREADS=1 changed nothing.
+     - blocks the 60-minute CI
+     - Each bench writes its own .spiceinit with ``set num_threads=1`` first, and ``make -j`` is given the core count.
+     - tests/test_pex.py checks that the .spiceinit written beside the level-check decks sets one thread first. The characterisation benches and the characterisation time printed by CI come in step 4.
+   * - DR-17
+     - A gate's own pad takes a channel track at its column. With mirrored legs every order of AOI21_4, OAI21_4, NAND4_2 and AOI22_2 has a column that four nets must pass, and a flip-flop of the kit's topology has at least seven nets across some gap.
+     - blocks use cases 1 and 3
+     - The model limits the nets that pass each column to the tracks left there. DFRQ_2 takes a narrow Wf (0.60 gives six tracks) with horizontal Metal2 where needed.
+     - The nets-per-cut test of DR-1, counted per column, comes in step 2. DFRQ_2 at its own Wf comes in step 8.
+   * - DR-18
+     - CP-SAT with one worker on a 16-column flip-flop stayed FEASIBLE after 120 to 300 s (breaks alone reached OPTIMAL in 16.9 s, a 9-column latch in 2.3 s), so a build that demands OPTIMAL would fail.
+     - blocks use case 3
+     - Placement runs stage by stage in the order of the topology, and each stage must be OPTIMAL on its own. The cut-density lower bound is stated to the router.
+     - A build-time test per cell comes with the CP-SAT placer in step 2, the OPTIMAL status test in step 3, and the stage-by-stage placement of DFRQ_2 in step 8.
+   * - DR-19
+     - A window of a factor 1.33 on the C V\ :sup:`2` check fails correct multi-stage cells even with junction and overlap terms (sg13g2_buf_8 1.45 to 1.53, sg13g2_dfrbpq_1 1.64), because clock nets switch twice per output transition.
+     - blocks use case 4
+     - C weights each net by its transitions per output transition, and the window is 0.75 to 1.5 (correct cells 0.80 to 1.05). A second check holds the slope of energy against load to V\ :sup:`2`/2 within 10% (kit cells 1.00 to 1.03).
+     - The energy cross-check tests, with a patched case of doubled energy and one of per-cycle energy, come with the energy study in step 10.
+   * - DR-20
+     - The bar of 24 of 30 has little slack. On schematic netlists Nf 1 misses for INV_8, NAND2_4, AOI21_4, NOR3_2 and BUF_8, and INV_8 meets sg13g2_inv_8 at Nf 5 by only 0.9 ps.
+     - degrades use case 4
+     - The 30 points are fixed before any result, at the Nf of the drive formula and its neighbours, and every miss is listed.
+     - The miss list of the sweep, printed by CI, comes with the energy study in step 10.
+   * - DR-21
+     - Group sign-off runs followed by a whole run repeat DRC, LVS, arcs, the block's DRC and both faults, which costs 6 to 9 minutes on 2 cores.
+     - degrades the 60-minute CI
+     - The early stages call signoff with ``--only drc,lvs,pex,logic`` on their cells, and one whole run comes at the end.
+     - ``make check`` prints the time of each stage from step 1.
+   * - DR-22
+     - Sixteen row cells give 528 abutment junctions, past the 500 that signoff lays outside a release, so CI no longer lays every pair in every flip at the last step.
+     - minor
+     - No design change, because a release run lays all 528. The limit is written in signoff/pending with its reason.
+     - signoff's abutment note, with the signoff/pending row from step 12.

@@ -1,0 +1,232 @@
+Row template
+============
+
+Every amplegate cell sits on a row 5.04 um high, which is 12 Metal1 pitches of 0.42 um. The row has its own site, AmplegateSite, 0.48 x 5.04 um with SYMMETRY Y and CLASS CORE, so you cannot abut amplegate cells with sg13g2_stdcell cells in one row. The cells are tapless. A separate TAP cell ties the wells and is also the end cap of every row.
+
+Coordinates are in um, with y = 0 on the VSS rail centre of an unflipped row and x = 0 on the left edge of the cell. Rows are flipped in the usual way, so neighbouring rows share a rail and the NWell and pSD bands of two rows meet at the VDD rail. Because NWell and pSD reach past both side edges, a row may end on any cell.
+
+Template numbers
+----------------
+
+The numbers below are those that the generator draws. Rule names are those of the SG13G2 layout rules, section 5.1 (NWell), 5.5 (Activ), 5.8 (GatPoly), 5.10 (pSD), 5.14 (Cont), 5.16 (Metal1), 5.17 (Metal2), 5.19 (Via1) and 7.2 (latch-up). Wp is the PMOS finger width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Item
+     - Value (um)
+     - Rule kept
+   * - Row height
+     - 5.04, 12 Metal1 pitches of 0.42
+     -
+   * - Site
+     - AmplegateSite, 0.48 x 5.04, SYMMETRY Y, CLASS CORE
+     -
+   * - Cell width
+     - whole sites of 0.48
+     -
+   * - Metal1 tracks
+     - horizontal, pitch 0.42, offset 0
+     -
+   * - Metal2 tracks
+     - vertical, pitch 0.48, offset 0.24
+     -
+   * - VSS and VDD rails
+     - Metal1 0.48 wide, centred on y = 0 and y = 5.04, over the full cell width
+     -
+   * - NMOS Activ
+     - y = 0.30 to 0.30 + Wf
+     - Act.b to the mirrored row
+   * - PMOS Activ
+     - y = 4.72 - Wp to 4.72, with Wp = 1.5 Wf on the 5 nm grid
+     - NW.c, pSD.i
+   * - NWell
+     - y = 2.52 to 5.04, and 0.24 past the left and right edges
+     - NW.c, NW.d at a row end
+   * - pSD
+     - y = 2.52 to 5.04, and 0.08 past the left and right edges, cut away around the NWell tie of TAP
+     - pSD.c, pSD.i, pSD.j, pSD.d1
+   * - Diffusion contacts
+     - 0.16 square at a pitch of 0.34, as many as fit inside the Activ with 0.07 enclosure, centred in the space left
+     - Cnt.a, Cnt.b, Cnt.c
+   * - Diffusion straps
+     - Metal1 0.16 wide over each contact column, with an end cap of 0.05 beyond the last contact. A strap on a rail runs into it. A strap off the rail ends 0.18 from the rail edge, so its contacts start at y = 0.47 on the NMOS side and end at y = 4.57 on the PMOS side.
+     - M1.b, M1.c1
+   * - Routing channel
+     - between the NMOS and PMOS Activ, y = 1.30 to 3.22 at Wf 1.00
+     -
+   * - Channel track wire
+     - Metal1 0.21 wide (Via1 0.19 with 0.01 enclosure each side), so a Via1 can land anywhere on it
+     - V1.a, V1.c
+   * - Channel tracks
+     - Metal1 tracks whose 0.21 wire keeps 0.18 from the ends of the NMOS and PMOS straps (1.68, 2.10, 2.52 and 2.94 at Wf 1.00)
+     - M1.b
+   * - Gate pads
+     - GatPoly 0.30 tall (a 0.16 contact with 0.07 enclosure), centred on a Metal1 track at least 0.22 from both Activ regions (half the contact and 0.14). A pad on 1.68 needs Wf of 1.16 or less.
+     - Cnt.d, Cnt.e
+   * - Gate pitch, contact between
+     - 0.51 (GatPoly 0.13, twice 0.11 and a contact of 0.16)
+     - Cnt.f
+   * - Gate pitch, pads on one track
+     - 0.48 (pad 0.30 and 0.18)
+     - Gat.b
+   * - Gate pitch, pads on different tracks
+     - 0.435, where the corners of pads on neighbouring tracks are 0.18 apart
+     - Gat.b
+   * - Split column
+     - an NMOS and a PMOS with different gates under one x, with their pads at least two tracks apart (for example 1.68 and 2.52), so such cells need Wf of 1.16 or less
+     - Gat.b
+   * - Left and right edges
+     - each layer keeps half its spacing rule from the edge: Activ 0.105, GatPoly 0.09, Metal1 0.09, Metal2 0.105
+     - Act.b, Gat.b, M1.b, M2.b
+   * - Metal2 in a cell
+     - vertical over source and drain columns to join NMOS and PMOS straps, horizontal only where the channel tracks are used up, every piece OBS in the LEF
+     - M2.a, M2.b
+   * - Via1 on a strap
+     - pitch 0.41 or more, the strap widened to 0.21 where a via lands, the same contact rows with and without Metal2 straps
+     - V1.b, V1.c
+   * - Pins
+     - Metal1, each with at least two Via1 access points on a Metal1 track and a Metal2 track. An access point needs 0.145 of Metal1 either side of the Metal2 track. The Metal2 stub and the Via2 landing must be clear of the cell's own Metal2.
+     - V1.c1
+   * - TAP cell
+     - 0.96 wide, NWell tie to VDD and substrate tie to VSS, both inside the row, the NWell tie at least 0.12 from the side edges
+     - NW.e, NW.f, pSD.c1, pSD.d1
+   * - Tap spacing
+     - every Activ lies within 20 of a tie of its own well, with a TAP at both ends of each row and at a spacing that keeps every point within 20 of a TAP in its own row
+     - LU.a, LU.b
+
+Metal2 inside cells comes with the CP-SAT router, and Via1 on straps with the Metal1 plus Metal2 strap option. In this release the generator refuses ``--strap m1m2`` and the drawer refuses a split column.
+
+Numbers at three finger widths
+------------------------------
+
+The numbers that depend on Wf are listed below at the default and at both limits. Contact positions are the bottom edges of the contacts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Item
+     - Wf 0.40
+     - Wf 1.00
+     - Wf 1.20
+   * - PMOS finger width
+     - 0.60
+     - 1.50
+     - 1.80
+   * - NMOS Activ
+     - 0.30 to 0.70
+     - 0.30 to 1.30
+     - 0.30 to 1.50
+   * - PMOS Activ
+     - 4.12 to 4.72
+     - 3.22 to 4.72
+     - 2.92 to 4.72
+   * - NMOS contacts, column on VSS
+     - 0.42
+     - 0.38, 0.72, 1.06
+     - 0.48, 0.82, 1.16
+   * - NMOS contacts, other column
+     - 0.47
+     - 0.60, 0.94
+     - 0.53, 0.87, 1.21
+   * - PMOS contacts, column on VDD
+     - 4.34
+     - 3.38, 3.72, 4.06, 4.40
+     - 3.06, 3.40, 3.74, 4.08, 4.42
+   * - PMOS contacts, other column
+     - 4.30
+     - 3.34, 3.68, 4.02, 4.36
+     - 3.02, 3.36, 3.70, 4.04, 4.38
+   * - Top of the NMOS straps
+     - 0.68
+     - 1.27
+     - 1.42
+   * - Bottom of the PMOS straps
+     - 4.25
+     - 3.29
+     - 2.97
+   * - Routing channel
+     - 0.70 to 4.12
+     - 1.30 to 3.22
+     - 1.50 to 2.92
+   * - Channel tracks
+     - 1.26, 1.68, 2.10, 2.52, 2.94, 3.36, 3.78
+     - 1.68, 2.10, 2.52, 2.94
+     - 2.10, 2.52
+   * - Gate pad tracks
+     - 1.26, 1.68, 2.10, 2.52, 2.94, 3.36, 3.78
+     - 1.68, 2.10, 2.52, 2.94
+     - 2.10, 2.52
+
+Finger width
+------------
+
+Every transistor of a cell has the same NMOS finger width Wf, and each PMOS finger is 1.5 Wf on the 5 nm grid, which keeps the P/N ratio of the kit's cells. The default Wf is 1.00. You can give a cell its own Wf with the ``wf`` key in library/cells.toml or with ``--wf`` on ``amplegate build``, from 0.40 to 1.20 on the 5 nm grid. A value outside that range or off the grid stops the generator with a message that names it.
+
+The lower limit comes from the NMOS drain contact. A strap that is not on the VSS rail must end 0.18 (M1.b) from the rail edge at 0.24, and with its end cap of 0.05 (M1.c1) the lowest drain contact starts at 0.47. A contact of 0.16 with an Activ enclosure of 0.07 (Cnt.c) then needs the NMOS Activ to reach 0.70, which is Wf 0.40.
+
+The upper limit of 1.20 was set where the channel keeps three Metal1 tracks. That count holds for a minimum-width wire of 0.16 on 1.68, which just keeps 0.18 from NMOS straps that stop at 1.42. The template draws channel wires 0.21 wide so that a Via1 can land on them, and with that wire the channel holds three tracks only up to Wf 1.15 and two (2.10 and 2.52) from 1.155 to 1.20. The three-track case at Wf 1.20 is an expected failure in tests/test_template.py, and INV at Wf 1.20 is a listed miss in signoff/pending.
+
+.. list-table:: Channel tracks of the drawn 0.21 wire
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Wf
+     - Channel tracks
+     - Count
+   * - 0.40 to 0.47
+     - 1.26 to 3.78
+     - 7
+   * - 0.475 to 0.735
+     - 1.26 to 3.36
+     - 6
+   * - 0.74 to 0.75
+     - 1.68 to 3.36
+     - 5
+   * - 0.755 to 1.085
+     - 1.68 to 2.94
+     - 4
+   * - 1.09 to 1.15
+     - 1.68, 2.10, 2.52
+     - 3
+   * - 1.155 to 1.20
+     - 2.10, 2.52
+     - 2
+
+The router of this release joins one transistor pair (INV). Its output takes the highest channel track, and its gate pin takes a pad track and the track above it, clear of the NMOS straps and below the output track. A sweep of INV_8 over the range on the 5 nm grid built every Wf from 0.40 to 1.075 and was refused at every Wf from 1.08 to 1.20, so you must keep an INV at Wf 1.075 or less.
+
+Finger count
+------------
+
+Drive X gives every transistor of a stage a total width of at least X kit unit inverters (0.74 NMOS, 1.12 PMOS, from the kit's sg13g2_inv_1). The finger count is Nf = ceil(X * 0.74 / Wf), the same for every transistor of the stage, and each schematic line carries the total width with ng = Nf.
+
+.. list-table:: Finger counts at Wf 1.00
+   :header-rows: 1
+   :widths: 12 12 18 18 40
+
+   * - Drive
+     - Nf
+     - NMOS width
+     - PMOS width
+     - Cells
+   * - 8
+     - 6
+     - 6.00
+     - 9.00
+     - INV_8, output stage of BUF_8
+   * - 4
+     - 3
+     - 3.00
+     - 4.50
+     - NAND2_4, AOI21_4, OAI21_4
+
+TAP cell
+--------
+
+TAP is 0.96 wide (two sites) and is drawn at the default Wf of 1.00. Its LEF class is CORE WELLTAP, and signoff takes it as both the tap and the end cap.
+
+The NWell tie is N+ Activ 0.30 wide, centred at x = 0.48 over the PMOS band (y = 3.22 to 4.72), so it lies 0.33 from each side edge. The pSD band is cut away around it with 0.03 of clearance (pSD.d1), from y = 3.19 up to the top edge. The substrate tie is P+ Activ of the same width over the NMOS band (y = 0.30 to 1.30), in its own pSD with 0.03 of enclosure (pSD.c1). Both ties carry the contact rows of a rail column and are tied to their rails by Metal1 straps, the NWell tie to VDD and the substrate tie to VSS.
+
+You must place a TAP at both ends of every row and often enough that every point of the row lies within 20 um of a TAP in that row (LU.a, LU.b).
