@@ -145,3 +145,32 @@ def test_inverter_at_pad_track_gap_is_laid_out(tmp_path, logic_entry):
 def test_small_inverter_is_laid_out(tmp_path, logic_entry, drive):
     library.build(logic_entry(f"INV_{drive}", "INV", drive, 1.00), gds_folder=tmp_path / "gds",
                   views=tmp_path / "views")
+
+
+# pin access
+def access_points(lef, pin):
+    """Metal1 and Metal2 track crossings inside a pin where a Via1 with its Metal1 enclosure fits."""
+    rects = [tuple(map(float, found)) for found in
+             re.findall(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", pin_block(lef, pin))]
+    region = db.Region([db.Box(*(round(value * 1000) for value in rect)) for rect in rects]).merged()
+    points = []
+    for column in range(20):
+        for row in range(13):
+            x, y = 240 + 480 * column, 420 * row
+            enclosures = [db.Box(x - 145, y - 105, x + 145, y + 105), db.Box(x - 105, y - 145, x + 105, y + 145)]
+            if any((db.Region(box) - region).is_empty() for box in enclosures):
+                points.append((x / 1000, y / 1000))
+    return points
+
+
+@pytest.mark.parametrize("pin", ["A", "Y"])
+def test_inverter_pins_have_two_access_points(project_views, pin):
+    points = access_points(lef_text(project_views[0], "INV_8"), pin)
+    print(f"INV_8 {pin}: access points {points}")
+    assert len(points) >= 2
+
+
+@pytest.mark.parametrize("left, points", [(0.095, [(0.24, 1.68)]), (0.100, [])])
+def test_access_point_needs_the_whole_enclosure(left, points):
+    lef = f"  PIN Z\n    PORT\n      LAYER Metal1 ;\n        RECT {left:.3f} 1.575 0.385 1.785 ;\n    END\n  END Z\n"
+    assert access_points(lef, "Z") == points
