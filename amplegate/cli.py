@@ -12,7 +12,7 @@ def _build(arguments):
     name = arguments.name or f"{arguments.function}_{arguments.drive}"
     raw = {"name": name, "function": arguments.function, "drive": arguments.drive,
            "wf": arguments.wf, "strap": arguments.strap, "kit": "none"}
-    entry = library._entry(raw, 1, "the command line")
+    entry = library.read_entry(raw, 1, "the command line")
     built = library.build(entry, f"{arguments.out}/gds", f"{arguments.out}/views")
     print(f"{built.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, {built.seconds:.2f} s")
 

@@ -29,7 +29,7 @@ class Entry:
     role: str
 
 
-def _entry(raw, number, source="library/cells.toml"):
+def read_entry(raw, number, source="library/cells.toml"):
     where = f"{source}, cell {number}"
     if not isinstance(raw, dict):
         raise LibraryError(f"{where}: an entry is not a table")
@@ -87,7 +87,7 @@ def load(path="library/cells.toml"):
     unknown = sorted(set(data) - {"cell"})
     if unknown:
         raise LibraryError(f"{path}: unknown table {', '.join(unknown)}")
-    entries = [_entry(raw, number + 1, str(path)) for number, raw in enumerate(cells)]
+    entries = [read_entry(raw, number + 1, str(path)) for number, raw in enumerate(cells)]
     names = [entry.name for entry in entries]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:

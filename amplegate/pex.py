@@ -160,12 +160,13 @@ def corners(path="signoff/amplegate.limits.toml"):
 
 
 def spiceinit(folder):
-    """The kit's .spiceinit with one ngspice thread first."""
+    """The kit's .spiceinit with one ngspice thread first and its variables written out."""
     kit = kit_root()
-    lines = ["set num_threads=1"]
-    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-        lines.append(f"osdi '{kit}/libs.tech/ngspice/osdi/{name}.osdi'")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise ExtractionError(f"the kit has no {source}")
+    text = source.read_text().replace("$PDK_ROOT/$PDK", str(kit)).replace("$PDK_ROOT", str(kit.parent))
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + text)
 
 
 _NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
