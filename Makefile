@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CORES ?= $(shell nproc)
 STAGE = scripts/stage
 
-.PHONY: library views test standin signoff check clean
+.PHONY: library views test extract signoff check review clean
 
 # Build every cell of library/cells.toml into build/
 library:
@@ -19,19 +19,31 @@ views: library
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Own RC extraction and logic levels, standing in where signoff's RC extraction cannot serve tapless cells
-standin: library
+# Own RC netlists of the tapless logic cells, which signoff reads through its extracted key
+extract: library
 	$(PYTHON) -m amplegate.pex
 
 # Whole sign-off run
-signoff: library
+signoff: extract
 	signoff run signoff/amplegate.toml
+
+# Kit-cell simulations behind the design review's second cases
+REVIEW = $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
+
+review: $(REVIEW)
+
+build/review/%/run.log: benches/review/%.sp
+	rm -rf build/review/$* && mkdir -p build/review/$*
+	sed "s|@PDK_ROOT@|$$PDK_ROOT|g" $< > build/review/$*/$*.sp
+	$(PYTHON) -c "from amplegate.pex import spiceinit; spiceinit('build/review/$*')"
+	cd build/review/$* && ngspice -b $*.sp > run.tmp 2>&1 && mv run.tmp run.log
+	grep '^result' $@
 
 check:
 	@mkdir -p build && rm -f build/stage-times.txt
 	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
-	@$(STAGE) "rc stand-in" $(PYTHON) -m amplegate.pex
+	@$(STAGE) "rc extraction" $(PYTHON) -m amplegate.pex
 	@$(STAGE) "signoff run" signoff run signoff/amplegate.toml
 	@echo "=== stage times"
 	@cat build/stage-times.txt

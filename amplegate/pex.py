@@ -1,21 +1,17 @@
-# Own RC extraction and level check
+# Own RC extraction
 
 import argparse
-import itertools
 import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from .function import Device, Parallel, Series, parse
-
 KIT = "ihp-sg13g2"
-LEVEL_SHARE = 0.10
 MAGIC_GUARD_SECONDS = 600
-NGSPICE_GUARD_SECONDS = 600
-MODEL_SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+TRANSISTOR = re.compile(r"sg13_(?:lv|hv)_(nmos|pmos)$")
+WELL = re.compile(r"w_n?\d+_n?\d+(?:\.t\d+)?#?$")
+SUBSTRATE = ("sub", "sub#", "VSUBS")
 
 
 class ExtractionError(RuntimeError):
@@ -50,9 +46,14 @@ quit -noprompt
 """
 
 
-def tie_wells(text, cell):
-    """Put the tapless cell's well and substrate on the rails that the row's TAP ties them to."""
-    lines = text.splitlines()
+def _body(text, cell):
+    """Header words and element lines of the cell's .subckt, continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
     header = [n for n, line in enumerate(lines) if line.lower().startswith(f".subckt {cell.lower()} ")]
     ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(header) != 1 or not ends or ends[-1] < header[0]:
@@ -60,30 +61,75 @@ def tie_wells(text, cell):
     ports = lines[header[0]].split()[2:]
     if not {"VDD", "VSS"} <= set(ports):
         raise ExtractionError(f"{cell}: the extracted netlist lacks the VDD or VSS port")
-
-    tied, devices = [], 0
+    elements = []
     for line in lines[header[0] + 1:ends[-1]]:
         words = line.split()
         if not words or words[0].startswith("*"):
-            tied.append(line)
             continue
-        if words[0][0] in "Xx" and len(words) > 5 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        kind = words[0][0].upper()
+        if kind == "X" and len(words) > 5 and TRANSISTOR.match(words[5]):
+            elements.append(("mos", words))
+        elif kind in "RC" and len(words) >= 4:
+            elements.append((kind, words))
+        else:
+            raise ExtractionError(f"{cell}: unparsed line in the extracted netlist: {line.strip()}")
+    return lines[header[0]], ports, elements
+
+
+def tie_wells(text, cell):
+    """Put the tapless cell's NWell on VDD and its substrate on VSS, as the row's TAP ties them."""
+    header, ports, elements = _body(text, cell)
+
+    # Find the well pieces
+    wells = {words[4] for kind, words in elements
+             if kind == "mos" and TRANSISTOR.match(words[5]).group(1) == "pmos" and WELL.match(words[4])}
+
+    # Refuse a well joined to anything but bodies
+    for kind, words in elements:
+        if kind == "mos":
+            joined = [net for net in words[1:4] if net in wells]
+            if joined:
+                raise ExtractionError(f"{cell}: the NWell net {joined[0]} is a terminal of {words[0]}")
+        elif kind == "R" and (words[1] in wells) != (words[2] in wells):
+            raise ExtractionError(f"{cell}: {words[0]} joins the NWell to net "
+                                  f"{words[2] if words[1] in wells else words[1]}")
+
+    # Map the wells and substrate onto the rails
+    def rail(net):
+        return "VDD" if net in wells else "VSS" if net in SUBSTRATE else net
+
+    kept, devices, resistors = [], 0, 0
+    for kind, words in elements:
+        if kind == "mos":
+            words = [words[0], *map(rail, words[1:5]), *words[5:]]
             devices += 1
-        words = [_rail(word) for word in words]
-        tied.append(" ".join(words))
+        else:
+            words = [words[0], rail(words[1]), rail(words[2]), *words[3:]]
+            if words[1] == words[2]:
+                continue
+            resistors += kind == "R"
+        kept.append(" ".join(words))
     if devices == 0:
         raise ExtractionError(f"{cell}: the extracted netlist holds no transistor")
-    body = [f"* {cell}: Magic RC extraction, with the well and substrate tied to VDD and VSS",
-            lines[header[0]], *tied, ".ends", ""]
-    return "\n".join(body), ports, devices
+    netlist = "\n".join([f"* {cell}: Magic RC extraction, with the NWell tied to VDD and the substrate to VSS",
+                         header, *kept, ".ends", ""])
+    check_bodies(netlist, cell)
+    return netlist, ports, devices, resistors
 
 
-def _rail(word):
-    if re.fullmatch(r"w_n?\d+_n?\d+(\.t\d+)?#?", word):
-        return "VDD"
-    if word in ("sub", "VSUBS", "sub#"):
-        return "VSS"
-    return word
+def check_bodies(text, cell):
+    """Every PMOS body on VDD and every NMOS body on VSS."""
+    _, _, elements = _body(text, cell)
+    for kind, words in elements:
+        if kind != "mos":
+            continue
+        name, body, polarity = words[0], words[4], TRANSISTOR.match(words[5]).group(1)
+        if polarity == "pmos" and body == "VSS":
+            raise ExtractionError(f"{cell}: the NWell of {name} is tied to VSS, or {name} lies outside the NWell")
+        if polarity == "pmos" and body != "VDD":
+            raise ExtractionError(f"{cell}: the NWell of {name} floats on net {body}, which is not tied to VDD")
+        if polarity == "nmos" and body != "VSS":
+            raise ExtractionError(f"{cell}: the substrate of {name} is on net {body}, not on VSS")
 
 
 def extract(cell, gds, folder):
@@ -95,6 +141,8 @@ def extract(cell, gds, folder):
     script = folder / f"{cell}.tcl"
     script.write_text(_MAGIC_SCRIPT.format(gds=gds, cell=cell, folder=folder))
     rc = kit_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
+
+    # Run Magic
     try:
         run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                              cwd=folder, capture_output=True, text=True, timeout=MAGIC_GUARD_SECONDS)
@@ -106,57 +154,14 @@ def extract(cell, gds, folder):
     output = folder / f"{cell}.magic.spice"
     if "EXTRACTION DONE" not in run.stdout or not output.is_file():
         raise ExtractionError(f"{cell}: magic stopped before writing its netlist; see {folder}/{cell}.magic.log")
-    text, ports, devices = tie_wells(output.read_text(), cell)
-    resistors = sum(1 for line in text.splitlines() if line[:1] in "Rr")
+
+    # Tie the wells and write the netlist
+    text, ports, devices, resistors = tie_wells(output.read_text(), cell)
     if resistors == 0:
         raise ExtractionError(f"{cell}: the extraction holds no wire resistance")
     path = folder / f"{cell}.spice"
     path.write_text(text)
     return path, ports, devices, resistors
-
-
-# Logic levels
-
-def conducts(network, levels, closed_by):
-    if isinstance(network, Device):
-        return levels[network.gate] == closed_by
-    results = [conducts(part, levels, closed_by) for part in network.parts]
-    return all(results) if isinstance(network, Series) else any(results)
-
-
-def expected_outputs(function, inputs):
-    """Output levels of a static cell for one input vector, from its networks."""
-    levels = dict(inputs)
-    for stage in function.stages:
-        down, up = conducts(stage.pull_down, levels, 1), conducts(stage.pull_up, levels, 0)
-        if down == up:
-            raise ExtractionError(f"{function.name}: networks of {stage.output} are not complementary at {inputs}")
-        levels[stage.output] = 0 if down else 1
-    return {output: levels[output] for output in function.outputs}
-
-
-def judge(expected, measured, vdd):
-    """Misses of one vector: each output must lie within 10% of its rail."""
-    misses = []
-    for output, level in expected.items():
-        if output not in measured:
-            misses.append(f"{output} was not measured")
-            continue
-        target = vdd if level else 0.0
-        if abs(measured[output] - target) > LEVEL_SHARE * vdd:
-            misses.append(f"{output} = {measured[output]:.4f} V, expected {target:.2f} V")
-    return misses
-
-
-def corners(path="signoff/amplegate.limits.toml"):
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractionError(f"{path}: no limits file")
-    data = tomllib.loads(path.read_text())
-    found = data.get("corner") or []
-    if not found:
-        raise ExtractionError(f"{path}: no [[corner]]")
-    return found
 
 
 def spiceinit(folder):
@@ -169,71 +174,10 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + text)
 
 
-_NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-
-
-def levels_deck(cell, netlist, ports, function, corner, vectors):
-    kit = kit_root()
-    section = MODEL_SECTIONS.get(corner["process"])
-    if section is None:
-        raise ExtractionError(f"corner {corner['name']}: no MOS model section for process {corner['process']!r}")
-    vdd = float(corner["vdd"])
-    lines = [f"* {cell} levels at {corner['name']}",
-             f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {section}",
-             f".temp {corner['temp']}", f".include {netlist}",
-             f"xdut {' '.join(ports)} {cell}", f"vvdd VDD 0 {vdd}", "vvss VSS 0 0"]
-    lines += [f"v{name} {name} 0 0" for name in function.inputs]
-    lines += [".control"]
-    for number, vector in enumerate(vectors):
-        lines += [f"alter v{name} dc={vdd * level}" for name, level in vector.items()]
-        lines.append("op")
-        lines += [f"echo level {number} {output} $&v({output})" for output in function.outputs]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def read_levels(text, count, outputs):
-    found = {}
-    for number, output, value in re.findall(rf"^level (\d+) (\S+) ({_NUMBER})\s*$", text, re.M):
-        found.setdefault(int(number), {})[output] = float(value)
-    missing = [number for number in range(count) if set(found.get(number, {})) != set(outputs)]
-    if missing:
-        raise ExtractionError(f"ngspice printed no level for vector {missing[0]}")
-    return found
-
-
-def check_levels(cell, function_string, netlist, ports, folder, limits="signoff/amplegate.limits.toml"):
-    """Every input vector at every corner: (corner, vector, misses) rows."""
-    function = parse(function_string)
-    vectors = [dict(zip(function.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(function.inputs))]
-    rows = []
-    for corner in corners(limits):
-        run_folder = Path(folder) / corner["name"]
-        run_folder.mkdir(parents=True, exist_ok=True)
-        spiceinit(run_folder)
-        deck = run_folder / f"{cell}.levels.sp"
-        deck.write_text(levels_deck(cell, Path(netlist).resolve(), ports, function, corner, vectors))
-        try:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, capture_output=True, text=True,
-                                 timeout=NGSPICE_GUARD_SECONDS)
-        except FileNotFoundError:
-            raise ExtractionError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise ExtractionError(f"{cell}: ngspice did not finish at {corner['name']}") from None
-        (run_folder / f"{cell}.levels.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, re.M):
-            raise ExtractionError(f"{cell}: ngspice failed at {corner['name']}; see {run_folder}/{cell}.levels.log")
-        measured = read_levels(run.stdout, len(vectors), function.outputs)
-        for number, vector in enumerate(vectors):
-            misses = judge(expected_outputs(function, vector), measured[number], float(corner["vdd"]))
-            rows.append((corner["name"], vector, measured[number], misses))
-    return rows
-
-
 def main(argv=None):
     from .library import load
 
-    parser = argparse.ArgumentParser(prog="amplegate-pex", description="Own RC extraction and level check")
+    parser = argparse.ArgumentParser(prog="amplegate-pex", description="Own RC extraction of the logic cells")
     parser.add_argument("--cells", default="library/cells.toml")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--out", default="build/pex")
@@ -244,19 +188,13 @@ def main(argv=None):
         if entry.role != "logic":
             continue
         try:
-            folder = Path(arguments.out) / entry.name
-            netlist, ports, devices, resistors = extract(entry.name, Path(arguments.gds) / f"{entry.name}.gds", folder)
+            netlist, _, devices, resistors = extract(entry.name, Path(arguments.gds) / f"{entry.name}.gds",
+                                                     Path(arguments.out) / entry.name)
             print(f"{entry.name}: {devices} transistor fingers, {resistors} wire resistors in {netlist}")
-            for corner, vector, measured, misses in check_levels(entry.name, entry.function, netlist, ports, folder):
-                state = "miss" if misses else "ok"
-                shown = " ".join(f"{name}={level}" for name, level in vector.items())
-                values = " ".join(f"{name}={value:.3f} V" for name, value in measured.items())
-                print(f"  {corner:18} {shown:24} {values:20} {state} {'; '.join(misses)}")
-                failed += bool(misses)
         except ExtractionError as error:
             print(f"{entry.name}: {error}")
             failed += 1
-    print(f"level check: {failed} failed")
+    print(f"own RC extraction: {failed} failed")
     return 1 if failed else 0
 
 

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 1 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
-Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 1 runs every check of INV_8 and TAP. The drc, abutment, lvs, lef, original and rebuilt checks pass, and TAP's supply-current bench stands in for its logic. The pex and logic items of INV_8 are open with a tool row in signoff/pending, and ``make standin`` checks INV_8 on its own RC extraction.
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 1 runs every check of INV_8 and TAP. The drc, abutment, lvs, lef, original and rebuilt checks pass, and TAP's supply-current bench stands in for its logic. The pex and logic checks of INV_8 pass on its own RC netlist from ``make extract``, which signoff reads through its ``extracted`` key, because signoff's own RC extraction fails on a tapless well.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - Two ngspice jobs on two cores with the kit's .spiceinit unchanged took 306 s for four grid points, against 1.7 s with ``set num_threads=1``. OMP_NUM_THREADS=1 changed nothing.
      - blocks the 60-minute CI
      - Each bench writes its own .spiceinit with ``set num_threads=1`` first, and ``make -j`` is given the core count.
-     - tests/test_pex.py checks that the .spiceinit written beside the level-check decks sets one thread first. The characterisation benches and the characterisation time printed by CI come in step 4.
+     - tests/test_pex.py checks that the .spiceinit that ``amplegate.pex.spiceinit`` writes beside a deck sets one thread first. The characterisation benches and the characterisation time printed by CI come in step 4.
    * - DR-17
      - A gate's own pad takes a channel track at its column. With mirrored legs every order of AOI21_4, OAI21_4, NAND4_2 and AOI22_2 has a column that four nets must pass, and a flip-flop of the kit's topology has at least seven nets across some gap.
      - blocks use cases 1 and 3

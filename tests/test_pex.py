@@ -1,86 +1,108 @@
-# Own RC extraction and level check
+# Own RC extraction
 
 import shutil
 
 import pytest
 
 from amplegate import library, pex
-from amplegate.function import parse
 
-GOOD = """* NGSPICE file created from INV_8.ext
+RAW = """* NGSPICE file created from INV_8.ext - technology: ihp-sg13g2
+
 .subckt INV_8 VSS VDD Y A
 X0 Y.t0 A.t0 VSS.t0 sub sg13_lv_nmos w=1u l=0.13u
 X1 Y.t1 A.t0 VDD.t0 w_n48_504.t0 sg13_lv_pmos w=1.5u l=0.13u
 R0 Y Y.t0 9.8
+R1 Y Y.t1 4.7
 C0 w_n48_504.t0 sub 0.6f
+C1 VSS sub 0.38f
+C2 Y sub 0.19f
 .ends
 """
 
-tools = pytest.mark.skipif(not all(shutil.which(tool) for tool in ("magic", "ngspice")),
-                           reason="magic or ngspice missing")
+TIED = """.subckt INV_8 VSS VDD Y A
+X0 Y.t0 A.t0 VSS.t0 VSS sg13_lv_nmos w=1u l=0.13u
+X1 Y.t1 A.t0 VDD.t0 VDD sg13_lv_pmos w=1.5u l=0.13u
+R0 Y Y.t0 9.8
+.ends
+"""
+
+tools = pytest.mark.skipif(not shutil.which("magic"), reason="magic missing")
 
 
 def test_tie_puts_well_and_substrate_on_rails():
-    text, ports, devices = pex.tie_wells(GOOD, "INV_8")
+    text, ports, devices, resistors = pex.tie_wells(RAW, "INV_8")
+    print(text)
     assert ports == ["VSS", "VDD", "Y", "A"]
-    assert devices == 2
+    assert (devices, resistors) == (2, 2)
     assert "X0 Y.t0 A.t0 VSS.t0 VSS sg13_lv_nmos" in text
     assert "X1 Y.t1 A.t0 VDD.t0 VDD sg13_lv_pmos" in text
-    assert "C0 VDD VSS 0.6f" in text
+    assert "C0 VDD VSS 0.6f" in text and "C2 Y VSS 0.19f" in text
+    assert "C1" not in text
     assert "w_n48" not in text and " sub " not in text
+
+
+def test_tie_joins_continuation_lines():
+    text, *_ = pex.tie_wells(RAW.replace(" w=1.5u l=0.13u", "\n+ w=1.5u l=0.13u"), "INV_8")
+    assert "X1 Y.t1 A.t0 VDD.t0 VDD sg13_lv_pmos w=1.5u l=0.13u" in text
+
+
+def test_floating_well_is_refused():
+    with pytest.raises(pex.ExtractionError, match="NWell of X1 floats on net w_n48_504.t0"):
+        pex.check_bodies(RAW.replace("sub sg13_lv_nmos", "VSS sg13_lv_nmos"), "INV_8")
+    with pytest.raises(pex.ExtractionError, match="NWell of X1 floats on net a_n48_504#"):
+        pex.tie_wells(RAW.replace("w_n48_504.t0", "a_n48_504#"), "INV_8")
+
+
+def test_well_on_vss_is_refused():
+    with pytest.raises(pex.ExtractionError, match="NWell of X1 is tied to VSS"):
+        pex.check_bodies(TIED.replace("VDD sg13_lv_pmos", "VSS sg13_lv_pmos"), "INV_8")
+    with pytest.raises(pex.ExtractionError, match="NWell of X1 is tied to VSS"):
+        pex.tie_wells(RAW.replace("VDD.t0 w_n48_504.t0", "VDD.t0 sub"), "INV_8")
+
+
+def test_substrate_off_vss_is_refused():
+    with pytest.raises(pex.ExtractionError, match="substrate of X0 is on net VDD"):
+        pex.check_bodies(TIED.replace("VSS sg13_lv_nmos", "VDD sg13_lv_nmos"), "INV_8")
+
+
+def test_tied_netlist_passes():
+    pex.check_bodies(TIED, "INV_8")
+
+
+@pytest.mark.parametrize("change, words", [
+    (("Y.t0 A.t0 VSS.t0 sub", "Y.t0 A.t0 w_n48_504.t0 sub"), "NWell net w_n48_504.t0 is a terminal of X0"),
+    (("R1 Y Y.t1 4.7", "R1 w_n48_504.t0 Y 4.7"), "R1 joins the NWell to net Y"),
+    (("R1 Y Y.t1 4.7", "R1 Y w_n48_504.t0 4.7"), "R1 joins the NWell to net Y"),
+])
+def test_well_joined_to_a_signal_is_refused(change, words):
+    with pytest.raises(pex.ExtractionError, match=words):
+        pex.tie_wells(RAW.replace(*change), "INV_8")
 
 
 @pytest.mark.parametrize("text, words", [
     ("", "no single .subckt"),
     ("garbled\n", "no single .subckt"),
-    (GOOD.replace(".ends", ""), "no single .subckt"),
-    (GOOD.replace("INV_8 VSS VDD", "INV_8 VSS VCC"), "lacks the VDD or VSS port"),
-    (GOOD.replace("sg13_lv_", "other_"), "no transistor"),
+    (RAW.replace(".ends", ""), "no single .subckt"),
+    (RAW.replace("INV_8 VSS VDD", "INV_8 VSS VCC"), "lacks the VDD or VSS port"),
+    (RAW.replace("sg13_lv_", "other_"), "unparsed line"),
+    (RAW.replace("C2 Y sub 0.19f", "D0 Y sub diode"), "unparsed line"),
+    (RAW.replace("R1 Y Y.t1 4.7", "R1 Y"), "unparsed line"),
+    ("\n".join(line for line in RAW.splitlines() if not line.startswith("X")), "no transistor"),
 ])
-def test_tie_refuses_a_garbled_netlist(text, words):
+def test_garbled_netlist_is_refused(text, words):
     with pytest.raises(pex.ExtractionError, match=words):
         pex.tie_wells(text, "INV_8")
 
 
-@pytest.mark.parametrize("level, measured, misses", [
-    (1, 1.081, 0), (1, 1.079, 1),
-    (0, 0.119, 0), (0, 0.121, 1),
-    (1, 0.0, 1), (0, 1.2, 1),
-])
-def test_judge_limits_at_ten_percent(level, measured, misses):
-    assert len(pex.judge({"Y": level}, {"Y": measured}, 1.2)) == misses
-
-
-def test_judge_reports_an_unmeasured_output():
-    assert pex.judge({"Y": 1}, {}, 1.2) == ["Y was not measured"]
-
-
-def test_read_levels_needs_every_vector():
-    text = "level 0 Y 1.2\nlevel 1 Y 3.1e-05\n"
-    assert pex.read_levels(text, 2, ("Y",)) == {0: {"Y": 1.2}, 1: {"Y": 3.1e-05}}
-    with pytest.raises(pex.ExtractionError, match="vector 1"):
-        pex.read_levels("level 0 Y 1.2\nlevel 1 Y garbled\n", 2, ("Y",))
-    with pytest.raises(pex.ExtractionError, match="vector 0"):
-        pex.read_levels("", 2, ("Y",))
-
-
-def test_expected_outputs_follow_the_networks():
-    aoi21 = parse("AOI21")
-    table = {(0, 0, 0): 1, (1, 1, 0): 0, (0, 0, 1): 0, (1, 0, 0): 1, (0, 1, 0): 1}
-    for bits, level in table.items():
-        assert pex.expected_outputs(aoi21, dict(zip(aoi21.inputs, bits))) == {"Y": level}
-    buffer = parse("BUF")
-    assert pex.expected_outputs(buffer, {"A": 1}) == {"X": 1}
-
-
-def test_missing_inputs_fail(tmp_path):
+def test_missing_layout_fails(tmp_path):
     with pytest.raises(pex.ExtractionError, match="no layout"):
         pex.extract("INV_8", tmp_path / "missing.gds", tmp_path)
-    with pytest.raises(pex.ExtractionError, match="no limits file"):
-        pex.corners(tmp_path / "missing.toml")
-    (tmp_path / "empty.toml").write_text('kind = "cells"\n')
-    with pytest.raises(pex.ExtractionError, match="no \\[\\[corner\\]\\]"):
-        pex.corners(tmp_path / "empty.toml")
+
+
+def test_missing_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(pex.ExtractionError, match="holds no ihp-sg13g2 kit"):
+        pex.kit_root()
 
 
 def test_spiceinit_sets_one_thread_first(tmp_path):
@@ -89,24 +111,11 @@ def test_spiceinit_sets_one_thread_first(tmp_path):
 
 
 @tools
-def test_inverter_levels_after_extraction(tmp_path, repository):
+def test_inverter_extraction(tmp_path, repository):
     entry = next(entry for entry in library.load(repository / "library" / "cells.toml") if entry.name == "INV_8")
     library.build(entry, tmp_path / "gds", tmp_path / "views")
     netlist, ports, devices, resistors = pex.extract("INV_8", tmp_path / "gds" / "INV_8.gds", tmp_path / "pex")
     print(f"INV_8: {devices} fingers, {resistors} resistors")
     assert devices == 12 and resistors > 0
-    rows = pex.check_levels("INV_8", "INV", netlist, ports, tmp_path / "levels",
-                            repository / "signoff" / "amplegate.limits.toml")
-    assert len(rows) == 4
-    assert all(not misses for *_, misses in rows)
-
-
-@tools
-def test_swapped_supplies_are_caught(tmp_path, repository):
-    entry = next(entry for entry in library.load(repository / "library" / "cells.toml") if entry.name == "INV_8")
-    library.build(entry, tmp_path / "gds", tmp_path / "views")
-    netlist, ports, *_ = pex.extract("INV_8", tmp_path / "gds" / "INV_8.gds", tmp_path / "pex")
-    swapped = ["VDD" if port == "VSS" else "VSS" if port == "VDD" else port for port in ports]
-    rows = pex.check_levels("INV_8", "INV", netlist, swapped, tmp_path / "levels",
-                            repository / "signoff" / "amplegate.limits.toml")
-    assert any(misses for *_, misses in rows)
+    assert set(ports) == {"A", "Y", "VDD", "VSS"}
+    pex.check_bodies(netlist.read_text(), "INV_8")

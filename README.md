@@ -19,7 +19,7 @@ The areas are those that `signoff run signoff/amplegate.toml` reports (INV_8.are
 |---|---|
 | Python 3.11 with klayout, ortools, numpy, jinja2 and pytest | the generator and its tests (installed into .venv by .ci/run) |
 | `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs |
-| Magic 8.3 and ngspice 45 | the own RC extraction and logic-level check (`make standin`) |
+| Magic 8.3 | the RC extraction of the logic cells (`make extract`) |
 | the IHP SG13G2 kit under $PDK_ROOT | rules, DRC and LVS decks, device models |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, `SIGNOFF FAIL` and `SIGNOFF ERROR` mean that the run failed.
@@ -44,13 +44,21 @@ Run the tests:
 
     make check
 
-`make check` is the test command, and CI runs it through .ci/run. It runs the unit tests, builds the library, runs the own RC extraction and level check, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
+`make check` is the test command, and CI runs it through .ci/run. It runs the unit tests, builds the library, extracts the logic cells with their resistance, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
 
 ## Open items
 
 signoff/pending lists everything of the statement of work that is not built or not met yet, one row each with its reason. Rows under `amplegate` are signoff's own items. Rows under `sow` are cells, studies, faults and views still to come.
 
-Signoff's RC extraction cannot yet serve a tapless cell, because it leaves the PMOS well as a separate net that no resistor joins to VDD. That row starts with `tool:`. Until it is resolved, `make standin` extracts each logic cell with Magic's resistance extraction on its own, ties the well and substrate to the rails as the row's TAP does, and checks every input vector at the typical and slow corners.
+## RC extraction
+
+Every logic cell is signed off on its own RC netlist, which `make extract` writes to build/pex/CELL/CELL.spice and signoff reads through the `extracted` key. The extraction is Magic's, with wire resistance (`extresist`) and no capacitance threshold (`cthresh 0`). The cells are tapless, so Magic leaves the NWell as a net of its own. `make extract` ties it to VDD and the substrate to VSS, as a TAP does in the row, and stops with a message if any PMOS body is then not on VDD or any NMOS body not on VSS, or if the well touches anything but transistor bodies. signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance, and `signoff extract signoff/amplegate.toml` writes the same netlist, in the schematic's port order, to build/extracted/ for characterisation.
+
+signoff's own RC extraction (`parasitics = "rc"` with no `extracted` key) fails on a tapless cell. It leaves the NWell as a piece of VDD that no resistor joins, and prints for INV_8:
+
+    error INV_8: the resistance extraction of INV_8 failed (parasitics = "c" in its [[cell]] does without): Magic changed the circuit: 5 nets in the layout, 4 in the schematic, in the layout, port VDD lacks 1 sg13_lv_pmos body and 1 more
+
+TAP ties its own wells, so signoff extracts it itself.
 
 ## Layout of the repository
 
