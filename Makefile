@@ -37,7 +37,7 @@ build/review/%/run.log: benches/review/%.sp
 	sed "s|@PDK_ROOT@|$$PDK_ROOT|g" $< > build/review/$*/$*.sp
 	$(PYTHON) -c "from amplegate.pex import spiceinit; spiceinit('build/review/$*')"
 	cd build/review/$* && ngspice -b $*.sp > run.tmp 2>&1 && mv run.tmp run.log
-	grep '^result' $@
+	grep -E '^(result|summary)' $@
 
 check:
 	@mkdir -p build && rm -f build/stage-times.txt

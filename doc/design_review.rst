@@ -124,3 +124,33 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - minor
      - No design change, because a release run lays all 528. The limit is written in signoff/pending with its reason.
      - signoff's abutment note, with the signoff/pending row from step 12.
+
+Second review of the plan
+-------------------------
+
+A second reading of the architecture and the statement of work found four more cases, with nothing simulated. Each was checked with the shortest run that shows it, on the kit's own cells because the project's cells of those parts are not built yet. ``make review`` runs the decks in benches/review/ on the kit's transistor netlists at typ_1p20V_25C (mos_tt, 1.20 V, 25 C), and the figures below are from its run of 2026-12-22. Each case is a row of signoff/pending, which states the rule that the part takes when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 32 28
+
+   * - No.
+     - Failing case
+     - Run and result
+     - Status and rule
+   * - SR-1
+     - Setup and hold bisected on capture alone converge on the last data arrival that is still captured. There the latch is near metastable and Q comes far later than the clock-to-Q table, so a path with zero setup slack starts its successor late.
+     - benches/review/setup_pushout.sp sweeps D against CLK on sg13g2_dfrbpq_1 with 5.68 fF on Q. Settled clock-to-Q is 179.6 ps (rise) and 173.2 ps (fall). The last capture is at 93.91 and 92.85 ps, with Q at 700.6 and 618.9 ps. Clock-to-Q grows 10% at 119 and 115 ps, which lies within 1 to 2 ps of the setup of the kit's typical Liberty at 60 ps slews (119.8 and 116.8 ps, read by interpolation).
+     - Holds, not built yet. DFRQ_2 setup and hold in step 9 are bisected to a 10% growth of clock-to-Q over its settled value with Q correct.
+   * - SR-2
+     - Each arc keeps only its slowest side state, and the same table gives the minimum delay for hold at the fast corner. A faster state then breaks hold while the report shows slack.
+     - benches/review/side_states.sp drives B1 with a 0.1 ns ramp and 4 times the largest pin capacitance as load. The B1 to Y rise of sg13g2_a21oi_2 takes 110.4, 119.7 and 89.1 ps with A1A2 at 01, 10 and 00, so the fastest state is 26% faster than the slowest. The B1 to Y fall of sg13g2_o21ai_1 takes 107.7, 97.3 and 81.2 ps with A1A2 at 10, 01 and 11. The opposite edges change by less than 1.1%. Each delay whose state the kit's typical Liberty holds lies within 6% of it, read at a 60 ps slew.
+     - Holds, not built yet. In step 4 an arc whose side states differ by more than 5% gets timing groups with ``when`` conditions and full grids for its fastest and slowest states, and the unconditioned table keeps the slowest. Note that the kit's o21ai_1 table for B1 holds the 01 state only, which is neither its slowest nor its fastest.
+   * - SR-3
+     - The divider-control block has no CLK period, interface delays or TC and MOD loads, so any SDC closes and step 7, with the registers as ports, has nothing to close.
+     - Nothing was simulated. The kit's slow_1p08V_125C Liberty gives sg13g2_dfrbpq_1 242 to 344 ps from CLK to Q at 1 to 23 fF (0.0186 ns clock slew). A 77 GHz VCO divided by 32 would give a period of 416 ps, so the period decides whether the block can close at all.
+     - Still open and listed. The statement of work must state the CLK frequency with the division ahead of the block, the interface delays and the loads before the SDC of step 7 and step 9 is written, and step 7's port-to-port limits come from the same period.
+   * - SR-4
+     - The energy sweep takes the Nf of the drive formula and its neighbours, so for OAI21_4 (Nf 3 at Wf 1.00) it never simulates Nf 1, which already holds more width than sg13g2_o21ai_1.
+     - Nothing was simulated. The kit's netlists give o21ai_1 0.74 um NMOS and 1.12 um PMOS per input, against 1.00 and 1.50 um at Nf 1. The smallest Nf that reaches the kit counterpart's widths is 1 for OAI21_4, NAND4_2 and AOI22_2, 2 for NAND2_4, AOI21_4 and NOR3_2, and 6 for INV_8 and BUF_8.
+     - Holds, not built yet. The 30 points of step 10 are centred on that smallest Nf and include the Nf below it where one exists, and they are fixed before any result.

@@ -46,6 +46,12 @@ Run the tests:
 
 `make check` is the test command, and CI runs it through .ci/run. It runs the unit tests, builds the library, extracts the logic cells with their resistance, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
 
+The decks in benches/review/ simulate the kit's own cells for the cases of the design review (doc/design_review.rst). Run them with:
+
+    make review
+
+Each deck runs in its own folder under build/review/, and the run prints its result lines.
+
 ## Open items
 
 signoff/pending lists everything of the statement of work that is not built or not met yet, one row each with its reason. Rows under `amplegate` are signoff's own items. Rows under `sow` are cells, studies, faults and views still to come.
