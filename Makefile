@@ -35,7 +35,7 @@ review: $(REVIEW)
 build/review/%/run.log: benches/review/%.sp
 	rm -rf build/review/$* && mkdir -p build/review/$*
 	sed "s|@PDK_ROOT@|$$PDK_ROOT|g" $< > build/review/$*/$*.sp
-	$(PYTHON) -c "from amplegate.pex import spiceinit; spiceinit('build/review/$*')"
+	$(PYTHON) -c "from amplegate.kit import spiceinit; spiceinit('build/review/$*')"
 	cd build/review/$* && ngspice -b $*.sp > run.tmp 2>&1 && mv run.tmp run.log
 	grep -E '^(result|summary)' $@
 

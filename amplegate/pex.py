@@ -1,13 +1,13 @@
 # Own RC extraction
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from .kit import KIT, KitError, kit_root
+
 MAGIC_GUARD_SECONDS = 600
 TRANSISTOR = re.compile(r"sg13_(?:lv|hv)_(nmos|pmos)$")
 WELL = re.compile(r"w_n?\d+_n?\d+(?:\.t\d+)?#?$")
@@ -16,13 +16,6 @@ SUBSTRATE = ("sub", "sub#", "VSUBS")
 
 class ExtractionError(RuntimeError):
     pass
-
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / KIT).is_dir():
-        raise ExtractionError(f"PDK_ROOT ({root!r}) holds no {KIT} kit")
-    return Path(root) / KIT
 
 
 _MAGIC_SCRIPT = """crashbackups stop
@@ -140,7 +133,10 @@ def extract(cell, gds, folder):
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / f"{cell}.tcl"
     script.write_text(_MAGIC_SCRIPT.format(gds=gds, cell=cell, folder=folder))
-    rc = kit_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
+    try:
+        rc = kit_root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
+    except KitError as error:
+        raise ExtractionError(str(error)) from None
 
     # Run Magic
     try:
@@ -162,16 +158,6 @@ def extract(cell, gds, folder):
     path = folder / f"{cell}.spice"
     path.write_text(text)
     return path, ports, devices, resistors
-
-
-def spiceinit(folder):
-    """The kit's .spiceinit with one ngspice thread first and its variables written out."""
-    kit = kit_root()
-    source = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    if not source.is_file():
-        raise ExtractionError(f"the kit has no {source}")
-    text = source.read_text().replace("$PDK_ROOT/$PDK", str(kit)).replace("$PDK_ROOT", str(kit.parent))
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n" + text)
 
 
 def main(argv=None):

@@ -93,7 +93,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - Two ngspice jobs on two cores with the kit's .spiceinit unchanged took 306 s for four grid points, against 1.7 s with ``set num_threads=1``. OMP_NUM_THREADS=1 changed nothing.
      - blocks the 60-minute CI
      - Each bench writes its own .spiceinit with ``set num_threads=1`` first, and ``make -j`` is given the core count.
-     - tests/test_pex.py checks that the .spiceinit that ``amplegate.pex.spiceinit`` writes beside a deck sets one thread first. The characterisation benches and the characterisation time printed by CI come in step 4.
+     - tests/test_kit.py checks that the .spiceinit that ``amplegate.kit.spiceinit`` writes beside a deck sets one thread first. The characterisation benches and the characterisation time printed by CI come in step 4.
    * - DR-17
      - A gate's own pad takes a channel track at its column. With mirrored legs every order of AOI21_4, OAI21_4, NAND4_2 and AOI22_2 has a column that four nets must pass, and a flip-flop of the kit's topology has at least seven nets across some gap.
      - blocks use cases 1 and 3

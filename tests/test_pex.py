@@ -1,7 +1,5 @@
 # Own RC extraction
 
-import shutil
-
 import pytest
 
 from amplegate import library, pex
@@ -25,8 +23,6 @@ X1 Y.t1 A.t0 VDD.t0 VDD sg13_lv_pmos w=1.5u l=0.13u
 R0 Y Y.t0 9.8
 .ends
 """
-
-tools = pytest.mark.skipif(not shutil.which("magic"), reason="magic missing")
 
 
 def test_tie_puts_well_and_substrate_on_rails():
@@ -99,18 +95,13 @@ def test_missing_layout_fails(tmp_path):
         pex.extract("INV_8", tmp_path / "missing.gds", tmp_path)
 
 
-def test_missing_kit_fails(monkeypatch):
+def test_missing_kit_stops_extraction(tmp_path, monkeypatch):
+    (tmp_path / "INV_8.gds").write_bytes(b"")
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(pex.ExtractionError, match="holds no ihp-sg13g2 kit"):
-        pex.kit_root()
+        pex.extract("INV_8", tmp_path / "INV_8.gds", tmp_path)
 
 
-def test_spiceinit_sets_one_thread_first(tmp_path):
-    pex.spiceinit(tmp_path)
-    assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
-
-
-@tools
 def test_inverter_extraction(tmp_path, repository):
     entry = next(entry for entry in library.load(repository / "library" / "cells.toml") if entry.name == "INV_8")
     library.build(entry, tmp_path / "gds", tmp_path / "views")
