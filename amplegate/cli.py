@@ -14,7 +14,8 @@ def _build(arguments):
            "wf": arguments.wf, "strap": arguments.strap, "kit": "none"}
     entry = library.read_entry(raw, 1, "the command line")
     built = library.build(entry, f"{arguments.out}/gds", f"{arguments.out}/views")
-    print(f"{built.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, {built.seconds:.2f} s")
+    print(f"{built.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, "
+          f"{built.breaks} breaks, {built.tracks} tracks, {built.seconds:.2f} s")
 
 
 def _library(arguments):

@@ -28,11 +28,11 @@ class Drawing:
             raise DrawingError(f"{self.cell}: empty {layer} box ({x0}, {y0}, {x1}, {y1})")
         self.shapes.append((layer, (snap(x0), snap(y0), snap(x1), snap(y1)), net))
 
-    def label(self, net, box, layer="Metal1"):
+    def label(self, net, box, layer="Metal1", at=None):
+        """Pin shape over a box, and the net's name at its centre or at a given point."""
         self.add(f"{layer}.pin", *box, net=net)
-        x = snap((box[0] + box[2]) / 2)
-        y = snap((box[1] + box[3]) / 2)
-        self.labels.append((f"{layer}.text", net, x, y))
+        x, y = at or ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+        self.labels.append((f"{layer}.text", net, snap(x), snap(y)))
 
     def layout(self):
         layout = db.Layout()
@@ -131,9 +131,14 @@ def draw_cell(placement, routing, template, width):
     # routing and pins
     for shape in routing.shapes:
         drawing.add(shape.layer, *shape.box, shape.net)
+    # Name each net once, on one pin box, at its first access point.  Magic makes no
+    # port of a net named twice or of overlapping pin boxes.
     for net, boxes in routing.pins.items():
-        for box in boxes:
-            drawing.label(net, box)
+        x, y = (routing.access.get(net) or [((boxes[0][0] + boxes[0][2]) / 2, (boxes[0][1] + boxes[0][3]) / 2)])[0]
+        box = next((b for b in boxes if b[0] <= x <= b[2] and b[1] <= y <= b[3]), None)
+        if box is None:
+            raise DrawingError(f"{placement.cell}: the first access point of pin {net} lies on none of its pin boxes")
+        drawing.label(net, box, at=(x, y))
     return drawing
 
 
@@ -146,9 +151,12 @@ def draw_tap(cell, template, width=0.96):
     if tie[0] < 0.12 - 1e-9:
         raise DrawingError(f"{cell}: a tap {width:g} um wide leaves its NWell tie within 0.12 um of the edge")
 
-    # NWell tie: N+ Activ in NWell, pSD cut away to the top edge
-    ntap = (tie[0], template.pmos[0], tie[1], template.pmos[1])
-    hole = (tie[0] - rule("pSD.d1"), ntap[1] - rule("pSD.d1"), tie[1] + rule("pSD.d1"), ROW_HEIGHT)
+    # NWell tie: N+ Activ in NWell, with pSD cut away around it.  The tie stops short of the
+    # row edge so that the pSD left above the cut keeps pSD.a on its own, whatever the TAP
+    # of the flipped row beside it does.
+    top = snap(ROW_HEIGHT - rule("pSD.a") - rule("pSD.d1"))
+    ntap = (tie[0], template.pmos[0], tie[1], min(template.pmos[1], top))
+    hole = (tie[0] - rule("pSD.d1"), ntap[1] - rule("pSD.d1"), tie[1] + rule("pSD.d1"), ntap[3] + rule("pSD.d1"))
     _frame(drawing, template, psd_holes=[hole])
     drawing.add("Activ", *ntap, "VDD")
     _contact_column(drawing, x, template.pmos_rail, "VDD", ROW_HEIGHT)

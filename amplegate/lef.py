@@ -88,17 +88,17 @@ def macro_text(cell, schematic, width, cls="CORE", subclass=None):
     layout = cell.layout()
     dbu = layout.dbu
     metal1, metal2, via1 = _region(cell, "Metal1"), _region(cell, "Metal2"), _region(cell, "Via1")
-    labels = _labels(cell, "Metal1.text") + _labels(cell, "Metal2.text")
+    labels = [(text, position, 0) for text, position in _labels(cell, "Metal1.text")]
+    labels += [(text, position, 1) for text, position in _labels(cell, "Metal2.text")]
     components = _components(metal1, metal2, via1)
 
-    # pins from their labels
+    # pins from their labels, each on its own layer
     pins, used = {}, set()
-    for text, position in labels:
+    for text, position, level in labels:
         if text not in schematic.ports:
             raise LefError(f"{cell.name}: label {text} names no port of the schematic")
         probe = db.Region(db.Box(position.x - 1, position.y - 1, position.x + 1, position.y + 1))
-        found = [n for n, (lower, upper) in enumerate(components)
-                 if lower.interacting(probe).count() or upper.interacting(probe).count()]
+        found = [n for n, pieces in enumerate(components) if pieces[level].interacting(probe).count()]
         if not found:
             raise LefError(f"{cell.name}: label {text} lies on no metal")
         for n in found:

@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import draw, lef, place, route, schematic, verilog
+from . import draw, lef, route, schematic, verilog
 from .function import FunctionError, parse
 from .template import WF_DEFAULT, Template, TemplateError
 
@@ -109,7 +109,7 @@ class Built:
         return round(self.width * self.height, 4)
 
 
-def build(entry, gds_folder="build/gds", views="views"):
+def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICTS):
     """Schematic, layout, LEF and Verilog of one cell."""
     start = time.perf_counter()
     template = Template(entry.wf)
@@ -124,9 +124,8 @@ def build(entry, gds_folder="build/gds", views="views"):
     else:
         function = parse(entry.function)
         netlist = schematic.build(entry.name, function, entry.drive, entry.wf)
-        placement = place.single_pair(netlist)
+        placement, routing = route.solve(netlist, template, template.width_for, conflicts)
         width = template.width_for(placement.extent())
-        routing = route.single_pair(placement, netlist, template, width)
         drawing = draw.draw_cell(placement, routing, template, width)
         model = verilog.model_text(entry.name, function)
         tracks, breaks = routing.tracks, placement.breaks
@@ -153,6 +152,6 @@ def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
         print(f"building {entry.name}", flush=True)
         built = build(entry, gds_folder, views)
         print(f"  {entry.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, "
-              f"{built.seconds:.2f} s", flush=True)
+              f"{built.breaks} breaks, {built.tracks} tracks, {built.seconds:.2f} s", flush=True)
         results.append(built)
     return results

@@ -2,8 +2,32 @@
 
 from dataclasses import dataclass, field
 
+from ortools.sat.python import cp_model
+
+from . import place
+from .place import PlacementError
 from .rules import GATE_LENGTH, rule, snap
-from .template import CONTACT, METAL1_PITCH, PAD, STRAP_WIDTH, TRACK_WIDTH
+from .template import CONTACT, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_STRAP_WIDTH
+
+# Solver settings: one worker, a fixed seed and a conflict count, never seconds
+SEED = 1
+CONFLICTS = 2_000_000
+
+VIA = rule("V1.a")
+METAL2_WIDTH = VIA + 2 * rule("M2.c")
+
+# Via1 landing on a horizontal Metal1 wire: Metal1 reach either side of the Metal2 track
+VIA_REACH = VIA / 2 + rule("V1.c1")
+
+# Wire ends reach past the last column far enough to enclose a Via1 there
+WIRE_END = VIA_REACH
+
+# Widest Metal1 half-width at a column (gate pad with its end caps)
+PAD_HALF = CONTACT / 2 + rule("M1.c1")
+
+# Metal2 of an access point: the Via1 and Via2 landing with its end cap
+ACCESS_HALF_X = METAL2_WIDTH / 2
+ACCESS_HALF_Y = VIA / 2 + rule("M2.c1")
 
 
 class RoutingError(ValueError):
@@ -21,14 +45,15 @@ class Shape:
 class Routing:
     shapes: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
+    access: dict = field(default_factory=dict)
+    pads: list = field(default_factory=list)
     tracks: int = 0
+    density: int = 0
+    breaks: int = 0
+    status: str = ""
 
     def add(self, layer, net, x0, y0, x1, y1):
         self.shapes.append(Shape(layer, net, (snap(x0), snap(y0), snap(x1), snap(y1))))
-
-
-# Via1 landing on a horizontal Metal1 wire: Metal1 reach either side of the Metal2 track
-VIA_REACH = rule("V1.a") / 2 + rule("V1.c1")
 
 
 def access_points(box, tracks):
@@ -37,62 +62,405 @@ def access_points(box, tracks):
     return [x for x in tracks if x - VIA_REACH >= x0 - 1e-9 and x + VIA_REACH <= x1 + 1e-9]
 
 
-def single_pair(placement, schematic, template, width):
-    """Routing of one transistor pair: drains joined across the channel, gates by a poly comb."""
-    nmos = next(device for device in schematic.transistors if device.polarity == "n")
-    output, gate = nmos.drain, nmos.gate
-    routing = Routing()
-    if not template.tracks:
-        raise RoutingError(f"{placement.cell}: the channel at Wf {template.wf:g} holds no track")
-    half = STRAP_WIDTH / 2
-    metal2 = template.metal2_tracks(width)
+def jog(pitch):
+    """Largest shift of a strap's Via1 from its column that keeps M1.b to the next strap."""
+    return snap(2 * pitch - VIA_STRAP_WIDTH / 2 - STRAP_WIDTH / 2 - rule("M1.b"))
 
-    # drains across the channel
-    drains = [slot.x for slot in placement.diffusion() if slot.nmos == output]
-    for x in drains:
-        routing.add("Metal1", output, x - half, template.nmos_inner.bottom - rule("M1.c1"),
-                    x + half, template.pmos_inner.top + rule("M1.c1"))
 
-    # output track, long enough for two Via1 landings
-    output_track = template.tracks[-1]
-    left, right = min(drains) - half, max(drains) + half
-    while len(access_points((left, 0, right, 0), metal2)) < 2:
-        reach = [x for x in metal2 if x - VIA_REACH < left or x + VIA_REACH > right]
-        if not reach:
-            raise RoutingError(f"{placement.cell}: no room for two access points on {output}")
-        nearest = min(reach, key=lambda x: min(abs(x - left), abs(x - right)))
-        left, right = min(left, nearest - VIA_REACH), max(right, nearest + VIA_REACH)
-    wire = (snap(left), snap(output_track - TRACK_WIDTH / 2), snap(right), snap(output_track + TRACK_WIDTH / 2))
-    routing.add("Metal1", output, *wire)
-    routing.pins[output] = [wire]
+def pin_offset(pitch):
+    """Largest offset of a vertical pin from its column that keeps M1.b to the columns two away."""
+    return snap(2 * pitch - WIRE_END - TRACK_WIDTH / 2 - rule("M1.b"))
 
-    # poly comb on the lowest pad track whose pin clears the straps and the output track
-    space = rule("M1.b")
-    combs = [y for y in template.pad_tracks
-             if y - VIA_REACH >= template.nmos_strap_top + space - 1e-9
-             and y + METAL1_PITCH + VIA_REACH + space <= output_track - TRACK_WIDTH / 2 + 1e-9]
-    if not combs:
-        raise RoutingError(f"{placement.cell}: at Wf {template.wf:g} no pad track leaves room for a two-track gate pin "
-                           f"below the output track at {output_track:.2f}")
-    comb_track = combs[0]
-    gates = [slot.x for slot in placement.gates()]
-    comb = (gates[0] - GATE_LENGTH / 2, comb_track - PAD / 2, gates[-1] + GATE_LENGTH / 2, comb_track + PAD / 2)
-    routing.add("GatPoly", gate, *comb)
 
-    # gate pin on a Metal2 track clear of the drain straps
-    pin_half = TRACK_WIDTH / 2
-    upper = comb_track + METAL1_PITCH
-    clear = half + rule("M1.b") + pin_half
-    candidates = [x for x in metal2
-                  if all(abs(x - drain) >= clear - 1e-9 for drain in drains)
-                  and comb[0] <= x - CONTACT / 2 and x + CONTACT / 2 <= comb[2]]
-    if not candidates:
-        raise RoutingError(f"{placement.cell}: no Metal2 track between the drain straps for the {gate} pin")
-    middle = (gates[0] + gates[-1]) / 2
-    x = min(candidates, key=lambda x: (abs(x - middle), x))
-    routing.add("Cont", gate, x - CONTACT / 2, comb_track - CONTACT / 2, x + CONTACT / 2, comb_track + CONTACT / 2)
-    pin = (snap(x - pin_half), snap(comb_track - VIA_REACH), snap(x + pin_half), snap(upper + VIA_REACH))
-    routing.add("Metal1", gate, *pin)
-    routing.pins[gate] = [pin]
-    routing.tracks = 1
-    return routing
+class CellModel:
+    """Placement and routing of one cell as one CP-SAT model."""
+
+    def __init__(self, schematic, template, width_for, candidates, conflicts=CONFLICTS):
+        self.cell = schematic.cell
+        self.schematic = schematic
+        self.template = template
+        self.conflicts = conflicts
+        self.candidates = candidates
+        if not template.tracks:
+            raise RoutingError(f"{self.cell}: the channel at Wf {template.wf:g} holds no track")
+
+        # columns common to every candidate
+        layouts = {tuple(place.positions([kind for kind, _, _ in c.columns])) for c in self.candidates}
+        if len(layouts) != 1:
+            raise PlacementError(f"{self.cell}: the candidates put their columns at different x")
+        self.xs = list(layouts.pop())
+        self.slots = len(self.xs)
+        self.widths = [width_for(snap(self.xs[-1] + place.EDGE)) for _ in self.candidates]
+        self.width = self.widths[0]
+        self.metal2 = template.metal2_tracks(self.width)
+        self.tracks = list(template.tracks)
+        self.pad_tracks = [t for t, y in enumerate(self.tracks) if y in template.pad_tracks]
+        self.ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
+
+        # in-cell Metal2 on a Metal2 track where a strap can reach it, so it blocks one track
+        shift = jog(self.xs[1] - self.xs[0])
+        self.metal2_x = []
+        for x in self.xs:
+            near = min(self.metal2, key=lambda xm: (abs(xm - x), xm)) if self.metal2 else x
+            self.metal2_x.append(near if abs(near - x) <= shift + 1e-9 else x)
+        self.model = cp_model.CpModel()
+        self._build()
+
+    # literal equal to the sum of candidate choices
+    def _choice(self, name, members):
+        literal = self.model.NewBoolVar(name)
+        self.model.Add(literal == sum(self.choose[c] for c in members))
+        return literal
+
+    def _build(self):
+        model, slots, tracks = self.model, self.slots, range(len(self.tracks))
+        diffusion = [s for s in range(slots) if any(c.columns[s][0] == "diffusion" for c in self.candidates)]
+
+        # placement choice
+        self.choose = [model.NewBoolVar(f"candidate{c}") for c in range(len(self.candidates))]
+        model.AddExactlyOne(self.choose)
+
+        # contents of every column
+        sides, comb_members, counts = {}, {}, {}
+        for c, candidate in enumerate(self.candidates):
+            for net, found in candidate.pieces().items():
+                counts.setdefault(net, {}).setdefault(len(found), []).append(c)
+                for piece in found:
+                    if piece[0] == "gate":
+                        comb_members.setdefault((net, piece[1], piece[2]), []).append(c)
+                    else:
+                        sides.setdefault((net, piece[0], piece[1]), []).append(c)
+        self.side = {key: self._choice(f"d_{key[0]}_{key[1]}{key[2]}", members) for key, members in sides.items()}
+        self.comb = {key: self._choice(f"comb_{key[0]}_{key[1]}_{key[2]}", members)
+                     for key, members in comb_members.items()}
+        self.nets = sorted(counts)
+        for port in self.ports:
+            if port not in counts:
+                raise RoutingError(f"{self.cell}: port {port} reaches no transistor")
+        if any(net not in counts for net in self.nets):
+            raise RoutingError(f"{self.cell}: a net has no pieces")
+
+        # routed nets: ports and nets of two or more pieces
+        self.used = {}
+        for net in self.nets:
+            used = model.NewBoolVar(f"used_{net}")
+            if net in self.ports:
+                model.Add(used == 1)
+            else:
+                single = [c for size, members in counts[net].items() if size <= 1 for c in members]
+                model.Add(used == 1 - sum(self.choose[c] for c in single))
+            self.used[net] = used
+
+        # one trunk track each
+        self.trunk = {(n, t): model.NewBoolVar(f"trunk_{n}_{t}") for n in self.nets for t in tracks}
+        for net in self.nets:
+            model.Add(sum(self.trunk[net, t] for t in tracks) == self.used[net])
+            gated = [literal for (n, _, _), literal in self.comb.items() if n == net]
+            for t in tracks:
+                if t not in self.pad_tracks:
+                    for literal in gated:
+                        model.AddImplication(literal, self.trunk[net, t].Not())
+
+        # trunk span as one interval of slots
+        self.cover = {}
+        for net in self.nets:
+            after = [model.NewBoolVar(f"after_{net}_{s}") for s in range(slots)]
+            before = [model.NewBoolVar(f"before_{net}_{s}") for s in range(slots)]
+            for s in range(slots - 1):
+                model.AddImplication(after[s], after[s + 1])
+                model.AddImplication(before[s + 1], before[s])
+            for s in range(slots):
+                cover = model.NewBoolVar(f"cover_{net}_{s}")
+                model.AddBoolAnd([after[s], before[s]]).OnlyEnforceIf(cover)
+                model.AddBoolOr([after[s].Not(), before[s].Not(), cover])
+                model.AddImplication(cover, self.used[net])
+                self.cover[net, s] = cover
+            model.Add(sum(self.cover[net, s] for s in range(slots)) >= 1).OnlyEnforceIf(self.used[net])
+
+        # Metal1 grid: one net a cell, and M1.b between neighbouring columns
+        self.metal1 = {(n, s, t): model.NewBoolVar(f"m1_{n}_{s}_{t}")
+                       for n in self.nets for s in range(slots) for t in tracks}
+        for net in self.nets:
+            for s in range(slots):
+                for t in tracks:
+                    model.AddBoolOr([self.cover[net, s].Not(), self.trunk[net, t].Not(), self.metal1[net, s, t]])
+        for s in range(slots):
+            for t in tracks:
+                model.AddAtMostOne(self.metal1[n, s, t] for n in self.nets)
+                if s + 1 < slots:
+                    for net in self.nets:
+                        for other in self.nets:
+                            if other != net:
+                                model.AddBoolOr([self.metal1[net, s, t].Not(), self.metal1[other, s + 1, t].Not()])
+
+        # Metal2 over diffusion columns, M2.b between nets in one column
+        self.metal2_band = {(n, s, t): model.NewBoolVar(f"m2_{n}_{s}_{t}")
+                            for n in self.nets for s in diffusion for t in tracks}
+        for s in diffusion:
+            for t in tracks:
+                model.AddAtMostOne(self.metal2_band[n, s, t] for n in self.nets)
+                if t + 1 < len(self.tracks):
+                    for net in self.nets:
+                        for other in self.nets:
+                            if other != net:
+                                model.AddBoolOr([self.metal2_band[net, s, t].Not(),
+                                                 self.metal2_band[other, s, t + 1].Not()])
+
+        # M2.b between the Metal2 of two columns
+        apart = METAL2_WIDTH + rule("M2.b")
+        for s in diffusion:
+            for s2 in diffusion:
+                if s2 <= s or abs(self.metal2_x[s2] - self.metal2_x[s]) >= apart - 1e-9:
+                    continue
+                for t in tracks:
+                    for t2 in (t - 1, t, t + 1):
+                        if 0 <= t2 < len(self.tracks):
+                            for net in self.nets:
+                                for other in self.nets:
+                                    model.AddBoolOr([self.metal2_band[net, s, t].Not(),
+                                                     self.metal2_band[other, s2, t2].Not()])
+
+        # diffusion pieces: Metal1 stub, Metal2 stub or Metal2 bridge to the other side
+        self.stub, self.jumper, self.bridge = {}, {}, {}
+        for (net, side, s), present in self.side.items():
+            used = self.used[net]
+            model.AddBoolOr([present.Not(), used.Not(), self.cover[net, s]])
+            stub = model.NewBoolVar(f"stub_{net}_{side}{s}")
+            jumper = model.NewBoolVar(f"jumper_{net}_{side}{s}")
+            for literal in (stub, jumper):
+                model.AddImplication(literal, present)
+                model.AddImplication(literal, used)
+            model.AddAtMostOne([stub, jumper])
+            self.stub[net, side, s], self.jumper[net, side, s] = stub, jumper
+            shifted = self.metal2_x[s] - self.xs[s]
+            if abs(shifted) > 1e-9:
+                beside = s + (1 if shifted > 0 else -1)
+                if 0 <= beside < slots:
+                    model.AddImplication(jumper, self.cover[net, beside])
+                else:
+                    model.Add(jumper == 0)
+            for t2 in tracks:
+                if side == "n":
+                    reach = [self.trunk[net, t] for t in tracks if t >= t2]
+                else:
+                    reach = [self.trunk[net, t] for t in tracks if t <= t2]
+                for literal in reach:
+                    model.AddBoolOr([stub.Not(), literal.Not(), self.metal1[net, s, t2]])
+                    model.AddBoolOr([jumper.Not(), literal.Not(), self.metal2_band[net, s, t2]])
+        for (net, side, s), present in self.side.items():
+            if side != "n" or (net, "p", s) not in self.side:
+                continue
+            bridge = model.NewBoolVar(f"bridge_{net}_{s}")
+            self.bridge[net, s] = bridge
+            model.AddImplication(bridge, present)
+            model.AddImplication(bridge, self.side[net, "p", s])
+            model.AddBoolOr([bridge.Not(), self.stub[net, "n", s], self.jumper[net, "n", s],
+                             self.stub[net, "p", s], self.jumper[net, "p", s]])
+            for t in tracks:
+                model.AddImplication(bridge, self.metal2_band[net, s, t])
+        for (net, side, s), present in self.side.items():
+            ways = [self.stub[net, side, s], self.jumper[net, side, s]]
+            if (net, s) in self.bridge:
+                ways.append(self.bridge[net, s])
+            model.AddBoolOr([present.Not(), self.used[net].Not()] + ways)
+
+        # comb pads on the trunk track, at a gate or between two gates of the comb
+        self.pad = {}
+        for (net, first, last), present in self.comb.items():
+            choices = []
+            for p in range(first, last + 1):
+                literal = model.NewBoolVar(f"pad_{net}_{first}_{p}")
+                model.AddImplication(literal, self.cover[net, p])
+                self.pad[net, first, last, p] = literal
+                choices.append(literal)
+            model.Add(sum(choices) == present)
+
+        # pins: vertical pins on a Metal2 track beside a column, and access points
+        self.vertical, self.access = {}, {}
+        offset = pin_offset(self.xs[1] - self.xs[0])
+        for net in self.ports:
+            for s in range(slots):
+                near = [x for x in self.metal2 if abs(x - self.xs[s]) <= offset + 1e-9]
+                if not near:
+                    continue
+                for t in range(len(self.tracks) - 1):
+                    literal = model.NewBoolVar(f"pin_{net}_{s}_{t}")
+                    self.vertical[net, s, t] = literal
+                    model.AddImplication(literal, self.metal1[net, s, t])
+                    model.AddImplication(literal, self.metal1[net, s, t + 1])
+                    model.AddImplication(literal, self.cover[net, s])
+                    model.AddBoolOr([literal.Not(), self.trunk[net, t], self.trunk[net, t + 1]])
+                    for s2 in (s - 1, s, s + 1):
+                        for t2 in (t - 1, t + 2):
+                            if 0 <= s2 < slots and 0 <= t2 < len(self.tracks):
+                                for other in self.nets:
+                                    if other != net:
+                                        model.AddBoolOr([literal.Not(), self.metal1[other, s2, t2].Not()])
+            for m, xm in enumerate(self.metal2):
+                reach = [s for s in range(slots)
+                         if self.xs[s] - WIRE_END < xm + VIA_REACH and self.xs[s] + WIRE_END > xm - VIA_REACH]
+                covered = (reach and self.xs[reach[0]] - WIRE_END <= xm - VIA_REACH + 1e-9
+                           and self.xs[reach[-1]] + WIRE_END >= xm + VIA_REACH - 1e-9)
+                blockers = [s for s in diffusion
+                            if abs(self.metal2_x[s] - xm) < METAL2_WIDTH / 2 + ACCESS_HALF_X + rule("M2.b") - 1e-9]
+                for t in tracks:
+                    ways = []
+                    if covered:
+                        horizontal = model.NewBoolVar(f"via_{net}_{m}_{t}")
+                        model.AddImplication(horizontal, self.trunk[net, t])
+                        for s in reach:
+                            model.AddImplication(horizontal, self.cover[net, s])
+                        ways.append(horizontal)
+                    for s in range(slots):
+                        if abs(self.xs[s] - xm) <= offset + 1e-9:
+                            ways += [self.vertical[net, s, t2] for t2 in (t - 1, t) if (net, s, t2) in self.vertical]
+                    if not ways:
+                        continue
+                    literal = model.NewBoolVar(f"access_{net}_{m}_{t}")
+                    model.AddBoolOr([literal.Not()] + ways)
+                    for s in blockers:
+                        for t2 in (t - 1, t, t + 1):
+                            if 0 <= t2 < len(self.tracks):
+                                for other in self.nets:
+                                    model.AddBoolOr([literal.Not(), self.metal2_band[other, s, t2].Not()])
+                    self.access[net, m, t] = literal
+            points = [literal for (n, _, _), literal in self.access.items() if n == net]
+            if len(points) < 2:
+                raise RoutingError(f"{self.cell}: pin {net} has fewer than two possible access points")
+            model.Add(sum(points) >= 2)
+
+
+        # tracks in use, with the cut density as a lower bound
+        self.in_use = [model.NewBoolVar(f"track_{t}") for t in tracks]
+        for t in tracks:
+            for net in self.nets:
+                model.AddImplication(self.trunk[net, t], self.in_use[t])
+        for (net, s, t), literal in self.vertical.items():
+            model.AddImplication(literal, self.in_use[t])
+            model.AddImplication(literal, self.in_use[t + 1])
+        self.track_count = sum(self.in_use)
+        for s in range(slots):
+            model.Add(self.track_count >= sum(self.cover[net, s] for net in self.nets))
+
+        # breaks, then tracks, then width, then wire and Metal2
+        breaks = sum(c.breaks * self.choose[n] for n, c in enumerate(self.candidates))
+        width = sum(round(w / SITE_WIDTH) * self.choose[n] for n, w in enumerate(self.widths))
+        metal2 = list(self.jumper.values()) + list(self.bridge.values())
+        rest = sum(self.cover.values()) + 2 * sum(metal2) + sum(self.vertical.values())
+        rest_top = len(self.cover) + 2 * len(metal2) + len(self.vertical) + 1
+        width_top = max(round(w / SITE_WIDTH) for w in self.widths) + 1
+        track_top = len(self.tracks) + 1
+        self.model.Minimize(((breaks * track_top + self.track_count) * width_top + width) * rest_top + rest)
+
+    def solve(self):
+        """Solver status name and the solver."""
+        solver = cp_model.CpSolver()
+        solver.parameters.num_workers = 1
+        solver.parameters.random_seed = SEED
+        solver.parameters.max_number_of_conflicts = self.conflicts
+        status = solver.Solve(self.model)
+        return solver.StatusName(status), solver
+
+    def _extract(self, solver, status):
+        value = solver.BooleanValue
+        chosen = next(c for c, literal in enumerate(self.choose) if value(literal))
+        candidate = self.candidates[chosen]
+        placement = place.placement_of(self.cell, candidate, self.xs)
+        routing = Routing(breaks=candidate.breaks, status=status)
+        template, xs = self.template, self.xs
+        half = TRACK_WIDTH / 2
+        trunk = {net: t for (net, t), literal in self.trunk.items() if value(literal)}
+
+        # trunks
+        for net, t in trunk.items():
+            span = [s for s in range(self.slots) if value(self.cover[net, s])]
+            y = self.tracks[t]
+            box = (xs[span[0]] - WIRE_END, y - half, xs[span[-1]] + WIRE_END, y + half)
+            routing.add("Metal1", net, *box)
+            if net in self.ports:
+                routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
+
+        # stubs, jumpers and bridges of the diffusion pieces
+        nmos_top = template.nmos_inner.top + rule("M1.c1")
+        pmos_bottom = template.pmos_inner.bottom - rule("M1.c1")
+        nmos_via = nmos_top - VIA_REACH
+        pmos_via = pmos_bottom + VIA_REACH
+        for (net, side, s), literal in self.stub.items():
+            if value(literal):
+                y = self.tracks[trunk[net]]
+                if side == "n":
+                    routing.add("Metal1", net, xs[s] - STRAP_WIDTH / 2, nmos_top - rule("M1.c1"),
+                                xs[s] + STRAP_WIDTH / 2, y + half)
+                else:
+                    routing.add("Metal1", net, xs[s] - STRAP_WIDTH / 2, y - half,
+                                xs[s] + STRAP_WIDTH / 2, pmos_bottom + rule("M1.c1"))
+        for (net, side, s), literal in self.jumper.items():
+            if value(literal):
+                y, x = self.tracks[trunk[net]], self.metal2_x[s]
+                end = nmos_via if side == "n" else pmos_via
+                self._via(routing, net, x, end, strap=xs[s])
+                self._via(routing, net, x, y)
+                routing.add("Metal2", net, x - METAL2_WIDTH / 2, min(end, y) - ACCESS_HALF_Y,
+                            x + METAL2_WIDTH / 2, max(end, y) + ACCESS_HALF_Y)
+        for (net, s), literal in self.bridge.items():
+            if value(literal):
+                x = self.metal2_x[s]
+                self._via(routing, net, x, nmos_via, strap=xs[s])
+                self._via(routing, net, x, pmos_via, strap=xs[s])
+                routing.add("Metal2", net, x - METAL2_WIDTH / 2, nmos_via - ACCESS_HALF_Y,
+                            x + METAL2_WIDTH / 2, pmos_via + ACCESS_HALF_Y)
+
+        # poly combs, pads and gate contacts
+        for (net, first, last, p), literal in self.pad.items():
+            if not value(literal):
+                continue
+            y = self.tracks[trunk[net]]
+            routing.pads.append((net, p))
+            if last > first:
+                routing.add("GatPoly", net, xs[first] - GATE_LENGTH / 2, y - PAD / 2,
+                            xs[last] + GATE_LENGTH / 2, y + PAD / 2)
+            routing.add("GatPoly", net, xs[p] - PAD / 2, y - PAD / 2, xs[p] + PAD / 2, y + PAD / 2)
+            routing.add("Cont", net, xs[p] - CONTACT / 2, y - CONTACT / 2, xs[p] + CONTACT / 2, y + CONTACT / 2)
+
+        # vertical pins
+        offset = pin_offset(xs[1] - xs[0])
+        for (net, s, t), literal in self.vertical.items():
+            if value(literal):
+                xm = min((x for x in self.metal2 if abs(x - xs[s]) <= offset + 1e-9), key=lambda x: abs(x - xs[s]))
+                routing.add("Metal1", net, xm - half, self.tracks[t] - VIA_REACH,
+                            xm + half, self.tracks[t + 1] + VIA_REACH)
+                routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
+
+        # access points
+        for (net, m, t), literal in self.access.items():
+            if value(literal):
+                routing.access.setdefault(net, []).append((self.metal2[m], self.tracks[t]))
+        routing.tracks = sum(value(literal) for literal in self.in_use)
+        routing.density = max(placement.crossings() + placement.beside_pads(routing.pads))
+        return placement, routing
+
+    def _via(self, routing, net, x, y, strap=None):
+        """Via1 at (x, y); on a strap at column x = strap, widened to enclose it."""
+        routing.add("Via1", net, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        if strap is not None:
+            half = VIA_STRAP_WIDTH / 2
+            routing.add("Metal1", net, min(x - half, strap - STRAP_WIDTH / 2), y - VIA_REACH,
+                        max(x + half, strap + STRAP_WIDTH / 2), y + VIA_REACH)
+
+
+def solve(schematic, template, width_for, conflicts=CONFLICTS):
+    """Placement and routing of a one-stage cell, OPTIMAL or an error naming the cell and status.
+
+    Breaks come first in the objective, so the candidates are solved in order of their
+    break count, and a count whose model is proved INFEASIBLE passes on to the next.
+    """
+    for group in place.candidates(schematic):
+        model = CellModel(schematic, template, width_for, group, conflicts)
+        status, solver = model.solve()
+        if status == "OPTIMAL":
+            return model._extract(solver, status)
+        if status != "INFEASIBLE":
+            raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, not OPTIMAL, "
+                               f"after {solver.NumConflicts()} conflicts, so no layout is written")
+    raise RoutingError(f"{schematic.cell}: no placement of any break count can be routed in "
+                       f"{len(template.tracks)} channel tracks")

@@ -119,32 +119,31 @@ def test_narrow_finger_inverter_is_laid_out(tmp_path, logic_entry):
     assert "ng=15" in (tmp_path / "views" / "cdl" / "INV_8N.cdl").read_text()
 
 
-@pytest.mark.xfail(strict=True, raises=RoutingError,
-                   reason="listed miss: the single-pair router needs a two-track gate pin below the output track, "
-                          "which Wf 1.20 with its two channel tracks cannot hold")
 def test_widest_finger_inverter_is_laid_out(tmp_path, logic_entry):
-    library.build(logic_entry("INV_8W", "INV", 8, 1.20), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    built = library.build(logic_entry("INV_8W", "INV", 8, 1.20), gds_folder=tmp_path / "gds", views=tmp_path / "views")
     assert (tmp_path / "gds" / "INV_8W.gds").is_file()
+    assert built.tracks <= 2
 
 
-@pytest.mark.xfail(strict=True, raises=RoutingError,
-                   reason="listed miss: the single-pair router needs a two-track gate pin below the output track, "
-                          "which Wf 1.10 with its three channel tracks cannot hold")
 def test_wide_finger_inverter_is_laid_out(tmp_path, logic_entry):
     library.build(logic_entry("INV_8W", "INV", 8, 1.10), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    assert (tmp_path / "gds" / "INV_8W.gds").is_file()
 
 
 def test_inverter_at_pad_track_gap_is_laid_out(tmp_path, logic_entry):
     library.build(logic_entry("INV_8M", "INV", 8, 0.74), gds_folder=tmp_path / "gds", views=tmp_path / "views")
 
 
+def test_two_finger_inverter_is_laid_out(tmp_path, logic_entry):
+    library.build(logic_entry("INV_2", "INV", 2, 1.00), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    assert (tmp_path / "gds" / "INV_2.gds").is_file()
+
+
 @pytest.mark.xfail(strict=True, raises=RoutingError,
-                   reason="listed miss: with one or two fingers the poly comb is too short to reach a Metal2 "
-                          "track clear of the drain straps, so no gate pin is placed")
-@pytest.mark.parametrize("drive", [1, 2])
-def test_small_inverter_is_laid_out(tmp_path, logic_entry, drive):
-    library.build(logic_entry(f"INV_{drive}", "INV", drive, 1.00), gds_folder=tmp_path / "gds",
-                  views=tmp_path / "views")
+                   reason="listed miss: one finger leaves three columns, too few for two access points "
+                          "on both the A and the Y pin")
+def test_one_finger_inverter_is_laid_out(tmp_path, logic_entry):
+    library.build(logic_entry("INV_1", "INV", 1, 1.00), gds_folder=tmp_path / "gds", views=tmp_path / "views")
 
 
 # pin access
