@@ -50,6 +50,7 @@ class Routing:
     tracks: int = 0
     density: int = 0
     breaks: int = 0
+    conflicts: int = 0
     status: str = ""
 
     def add(self, layer, net, x0, y0, x1, y1):
@@ -366,7 +367,7 @@ class CellModel:
         chosen = next(c for c, literal in enumerate(self.choose) if value(literal))
         candidate = self.candidates[chosen]
         placement = place.placement_of(self.cell, candidate, self.xs)
-        routing = Routing(breaks=candidate.breaks, status=status)
+        routing = Routing(breaks=candidate.breaks, status=status, conflicts=solver.NumConflicts())
         template, xs = self.template, self.xs
         half = TRACK_WIDTH / 2
         trunk = {net: t for (net, t), literal in self.trunk.items() if value(literal)}

@@ -14,12 +14,11 @@ from amplegate.route import RoutingError
 def project_views(tmp_path_factory, repository):
     folder = tmp_path_factory.mktemp("library")
 
-    # build INV_8 and TAP from the project list
+    # build every cell of the project list
     built = {}
     for entry in library.load(repository / "library" / "cells.toml"):
-        if entry.name in ("INV_8", "TAP"):
-            print(f"building {entry.name}")
-            built[entry.name] = library.build(entry, gds_folder=folder / "gds", views=folder / "views")
+        print(f"building {entry.name}")
+        built[entry.name] = library.build(entry, gds_folder=folder / "gds", views=folder / "views")
     return folder, built
 
 
@@ -147,26 +146,55 @@ def test_one_finger_inverter_is_laid_out(tmp_path, logic_entry):
 
 
 # pin access
+def rects(block, layer):
+    """RECT lines under one LAYER statement of a PIN or OBS block."""
+    part = re.search(rf"LAYER {layer} ;\n((?:\s+RECT .*\n)+)", block)
+    if not part:
+        return []
+    return [tuple(map(float, found)) for found in
+            re.findall(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", part.group(1))]
+
+
+def obstruction(lef):
+    match = re.search(r"^  OBS\n(.*?)^  END$", lef, re.M | re.S)
+    return rects(match.group(1), "Metal2") if match else []
+
+
 def access_points(lef, pin):
-    """Metal1 and Metal2 track crossings inside a pin where a Via1 with its Metal1 enclosure fits."""
-    rects = [tuple(map(float, found)) for found in
-             re.findall(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", pin_block(lef, pin))]
-    region = db.Region([db.Box(*(round(value * 1000) for value in rect)) for rect in rects]).merged()
+    """Metal1 and Metal2 track crossings inside a pin where a Via1 with its Metal1 enclosure fits,
+    and whose Metal2 stub keeps 0.21 from the cell's own Metal2."""
+    region = db.Region([db.Box(*(round(value * 1000) for value in rect))
+                        for rect in rects(pin_block(lef, pin), "Metal1")]).merged()
+    metal2 = db.Region([db.Box(*(round(value * 1000) for value in rect)) for rect in obstruction(lef)])
     points = []
     for column in range(20):
         for row in range(13):
             x, y = 240 + 480 * column, 420 * row
             enclosures = [db.Box(x - 145, y - 105, x + 145, y + 105), db.Box(x - 105, y - 145, x + 105, y + 145)]
-            if any((db.Region(box) - region).is_empty() for box in enclosures):
+            stub = db.Region(db.Box(x - 100 - 210, y - 145 - 210, x + 100 + 210, y + 145 + 210))
+            if any((db.Region(box) - region).is_empty() for box in enclosures) and (stub & metal2).is_empty():
                 points.append((x / 1000, y / 1000))
     return points
 
 
-@pytest.mark.parametrize("pin", ["A", "Y"])
-def test_inverter_pins_have_two_access_points(project_views, pin):
-    points = access_points(lef_text(project_views[0], "INV_8"), pin)
-    print(f"INV_8 {pin}: access points {points}")
+PINS = [("INV_8", "A"), ("INV_8", "Y"), ("NAND2_4", "A"), ("NAND2_4", "B"), ("NAND2_4", "Y"),
+        ("AOI21_4", "A1"), ("AOI21_4", "A2"), ("AOI21_4", "B1"), ("AOI21_4", "Y"),
+        ("OAI21_4", "A1"), ("OAI21_4", "A2"), ("OAI21_4", "B1"), ("OAI21_4", "Y")]
+
+
+@pytest.mark.parametrize("cell, pin", PINS)
+def test_pins_have_two_access_points(project_views, cell, pin):
+    points = access_points(lef_text(project_views[0], cell), pin)
+    print(f"{cell} {pin}: access points {points}")
     assert len(points) >= 2
+
+
+def test_access_point_keeps_clear_of_cell_metal2():
+    pin = "  PIN Z\n    PORT\n      LAYER Metal1 ;\n        RECT 0.095 1.575 0.385 1.785 ;\n    END\n  END Z\n"
+    near = "  OBS\n    LAYER Metal2 ;\n      RECT 0.545 0.800 0.745 3.500 ;\n  END\n"
+    clear = "  OBS\n    LAYER Metal2 ;\n      RECT 0.555 0.800 0.755 3.500 ;\n  END\n"
+    assert access_points(pin + near, "Z") == []
+    assert access_points(pin + clear, "Z") == [(0.24, 1.68)]
 
 
 @pytest.mark.parametrize("left, points", [(0.095, [(0.24, 1.68)]), (0.100, [])])

@@ -1,0 +1,188 @@
+# Placement and routing model
+
+import dataclasses
+
+import pytest
+
+from amplegate import library, place, route, schematic
+from amplegate.function import parse
+from amplegate.place import Placement, PlacementError, Slot
+from amplegate.route import RoutingError
+from amplegate.rules import GATE_LENGTH, rule
+from amplegate.schematic import Schematic, Transistor
+from amplegate.template import CONTACT, Template
+
+
+def logic_cells(repository):
+    return [entry for entry in library.load(repository / "library" / "cells.toml") if entry.role == "logic"]
+
+
+def netlist_of(entry):
+    return schematic.build(entry.name, parse(entry.function), entry.drive, entry.wf)
+
+
+def solved(entry, netlist=None, conflicts=route.CONFLICTS):
+    template = Template(entry.wf)
+    return route.solve(netlist or netlist_of(entry), template, template.width_for, conflicts)
+
+
+@pytest.fixture(scope="module")
+def cells(repository):
+    return {entry.name: entry for entry in logic_cells(repository)}
+
+
+@pytest.fixture(scope="module")
+def layouts(cells):
+    found = {}
+    for name, entry in cells.items():
+        print(f"solving {name}")
+        found[name] = solved(entry)
+    return found
+
+
+# track count against the template
+def test_nets_fit_the_tracks(cells, layouts):
+    for name, (placement, routing) in layouts.items():
+        tracks = len(Template(cells[name].wf).tracks)
+        cut = max(placement.crossings())
+        beside = max(placement.beside_pads(routing.pads))
+        print(f"{name}: {cut} nets across the busiest cut, {beside} tracks beside the busiest pad, "
+              f"{tracks} tracks at Wf {cells[name].wf:g}")
+        assert cut <= tracks and beside <= tracks
+        assert routing.density <= routing.tracks <= tracks
+
+
+def test_every_cell_solves_to_optimal(cells, layouts):
+    for name, (_, routing) in layouts.items():
+        print(f"{name}: {routing.status} after {routing.conflicts} conflicts, "
+              f"{routing.breaks} breaks, {routing.tracks} tracks")
+        assert routing.status == "OPTIMAL"
+        assert routing.conflicts < route.CONFLICTS
+
+
+# density counts on a hand-made row
+def row(*columns):
+    slots = []
+    for n, column in enumerate(columns):
+        if column == "|":
+            slots.append(Slot("gap", x=n))
+        elif column.startswith("g"):
+            slots.append(Slot("gate", column[1:], column[1:], n))
+        else:
+            nmos, pmos = column.split("/")
+            slots.append(Slot("diffusion", nmos, pmos, n))
+    return Placement("ROW", slots)
+
+
+def test_crossings_count_nets_across_each_cut():
+    placement = row("Y/VDD", "gA", "n1/Y", "gB", "Y/VDD", "gA", "n1/Y")
+    assert placement.hulls() == {"Y": (0, 6), "n1": (2, 6), "A": (1, 5)}
+    assert placement.crossings() == [1, 2, 3, 3, 3, 2]
+
+
+def test_pad_needs_its_own_track_beside_passing_nets():
+    placement = row("Y/VDD", "gA", "n1/Y", "gB", "Y/VDD", "gA", "n1/Y")
+    assert placement.beside_pads([("A", 1), ("B", 3)]) == [2, 4]
+    assert placement.beside_pads([("B", 3), ("A", 1)]) == [4, 2]
+
+
+def test_one_comb_is_one_piece():
+    placement = row("Y/VDD", "gA", "n1/Y", "gA", "Y/VDD")
+    assert "A" not in placement.hulls()
+
+
+def test_single_pieces_cross_no_cut():
+    placement = row("VSS/VDD", "gA", "Y/Y", "|", "VSS/VDD")
+    assert placement.hulls() == {"Y": (2, 2)}
+    assert placement.crossings() == [0, 0, 0, 0]
+
+
+# solver limits
+def test_small_conflict_limit_leaves_no_layout(tmp_path, cells):
+    with pytest.raises(RoutingError, match=r"AOI21_4: .* ended (FEASIBLE|UNKNOWN), not OPTIMAL.*no layout"):
+        library.build(cells["AOI21_4"], gds_folder=tmp_path / "gds", views=tmp_path / "views", conflicts=1)
+    assert not (tmp_path / "gds" / "AOI21_4.gds").exists()
+    assert not (tmp_path / "views" / "lef" / "AOI21_4.lef").exists()
+
+
+@pytest.mark.parametrize("turn", ["reversed", "rotated", "pairs apart"])
+def test_device_order_keeps_breaks_and_tracks(cells, layouts, turn):
+    for name, entry in cells.items():
+        devices = list(netlist_of(entry).transistors)
+        if turn == "reversed":
+            devices.reverse()
+        elif turn == "rotated":
+            devices = devices[2:] + devices[:2]
+        else:
+            devices = devices[::2] + devices[1::2]
+        netlist = dataclasses.replace(netlist_of(entry), transistors=tuple(devices))
+        placement, routing = solved(entry, netlist)
+        expected = layouts[name][1]
+        print(f"{name} {turn}: {routing.breaks} breaks, {routing.tracks} tracks")
+        assert (routing.breaks, routing.tracks) == (expected.breaks, expected.tracks)
+        assert placement.extent() == layouts[name][0].extent()
+
+
+# refused networks
+def test_empty_network_is_refused():
+    empty = schematic.empty("EMPTY")
+    with pytest.raises(PlacementError, match="EMPTY: the network has no transistors"):
+        place.candidates(empty)
+
+
+GOOD = schematic.build("NAND2_X", parse("NAND2"), 2, 1.00)
+
+# case: change to the first transistor, words of the message
+GARBLED = {
+    "no gate": ({"gate": None}, "missing terminal net"),
+    "empty drain": ({"drain": ""}, "missing terminal net"),
+    "no fingers": ({"fingers": 0}, "0 fingers"),
+    "fingers as text": ({"fingers": "2"}, "'2' fingers"),
+    "unknown model": ({"model": "nokit_nmos"}, "model 'nokit_nmos'"),
+    "drain on source": ({"drain": "n1"}, "drain and source on n1"),
+    "unpaired input": ({"gate": "C"}, "input C drives 1 transistors"),
+}
+
+
+@pytest.mark.parametrize("case", GARBLED)
+def test_garbled_network_is_refused(case):
+    change, words = GARBLED[case]
+    devices = list(GOOD.transistors)
+    devices[0] = dataclasses.replace(devices[0], **change)
+    with pytest.raises(PlacementError, match=words):
+        place.candidates(dataclasses.replace(GOOD, transistors=tuple(devices)))
+
+
+def test_garbled_network_fails_the_build(tmp_path, logic_entry, monkeypatch):
+    good = schematic.build
+
+    def garbled(*arguments):
+        netlist = good(*arguments)
+        return dataclasses.replace(netlist, transistors=netlist.transistors[1:])
+
+    monkeypatch.setattr(schematic, "build", garbled)
+    with pytest.raises(PlacementError, match="NAND2_G: input A drives 1 transistors"):
+        library.build(logic_entry("NAND2_G", "NAND2", 2), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    assert not (tmp_path / "gds" / "NAND2_G.gds").exists()
+
+
+# named spacings
+def test_columns_keep_cnt_f():
+    xs = place.positions(["diffusion", "gate", "diffusion", "gate", "diffusion"])
+    gap = xs[1] - GATE_LENGTH / 2 - (xs[0] + CONTACT / 2)
+    assert gap == pytest.approx(rule("Cnt.f"))
+
+
+def test_dropping_cnt_f_moves_the_columns():
+    kinds = ["diffusion", "gate", "diffusion", "gate", "diffusion"]
+    without = [spacing for spacing in place.SPACINGS if spacing.name != "Cnt.f"]
+    xs = place.positions(kinds, without)
+    assert xs != place.positions(kinds)
+    gaps = [abs(xs[g] - xs[d]) - GATE_LENGTH / 2 - CONTACT / 2 for g in (1, 3) for d in (g - 1, g + 1)]
+    print(f"gate to contact without Cnt.f: {gaps}")
+    assert min(gaps) < rule("Cnt.f") - 1e-9
+
+
+def test_break_keeps_act_b():
+    xs = place.positions(["diffusion", "gap", "diffusion"])
+    assert xs[2] - xs[0] - CONTACT - 2 * rule("Cnt.c") == pytest.approx(rule("Act.b"))
