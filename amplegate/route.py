@@ -63,14 +63,20 @@ def access_points(box, tracks):
     return [x for x in tracks if x - VIA_REACH >= x0 - 1e-9 and x + VIA_REACH <= x1 + 1e-9]
 
 
-def jog(pitch):
-    """Largest shift of a strap's Via1 from its column that keeps M1.b to the next strap."""
-    return snap(2 * pitch - VIA_STRAP_WIDTH / 2 - STRAP_WIDTH / 2 - rule("M1.b"))
+def jog(room):
+    """Largest shift of a strap's Via1 from its column, with room to the next strap, that keeps M1.b."""
+    return snap(room - VIA_STRAP_WIDTH / 2 - STRAP_WIDTH / 2 - rule("M1.b"))
 
 
-def pin_offset(pitch):
-    """Largest offset of a vertical pin from its column that keeps M1.b to the columns two away."""
-    return snap(2 * pitch - WIRE_END - TRACK_WIDTH / 2 - rule("M1.b"))
+def pin_offset(room):
+    """Largest offset of a vertical pin from its column, with room to the next metal, that keeps M1.b."""
+    return snap(room - WIRE_END - TRACK_WIDTH / 2 - rule("M1.b"))
+
+
+def neighbours(xs):
+    """Slot pairs whose Metal1 of two nets, each reaching WIRE_END past its column, would break M1.b."""
+    return [(s, s2) for s in range(len(xs)) for s2 in range(s + 1, len(xs))
+            if xs[s2] - xs[s] < 2 * WIRE_END + rule("M1.b") - 1e-9]
 
 
 class CellModel:
@@ -88,7 +94,7 @@ class CellModel:
         # columns common to every candidate
         layouts = {tuple(place.positions([kind for kind, _, _ in c.columns])) for c in self.candidates}
         if len(layouts) != 1:
-            raise PlacementError(f"{self.cell}: the candidates put their columns at different x")
+            raise PlacementError(f"{self.cell}: the candidates of one model put their columns at different x")
         self.xs = list(layouts.pop())
         self.slots = len(self.xs)
         self.widths = [width_for(snap(self.xs[-1] + place.EDGE)) for _ in self.candidates]
@@ -98,12 +104,15 @@ class CellModel:
         self.pad_tracks = [t for t, y in enumerate(self.tracks) if y in template.pad_tracks]
         self.ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
 
+        # room from each column to the columns two away
+        self.room = [min([abs(self.xs[s2] - self.xs[s]) for s2 in (s - 2, s + 2) if 0 <= s2 < self.slots] or [1.0])
+                     for s in range(self.slots)]
+
         # in-cell Metal2 on a Metal2 track where a strap can reach it, so it blocks one track
-        shift = jog(self.xs[1] - self.xs[0])
         self.metal2_x = []
-        for x in self.xs:
+        for s, x in enumerate(self.xs):
             near = min(self.metal2, key=lambda xm: (abs(xm - x), xm)) if self.metal2 else x
-            self.metal2_x.append(near if abs(near - x) <= shift + 1e-9 else x)
+            self.metal2_x.append(near if abs(near - x) <= jog(self.room[s]) + 1e-9 else x)
         self.model = cp_model.CpModel()
         self._build()
 
@@ -188,11 +197,12 @@ class CellModel:
         for s in range(slots):
             for t in tracks:
                 model.AddAtMostOne(self.metal1[n, s, t] for n in self.nets)
-                if s + 1 < slots:
-                    for net in self.nets:
-                        for other in self.nets:
-                            if other != net:
-                                model.AddBoolOr([self.metal1[net, s, t].Not(), self.metal1[other, s + 1, t].Not()])
+        for s, s2 in neighbours(self.xs):
+            for t in tracks:
+                for net in self.nets:
+                    for other in self.nets:
+                        if other != net:
+                            model.AddBoolOr([self.metal1[net, s, t].Not(), self.metal1[other, s2, t].Not()])
 
         # Metal2 over diffusion columns, M2.b between nets in one column
         self.metal2_band = {(n, s, t): model.NewBoolVar(f"m2_{n}_{s}_{t}")
@@ -278,10 +288,10 @@ class CellModel:
 
         # pins: vertical pins on a Metal2 track beside a column, and access points
         self.vertical, self.access = {}, {}
-        offset = pin_offset(self.xs[1] - self.xs[0])
+        offsets = [pin_offset(room) for room in self.room]
         for net in self.ports:
             for s in range(slots):
-                near = [x for x in self.metal2 if abs(x - self.xs[s]) <= offset + 1e-9]
+                near = [x for x in self.metal2 if abs(x - self.xs[s]) <= offsets[s] + 1e-9]
                 if not near:
                     continue
                 for t in range(len(self.tracks) - 1):
@@ -313,7 +323,7 @@ class CellModel:
                             model.AddImplication(horizontal, self.cover[net, s])
                         ways.append(horizontal)
                     for s in range(slots):
-                        if abs(self.xs[s] - xm) <= offset + 1e-9:
+                        if abs(self.xs[s] - xm) <= offsets[s] + 1e-9:
                             ways += [self.vertical[net, s, t2] for t2 in (t - 1, t) if (net, s, t2) in self.vertical]
                     if not ways:
                         continue
@@ -424,9 +434,9 @@ class CellModel:
             routing.add("Cont", net, xs[p] - CONTACT / 2, y - CONTACT / 2, xs[p] + CONTACT / 2, y + CONTACT / 2)
 
         # vertical pins
-        offset = pin_offset(xs[1] - xs[0])
         for (net, s, t), literal in self.vertical.items():
             if value(literal):
+                offset = pin_offset(self.room[s])
                 xm = min((x for x in self.metal2 if abs(x - xs[s]) <= offset + 1e-9), key=lambda x: abs(x - xs[s]))
                 routing.add("Metal1", net, xm - half, self.tracks[t] - VIA_REACH,
                             xm + half, self.tracks[t + 1] + VIA_REACH)
@@ -456,12 +466,21 @@ def solve(schematic, template, width_for, conflicts=CONFLICTS):
     break count, and a count whose model is proved INFEASIBLE passes on to the next.
     """
     for group in place.candidates(schematic):
-        model = CellModel(schematic, template, width_for, group, conflicts)
-        status, solver = model.solve()
-        if status == "OPTIMAL":
-            return model._extract(solver, status)
-        if status != "INFEASIBLE":
-            raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, not OPTIMAL, "
-                               f"after {solver.NumConflicts()} conflicts, so no layout is written")
+
+        # one model for each set of column positions
+        layouts = {}
+        for candidate in group:
+            layouts.setdefault(tuple(place.positions([kind for kind, _, _ in candidate.columns])), []).append(candidate)
+        best = None
+        for members in layouts.values():
+            model = CellModel(schematic, template, width_for, members, conflicts)
+            status, solver = model.solve()
+            if status not in ("OPTIMAL", "INFEASIBLE"):
+                raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, not OPTIMAL, "
+                                   f"after {solver.NumConflicts()} conflicts, so no layout is written")
+            if status == "OPTIMAL" and (best is None or solver.ObjectiveValue() < best[0]):
+                best = (solver.ObjectiveValue(), model._extract(solver, status))
+        if best:
+            return best[1]
     raise RoutingError(f"{schematic.cell}: no placement of any break count can be routed in "
                        f"{len(template.tracks)} channel tracks")
