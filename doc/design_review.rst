@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 1 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
+The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 2 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
-Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 1 runs every check of INV_8 and TAP. The drc, abutment, lvs, lef, original and rebuilt checks pass, and TAP's supply-current bench stands in for its logic. The pex and logic checks of INV_8 pass on its own RC netlist from ``make extract``, which signoff reads through its ``extracted`` key, because signoff's own RC extraction fails on a tapless well.
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 2 runs every check of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP. The drc, abutment, lvs, lef, original and rebuilt checks pass, and TAP's supply-current bench stands in for its logic. The pex and logic checks of the four logic cells pass at typ_1p20V_25C and slow_1p08V_125C on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key, because signoff's own RC extraction fails on a tapless well. The verdict is ``SIGNOFF OPEN``, with the routed, liberty and arcs checks listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,22 +18,22 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - At Wf 1.20 the channel holds three Metal1 tracks, and a gate pad blocks vertical Metal1 beside it (0.045 from a strap against M1.b 0.18). AOI21_4 in three mirrored legs needs five nets across one cut (A1, A2, B1, Y and the pull-up node), and NAND4_2 and AOI22_2 need five or six.
      - blocks use cases 1 and 3
      - The default Wf is 1.00, which gives four channel tracks. A second finger pattern groups the fingers of each transistor under a poly comb. Metal2 is used inside cells, vertical on source and drain columns and horizontal where Metal1 runs out, and every piece is OBS in the LEF.
-     - tests/test_template.py checks the four channel tracks at Wf 1.00, and the signoff run in CI runs DRC and LVS of INV_8 and TAP. The test that counts nets per cut against the tracks at each cell's Wf, for every cell of library/cells.toml, comes in step 2 with NAND2_4, AOI21_4 and OAI21_4. NAND4_2 and AOI22_2 join it in step 5.
+     - tests/test_template.py checks the four channel tracks at Wf 1.00. For every cell of library/cells.toml, test_nets_fit_the_tracks in tests/test_route.py checks that the nets crossing any cut are no more than the template's tracks at the cell's Wf. The signoff run in CI runs DRC and LVS of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP. NAND4_2 and AOI22_2 join them in step 5.
    * - DR-2
      - In the AOI21 pull-up the node between A1, A2 and B1 has odd degree, so every unbroken order ends on it and two mirrored legs share it, while a schematic of one line per leg keeps the legs apart. netgen counted 13 devices against 16 and reported "Netlists do not match", so the A1 and B1 swap fault could not turn a pass into a fail.
      - blocks use case 1
      - The schematic takes the kit's form, with one line per logical transistor, ng = Nf and one net per internal node. The layout joins every piece of each net.
-     - tests/test_schematic.py checks the kit's form, one line per logical transistor with ng = Nf (in part). The LVS of AOI21_4 and OAI21_4 at Nf 3 comes in step 2, and the A1 and B1 fault entry in step 3.
+     - tests/test_schematic.py checks the kit's form, one line per logical transistor with ng = Nf (in part). The signoff run in CI runs the LVS of AOI21_4 and OAI21_4 at Nf 3, and both pass. test_device_order_keeps_breaks_and_tracks in tests/test_route.py checks that the schematic's device lines, reversed, rotated or with alternate lines first, give the same breaks and tracks. The A1 and B1 fault entry comes in step 3.
    * - DR-3
      - Pads of a split column on 2.10 and 2.52 are 0.30 tall, so they lie 0.12 apart against Gat.b 0.18, which the kit's DRC flags. TIEHL is one split column and DFRQ_2 needs several.
      - blocks use case 3
      - The pads of a split column lie at least two tracks apart (1.68 and 2.52), which needs Wf of 1.16 or less.
-     - DRC of TIEHL in step 5 and of DFRQ_2 in step 8. The drawer of step 1 refuses a split column.
+     - DRC of TIEHL in step 5 and of DFRQ_2 in step 8. Until then the placer and the drawer refuse a split column with a message.
    * - DR-4
      - At a gate pitch of 0.31 a pad edge lies 0.095 from the neighbouring poly line in the channel, against Gat.b 0.18. The width objective would choose 0.31 inside the clocked inverters of DFRQ_2.
      - blocks use case 3
      - Gates with no contact between them are placed 0.48 apart when both pads lie on one track and 0.435 apart when the pads lie on different tracks.
-     - DRC of the series stacks of NAND4_2 in step 5 and of DFRQ_2 in step 8.
+     - In this release a contacted diffusion column lies between every two gates, and the signoff run in CI runs DRC of the series stacks of NAND2_4, AOI21_4 and OAI21_4 at that pitch. The placement model holds the Gat.b spacing as one of its named column spacings, and test_dropping_cnt_f_moves_the_columns in tests/test_route.py checks that the column positions come from those spacings (without Cnt.f the gate-to-contact distance falls below 0.11). DRC of the series stacks of NAND4_2 in step 5 and of DFRQ_2 in step 8.
    * - DR-5
      - A cell at a row end failed NW.c and pSD.c. Its PMOS Activ lay 0.105 from the side edge where NWell and pSD stopped, against 0.31 and 0.18, and OpenROAD's tapcell put no TAP at the row ends.
      - blocks the routed block's DRC
@@ -48,7 +48,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - A via-1 on every contact row of a strap breaks V1.b, because contacts at a pitch of 0.34 leave 0.15 between vias of 0.19, against 0.22. A strap 0.16 wide cannot enclose a via (V1.c).
      - degrades use case 5
      - Via-1 is placed at a pitch of 0.41 or more, the strap is widened to 0.21 where a via lands, and the contacts are the same in both strap modes.
-     - The via-1 pitch 0.41 and the strap width 0.21 are set in amplegate/template.py (``VIA_PITCH``, ``VIA_STRAP_WIDTH``). The Metal1 plus Metal2 variant of each cell and its DRC come with the metal stack study in step 11. Until then the generator refuses ``--strap m1m2``.
+     - The via-1 pitch 0.41 and the strap width 0.21 are set in amplegate/template.py (``VIA_PITCH``, ``VIA_STRAP_WIDTH``). The router widens a strap to 0.21 where a Metal2 jumper or bridge lands its via-1, and the signoff run in CI runs DRC of INV_8, NAND2_4, AOI21_4 and OAI21_4 with those vias. The Metal1 plus Metal2 variant of each cell and its DRC come with the metal stack study in step 11. Until then the generator refuses ``--strap m1m2``.
    * - DR-8
      - At Wf 0.30 the only drain contact lies 0.13 from the VSS rail edge, against M1.b 0.18.
      - degrades a result
@@ -98,12 +98,12 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - A gate's own pad takes a channel track at its column. With mirrored legs every order of AOI21_4, OAI21_4, NAND4_2 and AOI22_2 has a column that four nets must pass, and a flip-flop of the kit's topology has at least seven nets across some gap.
      - blocks use cases 1 and 3
      - The model limits the nets that pass each column to the tracks left there. DFRQ_2 takes a narrow Wf (0.60 gives six tracks) with horizontal Metal2 where needed.
-     - The nets-per-cut test of DR-1, counted per column, comes in step 2. DFRQ_2 at its own Wf comes in step 8.
+     - test_nets_fit_the_tracks of DR-1 also counts the tracks needed beside each gate pad (the pad's own and one for every other net passing its column) against the tracks at the cell's Wf. The model takes the cut density as a lower bound on its tracks, and the router reports it. DFRQ_2 at its own Wf, with horizontal Metal2, comes in step 8.
    * - DR-18
      - CP-SAT with one worker on a 16-column flip-flop stayed FEASIBLE after 120 to 300 s (breaks alone reached OPTIMAL in 16.9 s, a 9-column latch in 2.3 s), so a build that demands OPTIMAL would fail.
      - blocks use case 3
      - Placement runs stage by stage in the order of the topology, and each stage must be OPTIMAL on its own. The cut-density lower bound is stated to the router.
-     - A build-time test per cell comes with the CP-SAT placer in step 2, the OPTIMAL status test in step 3, and the stage-by-stage placement of DFRQ_2 in step 8.
+     - test_every_cell_solves_to_optimal in tests/test_route.py solves every cell of library/cells.toml and requires OPTIMAL within the default conflict limit. test_small_conflict_limit_leaves_no_layout solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming the cell and the status and writes no GDS or LEF. test_empty_network_is_refused and test_garbled_network_is_refused check that a network the placer cannot read stops with a message. The enumeration check against CP-SAT comes in step 3, and the stage-by-stage placement of DFRQ_2 in step 8.
    * - DR-19
      - A window of a factor 1.33 on the C V\ :sup:`2` check fails correct multi-stage cells even with junction and overlap terms (sg13g2_buf_8 1.45 to 1.53, sg13g2_dfrbpq_1 1.64), because clock nets switch twice per output transition.
      - blocks use case 4
@@ -128,7 +128,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
 Second review of the plan
 -------------------------
 
-A second reading of the architecture and the statement of work found four more cases, with nothing simulated. Each was checked with the shortest run that shows it, on the kit's own cells because the project's cells of those parts are not built yet. ``make review`` runs the decks in benches/review/ on the kit's transistor netlists at typ_1p20V_25C (mos_tt, 1.20 V, 25 C), and the figures below are from its run of 2026-12-22. Each case is a row of signoff/pending, which states the rule that the part takes when it is built.
+A second reading of the architecture and the statement of work found four more cases, with nothing simulated. Each was checked with the shortest run that shows it, on the kit's own cells because the parts of the project that they concern are not built yet. ``make review`` runs the decks in benches/review/ on the kit's transistor netlists at typ_1p20V_25C (mos_tt, 1.20 V, 25 C), and the figures below are from its run of 2026-12-22. Each case is a row of signoff/pending, which states the rule that the part takes when it is built.
 
 .. list-table::
    :header-rows: 1

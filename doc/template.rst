@@ -81,22 +81,24 @@ The numbers below are those that the generator draws. Rule names are those of th
      - each layer keeps half its spacing rule from the edge: Activ 0.105, GatPoly 0.09, Metal1 0.09, Metal2 0.105
      - Act.b, Gat.b, M1.b, M2.b
    * - Metal2 in a cell
-     - vertical over source and drain columns to join NMOS and PMOS straps, horizontal only where the channel tracks are used up, every piece OBS in the LEF
-     - M2.a, M2.b
+     - vertical only, as jumpers from a strap to a channel track and as bridges between the NMOS and PMOS straps of one column. A piece lies on a Metal2 track where the strap's Via1 can move there within 0.145 of its column, and over the column otherwise. Every piece is OBS in the LEF.
+     - M1.b, M2.a, M2.b
    * - Via1 on a strap
      - pitch 0.41 or more, the strap widened to 0.21 where a via lands, the same contact rows with and without Metal2 straps
      - V1.b, V1.c
    * - Pins
-     - Metal1, each with at least two Via1 access points on a Metal1 track and a Metal2 track. An access point needs 0.145 of Metal1 either side of the Metal2 track. The Metal2 stub and the Via2 landing must be clear of the cell's own Metal2.
-     - V1.c1
+     - Metal1, each with at least two Via1 access points on a Metal1 track and a Metal2 track, along the net's channel track or on a vertical pin. An access point needs 0.145 of Metal1 either side of the Metal2 track, and its Metal2 stub and Via2 landing (0.20 x 0.29) keep M2.b from the cell's own Metal2. A vertical pin is Metal1 0.21 wide on a Metal2 track within 0.08 of a column and spans two channel tracks. Each pin carries one name.
+     - V1.c1, M2.b
    * - TAP cell
-     - 0.96 wide, NWell tie to VDD and substrate tie to VSS, both inside the row, the NWell tie at least 0.12 from the side edges
-     - NW.e, NW.f, pSD.c1, pSD.d1
+     - 0.96 wide, NWell tie to VDD and substrate tie to VSS, both inside the row, the NWell tie at least 0.12 from the side edges and no higher than y = 4.70
+     - NW.e, NW.f, pSD.a, pSD.c1, pSD.d1
    * - Tap spacing
      - every Activ lies within 20 of a tie of its own well, with a TAP at both ends of each row and at a spacing that keeps every point within 20 of a TAP in its own row
      - LU.a, LU.b
 
-Metal2 inside cells comes with the CP-SAT router, and Via1 on straps with the Metal1 plus Metal2 strap option. In this release the generator refuses ``--strap m1m2`` and the drawer refuses a split column.
+The CP-SAT router draws the Metal2 inside a cell, and a strap carries a Via1 only where a jumper or a bridge starts. Vias along the whole strap come with the Metal1 plus Metal2 strap option, which the generator refuses in this release (``--strap m1m2``). A split column is refused by the placer and by the drawer.
+
+The name of a pin is placed on one pin box, at its first access point, and the other shapes of the pin carry none. Magic made no port of a net that was named on two overlapping pin boxes.
 
 Numbers at three finger widths
 ------------------------------
@@ -167,7 +169,7 @@ Every transistor of a cell has the same NMOS finger width Wf, and each PMOS fing
 
 The lower limit comes from the NMOS drain contact. A strap that is not on the VSS rail must end 0.18 (M1.b) from the rail edge at 0.24, and with its end cap of 0.05 (M1.c1) the lowest drain contact starts at 0.47. A contact of 0.16 with an Activ enclosure of 0.07 (Cnt.c) then needs the NMOS Activ to reach 0.70, which is Wf 0.40.
 
-The upper limit of 1.20 was set where the channel keeps three Metal1 tracks. That count holds for a minimum-width wire of 0.16 on 1.68, which just keeps 0.18 from NMOS straps that stop at 1.42. The template draws channel wires 0.21 wide so that a Via1 can land on them, and with that wire the channel holds three tracks only up to Wf 1.15 and two (2.10 and 2.52) from 1.155 to 1.20. The three-track case at Wf 1.20 is an expected failure in tests/test_template.py, and INV at Wf 1.20 is a listed miss in signoff/pending.
+The upper limit of 1.20 was set where the channel keeps three Metal1 tracks. That count holds for a minimum-width wire of 0.16 on 1.68, which just keeps 0.18 from NMOS straps that stop at 1.42. The template draws channel wires 0.21 wide so that a Via1 can land on them, and with that wire the channel holds three tracks only up to Wf 1.15 and two (2.10 and 2.52) from 1.155 to 1.20. The three-track case at Wf 1.20 is an expected failure in tests/test_template.py.
 
 .. list-table:: Channel tracks of the drawn 0.21 wire
    :header-rows: 1
@@ -195,7 +197,7 @@ The upper limit of 1.20 was set where the channel keeps three Metal1 tracks. Tha
      - 2.10, 2.52
      - 2
 
-The router of this release joins one transistor pair (INV). Its output takes the highest channel track, and its gate pin takes a pad track and the track above it, clear of the NMOS straps and below the output track. A sweep of INV_8 over the range on the 5 nm grid built every Wf from 0.40 to 1.075 and was refused at every Wf from 1.08 to 1.20, so you must keep an INV at Wf 1.075 or less.
+An inverter needs two tracks, one for its output and one for its gate pin. tests/test_views.py lays out INV_8 at Wf 0.40, 0.74, 1.10 and 1.20 and INV_2 at Wf 1.00. INV_1 at Wf 1.00 is a listed miss, because its single finger leaves three columns, which are too few for two access points on both pins.
 
 Finger count
 ------------
@@ -222,11 +224,114 @@ Drive X gives every transistor of a stage a total width of at least X kit unit i
      - 4.50
      - NAND2_4, AOI21_4, OAI21_4
 
+Placement and routing
+---------------------
+
+The placer and router solve a one-stage cell as one CP-SAT model of OR-Tools, so the placement and the routing are chosen together. The cell is a row of slots at a pitch of 0.255, in which diffusion columns and gate columns alternate, and a diffusion break takes a gap slot of its own. Each slot lies at the smallest x that the spacings below allow from the slots one and two before it, and the first diffusion column lies 0.255 from the left edge. The cell width is that extent rounded up to whole sites. The drawer puts every column where these spacings leave it, so removing one of them moves the drawn columns.
+
+.. list-table:: Column spacings
+   :header-rows: 1
+   :widths: 14 26 12 12 36
+
+   * - Name
+     - Between
+     - Slots apart
+     - Value (um)
+     - Made up of
+   * - Cnt.f
+     - diffusion and gate
+     - 1
+     - 0.255
+     - half the gate (0.065), Cnt.f and half the contact
+   * - Act.b
+     - diffusion and gap
+     - 1
+     - 0.255
+     - half the sum of a contact, twice Cnt.c and Act.b
+   * - Cnt.b
+     - two diffusion columns
+     - 2
+     - 0.34
+     - a contact and Cnt.b
+   * - M1.b
+     - two diffusion columns
+     - 2
+     - 0.34
+     - a strap and M1.b
+   * - Gat.b
+     - two gates
+     - 2
+     - 0.395
+     - half the gate, Gat.b and half a gate pad
+   * - overlap
+     - diffusion and gate
+     - 1
+     - 0.145
+     - half the gate and half the contact
+   * - overlap
+     - diffusion and gap
+     - 1
+     - 0.08
+     - half the contact
+
+The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then the wire length and the number of Metal2 pieces.
+
+Every pin and every net of two or more pieces is routed on one trunk, which lies on one channel track and spans an interval of slots. A diffusion piece reaches its trunk in one of three ways:
+
+* a Metal1 stub from its strap,
+* a Metal2 jumper, with a Via1 on the strap, vertical Metal2 and a Via1 that lands on the trunk,
+* a Metal2 bridge that joins the NMOS and PMOS straps of its column.
+
+Each poly comb has one gate pad, on the track of its trunk, at one of its gates or between two of them. Two slots less than 0.47 apart (twice the 0.145 that a wire reaches past its last column, and M1.b) must not carry different nets on one track, which at the pitch of 0.255 means neighbouring slots. The Metal2 of two nets in one column is kept one track band apart (M2.b). A jumper or bridge that lies on a Metal2 routing track blocks one track of the block router instead of two. The limit on moving its Via1 keeps the via's 0.21 Metal1 at M1.b from the next strap.
+
+The model takes the cut density as a lower bound on the tracks, and the router reports it. The cut density is the largest number of nets crossing a cut between two columns, where a gate pad counts the nets passing its column plus its own track.
+
+The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written.
+
+.. list-table:: Placements in the library build of step 2
+   :header-rows: 1
+   :widths: 16 14 18 12 12 14
+
+   * - Cell
+     - Pattern
+     - Inputs, left to right
+     - Breaks
+     - Tracks
+     - Build (s)
+   * - INV_8
+     - grouped
+     - A
+     - 0
+     - 2
+     - 0.06
+   * - NAND2_4
+     - grouped
+     - B A
+     - 0
+     - 3
+     - 0.11
+   * - AOI21_4
+     - grouped
+     - A2 A1 B1
+     - 0
+     - 4
+     - 0.35
+   * - OAI21_4
+     - grouped
+     - A2 A1 B1
+     - 2
+     - 4
+     - 2.73
+
+OAI21_4 takes two diffusion breaks because no break-free placement gives every pin two access points in four tracks. With the pin rule removed, the break-free model routes it in four tracks.
+
+Horizontal Metal2 is not in the model yet, so the tracks counted are Metal1 channel tracks only. In this release the placer refuses multi-stage cells (BUF_8, DFRQ_2) and split columns (TIEHL) with a message.
+
 TAP cell
 --------
 
 TAP is 0.96 wide (two sites) and is drawn at the default Wf of 1.00. Its LEF class is CORE WELLTAP, and signoff takes it as both the tap and the end cap.
 
-The NWell tie is N+ Activ 0.30 wide, centred at x = 0.48 over the PMOS band (y = 3.22 to 4.72), so it lies 0.33 from each side edge. The pSD band is cut away around it with 0.03 of clearance (pSD.d1), from y = 3.19 up to the top edge. The substrate tie is P+ Activ of the same width over the NMOS band (y = 0.30 to 1.30), in its own pSD with 0.03 of enclosure (pSD.c1). Both ties carry the contact rows of a rail column and are tied to their rails by Metal1 straps, the NWell tie to VDD and the substrate tie to VSS.
+The NWell tie is N+ Activ 0.30 wide, centred at x = 0.48 from y = 3.22 to 4.70, so it lies 0.33 from each side edge. The pSD band is cut away around it with 0.03 of clearance (pSD.d1), from y = 3.19 to 4.73. The tie stops 0.34 below the row edge (pSD.a and pSD.d1), so the pSD above the cut is 0.31 wide on its own, whatever the TAP of the flipped row draws beside it. When the cut ran to the row edge, the abutment check of signoff found a pSD sliver 0.12 wide (pSD.a) where a TAP met a TAP of the flipped row at an offset of 0.48. The substrate tie is P+ Activ of the same width over the NMOS band (y = 0.30 to 1.30), in its own pSD with 0.03 of enclosure (pSD.c1). Both ties carry the contact rows of a rail column and are tied to their rails by Metal1 straps, the NWell tie to VDD and the substrate tie to VSS.
 
 You must place a TAP at both ends of every row and often enough that every point of the row lies within 20 um of a TAP in that row (LU.a, LU.b).

@@ -9,9 +9,12 @@ Every transistor of a cell keeps one finger width Wf, and drive is set only by t
 | Cell | Function | Drive | Wf (um) | Nf | Size (um) | Area (um2) | Kit counterpart | Kit area (um2) |
 |---|---|---|---|---|---|---|---|---|
 | INV_8 | Y = !A | 8 | 1.00 | 6 | 3.84 x 5.04 | 19.35 | sg13g2_inv_8 | 18.14 |
+| NAND2_4 | Y = !(A & B) | 4 | 1.00 | 3 | 3.84 x 5.04 | 19.35 | sg13g2_nand2_2 | 10.89 |
+| AOI21_4 | Y = !((A1 & A2) \| B1) | 4 | 1.00 | 3 | 5.28 x 5.04 | 26.61 | sg13g2_a21oi_2 | 14.52 |
+| OAI21_4 | Y = !((A1 \| A2) & B1) | 4 | 1.00 | 3 | 6.24 x 5.04 | 31.45 | sg13g2_o21ai_1 | 9.07 |
 | TAP | well and substrate ties, row end cap | | 1.00 | | 0.96 x 5.04 | 4.84 | none | |
 
-The areas are those that `signoff run signoff/amplegate.toml` reports (INV_8.area_um2 = 19.354, TAP.area_um2 = 4.8384). Kit areas are from the kit's typical Liberty. The cells are tapless, so you must place a TAP at both ends of every row and close enough that every transistor lies within 20 um of a TAP in its own row.
+The areas are those that the signoff run of step 2 (`signoff run signoff/amplegate.toml`) reports (INV_8.area_um2 = 19.354, NAND2_4.area_um2 = 19.354, AOI21_4.area_um2 = 26.611, OAI21_4.area_um2 = 31.45, TAP.area_um2 = 4.8384). Kit areas are from the kit's typical Liberty. The cells are tapless, so you must place a TAP at both ends of every row and close enough that every transistor lies within 20 um of a TAP in its own row.
 
 ## Tools you need
 
@@ -33,6 +36,8 @@ Build one cell from a function string:
     amplegate build INV --drive 8 --wf 1.00
 
 The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value.
+
+The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. In this release BUF and DFRQ (more than one stage) and TIE (a split column) stop with a message. The model and its settings are described in doc/template.rst.
 
 Build the library:
 
