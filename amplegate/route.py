@@ -22,9 +22,6 @@ VIA_REACH = VIA / 2 + rule("V1.c1")
 # Wire ends reach past the last column far enough to enclose a Via1 there
 WIRE_END = VIA_REACH
 
-# Widest Metal1 half-width at a column (gate pad with its end caps)
-PAD_HALF = CONTACT / 2 + rule("M1.c1")
-
 # Metal2 of an access point: the Via1 and Via2 landing with its end cap
 ACCESS_HALF_X = METAL2_WIDTH / 2
 ACCESS_HALF_Y = VIA / 2 + rule("M2.c1")
@@ -55,12 +52,6 @@ class Routing:
 
     def add(self, layer, net, x0, y0, x1, y1):
         self.shapes.append(Shape(layer, net, (snap(x0), snap(y0), snap(x1), snap(y1))))
-
-
-def access_points(box, tracks):
-    """Metal2 tracks on which a Via1 can land on a horizontal Metal1 box."""
-    x0, _, x1, _ = box
-    return [x for x in tracks if x - VIA_REACH >= x0 - 1e-9 and x + VIA_REACH <= x1 + 1e-9]
 
 
 def jog(room):
@@ -123,8 +114,13 @@ class CellModel:
         return literal
 
     def _build(self):
-        model, slots, tracks = self.model, self.slots, range(len(self.tracks))
-        diffusion = [s for s in range(slots) if any(c.columns[s][0] == "diffusion" for c in self.candidates)]
+        self.diffusion = [s for s in range(self.slots)
+                          if any(c.columns[s][0] == "diffusion" for c in self.candidates)]
+        for part in (self._placement, self._trunks, self._grids, self._pieces, self._pads, self._pins, self._objective):
+            part(self.model, self.slots, range(len(self.tracks)), self.diffusion)
+
+    def _placement(self, model, slots, tracks, diffusion):
+        """Candidate choice, the contents of every column, and the nets to route."""
 
         # placement choice
         self.choose = [model.NewBoolVar(f"candidate{c}") for c in range(len(self.candidates))]
@@ -147,8 +143,6 @@ class CellModel:
         for port in self.ports:
             if port not in counts:
                 raise RoutingError(f"{self.cell}: port {port} reaches no transistor")
-        if any(net not in counts for net in self.nets):
-            raise RoutingError(f"{self.cell}: a net has no pieces")
 
         # routed nets: ports and nets of two or more pieces
         self.used = {}
@@ -160,6 +154,9 @@ class CellModel:
                 single = [c for size, members in counts[net].items() if size <= 1 for c in members]
                 model.Add(used == 1 - sum(self.choose[c] for c in single))
             self.used[net] = used
+
+    def _trunks(self, model, slots, tracks, diffusion):
+        """One trunk track and one interval of slots for every routed net."""
 
         # one trunk track each
         self.trunk = {(n, t): model.NewBoolVar(f"trunk_{n}_{t}") for n in self.nets for t in tracks}
@@ -186,6 +183,9 @@ class CellModel:
                 model.AddImplication(cover, self.used[net])
                 self.cover[net, s] = cover
             model.Add(sum(self.cover[net, s] for s in range(slots)) >= 1).OnlyEnforceIf(self.used[net])
+
+    def _grids(self, model, slots, tracks, diffusion):
+        """Metal1 cells of the channel and Metal2 bands of the diffusion columns."""
 
         # Metal1 grid: one net a cell, and M1.b between neighbouring columns
         self.metal1 = {(n, s, t): model.NewBoolVar(f"m1_{n}_{s}_{t}")
@@ -231,6 +231,9 @@ class CellModel:
                                     model.AddBoolOr([self.metal2_band[net, s, t].Not(),
                                                      self.metal2_band[other, s2, t2].Not()])
 
+    def _pieces(self, model, slots, tracks, diffusion):
+        """Diffusion pieces: Metal1 stub, Metal2 jumper or Metal2 bridge to the other side."""
+
         # diffusion pieces: Metal1 stub, Metal2 stub or Metal2 bridge to the other side
         self.stub, self.jumper, self.bridge = {}, {}, {}
         for (net, side, s), present in self.side.items():
@@ -275,6 +278,9 @@ class CellModel:
                 ways.append(self.bridge[net, s])
             model.AddBoolOr([present.Not(), self.used[net].Not()] + ways)
 
+    def _pads(self, model, slots, tracks, diffusion):
+        """Comb pads on the trunk track, at a gate or between two gates of the comb."""
+
         # comb pads on the trunk track, at a gate or between two gates of the comb
         self.pad = {}
         for (net, first, last), present in self.comb.items():
@@ -285,6 +291,9 @@ class CellModel:
                 self.pad[net, first, last, p] = literal
                 choices.append(literal)
             model.Add(sum(choices) == present)
+
+    def _pins(self, model, slots, tracks, diffusion):
+        """Vertical pins on a Metal2 track beside a column, and access points."""
 
         # pins: vertical pins on a Metal2 track beside a column, and access points
         self.vertical, self.access = {}, {}
@@ -340,6 +349,9 @@ class CellModel:
                 raise RoutingError(f"{self.cell}: pin {net} has fewer than two possible access points")
             model.Add(sum(points) >= 2)
 
+
+    def _objective(self, model, slots, tracks, diffusion):
+        """Tracks in use, the cut-density bound, and the objective."""
 
         # tracks in use, with the cut density as a lower bound
         self.in_use = [model.NewBoolVar(f"track_{t}") for t in tracks]

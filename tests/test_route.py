@@ -186,3 +186,20 @@ def test_dropping_cnt_f_moves_the_columns():
 def test_break_keeps_act_b():
     xs = place.positions(["diffusion", "gap", "diffusion"])
     assert xs[2] - xs[0] - CONTACT - 2 * rule("Cnt.c") == pytest.approx(rule("Act.b"))
+
+
+# breaks against hand counts
+def test_shared_ends_give_no_break():
+    # NAND2 pull-down Y-A-n1-B-VSS as two single fingers, pull-up A and B each from Y to VDD
+    columns, breaks = place._columns([("A", ("Y", "n1"), ("Y", "VDD")), ("B", ("n1", "VSS"), ("VDD", "Y"))])
+    assert breaks == 0
+    assert [kind for kind, _, _ in columns] == ["diffusion", "gate", "diffusion", "gate", "diffusion"]
+
+
+@pytest.mark.parametrize("flipped, breaks", [(False, 1), (True, 0)])
+def test_unshared_end_breaks_the_diffusion(flipped, breaks):
+    # B's PMOS with its drain on the left meets A's PMOS drain; with its source there the ends differ
+    b_pmos = ("Y", "VDD") if flipped else ("VDD", "Y")
+    columns, counted = place._columns([("A", ("Y", "n1"), ("VDD", "Y")), ("B", ("n1", "VSS"), b_pmos)])
+    assert counted == breaks
+    assert [kind for kind, _, _ in columns].count("gap") == breaks
