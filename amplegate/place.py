@@ -47,10 +47,6 @@ class Slot:
     pmos: str = None
     x: float = 0.0
 
-    @property
-    def gate(self):
-        return self.nmos if self.kind == "gate" else None
-
 
 @dataclass(frozen=True)
 class Pair:
@@ -68,9 +64,6 @@ class Candidate:
     flips: tuple
     columns: tuple
     breaks: int
-
-    def combs(self):
-        return combs(self.columns)
 
     def pieces(self):
         return pieces(self.columns)

@@ -234,7 +234,7 @@ class CellModel:
     def _pieces(self, model, slots, tracks, diffusion):
         """Diffusion pieces: Metal1 stub, Metal2 jumper or Metal2 bridge to the other side."""
 
-        # diffusion pieces: Metal1 stub, Metal2 stub or Metal2 bridge to the other side
+        # stubs and jumpers to the trunk
         self.stub, self.jumper, self.bridge = {}, {}, {}
         for (net, side, s), present in self.side.items():
             used = self.used[net]
@@ -261,6 +261,8 @@ class CellModel:
                 for literal in reach:
                     model.AddBoolOr([stub.Not(), literal.Not(), self.metal1[net, s, t2]])
                     model.AddBoolOr([jumper.Not(), literal.Not(), self.metal2_band[net, s, t2]])
+
+        # bridges between the two sides of a column
         for (net, side, s), present in self.side.items():
             if side != "n" or (net, "p", s) not in self.side:
                 continue
@@ -272,6 +274,8 @@ class CellModel:
                              self.stub[net, "p", s], self.jumper[net, "p", s]])
             for t in tracks:
                 model.AddImplication(bridge, self.metal2_band[net, s, t])
+
+        # every piece of a routed net reaches it
         for (net, side, s), present in self.side.items():
             ways = [self.stub[net, side, s], self.jumper[net, side, s]]
             if (net, s) in self.bridge:
@@ -280,8 +284,6 @@ class CellModel:
 
     def _pads(self, model, slots, tracks, diffusion):
         """Comb pads on the trunk track, at a gate or between two gates of the comb."""
-
-        # comb pads on the trunk track, at a gate or between two gates of the comb
         self.pad = {}
         for (net, first, last), present in self.comb.items():
             choices = []
@@ -295,7 +297,7 @@ class CellModel:
     def _pins(self, model, slots, tracks, diffusion):
         """Vertical pins on a Metal2 track beside a column, and access points."""
 
-        # pins: vertical pins on a Metal2 track beside a column, and access points
+        # vertical pins
         self.vertical, self.access = {}, {}
         offsets = [pin_offset(room) for room in self.room]
         for net in self.ports:
@@ -316,6 +318,8 @@ class CellModel:
                                 for other in self.nets:
                                     if other != net:
                                         model.AddBoolOr([literal.Not(), self.metal1[other, s2, t2].Not()])
+
+            # access points along the trunk or on a vertical pin, clear of the cell's Metal2
             for m, xm in enumerate(self.metal2):
                 reach = [s for s in range(slots)
                          if self.xs[s] - WIRE_END < xm + VIA_REACH and self.xs[s] + WIRE_END > xm - VIA_REACH]
@@ -348,7 +352,6 @@ class CellModel:
             if len(points) < 2:
                 raise RoutingError(f"{self.cell}: pin {net} has fewer than two possible access points")
             model.Add(sum(points) >= 2)
-
 
     def _objective(self, model, slots, tracks, diffusion):
         """Tracks in use, the cut-density bound, and the objective."""
