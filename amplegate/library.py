@@ -104,6 +104,7 @@ class Built:
     tracks: int = 0
     breaks: int = 0
     conflicts: int = 0
+    density: int = 0
 
     @property
     def area(self):
@@ -120,7 +121,7 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
         netlist = schematic.empty(entry.name)
         drawing = draw.draw_tap(entry.name, template)
         model = verilog.empty_text(entry.name)
-        tracks = breaks = conflicts = 0
+        tracks = breaks = conflicts = density = 0
         options = {"subclass": "WELLTAP"}
     else:
         function = parse(entry.function)
@@ -129,7 +130,7 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
         width = template.width_for(placement.extent())
         drawing = draw.draw_cell(placement, routing, template, width)
         model = verilog.model_text(entry.name, function)
-        tracks, breaks, conflicts = routing.tracks, placement.breaks, routing.conflicts
+        tracks, breaks, conflicts, density = routing.tracks, placement.breaks, routing.conflicts, routing.density
         options = {}
 
     # views
@@ -141,7 +142,8 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
     Path(gds_folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(Path(gds_folder) / f"{entry.name}.gds"))
     lef.write(views / "lef" / f"{entry.name}.lef", layout.top_cell(), netlist, drawing.width, **options)
-    return Built(entry.name, drawing.width, drawing.height, time.perf_counter() - start, tracks, breaks, conflicts)
+    return Built(entry.name, drawing.width, drawing.height, time.perf_counter() - start, tracks, breaks, conflicts,
+                 density)
 
 
 def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
@@ -153,7 +155,8 @@ def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
         print(f"building {entry.name}", flush=True)
         built = build(entry, gds_folder, views)
         print(f"  {entry.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, "
-              f"{built.breaks} breaks, {built.tracks} tracks, {built.conflicts} conflicts, {built.seconds:.2f} s",
+              f"{built.breaks} breaks, {built.tracks} tracks over a cut density of {built.density}, "
+              f"{built.conflicts} conflicts, {built.seconds:.2f} s",
               flush=True)
         results.append(built)
     return results

@@ -497,5 +497,5 @@ def solve(schematic, template, width_for, conflicts=CONFLICTS):
                 best = (solver.ObjectiveValue(), model._extract(solver, status))
         if best:
             return best[1]
-    raise RoutingError(f"{schematic.cell}: no placement of any break count can be routed in "
-                       f"{len(template.tracks)} channel tracks")
+    raise RoutingError(f"{schematic.cell}: every placement and routing model ended INFEASIBLE, so no placement "
+                       f"of any break count can be routed in {len(template.tracks)} channel tracks")
