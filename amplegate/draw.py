@@ -134,10 +134,10 @@ def draw_cell(placement, routing, template, width):
     # Name each net once, on one pin box, at its first access point.  Magic makes no
     # port of a net named twice or of overlapping pin boxes.
     for net, boxes in routing.pins.items():
-        x, y = (routing.access.get(net) or [((boxes[0][0] + boxes[0][2]) / 2, (boxes[0][1] + boxes[0][3]) / 2)])[0]
-        box = next((b for b in boxes if b[0] <= x <= b[2] and b[1] <= y <= b[3]), None)
+        x, y = (routing.access.get(net) or [(None, None)])[0]
+        box = next((b for b in boxes if x is not None and b[0] <= x <= b[2] and b[1] <= y <= b[3]), None)
         if box is None:
-            raise DrawingError(f"{placement.cell}: the first access point of pin {net} lies on none of its pin boxes")
+            raise DrawingError(f"{placement.cell}: pin {net} has no access point on its pin boxes")
         drawing.label(net, box, at=(x, y))
     return drawing
 

@@ -121,7 +121,7 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
         netlist = schematic.empty(entry.name)
         drawing = draw.draw_tap(entry.name, template)
         model = verilog.empty_text(entry.name)
-        tracks = breaks = conflicts = density = 0
+        routing = route.Routing()
         options = {"subclass": "WELLTAP"}
     else:
         function = parse(entry.function)
@@ -130,7 +130,6 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
         width = template.width_for(placement.extent())
         drawing = draw.draw_cell(placement, routing, template, width)
         model = verilog.model_text(entry.name, function)
-        tracks, breaks, conflicts, density = routing.tracks, placement.breaks, routing.conflicts, routing.density
         options = {}
 
     # views
@@ -142,8 +141,8 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
     Path(gds_folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(Path(gds_folder) / f"{entry.name}.gds"))
     lef.write(views / "lef" / f"{entry.name}.lef", layout.top_cell(), netlist, drawing.width, **options)
-    return Built(entry.name, drawing.width, drawing.height, time.perf_counter() - start, tracks, breaks, conflicts,
-                 density)
+    return Built(entry.name, drawing.width, drawing.height, time.perf_counter() - start, tracks=routing.tracks,
+                 breaks=routing.breaks, conflicts=routing.conflicts, density=routing.density)
 
 
 def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):

@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from . import place
-from .place import PlacementError
 from .rules import GATE_LENGTH, rule, snap
 from .template import CONTACT, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_STRAP_WIDTH
 
@@ -73,7 +72,7 @@ def neighbours(xs):
 class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
-    def __init__(self, schematic, template, width_for, candidates, conflicts=CONFLICTS):
+    def __init__(self, schematic, template, width_for, candidates, xs, conflicts=CONFLICTS):
         self.cell = schematic.cell
         self.schematic = schematic
         self.template = template
@@ -83,10 +82,7 @@ class CellModel:
             raise RoutingError(f"{self.cell}: the channel at Wf {template.wf:g} holds no track")
 
         # columns common to every candidate
-        layouts = {tuple(place.positions([kind for kind, _, _ in c.columns])) for c in self.candidates}
-        if len(layouts) != 1:
-            raise PlacementError(f"{self.cell}: the candidates of one model put their columns at different x")
-        self.xs = list(layouts.pop())
+        self.xs = list(xs)
         self.slots = len(self.xs)
         self.widths = [width_for(snap(self.xs[-1] + place.EDGE)) for _ in self.candidates]
         self.width = self.widths[0]
@@ -487,8 +483,8 @@ def solve(schematic, template, width_for, conflicts=CONFLICTS):
         for candidate in group:
             layouts.setdefault(tuple(place.positions([kind for kind, _, _ in candidate.columns])), []).append(candidate)
         best = None
-        for members in layouts.values():
-            model = CellModel(schematic, template, width_for, members, conflicts)
+        for xs, members in layouts.items():
+            model = CellModel(schematic, template, width_for, members, xs, conflicts)
             status, solver = model.solve()
             if status not in ("OPTIMAL", "INFEASIBLE"):
                 raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, not OPTIMAL, "
