@@ -103,6 +103,7 @@ class Built:
     seconds: float
     tracks: int = 0
     breaks: int = 0
+    spread: int = 0
     conflicts: int = 0
     density: int = 0
 
@@ -116,6 +117,11 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
     start = time.perf_counter()
     template = Template(entry.wf)
     views = Path(views)
+
+    # no earlier layout or view outlives a failed build
+    for path in (Path(gds_folder) / f"{entry.name}.gds", views / "cdl" / f"{entry.name}.cdl",
+                 views / "lef" / f"{entry.name}.lef", views / "verilog" / f"{entry.name}.v"):
+        path.unlink(missing_ok=True)
 
     if entry.role == "tap":
         netlist = schematic.empty(entry.name)
@@ -142,20 +148,29 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
     layout.write(str(Path(gds_folder) / f"{entry.name}.gds"))
     lef.write(views / "lef" / f"{entry.name}.lef", layout.top_cell(), netlist, drawing.width, **options)
     return Built(entry.name, drawing.width, drawing.height, time.perf_counter() - start, tracks=routing.tracks,
-                 breaks=routing.breaks, conflicts=routing.conflicts, density=routing.density)
+                 breaks=routing.breaks, spread=routing.spread, conflicts=routing.conflicts, density=routing.density)
 
 
 def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
+    """Every cell of the list; a cell that fails is named and the others still build."""
     entries = load(path)
     (Path(views) / "lef").mkdir(parents=True, exist_ok=True)
     (Path(views) / "lef" / "site.lef").write_text(lef.site_text())
-    results = []
+    results, failed = [], []
     for entry in entries:
         print(f"building {entry.name}", flush=True)
-        built = build(entry, gds_folder, views)
+        try:
+            built = build(entry, gds_folder, views)
+        except ValueError as error:
+            print(f"  {entry.name} failed: {error}", flush=True)
+            failed.append(entry.name)
+            continue
+        spread = f"columns spread {built.spread} steps, " if built.spread else ""
         print(f"  {entry.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, "
               f"{built.breaks} breaks, {built.tracks} tracks over a cut density of {built.density}, "
-              f"{built.conflicts} conflicts, {built.seconds:.2f} s",
+              f"{spread}{built.conflicts} conflicts, {built.seconds:.2f} s",
               flush=True)
         results.append(built)
+    if failed:
+        raise LibraryError(f"{len(failed)} of {len(entries)} cells failed and have no layout: {', '.join(failed)}")
     return results

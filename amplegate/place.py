@@ -38,6 +38,10 @@ SPACINGS = (
 # First contact column from the left edge
 EDGE = EDGE_KEEP["Activ"] + rule("Cnt.c") + CONTACT / 2
 
+# Wider diffusion pitches tried, step by step, when no placement routes at the tightest
+SPREAD_STEP = 0.04
+SPREAD_STEPS = 8
+
 
 @dataclass
 class Slot:
@@ -238,6 +242,15 @@ def positions(kinds, spacings=SPACINGS):
             x = max(x, xs[before] + spacing.value)
         xs.append(snap(x))
     return xs
+
+
+def spread(spacings, steps):
+    """The spacings with diffusion columns two apart kept steps of SPREAD_STEP further than they allow."""
+    if not steps:
+        return tuple(spacings)
+    pitch = positions(["diffusion", "gate", "diffusion"], spacings)
+    return tuple(spacings) + (Spacing("spread", ("diffusion", "diffusion"), 2,
+                                      snap(pitch[2] - pitch[0] + steps * SPREAD_STEP)),)
 
 
 def placement_of(cell, candidate, xs):

@@ -46,6 +46,7 @@ class Routing:
     tracks: int = 0
     density: int = 0
     breaks: int = 0
+    spread: int = 0
     conflicts: int = 0
     status: str = ""
 
@@ -59,8 +60,9 @@ def jog(room):
 
 
 def pin_offset(room):
-    """Largest offset of a vertical pin from its column, with room to the next metal, that keeps M1.b."""
-    return snap(room - WIRE_END - TRACK_WIDTH / 2 - rule("M1.b"))
+    """Largest offset of a vertical pin from its column that keeps M1.b to the next metal, and that
+    leaves no notch to the strap or stub of its own column: the two touch at the most."""
+    return snap(min(room - WIRE_END - TRACK_WIDTH / 2 - rule("M1.b"), TRACK_WIDTH / 2 + STRAP_WIDTH / 2))
 
 
 def neighbours(xs):
@@ -293,13 +295,15 @@ class CellModel:
     def _pins(self, model, slots, tracks, diffusion):
         """Vertical pins on a Metal2 track beside a column, and access points."""
 
-        # vertical pins
+        # vertical pins, each on the Metal2 track nearest its column
         self.vertical, self.access = {}, {}
-        offsets = [pin_offset(room) for room in self.room]
+        self.pin_x = []
+        for s, room in enumerate(self.room):
+            near = [x for x in self.metal2 if abs(x - self.xs[s]) <= pin_offset(room) + 1e-9]
+            self.pin_x.append(min(near, key=lambda x: (abs(x - self.xs[s]), x)) if near else None)
         for net in self.ports:
             for s in range(slots):
-                near = [x for x in self.metal2 if abs(x - self.xs[s]) <= offsets[s] + 1e-9]
-                if not near:
+                if self.pin_x[s] is None:
                     continue
                 for t in range(len(self.tracks) - 1):
                     literal = model.NewBoolVar(f"pin_{net}_{s}_{t}")
@@ -332,7 +336,7 @@ class CellModel:
                             model.AddImplication(horizontal, self.cover[net, s])
                         ways.append(horizontal)
                     for s in range(slots):
-                        if abs(self.xs[s] - xm) <= offsets[s] + 1e-9:
+                        if self.pin_x[s] == xm:
                             ways += [self.vertical[net, s, t2] for t2 in (t - 1, t) if (net, s, t2) in self.vertical]
                     if not ways:
                         continue
@@ -373,6 +377,11 @@ class CellModel:
         width_top = max(round(w / SITE_WIDTH) for w in self.widths) + 1
         track_top = len(self.tracks) + 1
         self.model.Minimize(((breaks * track_top + self.track_count) * width_top + width) * rest_top + rest)
+        self.parts = (breaks, self.track_count, width, rest)
+
+    def key(self, solver):
+        """Breaks, tracks, width in sites and the rest, to compare models of other column positions."""
+        return tuple(solver.Value(part) for part in self.parts)
 
     def solve(self):
         """Solver status name and the solver."""
@@ -447,8 +456,7 @@ class CellModel:
         # vertical pins
         for (net, s, t), literal in self.vertical.items():
             if value(literal):
-                offset = pin_offset(self.room[s])
-                xm = min((x for x in self.metal2 if abs(x - xs[s]) <= offset + 1e-9), key=lambda x: abs(x - xs[s]))
+                xm = self.pin_x[s]
                 routing.add("Metal1", net, xm - half, self.tracks[t] - VIA_REACH,
                             xm + half, self.tracks[t + 1] + VIA_REACH)
                 routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
@@ -475,23 +483,32 @@ def solve(schematic, template, width_for, conflicts=CONFLICTS):
 
     Breaks come first in the objective, so the candidates are solved in order of their
     break count, and a count whose model is proved INFEASIBLE passes on to the next.
+    Where every count is INFEASIBLE, the diffusion columns are spread one step and all
+    counts are tried again.
     """
-    for group in place.candidates(schematic):
+    groups = place.candidates(schematic)
+    for steps in range(place.SPREAD_STEPS + 1):
+        spacings = place.spread(place.SPACINGS, steps)
+        for group in groups:
 
-        # one model for each set of column positions
-        layouts = {}
-        for candidate in group:
-            layouts.setdefault(tuple(place.positions([kind for kind, _, _ in candidate.columns])), []).append(candidate)
-        best = None
-        for xs, members in layouts.items():
-            model = CellModel(schematic, template, width_for, members, xs, conflicts)
-            status, solver = model.solve()
-            if status not in ("OPTIMAL", "INFEASIBLE"):
-                raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, not OPTIMAL, "
-                                   f"after {solver.NumConflicts()} conflicts, so no layout is written")
-            if status == "OPTIMAL" and (best is None or solver.ObjectiveValue() < best[0]):
-                best = (solver.ObjectiveValue(), model._extract(solver, status))
-        if best:
-            return best[1]
+            # one model for each set of column positions
+            layouts = {}
+            for candidate in group:
+                kinds = [kind for kind, _, _ in candidate.columns]
+                layouts.setdefault(tuple(place.positions(kinds, spacings)), []).append(candidate)
+            best = None
+            for xs, members in layouts.items():
+                model = CellModel(schematic, template, width_for, members, xs, conflicts)
+                status, solver = model.solve()
+                if status not in ("OPTIMAL", "INFEASIBLE"):
+                    raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, not "
+                                       f"OPTIMAL, after {solver.NumConflicts()} conflicts, so no layout is written")
+                if status == "OPTIMAL" and (best is None or model.key(solver) < best[0]):
+                    best = (model.key(solver), model._extract(solver, status))
+            if best:
+                placement, routing = best[1]
+                routing.spread = steps
+                return placement, routing
     raise RoutingError(f"{schematic.cell}: every placement and routing model ended INFEASIBLE, so no placement "
-                       f"of any break count can be routed in {len(template.tracks)} channel tracks")
+                       f"of any break count can be routed in {len(template.tracks)} channel tracks, with the "
+                       f"diffusion columns spread by up to {place.SPREAD_STEPS} steps of {place.SPREAD_STEP:g} um")

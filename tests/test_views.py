@@ -7,7 +7,6 @@ import pytest
 
 from amplegate import library, verilog
 from amplegate.function import parse
-from amplegate.route import RoutingError
 
 
 @pytest.fixture(scope="module")
@@ -138,11 +137,12 @@ def test_two_finger_inverter_is_laid_out(tmp_path, logic_entry):
     assert (tmp_path / "gds" / "INV_2.gds").is_file()
 
 
-@pytest.mark.xfail(strict=True, raises=RoutingError,
-                   reason="listed miss: one finger leaves three columns, too few for two access points "
-                          "on both the A and the Y pin")
+# one finger routes only with its columns spread, which gives pins on Metal2 tracks further out
 def test_one_finger_inverter_is_laid_out(tmp_path, logic_entry):
-    library.build(logic_entry("INV_1", "INV", 1, 1.00), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    built = library.build(logic_entry("INV_1", "INV", 1, 1.00), gds_folder=tmp_path / "gds",
+                          views=tmp_path / "views")
+    assert (tmp_path / "gds" / "INV_1.gds").is_file()
+    assert built.spread > 0
 
 
 # pin access

@@ -1,0 +1,191 @@
+# Solver against exhaustive enumeration
+
+import dataclasses
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from amplegate import enumerate as enumerator
+from amplegate import library, place, route, schematic
+from amplegate.function import parse
+from amplegate.place import PlacementError
+from amplegate.template import Template
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+REPORT = REPOSITORY / "build" / "enumeration.md"
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    name: str
+    function: str
+    drive: int
+    wf: float
+    fingers: int = 0
+    miss: str = ""
+    source: str = "library"
+
+    def netlist(self):
+        return schematic.build(self.name, parse(self.function), self.drive, self.wf)
+
+
+def library_cases():
+    found = []
+    for entry in library.load(REPOSITORY / "library" / "cells.toml"):
+        if entry.role == "logic":
+            case = Case(entry.name, entry.function, entry.drive, entry.wf)
+            if len(case.netlist().transistors) <= enumerator.MAX_TRANSISTORS:
+                found.append(case)
+    return found
+
+
+def own_cases():
+    data = tomllib.loads((REPOSITORY / "tests" / "cases" / "enumeration.toml").read_text())
+    return [Case(source="tests/cases", **raw) for raw in data["case"]]
+
+
+def params():
+    return list(_params())
+
+
+def _params():
+    for case in library_cases() + own_cases():
+        marks = [pytest.mark.xfail(strict=True, reason=case.miss)] if case.miss else []
+        yield pytest.param(case, id=case.name, marks=marks)
+
+
+def solver_figures(netlist, template):
+    """Breaks, tracks and spread steps, or 'none' where no model routes."""
+    try:
+        _, routing = route.solve(netlist, template, template.width_for)
+    except route.RoutingError as error:
+        if "every placement and routing model ended INFEASIBLE" not in str(error):
+            raise
+        return "none"
+    return (routing.breaks, routing.tracks, routing.spread)
+
+
+def enumerated_figures(netlist, template):
+    try:
+        result = enumerator.least(netlist, template, template.width_for)
+    except enumerator.EnumerationError as error:
+        if "no candidate routes" not in str(error):
+            raise
+        return "none", None
+    return (result.breaks, result.tracks, result.spread), result
+
+
+@pytest.fixture(scope="module")
+def report():
+    rows = []
+    yield rows
+    REPORT.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["| Case | From | Nf | Solver breaks, tracks, spread | Enumerator breaks, tracks, spread "
+             "| Candidates walked | Search steps | Enumeration (s) | Agree |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    REPORT.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("case", params())
+def test_solver_matches_enumeration(case, report):
+    netlist = case.netlist()
+    fingers = netlist.transistors[0].fingers
+    if case.fingers:
+        assert fingers == case.fingers, f"{case.name} has Nf {fingers}, not the {case.fingers} its case names"
+    template = Template(case.wf)
+    solver = solver_figures(netlist, template)
+    enumerated, result = enumerated_figures(netlist, template)
+    agree = solver == enumerated
+    report.append([case.name, case.source, fingers, solver, enumerated, result.candidates if result else "",
+                   result.steps if result else "", f"{result.seconds:.1f}" if result else "",
+                   "yes" if agree else "no, listed miss" if case.miss else "no"])
+    print(f"{case.name}: solver {solver}, enumerator {enumerated}")
+    assert agree
+
+
+# refusals and limits
+def test_more_than_six_transistors_is_refused():
+    netlist = schematic.build("NAND4_1", parse("NAND4"), 1, 1.00)
+    assert len(netlist.transistors) == 8
+    with pytest.raises(enumerator.EnumerationError, match="NAND4_1: 8 transistors, more than the 6"):
+        enumerator.least(netlist, Template(1.00), Template(1.00).width_for)
+
+
+def test_seven_transistors_are_refused_and_six_are_not():
+    six = schematic.build("AOI21_1", parse("AOI21"), 1, 1.00)
+    assert len(six.transistors) == 6
+    enumerator.refuse(six)
+    seven = dataclasses.replace(six, transistors=six.transistors + six.transistors[:1])
+    with pytest.raises(enumerator.EnumerationError, match="7 transistors, more than the 6"):
+        enumerator.refuse(seven)
+
+
+def test_empty_network_is_refused():
+    template = Template(1.00)
+    with pytest.raises(PlacementError, match="no transistors"):
+        enumerator.least(schematic.empty("EMPTY"), template, template.width_for)
+
+
+def test_port_without_transistor_is_refused():
+    netlist = schematic.build("NAND2_1", parse("NAND2"), 1, 1.00)
+    garbled = dataclasses.replace(netlist, ports=netlist.ports + ("C",))
+    template = Template(1.00)
+    with pytest.raises(enumerator.EnumerationError, match="port C reaches no transistor"):
+        enumerator.least(garbled, template, template.width_for)
+    with pytest.raises(route.RoutingError, match="port C reaches no transistor"):
+        route.solve(garbled, template, template.width_for)
+
+
+def test_step_limit_is_a_failure(monkeypatch):
+    monkeypatch.setattr(enumerator, "STEPS", 100)
+    netlist = schematic.build("NAND2_4", parse("NAND2"), 4, 1.00)
+    template = Template(1.00)
+    with pytest.raises(enumerator.EnumerationError, match="stopped after 100 search steps, so it proves nothing"):
+        enumerator.least(netlist, template, template.width_for)
+
+
+# the least tracks over candidates, with the better one first and last
+@pytest.mark.parametrize("turn", ["as listed", "reversed"])
+def test_least_tracks_in_either_order(monkeypatch, turn):
+    netlist = schematic.build("NOR2_2", parse("NOR2"), 2, 1.00)
+    template = Template(1.00)
+    listed = place.candidates(netlist)
+    # one candidate that routes in three tracks and one that needs four
+    group = [listed[0][0], listed[0][-1]]
+    found = []
+    for candidate in group:
+        monkeypatch.setattr(place, "candidates", lambda _, only=candidate: [[only]])
+        found.append(enumerator.least(netlist, template, template.width_for).tracks)
+    assert sorted(found) == [3, 4]
+    if turn == "reversed":
+        group.reverse()
+    monkeypatch.setattr(place, "candidates", lambda _: [group])
+    assert enumerator.least(netlist, template, template.width_for).tracks == 3
+
+
+# each candidate alone, CP-SAT against the enumeration
+def enumerated_tracks(netlist, candidate, xs, template):
+    ports = [port for port in netlist.ports if port not in ("VDD", "VSS")]
+    search = enumerator.Search(netlist.cell, candidate, enumerator.Geometry(xs, template, template.width_for),
+                               ports, [0])
+    for limit in range(1, len(template.tracks) + 1):
+        if search.routes(limit):
+            return limit
+    return None
+
+
+@pytest.mark.parametrize("name, function, drive", [("NOR2_2", "NOR2", 2), ("NAND2_4", "NAND2", 4)])
+def test_each_candidate_alone(name, function, drive):
+    netlist = schematic.build(name, parse(function), drive, 1.00)
+    template = Template(1.00)
+    for number, candidate in enumerate(place.candidates(netlist)[0]):
+        xs = place.positions([kind for kind, _, _ in candidate.columns])
+        model = route.CellModel(netlist, template, template.width_for, [candidate], xs)
+        status, solver = model.solve()
+        assert status in ("OPTIMAL", "INFEASIBLE")
+        tracks = solver.Value(model.track_count) if status == "OPTIMAL" else None
+        print(f"{name} candidate {number} {candidate.pattern} {candidate.order}: "
+              f"solver {tracks}, enumerator {enumerated_tracks(netlist, candidate, xs, template)}")
+        assert tracks == enumerated_tracks(netlist, candidate, xs, template)
