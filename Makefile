@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CORES ?= $(shell nproc)
 STAGE = scripts/stage
 
-.PHONY: library views test extract signoff check review clean
+.PHONY: library views test enumeration extract signoff check review clean
 
 # Build every cell of library/cells.toml into build/
 library:
@@ -18,6 +18,11 @@ views: library
 # Unit tests
 test:
 	$(PYTHON) -m pytest -v tests
+
+# Solver against exhaustive enumeration, with its table
+enumeration:
+	$(PYTHON) -m pytest -v tests/test_enumerate.py
+	cat build/enumeration.md
 
 # Own RC netlists of the tapless logic cells, which signoff reads through its extracted key
 extract: library
@@ -41,7 +46,8 @@ build/review/%/run.log: benches/review/%.sp
 
 check:
 	@mkdir -p build && rm -f build/stage-times.txt
-	@$(STAGE) "unit tests" $(MAKE) --no-print-directory test
+	@$(STAGE) "unit tests" $(PYTHON) -m pytest -v tests --ignore=tests/test_enumerate.py
+	@$(STAGE) "enumeration" $(MAKE) --no-print-directory enumeration
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
 	@$(STAGE) "rc extraction" $(PYTHON) -m amplegate.pex
 	@$(STAGE) "signoff run" signoff run signoff/amplegate.toml

@@ -86,13 +86,23 @@ class Geometry:
 
         # access points of each Metal2 track, counted after the last slot they depend on
         self.counted_after = {}
-        self.window = max([1] + [abs(s - s2) for s in range(slots) for s2 in self.near[s] + self.close[s]])
         for m in range(len(self.metal2)):
             depends = set(self.reach[m] if self.covered[m] else ()) | {s for s in self.pin_slots[m] if s in self.pinned}
             if depends:
                 depends |= set(self.blockers[m])
                 self.counted_after.setdefault(max(depends), []).append(m)
-                self.window = max(self.window, max(depends) - min(depends) + 1)
+
+        # earlier slots that the rules at slot s and after still read, for the search state
+        self.back = []
+        for s in range(slots):
+            later = [m for last, ms in self.counted_after.items() if last >= s for m in ms]
+            metal1 = {s2 for s3 in range(s, slots) for s2 in self.near[s3] if s2 < s} | {s - 1}
+            band = ({s2 for s3 in range(s, slots) for s2 in self.close[s3] if s2 < s}
+                    | {b for m in later for b in self.blockers[m] if b < s})
+            pins = {s - 1} | {p for m in later for p in self.pin_slots[m] if p < s}
+            low = min([s - 1] + [r for m in later if self.covered[m] for r in self.reach[m]])
+            self.back.append((tuple(sorted(x for x in metal1 if x >= 0)), tuple(sorted(x for x in band if x >= 0)),
+                              tuple(sorted(x for x in pins if x >= 0)), max(low, 0)))
 
 
 class Conflict(Exception):
@@ -272,13 +282,14 @@ class Search:
     def _key(self, s, index, needed):
         """Everything that the rest of the search reads: stage index, covers and trunks, the
         slots that later rules look back on, with slot s as far as it is filled, and the rest."""
-        low = max(0, s - self.geometry.window)
+        metal1, band, pins, low = self.geometry.back[s]
         covers = []
         for net in self.nets:
             start, stop = self.cover[net]
             covers.append((None if start is None else max(start, low), None if stop is None else max(stop, low),
                            self.trunk[net]))
-        window = tuple((self.metal1[s2], self.band[s2], self.pins[s2]) for s2 in range(low, s + 1))
+        window = (tuple(self.metal1[s2] for s2 in metal1), tuple(self.band[s2] for s2 in band),
+                  tuple(self.pins[s2] for s2 in pins), self.metal1[s], self.band[s], self.pins[s])
         return (s, index, needed, tuple(covers), window, self.pending, self.padded)
 
     def _failed_before(self, key):

@@ -87,7 +87,7 @@ The numbers below are those that the generator draws. Rule names are those of th
      - pitch 0.41 or more, the strap widened to 0.21 where a via lands, the same contact rows with and without Metal2 straps
      - V1.b, V1.c
    * - Pins
-     - Metal1, each with at least two Via1 access points on a Metal1 track and a Metal2 track, along the net's channel track or on a vertical pin. An access point needs 0.145 of Metal1 either side of the Metal2 track, and its Metal2 stub and Via2 landing (0.20 x 0.29) keep M2.b from the cell's own Metal2. A vertical pin is Metal1 0.21 wide on a Metal2 track within 0.08 of a column and spans two channel tracks. Each pin carries one name.
+     - Metal1, each with at least two Via1 access points on a Metal1 track and a Metal2 track, along the net's channel track or on a vertical pin. An access point needs 0.145 of Metal1 either side of the Metal2 track, and its Metal2 stub and Via2 landing (0.20 x 0.29) keep M2.b from the cell's own Metal2. A vertical pin is Metal1 0.21 wide on the Metal2 track nearest its column within the pin offset, and spans two channel tracks. The pin offset keeps M1.b to the next metal (0.08 at the tightest columns, 0.04 more for each spread step) and is at most 0.185, half the track wire plus half the strap, so that the pin touches or overlaps the strap or stub of its own column. Each pin carries one name.
      - V1.c1, M2.b
    * - TAP cell
      - 0.96 wide, NWell tie to VDD and substrate tie to VSS, both inside the row, the NWell tie at least 0.12 from the side edges and no higher than y = 4.70
@@ -197,7 +197,7 @@ The upper limit of 1.20 was set where the channel keeps three Metal1 tracks. Tha
      - 2.10, 2.52
      - 2
 
-An inverter needs two tracks, one for its output and one for its gate pin. tests/test_views.py lays out INV_8 at Wf 0.40, 0.74, 1.10 and 1.20 and INV_2 at Wf 1.00. INV_1 at Wf 1.00 is a listed miss, because its single finger leaves three columns, which are too few for two access points on both pins.
+An inverter needs two tracks, one for its output and one for its gate pin. tests/test_views.py lays out INV_8 at Wf 0.40, 0.74, 1.10 and 1.20 and INV_2 and INV_1 at Wf 1.00. At the tightest column positions the single finger of INV_1 leaves three columns, which are too few for two access points on both pins. With its columns spread (see Placement and routing) its pins reach Metal2 tracks further out, and it builds at 1.44 x 5.04. A development signoff run of drc, lvs and lef on INV_1 with TAP passed. INV_1 is not a cell of the library, and CI only builds it.
 
 Finger count
 ------------
@@ -273,8 +273,15 @@ The placer and router solve a one-stage cell as one CP-SAT model of OR-Tools, so
      - 1
      - 0.08
      - half the contact
+   * - spread
+     - two diffusion columns
+     - 2
+     - 0.51 + 0.04 N
+     - the tightest diffusion pitch and N spread steps, used only where no break count routes at N - 1 steps
 
-The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then the wire length and the number of Metal2 pieces.
+The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then the wire length and the number of Metal2 pieces. Candidates of one count whose columns lie at different positions are solved as models of their own, one for each set of positions. Their objective values have different scales, so the best of them is chosen by comparing (breaks, tracks, width in sites, the rest of the objective) as a tuple.
+
+The router first tries the tightest column positions at every break count. If every model at every break count ends INFEASIBLE, the diffusion columns two slots apart are kept one more step of 0.04 further apart (the spread spacing above), up to 8 steps, and all break counts are tried again. A cell therefore takes more breaks before it takes a spread step. ``make library`` prints ``columns spread N steps`` for a cell with N above 0, and if 8 steps do not route the cell, the build stops with a message that names the cell. No cell of the library needs a spread step. The fault drop_gate_contact_spacing of signoff's faults check removes Cnt.f in a copy of the project. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc rejects the layout (Design review, DR-4).
 
 Every pin and every net of two or more pieces is routed on one trunk, which lies on one channel track and spans an interval of slots. A diffusion piece reaches its trunk in one of three ways:
 
@@ -284,9 +291,11 @@ Every pin and every net of two or more pieces is routed on one trunk, which lies
 
 Each poly comb has one gate pad, on the track of its trunk, at one of its gates or between two of them. Two slots less than 0.47 apart (twice the 0.145 that a wire reaches past its last column, and M1.b) must not carry different nets on one track, which at the pitch of 0.255 means neighbouring slots. The Metal2 of two nets in one column is kept one track band apart (M2.b). A jumper or bridge that lies on a Metal2 routing track blocks one track of the block router instead of two. The limit on moving its Via1 keeps the via's 0.21 Metal1 at M1.b from the next strap.
 
+A vertical pin lies on the Metal2 track nearest its column within the pin offset (see the Pins row of Template numbers), which is at most 0.185, half the track wire plus half the strap. The pin then touches or overlaps the strap or stub of its own column and leaves no Metal1 notch. Without that cap, the first spread build of INV_1 had a notch of 0.01 (M1.b) between its Y pin and its Y stub. The library cells are unchanged by the cap.
+
 The model takes the cut density as a lower bound on the tracks, and the router reports it. The cut density is the largest number of nets crossing a cut between two columns, where a gate pad counts the nets passing its column plus its own track.
 
-The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written.
+The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written. test_small_conflict_limit_leaves_no_layout in tests/test_route.py solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming FEASIBLE or UNKNOWN and writes no GDS or LEF.
 
 .. list-table:: Placements in the library build of step 2
    :header-rows: 1
@@ -323,9 +332,29 @@ The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts.
      - 4
      - 2.73
 
-OAI21_4 takes two diffusion breaks because no break-free placement gives every pin two access points in four tracks. With the pin rule removed, the break-free model routes it in four tracks.
+Step 3 leaves these placements unchanged, and every cell routes at spread 0. OAI21_4 takes two diffusion breaks because no break-free placement gives every pin two access points in four tracks. With the pin rule removed, the break-free model routes it in four tracks.
 
 Horizontal Metal2 is not in the model yet, so the tracks counted are Metal1 channel tracks only. In this release the placer refuses multi-stage cells (BUF_8, DFRQ_2) and split columns (TIEHL) with a message.
+
+Exhaustive enumeration
+~~~~~~~~~~~~~~~~~~~~~~
+
+amplegate/enumerate.py searches the same placement and routing model without CP-SAT, as a check on the least breaks and tracks that the solver reports. It takes the candidates, the column positions and the geometry helpers of the placer and the router, and states the rules of the model again as checks of its own. It refuses a cell of more than six transistors (schematic lines) with a message.
+
+The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts, then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad or a jumper can still use it, because metal there can only block. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
+
+The search stops after 50,000,000 search steps, a count and not seconds. Reaching that limit is a failure with a message that ends "so it proves nothing", never a result. The enumeration reports the least breaks, the least tracks at those breaks, and the spread steps.
+
+tests/test_enumerate.py compares the solver's (breaks, tracks, spread) with the enumerator's for every logic cell of library/cells.toml of at most six transistors, and for every case of tests/cases/enumeration.toml: NAND3, NOR2 and AOI21 at Nf 1, 2 and 3 (drives 1 to 3 at Wf 1.00). A case that disagrees stays in with a ``miss`` key, as a strict expected failure, and is listed in signoff/pending. The test writes its table to build/enumeration.md, which ``make check`` prints. The same file holds these tests:
+
+* each break-free candidate of NOR2_2 and NAND2_4 solved alone by CP-SAT and by the enumerator,
+* the refusal of 7 and 8 transistors, of an empty network and of a port that reaches no transistor,
+* the step limit (test_step_limit_is_a_failure),
+* the least tracks of two candidates, found in either order.
+
+In a development run the solver and the enumerator agreed on every case, all at spread 0, and no case carries a ``miss`` key.
+
+.. enumeration table of the CI run goes here
 
 TAP cell
 --------

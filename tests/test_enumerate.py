@@ -189,3 +189,19 @@ def test_each_candidate_alone(name, function, drive):
         print(f"{name} candidate {number} {candidate.pattern} {candidate.order}: "
               f"solver {tracks}, enumerator {enumerated_tracks(netlist, candidate, xs, template)}")
         assert tracks == enumerated_tracks(netlist, candidate, xs, template)
+
+
+# the search state after a slot: a state that failed before fails again, and forgetting
+# every failed state gives the same answers on a small cell
+def test_failed_states_change_no_answer(monkeypatch):
+    netlist = schematic.build("NOR2_1", parse("NOR2"), 1, 1.00)
+    template = Template(1.00)
+    candidates = [candidate for group in place.candidates(netlist)[:2] for candidate in group]
+    remembered = [[enumerated_tracks(netlist, c, place.positions([k for k, _, _ in c.columns]), template)]
+                  for c in candidates]
+    monkeypatch.setattr(enumerator.Search, "_failed_before", lambda self, key: False)
+    forgotten = [[enumerated_tracks(netlist, c, place.positions([k for k, _, _ in c.columns]), template)]
+                 for c in candidates]
+    print(f"NOR2_1, {len(candidates)} candidates: {remembered}")
+    assert remembered == forgotten
+    assert {tracks for tracks, in remembered} >= {3, None}

@@ -203,3 +203,18 @@ def test_unshared_end_breaks_the_diffusion(flipped, breaks):
     columns, counted = place._columns([("A", ("Y", "n1"), ("VDD", "Y")), ("B", ("n1", "VSS"), b_pmos)])
     assert counted == breaks
     assert [kind for kind, _, _ in columns].count("gap") == breaks
+
+
+# models of other column positions: the best by breaks, tracks and width, in either order
+@pytest.mark.parametrize("turn", ["fewer breaks first", "fewer breaks last"])
+def test_best_model_in_either_order(monkeypatch, turn):
+    netlist = schematic.build("NOR2_2", parse("NOR2"), 2, 1.00)
+    listed = place.candidates(netlist)
+    group = [listed[0][0], listed[1][0]]
+    if turn == "fewer breaks last":
+        group.reverse()
+    monkeypatch.setattr(place, "candidates", lambda _: [group])
+    template = Template(1.00)
+    placement, routing = route.solve(netlist, template, template.width_for)
+    assert routing.breaks == 0
+    assert placement.columns() == listed[0][0].columns

@@ -64,3 +64,18 @@ function = "AOI21"
 drive = 3
 wf = 1.00
 fingers = 3
+
+# one finger routes only with its columns spread
+[[case]]
+name = "INV_1"
+function = "INV"
+drive = 1
+wf = 1.00
+fingers = 1
+
+[[case]]
+name = "NAND2_1"
+function = "NAND2"
+drive = 1
+wf = 1.00
+fingers = 1

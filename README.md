@@ -37,19 +37,23 @@ Build one cell from a function string:
 
 The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value.
 
-The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. In this release BUF and DFRQ (more than one stage) and TIE (a split column) stop with a message. The model and its settings are described in doc/template.rst.
+The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. In this release BUF and DFRQ (more than one stage) and TIE (a split column) stop with a message. The model and its settings are described in doc/template.rst.
 
 Build the library:
 
     make library
 
-This builds every cell of library/cells.toml into build/gds and build/views. The committed views in views/ are refreshed from such a build by `make views`, and sign-off compares the two.
+This builds every cell of library/cells.toml into build/gds and build/views. A cell's earlier GDS, CDL, LEF and Verilog are deleted before it is built, so no old layout outlives a failed build. A cell that fails is named (`  CELL failed: ...`) and the others still build. At the end the build stops with `N of M cells failed and have no layout: ...`, and make fails. The committed views in views/ are refreshed from such a build by `make views`, and sign-off compares the two.
 
 Run the tests:
 
     make check
 
 `make check` is the test command, and CI runs it through .ci/run. It runs the unit tests, builds the library, extracts the logic cells with their resistance, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
+
+`make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
+
+signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In a development run of that check alone (`signoff run signoff/amplegate.toml --only faults`) both were caught.
 
 The decks in benches/review/ simulate the kit's own cells for the cases of the design review (doc/design_review.rst). Run them with:
 
@@ -59,7 +63,7 @@ Each deck runs in its own folder under build/review/, and the run prints its res
 
 ## Open items
 
-signoff/pending lists everything of the statement of work that is not built or not met yet, one row each with its reason. Rows under `amplegate` are signoff's own items. Rows under `sow` are cells, studies, faults and views still to come.
+signoff/pending lists everything of the statement of work that is not built or not met yet, one row each with its reason. Rows under `amplegate` are signoff's own items. Rows under `sow` are cells, studies and views still to come.
 
 ## RC extraction
 
@@ -81,4 +85,6 @@ TAP ties its own wells, so signoff extracts it itself.
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests |
+| tests/cases/ | test inputs that the project writes, such as the cases of the enumeration test |
+| tests/faults/ | the fault patches of signoff's faults check |
 | doc/ | the template and the design review table |
