@@ -47,20 +47,7 @@ class Geometry:
         self.pad_tracks = {t for t, y in enumerate(template.tracks) if y in template.pad_tracks}
         self.metal2 = template.metal2_tracks(width_for(snap(self.xs[-1] + place.EDGE)))
         xs, slots = self.xs, self.slots
-
-        # room to the columns two away, Via1 jog and pin offset
-        self.room = [min([abs(xs[s2] - xs[s]) for s2 in (s - 2, s + 2) if 0 <= s2 < slots] or [1.0])
-                     for s in range(slots)]
-        self.metal2_x = []
-        for s, x in enumerate(xs):
-            near = min(self.metal2, key=lambda xm: (abs(xm - x), xm)) if self.metal2 else x
-            self.metal2_x.append(near if abs(near - x) <= route.jog(self.room[s]) + 1e-9 else x)
-
-        # Metal2 track of a vertical pin: the nearest within the pin offset of its column
-        self.pin_x = []
-        for s, room in enumerate(self.room):
-            near = [x for x in self.metal2 if abs(x - xs[s]) <= route.pin_offset(room) + 1e-9]
-            self.pin_x.append(min(near, key=lambda x: (abs(x - xs[s]), x)) if near else None)
+        self.metal2_x, self.pin_x = route.column_metal(xs, self.metal2)
 
         # Metal1 neighbours (M1.b) and Metal2 columns too close (M2.b)
         self.near = {s: [] for s in range(slots)}

@@ -71,6 +71,26 @@ def neighbours(xs):
             if xs[s2] - xs[s] < 2 * WIRE_END + rule("M1.b") - 1e-9]
 
 
+def column_metal(xs, metal2):
+    """x of the in-cell Metal2 of each column, and of its vertical pin (None where no Metal2
+    track lies within the pin offset), both within the room to the columns two away."""
+    room = [min([abs(xs[s2] - xs[s]) for s2 in (s - 2, s + 2) if 0 <= s2 < len(xs)] or [1.0])
+            for s in range(len(xs))]
+
+    # in-cell Metal2 on a Metal2 track where a strap can reach it, so it blocks one track
+    metal2_x = []
+    for s, x in enumerate(xs):
+        near = min(metal2, key=lambda xm: (abs(xm - x), xm)) if metal2 else x
+        metal2_x.append(near if abs(near - x) <= jog(room[s]) + 1e-9 else x)
+
+    # vertical pin on the nearest Metal2 track
+    pin_x = []
+    for s, x in enumerate(xs):
+        near = [xm for xm in metal2 if abs(xm - x) <= pin_offset(room[s]) + 1e-9]
+        pin_x.append(min(near, key=lambda xm: (abs(xm - x), xm)) if near else None)
+    return metal2_x, pin_x
+
+
 class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
@@ -93,15 +113,7 @@ class CellModel:
         self.pad_tracks = [t for t, y in enumerate(self.tracks) if y in template.pad_tracks]
         self.ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
 
-        # room from each column to the columns two away
-        self.room = [min([abs(self.xs[s2] - self.xs[s]) for s2 in (s - 2, s + 2) if 0 <= s2 < self.slots] or [1.0])
-                     for s in range(self.slots)]
-
-        # in-cell Metal2 on a Metal2 track where a strap can reach it, so it blocks one track
-        self.metal2_x = []
-        for s, x in enumerate(self.xs):
-            near = min(self.metal2, key=lambda xm: (abs(xm - x), xm)) if self.metal2 else x
-            self.metal2_x.append(near if abs(near - x) <= jog(self.room[s]) + 1e-9 else x)
+        self.metal2_x, self.pin_x = column_metal(self.xs, self.metal2)
         self.model = cp_model.CpModel()
         self._build()
 
@@ -295,12 +307,8 @@ class CellModel:
     def _pins(self, model, slots, tracks, diffusion):
         """Vertical pins on a Metal2 track beside a column, and access points."""
 
-        # vertical pins, each on the Metal2 track nearest its column
+        # vertical pins
         self.vertical, self.access = {}, {}
-        self.pin_x = []
-        for s, room in enumerate(self.room):
-            near = [x for x in self.metal2 if abs(x - self.xs[s]) <= pin_offset(room) + 1e-9]
-            self.pin_x.append(min(near, key=lambda x: (abs(x - self.xs[s]), x)) if near else None)
         for net in self.ports:
             for s in range(slots):
                 if self.pin_x[s] is None:
