@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 3 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
-Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 3 runs every check of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP, now with the faults check and its two planted faults. In the signoff run of step 2 the drc, abutment, lvs, lef, original and rebuilt checks passed, and TAP's supply-current bench stood in for its logic. The pex and logic checks of the four logic cells passed at typ_1p20V_25C and slow_1p08V_125C on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key, because signoff's own RC extraction fails on a tapless well. The verdict was ``SIGNOFF OPEN``, with the routed, liberty and arcs checks listed in signoff/pending. Step 3 leaves the layouts and views of these cells unchanged. A development run of the faults check alone (``signoff run signoff/amplegate.toml --only faults``) printed "2 of 2 items passed" in 52 s.
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 3 runs every check of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP, now with the faults check and its two planted faults. In the CI run of commit 3f61e74 (a fresh clone with an empty HOME) the drc, abutment, lvs, lef, original, rebuilt and faults checks passed, and TAP's supply-current bench stood in for its logic. The pex and logic checks of the four logic cells passed at typ_1p20V_25C and slow_1p08V_125C on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key, because signoff's own RC extraction fails on a tapless well. The verdict was ``SIGNOFF OPEN`` with 11 checks passed, and the routed, liberty and arcs checks listed in signoff/pending. Step 3 leaves the layouts and views of these cells unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - In the AOI21 pull-up the node between A1, A2 and B1 has odd degree, so every unbroken order ends on it and two mirrored legs share it, while a schematic of one line per leg keeps the legs apart. netgen counted 13 devices against 16 and reported "Netlists do not match", so the A1 and B1 swap fault could not turn a pass into a fail.
      - blocks use case 1
      - The schematic takes the kit's form, with one line per logical transistor, ng = Nf and one net per internal node. The layout joins every piece of each net.
-     - tests/test_schematic.py checks the kit's form, one line per logical transistor with ng = Nf (in part). The signoff run in CI runs the LVS of AOI21_4 and OAI21_4 at Nf 3, and both pass. test_device_order_keeps_breaks_and_tracks in tests/test_route.py checks that the schematic's device lines, reversed, rotated or with alternate lines first, give the same breaks and tracks. The [[fault]] entry aoi21_swap_a1_b1 of signoff/amplegate.toml, applied by signoff's faults check to a copy built with ``make library``, lays AOI21_4 out with the gates of A1 and B1 swapped while the schematic stays as the function writes it, and lvs:AOI21_4 must catch it. In the development run of the faults check lvs:AOI21_4 caught it ("devices wired differently"). test_patch_says_it_is_a_test_bug_and_applies in tests/test_faults.py checks that the patch starts with "Deliberate test bug" and applies.
+     - tests/test_schematic.py checks the kit's form, one line per logical transistor with ng = Nf (in part). The signoff run in CI runs the LVS of AOI21_4 and OAI21_4 at Nf 3, and both pass. test_device_order_keeps_breaks_and_tracks in tests/test_route.py checks that the schematic's device lines, reversed, rotated or with alternate lines first, give the same breaks and tracks. The [[fault]] entry aoi21_swap_a1_b1 of signoff/amplegate.toml, applied by signoff's faults check to a copy built with ``make library``, lays AOI21_4 out with the gates of A1 and B1 swapped while the schematic stays as the function writes it, and lvs:AOI21_4 must catch it. In the CI run of commit 3f61e74 lvs:AOI21_4 caught it ("devices wired differently"). test_patch_says_it_is_a_test_bug_and_applies in tests/test_faults.py checks that the patch starts with "Deliberate test bug" and applies.
    * - DR-3
      - Pads of a split column on 2.10 and 2.52 are 0.30 tall, so they lie 0.12 apart against Gat.b 0.18, which the kit's DRC flags. TIEHL is one split column and DFRQ_2 needs several.
      - blocks use case 3
@@ -33,7 +33,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - At a gate pitch of 0.31 a pad edge lies 0.095 from the neighbouring poly line in the channel, against Gat.b 0.18. The width objective would choose 0.31 inside the clocked inverters of DFRQ_2.
      - blocks use case 3
      - Gates with no contact between them are placed 0.48 apart when both pads lie on one track and 0.435 apart when the pads lie on different tracks.
-     - In this release a contacted diffusion column lies between every two gates, and the signoff run in CI runs DRC of the series stacks of NAND2_4, AOI21_4 and OAI21_4 at that pitch. The placement model holds the Gat.b spacing as one of its named column spacings, and test_dropping_cnt_f_moves_the_columns in tests/test_route.py checks that the column positions come from those spacings (without Cnt.f the gate-to-contact distance falls below 0.11). The [[fault]] entry drop_gate_contact_spacing removes Cnt.f from the placer's spacings in a copy built with ``make library``. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc must catch it. In the development run of the faults check drc caught it, and printed for AOI21_4 "56 of 'Min. Cont on Activ space to GatPoly = 0.11'". test_cnt_f_binds_in_the_placement_model in tests/test_faults.py builds NAND2_4 as it is and in a copy with the patch applied, and measures the least gate-to-contact distance on the GDS: 0.110 as built and 0.000 without Cnt.f. DRC of the series stacks of NAND4_2 in step 5 and of DFRQ_2 in step 8.
+     - In this release a contacted diffusion column lies between every two gates, and the signoff run in CI runs DRC of the series stacks of NAND2_4, AOI21_4 and OAI21_4 at that pitch. The placement model holds the Gat.b spacing as one of its named column spacings, and test_dropping_cnt_f_moves_the_columns in tests/test_route.py checks that the column positions come from those spacings (without Cnt.f the gate-to-contact distance falls below 0.11). The [[fault]] entry drop_gate_contact_spacing removes Cnt.f from the placer's spacings in a copy built with ``make library``. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc must catch it. In the CI run of commit 3f61e74 drc caught it, and printed for AOI21_4 "56 of 'Min. Cont on Activ space to GatPoly = 0.11'". test_cnt_f_binds_in_the_placement_model in tests/test_faults.py builds NAND2_4 as it is and in a copy with the patch applied, and measures the least gate-to-contact distance on the GDS: 0.110 as built and 0.000 without Cnt.f. DRC of the series stacks of NAND4_2 in step 5 and of DFRQ_2 in step 8.
    * - DR-5
      - A cell at a row end failed NW.c and pSD.c. Its PMOS Activ lay 0.105 from the side edge where NWell and pSD stopped, against 0.31 and 0.18, and OpenROAD's tapcell put no TAP at the row ends.
      - blocks the routed block's DRC

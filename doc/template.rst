@@ -197,7 +197,7 @@ The upper limit of 1.20 was set where the channel keeps three Metal1 tracks. Tha
      - 2.10, 2.52
      - 2
 
-An inverter needs two tracks, one for its output and one for its gate pin. tests/test_views.py lays out INV_8 at Wf 0.40, 0.74, 1.10 and 1.20 and INV_2 and INV_1 at Wf 1.00. At the tightest column positions the single finger of INV_1 leaves three columns, which are too few for two access points on both pins. With its columns spread (see Placement and routing) its pins reach Metal2 tracks further out, and it builds at 1.44 x 5.04. A development signoff run of drc, lvs and lef on INV_1 with TAP passed. INV_1 is not a cell of the library, and CI only builds it.
+An inverter needs two tracks, one for its output and one for its gate pin. tests/test_views.py lays out INV_8 at Wf 0.40, 0.74, 1.10 and 1.20 and INV_2 and INV_1 at Wf 1.00. At the tightest column positions the single finger of INV_1 leaves three columns, which are too few for two access points on both pins. With its columns spread (see Placement and routing) its pins reach Metal2 tracks further out, and it builds at 1.44 x 5.04. A signoff run of drc, lvs and lef on INV_1 with TAP, made outside CI, passed. INV_1 is not a cell of the library, and CI only builds it.
 
 Finger count
 ------------
@@ -352,9 +352,139 @@ tests/test_enumerate.py compares the solver's (breaks, tracks, spread) with the 
 * the step limit (test_step_limit_is_a_failure),
 * the least tracks of two candidates, found in either order.
 
-In a development run the solver and the enumerator agreed on every case, all at spread 0, and no case carries a ``miss`` key.
+The solver and the enumerator agree on every case, so no case carries a ``miss`` key. Every case routes at spread 0 except INV_1, which both place with its columns spread 7 steps. OAI21_4 takes most of the time, because the enumeration must show that none of its 64 candidates with fewer than two breaks routes.
 
-.. enumeration table of the CI run goes here
+.. list-table:: Solver and enumeration in the CI run of commit 3f61e74 (build/enumeration.md)
+   :header-rows: 1
+
+   * - Case
+     - From
+     - Nf
+     - Solver breaks, tracks, spread
+     - Enumerator breaks, tracks, spread
+     - Candidates walked
+     - Search steps
+     - Enumeration (s)
+   * - INV_8
+     - library
+     - 6
+     - (0, 2, 0)
+     - (0, 2, 0)
+     - 4
+     - 1798
+     - 0.0
+   * - NAND2_4
+     - library
+     - 3
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 8
+     - 73509
+     - 1.1
+   * - AOI21_4
+     - library
+     - 3
+     - (0, 4, 0)
+     - (0, 4, 0)
+     - 8
+     - 302181
+     - 4.5
+   * - OAI21_4
+     - library
+     - 3
+     - (2, 4, 0)
+     - (2, 4, 0)
+     - 388
+     - 14408005
+     - 229.3
+   * - NAND3_1
+     - tests/cases
+     - 1
+     - (0, 4, 0)
+     - (0, 4, 0)
+     - 4
+     - 100242
+     - 1.1
+   * - NAND3_2
+     - tests/cases
+     - 2
+     - (1, 4, 0)
+     - (1, 4, 0)
+     - 68
+     - 838748
+     - 11.7
+   * - NAND3_3
+     - tests/cases
+     - 3
+     - (0, 4, 0)
+     - (0, 4, 0)
+     - 8
+     - 374586
+     - 5.4
+   * - NOR2_1
+     - tests/cases
+     - 1
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 4
+     - 25340
+     - 0.3
+   * - NOR2_2
+     - tests/cases
+     - 2
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 8
+     - 16476
+     - 0.2
+   * - NOR2_3
+     - tests/cases
+     - 3
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 8
+     - 42414
+     - 0.6
+   * - AOI21_1
+     - tests/cases
+     - 1
+     - (1, 4, 0)
+     - (1, 4, 0)
+     - 60
+     - 848113
+     - 7.3
+   * - AOI21_2
+     - tests/cases
+     - 2
+     - (1, 4, 0)
+     - (1, 4, 0)
+     - 68
+     - 1115133
+     - 15.9
+   * - AOI21_3
+     - tests/cases
+     - 3
+     - (0, 4, 0)
+     - (0, 4, 0)
+     - 8
+     - 302181
+     - 4.4
+   * - INV_1
+     - tests/cases
+     - 1
+     - (0, 2, 7)
+     - (0, 2, 7)
+     - 32
+     - 19653
+     - 0.2
+   * - NAND2_1
+     - tests/cases
+     - 1
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 4
+     - 18029
+     - 0.2
 
 TAP cell
 --------

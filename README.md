@@ -53,7 +53,7 @@ Run the tests:
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
-signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In a development run of that check alone (`signoff run signoff/amplegate.toml --only faults`) both were caught.
+signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In the CI run of commit 3f61e74 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
 
 The decks in benches/review/ simulate the kit's own cells for the cases of the design review (doc/design_review.rst). Run them with:
 
