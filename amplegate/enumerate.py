@@ -59,16 +59,11 @@ class Geometry:
                       for s in range(slots)}
 
         # per Metal2 track: slots of a horizontal via, whether they hold it, blocking columns, pin columns
-        self.reach, self.covered, self.blockers, self.pin_slots = [], [], [], []
-        for xm in self.metal2:
-            reach = [s for s in range(slots)
-                     if xs[s] - route.WIRE_END < xm + route.VIA_REACH and xs[s] + route.WIRE_END > xm - route.VIA_REACH]
-            self.reach.append(reach)
-            self.covered.append(bool(reach) and xs[reach[0]] - route.WIRE_END <= xm - route.VIA_REACH + 1e-9
-                                and xs[reach[-1]] + route.WIRE_END >= xm + route.VIA_REACH - 1e-9)
-            self.blockers.append([s for s in range(slots) if abs(self.metal2_x[s] - xm)
-                                  < route.METAL2_WIDTH / 2 + route.ACCESS_HALF_X + rule("M2.b") - 1e-9])
-            self.pin_slots.append([s for s in range(slots) if self.pin_x[s] == xm])
+        access = route.access_geometry(xs, self.metal2, self.metal2_x)
+        self.reach = [reach for reach, _, _ in access]
+        self.covered = [covered for _, covered, _ in access]
+        self.blockers = [blockers for _, _, blockers in access]
+        self.pin_slots = [[s for s in range(slots) if self.pin_x[s] == xm] for xm in self.metal2]
         self.pinned = {s for s in range(slots) if self.pin_x[s] is not None}
 
         # access points of each Metal2 track, counted after the last slot they depend on

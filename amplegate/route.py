@@ -91,6 +91,20 @@ def column_metal(xs, metal2):
     return metal2_x, pin_x
 
 
+def access_geometry(xs, metal2, metal2_x):
+    """For each Metal2 track: the slots a horizontal via there needs covered, whether their
+    wire ends hold it, and the columns whose Metal2 would break M2.b to its stub."""
+    found = []
+    for xm in metal2:
+        reach = [s for s, x in enumerate(xs) if x - WIRE_END < xm + VIA_REACH and x + WIRE_END > xm - VIA_REACH]
+        covered = (bool(reach) and xs[reach[0]] - WIRE_END <= xm - VIA_REACH + 1e-9
+                   and xs[reach[-1]] + WIRE_END >= xm + VIA_REACH - 1e-9)
+        blockers = [s for s, x in enumerate(metal2_x)
+                    if abs(x - xm) < METAL2_WIDTH / 2 + ACCESS_HALF_X + rule("M2.b") - 1e-9]
+        found.append((reach, covered, blockers))
+    return found
+
+
 class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
@@ -328,13 +342,9 @@ class CellModel:
                                         model.AddBoolOr([literal.Not(), self.metal1[other, s2, t2].Not()])
 
             # access points along the trunk or on a vertical pin, clear of the cell's Metal2
-            for m, xm in enumerate(self.metal2):
-                reach = [s for s in range(slots)
-                         if self.xs[s] - WIRE_END < xm + VIA_REACH and self.xs[s] + WIRE_END > xm - VIA_REACH]
-                covered = (reach and self.xs[reach[0]] - WIRE_END <= xm - VIA_REACH + 1e-9
-                           and self.xs[reach[-1]] + WIRE_END >= xm + VIA_REACH - 1e-9)
-                blockers = [s for s in diffusion
-                            if abs(self.metal2_x[s] - xm) < METAL2_WIDTH / 2 + ACCESS_HALF_X + rule("M2.b") - 1e-9]
+            access = access_geometry(self.xs, self.metal2, self.metal2_x)
+            for m, (xm, (reach, covered, blockers)) in enumerate(zip(self.metal2, access)):
+                blockers = [s for s in blockers if s in diffusion]
                 for t in tracks:
                     ways = []
                     if covered:

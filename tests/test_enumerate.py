@@ -46,13 +46,9 @@ def own_cases():
 
 
 def params():
-    return list(_params())
-
-
-def _params():
-    for case in library_cases() + own_cases():
-        marks = [pytest.mark.xfail(strict=True, reason=case.miss)] if case.miss else []
-        yield pytest.param(case, id=case.name, marks=marks)
+    return [pytest.param(case, id=case.name,
+                         marks=[pytest.mark.xfail(strict=True, reason=case.miss)] if case.miss else [])
+            for case in library_cases() + own_cases()]
 
 
 def solver_figures(netlist, template):
