@@ -18,9 +18,37 @@ C2 Y sub 0.19f
 """
 
 TIED = """.subckt INV_8 VSS VDD Y A
-X0 Y.t0 A.t0 VSS.t0 VSS sg13_lv_nmos w=1u l=0.13u
-X1 Y.t1 A.t0 VDD.t0 VDD sg13_lv_pmos w=1.5u l=0.13u
+X0 Y.t0 A.t0 VSS.t0 VSS sg13_lv_nmos w=1u l=0.13u pre_layout=0
+X1 Y.t1 A.t0 VDD.t0 VDD sg13_lv_pmos w=1.5u l=0.13u pre_layout=0
 R0 Y Y.t0 9.8
+.ends
+"""
+
+# Lumped extraction of RAW's layout, and its network with extresist's node capacitors
+LUMPED = """.subckt INV_8 VSS VDD Y A
+X0 Y A VSS sub sg13_lv_nmos w=1u l=0.13u
+X1 Y A VDD w_n48_504# sg13_lv_pmos w=1.5u l=0.13u
+C0 Y VSS 0.6f
+C1 Y w_n48_504# 0.1f
+C2 A Y 0.4f
+C3 Y sub 0.3f
+C4 VSS sub 0.38f
+.ends
+"""
+
+NETWORK = """.subckt INV_8 VSS VDD Y A
+X0 Y.t0 A.t0 VSS.t0 sub sg13_lv_nmos w=1u l=0.13u
+X1 Y.t1 A.t0 VDD.t0 w_n48_504.t0 sg13_lv_pmos w=1.5u l=0.13u
+R0 Y Y.t0 9.8
+R1 Y Y.t1 4.7
+R2 A A.t0 15
+C0 Y VSS 0.6f
+C1 A Y 0.4f
+C2 Y sub 0.3f
+C3 Y.t0 sub 0.3f
+C4 Y.t1 sub 0.9f
+C5 A.t0 sub 0.4f
+C6 w_n48_504.t0 sub 0.1f
 .ends
 """
 
@@ -110,3 +138,97 @@ def test_inverter_extraction(tmp_path, repository):
     assert devices == 12 and resistors > 0
     assert set(ports) == {"A", "Y", "VDD", "VSS"}
     pex.check_bodies(netlist.read_text(), "INV_8")
+
+
+def capacitors(text):
+    """{node pair: fF} of a netlist's capacitors."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("C"):
+            pair = tuple(sorted(words[1:3]))
+            found[pair] = found.get(pair, 0) + pex.value(words[3], "INV_8") * 1e15
+    return found
+
+
+def on(found, node):
+    return sum(farads for pair, farads in found.items() if node in pair)
+
+
+def test_lumped_capacitors_are_counted_once():
+    text, total = pex.spread_capacitance(LUMPED, NETWORK, "INV_8")
+    found = capacitors(text)
+    print(text)
+    assert total * 1e15 == pytest.approx(1.78)
+    assert sum(found.values()) == pytest.approx(1.78)
+
+    # Y is shared out 1 to 3 over Y.t0 and Y.t1, A lies wholly on A.t0
+    assert on(found, "Y.t0") == pytest.approx(0.35) and on(found, "Y.t1") == pytest.approx(1.05)
+    assert on(found, "A.t0") == pytest.approx(0.4)
+    assert on(found, "sub") == pytest.approx(0.68) and on(found, "w_n48_504.t0") == pytest.approx(0.1)
+    assert on(found, "Y") == 0 and on(found, "A") == 0
+
+
+def test_spread_netlist_ties_and_keeps_network():
+    text, _ = pex.spread_capacitance(LUMPED, NETWORK, "INV_8")
+    tied, _, devices, resistors = pex.tie_wells(text, "INV_8")
+    assert (devices, resistors) == (2, 3)
+    found = capacitors(tied)
+
+    # VSS to the substrate vanishes once the substrate is VSS
+    assert sum(found.values()) == pytest.approx(1.4)
+    assert on(found, "VDD") == pytest.approx(0.1) and on(found, "VSS") == pytest.approx(0.9)
+    assert not any(node == "sub" or node.startswith("w_") for pair in found for node in pair)
+
+
+def test_node_shares_keep_every_node_share():
+    pairs = pex.pair_shares({"a": 0.5, "b": 0.5}, {"x": 0.2, "y": 0.3, "z": 0.5})
+    assert len(pairs) <= 4
+    for node, share in {"a": 0.5, "b": 0.5, "x": 0.2, "y": 0.3, "z": 0.5}.items():
+        assert sum(part for first, second, part in pairs if node in (first, second)) == pytest.approx(share)
+
+
+@pytest.mark.parametrize("change, words", [
+    (("C3 Y.t0 sub 0.3f", "C3 Y.t0 A.t0 0.3f"), "joins two nodes and neither is the substrate"),
+    (("C3 Y.t0 sub 0.3f", "C3 Y.t0 sub 0.3q"), "unreadable value"),
+])
+def test_garbled_network_capacitor_is_refused(change, words):
+    with pytest.raises(pex.ExtractionError, match=words):
+        pex.spread_capacitance(LUMPED, NETWORK.replace(*change), "INV_8")
+
+
+def test_lumped_net_missing_from_network_is_refused():
+    with pytest.raises(pex.ExtractionError, match="net B of the lumped extraction is not in the resistor network"):
+        pex.spread_capacitance(LUMPED.replace("C2 A Y", "C2 B Y"), NETWORK, "INV_8")
+
+
+def test_kit_substrate_is_its_own_node():
+    network = NETWORK.replace(" sub", " VSS")
+    lumped = LUMPED.replace(" sub", " VSS").replace("C4 VSS VSS 0.38f\n", "")
+    text, total = pex.spread_capacitance(lumped, network, "INV_8", substrate="VSS")
+    assert on(capacitors(text), "VSS") == pytest.approx(0.9)
+
+
+def test_tie_sets_pre_layout_zero():
+    text, *_ = pex.tie_wells(RAW.replace("w=1u l=0.13u", "w=1u l=0.13u pre_layout=1"), "INV_8")
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert all(line.endswith(" pre_layout=0") and line.count("pre_layout") == 1 for line in lines)
+
+
+@pytest.mark.parametrize("change, words", [
+    ((" w=1.5u l=0.13u pre_layout=0", " w=1.5u l=0.13u"), "X1 does not set pre_layout=0$"),
+    (("w=1u l=0.13u pre_layout=0", "w=1u l=0.13u pre_layout=1"), r"X0 does not set pre_layout=0 \(it sets pre_layout=1\)"),
+])
+def test_netlist_without_pre_layout_zero_is_refused(change, words):
+    pex.check_pre_layout(TIED, "INV_8")
+    with pytest.raises(pex.ExtractionError, match=words):
+        pex.check_pre_layout(TIED.replace(*change), "INV_8")
+
+
+def test_capacitor_within_one_net_is_dropped():
+    network = NETWORK.replace(".ends", "C7 VSS.t0 sub 0.2f\n.ends")
+    text, _ = pex.spread_capacitance(LUMPED, network, "INV_8")
+    assert on(capacitors(text), "VSS.t0") == pytest.approx(0.98)
+    tied, *_ = pex.tie_wells(text, "INV_8")
+    assert on(capacitors(tied), "VSS.t0") == pytest.approx(0.6)
+    assert sum(capacitors(tied).values()) == pytest.approx(1.4)
