@@ -1,13 +1,21 @@
 # amplegate build and checks
 
 PYTHON ?= .venv/bin/python
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 CORES ?= $(shell nproc)
 STAGE = scripts/stage
+CALIBRATION = build/calibration
 
-.PHONY: library views test enumeration extract signoff check review clean
+.PHONY: library views test enumeration extract calibration crosscheck signoff check review clean
+
+# Virtual environment with the generator and its test packages
+.venv: pyproject.toml
+	$(BASE_PYTHON) -m venv .venv
+	TMPDIR=/tmp PIP_DISABLE_PIP_VERSION_CHECK=1 .venv/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	touch .venv
 
 # Build every cell of library/cells.toml into build/
-library:
+library: .venv
 	$(PYTHON) -m amplegate.cli library --gds build/gds --views build/views
 
 # Refresh the committed views from a fresh build
@@ -16,17 +24,27 @@ views: library
 	cp -r build/views/cdl build/views/lef build/views/verilog views/
 
 # Unit tests
-test:
+test: .venv
 	$(PYTHON) -m pytest -v tests
 
 # Solver against exhaustive enumeration, with its table
-enumeration:
+enumeration: .venv
 	$(PYTHON) -m pytest -v tests/test_enumerate.py
 	cat build/enumeration.md
 
 # Own RC netlists of the tapless logic cells, which signoff reads through its extracted key
-extract: library
+extract: .venv library
 	$(PYTHON) -m amplegate.pex
+
+# Own RC extraction against signoff extract on the same layouts, net by net
+calibration: .venv extract
+	$(PYTHON) -m amplegate.calibrate prepare --out $(CALIBRATION)
+	signoff extract $(CALIBRATION)/calibration.toml --to $(CALIBRATION)/signoff --out $(CALIBRATION)/log
+	$(PYTHON) -m amplegate.calibrate check --out $(CALIBRATION)
+
+# INV_8 simulated on the own RC netlist and on signoff's c-mode netlist
+crosscheck: .venv calibration
+	$(PYTHON) -m amplegate.crosscheck --own build/pex/INV_8/INV_8.spice --signoff $(CALIBRATION)/signoff/INV_8.spice --out build/crosscheck
 
 # Whole sign-off run
 signoff: extract
@@ -37,19 +55,22 @@ REVIEW = $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benche
 
 review: $(REVIEW)
 
-build/review/%/run.log: benches/review/%.sp
+build/review/%/run.log: benches/review/%.sp .venv
 	rm -rf build/review/$* && mkdir -p build/review/$*
 	sed "s|@PDK_ROOT@|$$PDK_ROOT|g" $< > build/review/$*/$*.sp
 	$(PYTHON) -c "from amplegate.kit import spiceinit; spiceinit('build/review/$*')"
 	cd build/review/$* && ngspice -b $*.sp > run.tmp 2>&1 && mv run.tmp run.log
 	grep -E '^(result|summary)' $@
 
-check:
+# Stages of CI; -o keeps make from building the stages before again
+check: .venv
 	@mkdir -p build && rm -f build/stage-times.txt
 	@$(STAGE) "unit tests" $(PYTHON) -m pytest -v tests --ignore=tests/test_enumerate.py
 	@$(STAGE) "enumeration" $(MAKE) --no-print-directory enumeration
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
 	@$(STAGE) "rc extraction" $(PYTHON) -m amplegate.pex
+	@$(STAGE) "calibration" $(MAKE) --no-print-directory -o library -o extract calibration
+	@$(STAGE) "cross-check" $(MAKE) --no-print-directory -o library -o extract -o calibration crosscheck
 	@$(STAGE) "signoff run" signoff run signoff/amplegate.toml
 	@echo "=== stage times"
 	@cat build/stage-times.txt

@@ -20,9 +20,10 @@ The areas are those that the signoff run of step 2 (`signoff run signoff/amplega
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with klayout, ortools, numpy, jinja2 and pytest | the generator and its tests (installed into .venv by .ci/run) |
+| Python 3.11 with klayout, ortools, numpy, jinja2 and pytest | the generator and its tests (installed into .venv by make) |
 | `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs |
-| Magic 8.3 | the RC extraction of the logic cells (`make extract`) |
+| Magic 8.3 | the RC extraction of the logic cells (`make extract`) and its calibration |
+| ngspice 45 | the cross-check of the RC extraction and the review decks |
 | the IHP SG13G2 kit under $PDK_ROOT | rules, DRC and LVS decks, device models |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, `SIGNOFF FAIL` and `SIGNOFF ERROR` mean that the run failed.
@@ -30,6 +31,8 @@ The areas are those that the signoff run of step 2 (`signoff run signoff/amplega
 The statement of work names z3-solver or ortools for the solver, and ortools (CP-SAT) is used.
 
 ## Use
+
+`make library` and `make check` are the only set-up that you type. Every make target that runs Python first makes the virtual environment .venv from pyproject.toml (with Python 3.11 where the machine has it), and makes it again when pyproject.toml changes. The `amplegate` command below is .venv/bin/amplegate.
 
 Build one cell from a function string:
 
@@ -49,7 +52,7 @@ Run the tests:
 
     make check
 
-`make check` is the test command, and CI runs it through .ci/run. It runs the unit tests, builds the library, extracts the logic cells with their resistance, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
+`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, extracts the logic cells with their resistance, calibrates that extraction against signoff's, cross-checks INV_8 in ngspice on both extractions, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
@@ -67,13 +70,32 @@ signoff/pending lists everything of the statement of work that is not built or n
 
 ## RC extraction
 
-Every logic cell is signed off on its own RC netlist, which `make extract` writes to build/pex/CELL/CELL.spice and signoff reads through the `extracted` key. The extraction is Magic's, with wire resistance (`extresist`) and no capacitance threshold (`cthresh 0`). The cells are tapless, so Magic leaves the NWell as a net of its own. `make extract` ties it to VDD and the substrate to VSS, as a TAP does in the row, and stops with a message if any PMOS body is then not on VDD or any NMOS body not on VSS, or if the well touches anything but transistor bodies. signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance, and `signoff extract signoff/amplegate.toml` writes the same netlist, in the schematic's port order, to build/extracted/ for characterisation.
+Every logic cell is signed off on its own RC netlist, which `make extract` writes to build/pex/CELL/CELL.spice and signoff reads through the `extracted` key. signoff checks that the netlist matches the schematic and holds at least half of Magic's capacitance, and `signoff extract signoff/amplegate.toml` writes the same netlist, in the schematic's port order, to build/extracted/ for characterisation.
+
+The extraction is Magic's, with no capacitance threshold (`cthresh 0`). Magic writes two netlists of the cell in one run:
+
+- the lumped netlist, with the coupling capacitors between nets and each net's capacitor to the substrate;
+- the resistor network of every net (`extresist tolerance 10`), in which each node also gets a capacitor to the substrate that carries its share of the whole net's capacitance.
+
+ext2spice keeps the lumped capacitors beside the node capacitors, which counts every net about twice (INV_8 held 9.27 fF of wiring against 4.13 fF). The node capacitors are therefore used only as weights. Each lumped capacitor is shared out over the nodes of its two nets by those weights, so that every node keeps its share and every net keeps exactly its lumped capacitance. A capacitor to the substrate stays on the substrate's own node. Capacitors within one net, such as VSS metal over the substrate, are dropped.
+
+The cells are tapless, so Magic leaves the NWell as a net of its own. `make extract` ties it to VDD and the substrate to VSS, as a TAP does in the row, and stops with a message if any PMOS body is then not on VDD or any NMOS body not on VSS, or if the well touches anything but transistor bodies. Every MOS line is written with `pre_layout=0`, as signoff's own extraction writes it, because the kit's models otherwise add their own estimate of layout capacitance on top of the extracted capacitors. The extraction refuses a netlist in which any MOS line lacks `pre_layout=0`, and names the device.
 
 signoff's own RC extraction (`parasitics = "rc"` with no `extracted` key) fails on a tapless cell. It leaves the NWell as a piece of VDD that no resistor joins, and prints for INV_8:
 
     error INV_8: the resistance extraction of INV_8 failed (parasitics = "c" in its [[cell]] does without): Magic changed the circuit: 5 nets in the layout, 4 in the schematic, in the layout, port VDD lacks 1 sg13_lv_pmos body and 1 more
 
 TAP ties its own wells, so signoff extracts it itself.
+
+### Calibration
+
+`make calibration` extracts the same layouts both ways and compares the total capacitance of every net. The library's logic cells are extracted by signoff in c mode, and the kit cells of tests/cases/calibration.toml (sg13g2_inv_8, sg13g2_nand2_2, sg13g2_a21oi_2 and sg13g2_o21ai_1, read from the kit) in rc mode, since they tie their own wells. The throw-away configuration is build/calibration/calibration.toml, and the table goes to build/calibration/calibration.md. Ports are paired by name and internal nets by the transistors that touch them. A net agrees when the two totals lie within 0.1 fF of each other, or the larger within 10% of the smaller. A net that misses stays in as a row `sow:calibration:CELL/NET` of signoff/pending. An unlisted miss, a listed net that now agrees, a missing netlist or an unparsed line fails the stage.
+
+In the calibration run of this release all 52 nets agreed exactly (26 nets of the library's cells and 26 of the kit's), because both extractions take their capacitors from the same Magic extraction.
+
+### Cross-check
+
+`make crosscheck` simulates INV_8 in ngspice on the own RC netlist and on signoff's c-mode netlist of the same layout, and requires the input capacitance and the delay at one load to agree within 10%. The table goes to build/crosscheck.md.
 
 ## Layout of the repository
 
