@@ -154,3 +154,23 @@ A second reading of the architecture and the statement of work found four more c
      - The energy sweep takes the Nf of the drive formula and its neighbours, so for OAI21_4 (Nf 3 at Wf 1.00) it never simulates Nf 1, which already holds more width than sg13g2_o21ai_1.
      - Nothing was simulated. The kit's netlists give o21ai_1 0.74 um NMOS and 1.12 um PMOS per input, against 1.00 and 1.50 um at Nf 1. The smallest Nf that reaches the kit counterpart's widths is 1 for OAI21_4, NAND4_2 and AOI22_2, 2 for NAND2_4, AOI21_4 and NOR3_2, and 6 for INV_8 and BUF_8.
      - Holds, not built yet. The 30 points of step 10 are centred on that smallest Nf and include the Nf below it where one exists, and they are fixed before any result.
+
+Own extraction against signoff's
+--------------------------------
+
+After step 3 the own RC extraction was set beside ``signoff extract`` on the same layouts, and the two disagreed. The finding is DR-28 of the review. Its figures before the fix are those of the issue that reported it, and the figures after the fix are from the ``make check`` run named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-28
+     - The own RC netlists held about twice the capacitance that ``signoff extract`` finds on the same layout (INV_8 9.27 fF of wiring against 4.13 fF in c mode, NAND2_4 10.50 against 4.93 fF). Magic's extresist gives every node of a resistor network a capacitor to the substrate that carries the node's share of the whole net, coupling included, and ext2spice writes these beside the lumped capacitors. The MOS lines also lacked ``pre_layout=0``, so the kit's models added their own layout capacitance and INV_8's input read 33.1 fF against 24.3 fF.
+     - blocks use case 4
+     - Magic writes a lumped netlist and the resistor network in one run. Each lumped capacitor is shared out over the nodes of its two nets with the node capacitors as weights only, so every net keeps exactly its lumped capacitance, and capacitors within one net are dropped. Every MOS line carries ``pre_layout=0``, and the extraction refuses a netlist with a MOS line that lacks it. The design is unchanged.
+     - ``make calibration``, a stage of ``make check``, compares every net of the four logic cells (signoff in c mode) and of sg13g2_inv_8, sg13g2_nand2_2, sg13g2_a21oi_2 and sg13g2_o21ai_1 (signoff in rc mode) within 10% or 0.1 fF, with any miss listed in signoff/pending. ``make crosscheck`` simulates INV_8 on both netlists and holds its input capacitance and delays within 10%. tests/test_pex.py checks the sharing and the refusal of a MOS line without ``pre_layout=0`` or with ``pre_layout=1``. In the ``make check`` run of commit b0e8665 (a fresh clone with an empty HOME) all 52 nets agreed with a ratio of 1.000, INV_8's input capacitance was 23.69 fF on the own netlist against 23.70 fF on signoff's and its delays 57.7 and 65.0 ps against 57.0 and 64.3 ps, and signoff's pex check read 4.132, 4.93, 7.618 and 9.141 fF of wiring for INV_8, NAND2_4, AOI21_4 and OAI21_4, against 9.267, 10.5, 15 and 18.45 fF before the fix.

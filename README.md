@@ -91,11 +91,19 @@ TAP ties its own wells, so signoff extracts it itself.
 
 `make calibration` extracts the same layouts both ways and compares the total capacitance of every net. The library's logic cells are extracted by signoff in c mode, and the kit cells of tests/cases/calibration.toml (sg13g2_inv_8, sg13g2_nand2_2, sg13g2_a21oi_2 and sg13g2_o21ai_1, read from the kit) in rc mode, since they tie their own wells. The throw-away configuration is build/calibration/calibration.toml, and the table goes to build/calibration/calibration.md. Ports are paired by name and internal nets by the transistors that touch them. A net agrees when the two totals lie within 0.1 fF of each other, or the larger within 10% of the smaller. A net that misses stays in as a row `sow:calibration:CELL/NET` of signoff/pending. An unlisted miss, a listed net that now agrees, a missing netlist or an unparsed line fails the stage.
 
-In the calibration run of this release all 52 nets agreed exactly (26 nets of the library's cells and 26 of the kit's), because both extractions take their capacitors from the same Magic extraction.
+In the `make check` run of commit b0e8665 all 52 nets agreed exactly (26 nets of the library's cells and 26 of the kit's), because both extractions take their capacitors from the same Magic extraction.
 
 ### Cross-check
 
-`make crosscheck` simulates INV_8 in ngspice on the own RC netlist and on signoff's c-mode netlist of the same layout, and requires the input capacitance and the delay at one load to agree within 10%. The table goes to build/crosscheck.md.
+`make crosscheck` simulates INV_8 in ngspice on the own RC netlist and on signoff's c-mode netlist of the same layout, and requires the input capacitance and the delay at one load to agree within 10%. The table goes to build/crosscheck.md. The bench is benches/crosscheck.sp.j2, at typ_1p20V_25C with a 0.1 ns input ramp and 89.8 fF on Y.
+
+| Figure | Own RC netlist | signoff, c mode | Ratio |
+|---|---|---|---|
+| Input capacitance, mean of both edges (fF) | 23.69 | 23.70 | 1.000 |
+| Delay A to Y, Y falling (ps) | 57.72 | 56.97 | 1.013 |
+| Delay A to Y, Y rising (ps) | 64.99 | 64.30 | 1.011 |
+
+The figures are from the `make check` run of commit b0e8665. In one-off runs of the same bench, the own netlist as the previous release wrote it (no `pre_layout=0`, every net counted twice) read 33.1 fF at the input, and signoff's netlist with `pre_layout=0` taken off read 32.5 fF, so most of that excess came from the models' own layout capacitance.
 
 ## Layout of the repository
 
