@@ -72,12 +72,7 @@ def read(path, cell):
     path = Path(path)
     if not path.is_file():
         raise CalibrationError(f"{cell}: no netlist at {path}")
-    lines = []
-    for line in path.read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
+    lines = pex.spice_lines(path.read_text())
     header = [n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
     if len(header) != 1:
         raise CalibrationError(f"{cell}: {path} has no single .subckt {cell}")

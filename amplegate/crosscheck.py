@@ -11,6 +11,7 @@ from pathlib import Path
 import jinja2
 
 from .kit import KitError, kit_root, spiceinit
+from .pex import spice_lines
 
 CELL = "INV_8"
 PORTS = {"A", "Y", "VDD", "VSS"}
@@ -61,16 +62,8 @@ def ports_of(netlist, label):
     except (OSError, UnicodeDecodeError) as error:
         raise CrosscheckError(f"{where}: unreadable ({error})") from None
 
-    # Join continuation lines
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
     # Find exactly one cell header and its end
-    words = [line.split() for line in lines]
+    words = [line.split() for line in spice_lines(text)]
     headers = [n for n, line in enumerate(words)
                if len(line) > 1 and line[0].lower() == ".subckt" and line[1].upper() == CELL]
     if not headers:

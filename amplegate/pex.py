@@ -44,14 +44,20 @@ quit -noprompt
 """
 
 
-def _body(text, cell):
-    """Header words and element lines of the cell's .subckt, continuations joined."""
+def spice_lines(text):
+    """Lines of a SPICE netlist with the + continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
+    return lines
+
+
+def _body(text, cell):
+    """Header words and element lines of the cell's .subckt, continuations joined."""
+    lines = spice_lines(text)
     header = [n for n, line in enumerate(lines) if line.lower().startswith(f".subckt {cell.lower()} ")]
     ends = [n for n, line in enumerate(lines) if line.lower().startswith(".ends")]
     if len(header) != 1 or not ends or ends[-1] < header[0]:
