@@ -269,8 +269,8 @@ def extract(cell, gds, folder):
     if not gds.is_file():
         raise ExtractionError(f"{cell}: no layout at {gds}")
     folder.mkdir(parents=True, exist_ok=True)
-    lumped, output = folder / f"{cell}.lumped.spice", folder / f"{cell}.magic.spice"
-    for old in (lumped, output, folder / f"{cell}.spice"):
+    lumped, output, extracted = (folder / f"{cell}.{kind}" for kind in ("lumped.spice", "magic.spice", "ext"))
+    for old in (lumped, output, extracted, folder / f"{cell}.spice"):
         old.unlink(missing_ok=True)
     script = folder / f"{cell}.tcl"
     script.write_text(_MAGIC_SCRIPT.format(gds=gds, cell=cell, folder=folder))
@@ -292,7 +292,7 @@ def extract(cell, gds, folder):
         raise ExtractionError(f"{cell}: magic stopped before writing its netlists; see {folder}/{cell}.magic.log")
 
     # Share out the capacitors, tie the wells and write the netlist
-    found = re.search(r'^substrate "([^"]+)"', (folder / f"{cell}.ext").read_text() if (folder / f"{cell}.ext").is_file() else "", re.M)
+    found = re.search(r'^substrate "([^"]+)"', extracted.read_text(), re.M) if extracted.is_file() else None
     if not found:
         raise ExtractionError(f"{cell}: magic wrote no substrate node; see {folder}/{cell}.ext")
     spread, _ = spread_capacitance(lumped.read_text(), output.read_text(), cell, found.group(1).rstrip("!"))
