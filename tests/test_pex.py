@@ -138,6 +138,14 @@ def test_inverter_extraction(tmp_path, repository):
     assert devices == 12 and resistors > 0
     assert set(ports) == {"A", "Y", "VDD", "VSS"}
     pex.check_bodies(netlist.read_text(), "INV_8")
+    pex.check_pre_layout(netlist.read_text(), "INV_8")
+
+    # No node capacitor of extresist survives beside the lumped ones
+    lumped = capacitors((tmp_path / "pex" / "INV_8.lumped.spice").read_text())
+    kept = capacitors(netlist.read_text())
+    print(f"INV_8: {sum(kept.values()):.3f} fF kept of {sum(lumped.values()):.3f} fF lumped")
+    assert sum(kept.values()) < sum(lumped.values())
+    assert sum(kept.values()) > 0.5 * sum(lumped.values())
 
 
 def capacitors(text):
