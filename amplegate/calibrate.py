@@ -69,36 +69,23 @@ def net_name(node):
 
 
 def read(path, cell):
+    """A netlist of either extraction, with every node named by its net."""
     path = Path(path)
     if not path.is_file():
         raise CalibrationError(f"{cell}: no netlist at {path}")
-    lines = pex.spice_lines(path.read_text())
-    header = [n for n, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell.lower()]]
-    if len(header) != 1:
-        raise CalibrationError(f"{cell}: {path} has no single .subckt {cell}")
-    netlist = Netlist(cell, lines[header[0]].split()[2:])
-
-    # Read the body
-    for line in lines[header[0] + 1:]:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower().startswith(".ends"):
-            return netlist
-        kind = words[0][0].upper()
-        if kind == "X" and len(words) > 5 and pex.TRANSISTOR.match(words[5]):
-            netlist.devices.append((words[5], *map(net_name, words[1:5])))
-        elif kind == "C" and len(words) == 4:
-            try:
-                farads = pex.value(words[3], cell)
-            except pex.ExtractionError:
-                raise CalibrationError(f"{cell}: unparsed line in {path}: {line.strip()}") from None
-            netlist.capacitors.append((net_name(words[1]), net_name(words[2]), farads))
-        elif kind == "R" and len(words) == 4:
-            continue
-        else:
-            raise CalibrationError(f"{cell}: unparsed line in {path}: {line.strip()}")
-    raise CalibrationError(f"{cell}: {path} has no .ends")
+    try:
+        _, ports, elements = pex.subcircuit(path.read_text(), cell)
+        netlist = Netlist(cell, ports)
+        for kind, words in elements:
+            if kind in "RC" and len(words) != 4:
+                raise CalibrationError(f"{cell}: unparsed line in {path}: {' '.join(words)}")
+            if kind == "mos":
+                netlist.devices.append((words[5], *map(net_name, words[1:5])))
+            elif kind == "C":
+                netlist.capacitors.append((net_name(words[1]), net_name(words[2]), pex.value(words[3], cell)))
+    except pex.ExtractionError as error:
+        raise CalibrationError(f"{path}: {error}") from None
+    return netlist
 
 
 def signatures(netlist):

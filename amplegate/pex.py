@@ -55,7 +55,7 @@ def spice_lines(text):
     return lines
 
 
-def _body(text, cell):
+def subcircuit(text, cell):
     """Header words and element lines of the cell's .subckt, continuations joined."""
     lines = spice_lines(text)
     header = [n for n, line in enumerate(lines) if line.lower().startswith(f".subckt {cell.lower()} ")]
@@ -128,8 +128,8 @@ def spread_capacitance(lumped, networked, cell, substrate="sub"):
     weights by which the lumped ones are shared out. Capacitors to the substrate stay on its own node.
     Returns (netlist, total farads).
     """
-    header, _, elements = _body(networked, cell)
-    _, _, lumped_elements = _body(lumped, cell)
+    header, _, elements = subcircuit(networked, cell)
+    _, _, lumped_elements = subcircuit(lumped, cell)
 
     # Collect every node of every net
     nodes = defaultdict(dict)
@@ -187,7 +187,7 @@ def spread_capacitance(lumped, networked, cell, substrate="sub"):
 
 def tie_wells(text, cell):
     """Put the tapless cell's NWell on VDD and its substrate on VSS, as the row's TAP ties them."""
-    header, ports, elements = _body(text, cell)
+    header, ports, elements = subcircuit(text, cell)
 
     # Find the well pieces
     wells = {words[4] for kind, words in elements
@@ -235,7 +235,7 @@ def check_pre_layout(text, cell):
     The kit's MOS models default to pre_layout=1, which adds their own estimate of the layout's
     capacitance on top of the extracted capacitors.
     """
-    _, _, elements = _body(text, cell)
+    _, _, elements = subcircuit(text, cell)
     for kind, words in elements:
         if kind != "mos":
             continue
@@ -247,7 +247,7 @@ def check_pre_layout(text, cell):
 
 def check_bodies(text, cell):
     """Every PMOS body on VDD and every NMOS body on VSS."""
-    _, _, elements = _body(text, cell)
+    _, _, elements = subcircuit(text, cell)
     for kind, words in elements:
         if kind != "mos":
             continue

@@ -97,10 +97,11 @@ def test_missing_netlist_fails(tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (("C2 A.t0 B.t0 0.2f", "C2 A.t0 B.t0 0.2q"), "unparsed line"),
+    (("C2 A.t0 B.t0 0.2f", "C2 A.t0 B.t0 0.2q"), "unreadable value '0.2q'"),
     (("C2 A.t0 B.t0 0.2f", "L2 A.t0 B.t0 1n"), "unparsed line"),
     (("C2 A.t0 B.t0 0.2f", "C2 A.t0 0.2f"), "unparsed line"),
-    ((".ends", ""), "no .ends"),
+    (("C2 A.t0 B.t0 0.2f", "C2 A.t0 B.t0 0.2f m=2"), "unparsed line"),
+    ((".ends", ""), "no single .subckt NAND2_4"),
     (("NAND2_4", "NAND2_2"), "no single .subckt NAND2_4"),
 ])
 def test_garbled_netlist_fails(tmp_path, change, words):
