@@ -5,8 +5,11 @@ BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 CORES ?= $(shell nproc)
 STAGE = scripts/stage
 CALIBRATION = build/calibration
+CHARACTERISE = build/characterise
+CORNERS = typ_1p20V_25C slow_1p08V_125C
+TYPICAL = typ_1p20V_25C
 
-.PHONY: library views test enumeration extract calibration crosscheck signoff check review clean
+.PHONY: library views test enumeration extract characterise liberty calibration crosscheck signoff check review clean
 
 # Virtual environment with the generator and its test packages
 .venv: pyproject.toml
@@ -19,9 +22,9 @@ library: .venv
 	$(PYTHON) -m amplegate.cli library --gds build/gds --views build/views
 
 # Refresh the committed views from a fresh build
-views: library
-	rm -rf views/cdl views/lef views/verilog
-	cp -r build/views/cdl build/views/lef build/views/verilog views/
+views: library liberty
+	rm -rf views/cdl views/lef views/verilog views/lib
+	cp -r build/views/cdl build/views/lef build/views/verilog build/views/lib views/
 
 # Unit tests
 test: .venv
@@ -36,15 +39,37 @@ enumeration: .venv
 extract: .venv library
 	$(PYTHON) -m amplegate.pex
 
+# ngspice jobs, one for each cell, corner and arc and one for each cell's leakage, spread over the cores
+characterise: .venv extract
+	rm -rf $(CHARACTERISE) build/extracted
+	signoff extract signoff/amplegate.toml --to build/extracted --out build/signoff-extract
+	$(PYTHON) -m amplegate.characterise jobs --netlists build/extracted --out $(CHARACTERISE) --python $(PYTHON)
+	$(MAKE) --no-print-directory -j$(CORES) -f $(CHARACTERISE)/jobs.mk
+	$(PYTHON) -m amplegate.characterise times --out $(CHARACTERISE)
+
+# Liberty at each corner, then the Verilog models with specify delays from the typical one
+liberty: .venv characterise
+	mkdir -p build/views/lib
+	for corner in $(CORNERS); do \
+	    $(PYTHON) -m amplegate.liberty write --corner $$corner --results $(CHARACTERISE) --cells library/cells.toml \
+	        --lef build/views/lef --out build/views/lib/amplegate_$$corner.lib || exit 1; \
+	done
+	$(PYTHON) -m amplegate.liberty verilog --liberty build/views/lib/amplegate_$(TYPICAL).lib --cells library/cells.toml \
+	    --out build/views/verilog
+
 # Own RC extraction against signoff extract on the same layouts, net by net
 calibration: .venv extract
 	$(PYTHON) -m amplegate.calibrate prepare --out $(CALIBRATION)
 	signoff extract $(CALIBRATION)/calibration.toml --to $(CALIBRATION)/signoff --out $(CALIBRATION)/log
 	$(PYTHON) -m amplegate.calibrate check --out $(CALIBRATION)
 
-# INV_8 simulated on the own RC netlist and on signoff's c-mode netlist
-crosscheck: .venv calibration
+# INV_8 simulated on the own RC netlist and on signoff's c-mode netlist, then its Liberty
+# and Verilog figures against a second bench
+crosscheck: .venv calibration liberty
 	$(PYTHON) -m amplegate.crosscheck --own build/pex/INV_8/INV_8.spice --signoff $(CALIBRATION)/signoff/INV_8.spice --out build/crosscheck
+	$(PYTHON) -m amplegate.crosscheck figures --netlist build/extracted/INV_8.spice \
+	    --liberty build/views/lib/amplegate_$(TYPICAL).lib --verilog build/views/verilog/INV_8.v \
+	    --out build/crosscheck/figures --table build/crosscheck-figures.md
 
 # Whole sign-off run
 signoff: extract
@@ -70,7 +95,8 @@ check: .venv
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
 	@$(STAGE) "rc extraction" $(PYTHON) -m amplegate.pex
 	@$(STAGE) "calibration" $(MAKE) --no-print-directory -o library -o extract calibration
-	@$(STAGE) "cross-check" $(MAKE) --no-print-directory -o library -o extract -o calibration crosscheck
+	@$(STAGE) "characterisation" $(MAKE) --no-print-directory -o library -o extract liberty
+	@$(STAGE) "cross-check" $(MAKE) --no-print-directory -o library -o extract -o calibration -o liberty crosscheck
 	@$(STAGE) "signoff run" signoff run signoff/amplegate.toml
 	@echo "=== stage times"
 	@cat build/stage-times.txt

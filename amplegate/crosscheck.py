@@ -1,4 +1,4 @@
-# INV_8 cross-check against signoff's extraction
+# INV_8 cross-checks
 
 import argparse
 import math
@@ -20,9 +20,23 @@ VDD = 1.2
 LOAD_FF = 89.8
 RAMP_PS = 100
 TOLERANCE = 0.10
+SETTLED = 0.02
 NGSPICE_GUARD_SECONDS = 300
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 DECK = "crosscheck.sp"
+
+# point and limits of the figures check
+SLEW_NS = 0.17
+RAMP_SHARE = 0.6
+MIDDLE = 3
+POINTS = 7
+
+# Specify delays are rounded to 1 ps (under 1% here), and INV_8's rise and fall lie only
+# 3.8% apart at this point, so 2% still tells a swapped edge.
+DELAY_LIMIT = 0.02
+ENERGY_LIMIT = 0.05
+ENERGY_FLOOR_FJ = 0.5
+CAPACITANCE_LIMIT = 0.05
 
 # figures the deck prints as "result NAME VALUE", in table order
 FIGURES = {
@@ -33,12 +47,55 @@ FIGURES = {
     "delay_rise_ps": ("delay A to Y, Y rising", "ps"),
 }
 
+# further results of the same deck, which may be zero or negative
+SUPPLY = {
+    "supply_fall_fc": ("VDD charge over the Y falling window", "fC"),
+    "supply_rise_fc": ("VDD charge over the Y rising window", "fC"),
+    "current_high_na": ("VDD current with Y settled high", "nA"),
+    "current_low_na": ("VDD current with Y settled low", "nA"),
+    "current_end_na": ("VDD current with Y settled high again", "nA"),
+    "level_start_v": ("Y before A rises", "V"),
+    "level_fall_v": ("Y at the end of its falling window", "V"),
+    "level_rise_v": ("Y at the end of its rising window", "V"),
+}
+
 RESULT = re.compile(r"^result\s+(\S+)(?:\s+(.*?))?\s*$")
 TROUBLE = re.compile(r"^\s*(?:error|fatal)\b|\bfailed\b|due to error|no simulations run", re.IGNORECASE)
+
+# view figure, its name and unit, the simulated figure it must match, relative limit and floor
+CHECKS = (
+    ("verilog_rise", "Verilog specify (A => Y), Y rising", "ps", "delay_rise_ps", DELAY_LIMIT, 0.0),
+    ("verilog_fall", "Verilog specify (A => Y), Y falling", "ps", "delay_fall_ps", DELAY_LIMIT, 0.0),
+    ("cell_rise", "Liberty cell_rise", "ps", "delay_rise_ps", DELAY_LIMIT, 0.0),
+    ("cell_fall", "Liberty cell_fall", "ps", "delay_fall_ps", DELAY_LIMIT, 0.0),
+    ("rise_power", "Liberty rise_power", "fJ", "energy_rise_fj", ENERGY_LIMIT, ENERGY_FLOOR_FJ),
+    ("fall_power", "Liberty fall_power", "fJ", "energy_fall_fj", ENERGY_LIMIT, ENERGY_FLOOR_FJ),
+    ("rise_capacitance", "Liberty rise_capacitance of A", "fF", "cin_rise_ff", CAPACITANCE_LIMIT, 0.0),
+    ("fall_capacitance", "Liberty fall_capacitance of A", "fF", "cin_fall_ff", CAPACITANCE_LIMIT, 0.0),
+)
+
+LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
+MARKS = set("(){}:;,")
+SPECIFY_LINE = re.compile(r"\(\s*A\s*[-+]?=>\s*Y\s*\)\s*=\s*\(([^()]*)\)\s*;")
+TIMESCALE = re.compile(r"`timescale\s+(\d+)\s*([munpf]?s)\b")
 
 
 class CrosscheckError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """Input ramp and load of one run, with the edge times and settling window in ps."""
+    ramp_ps: float
+    load_ff: float
+    first_ps: float = 1000
+    second_ps: float = 4000
+    window_ps: float = 2000
+    stop_ps: float = 7000
+
+
+SIGNOFF_STIMULUS = Stimulus(RAMP_PS, LOAD_FF)
 
 
 @dataclass(frozen=True)
@@ -48,6 +105,16 @@ class Row:
     own: float
     signoff: float
     ratio: float
+    passed: bool
+
+
+@dataclass(frozen=True)
+class Check:
+    figure: str
+    unit: str
+    view: float
+    simulated: float
+    limit: str
     passed: bool
 
 
@@ -85,7 +152,7 @@ def ports_of(netlist, label):
     return ports
 
 
-def write_deck(label, netlist, folder):
+def write_deck(label, netlist, folder, stimulus=SIGNOFF_STIMULUS):
     """The bench for one netlist and the kit's .spiceinit, both in folder."""
     ports = ports_of(netlist, label)
     folder = Path(folder)
@@ -95,15 +162,17 @@ def write_deck(label, netlist, folder):
 
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
+    environment.filters["number"] = lambda value: f"{value:.6g}"
     text = environment.get_template(f"{DECK}.j2").render(
-        cell=CELL, label=label, kit=kit_root(), netlist=Path(netlist).resolve(),
-        nodes=ports, corner=CORNER, vdd=VDD, load_ff=LOAD_FF, ramp_ps=RAMP_PS)
+        cell=CELL, label=label, kit=kit_root(), netlist=Path(netlist).resolve(), nodes=ports, corner=CORNER,
+        vdd=VDD, load=stimulus.load_ff, ramp=stimulus.ramp_ps, first=stimulus.first_ps, second=stimulus.second_ps,
+        window=stimulus.window_ps, stop=stimulus.stop_ps)
     (folder / DECK).write_text(text)
     spiceinit(folder)
     return folder / DECK
 
 
-def parse(text, where):
+def parse(text, where, names=FIGURES):
     """Figures from the result lines of one ngspice run; any trouble raises."""
     results, repeated = {}, set()
     for line in text.splitlines():
@@ -118,7 +187,7 @@ def parse(text, where):
 
     # Read every figure
     figures = {}
-    for name, (figure, unit) in FIGURES.items():
+    for name, (figure, unit) in names.items():
         if name not in results:
             raise CrosscheckError(f"{where}: no result for {figure} ({name}){reason}")
         if name in repeated:
@@ -128,7 +197,7 @@ def parse(text, where):
         except ValueError:
             raise CrosscheckError(f"{where}: {figure} ({name}) reads {results[name]!r}, "
                                   f"not a number{reason}") from None
-        if not math.isfinite(value) or value <= 0:
+        if not math.isfinite(value) or (value <= 0 and name not in SUPPLY):
             raise CrosscheckError(f"{where}: {figure} ({name}) is {value} {unit}, "
                                   f"which no working bench gives{reason}")
         figures[name] = value
@@ -139,11 +208,11 @@ def parse(text, where):
     return figures
 
 
-def simulate(label, netlist, folder):
+def simulate(label, netlist, folder, stimulus=SIGNOFF_STIMULUS, names=FIGURES):
     """Figures of one netlist from one ngspice run in folder."""
     where = f"{label} netlist {netlist}"
     try:
-        deck = write_deck(label, netlist, folder)
+        deck = write_deck(label, netlist, folder, stimulus)
     except KitError as error:
         raise CrosscheckError(f"{where}: {error}") from None
 
@@ -161,7 +230,7 @@ def simulate(label, netlist, folder):
     # Read the figures
     if not output.strip():
         raise CrosscheckError(f"{where}: ngspice printed nothing, so no figure was measured")
-    figures = parse(output, where)
+    figures = parse(output, where, names)
     if run.returncode != 0:
         raise CrosscheckError(f"{where}: ngspice exited with code {run.returncode}; see {deck.parent}/run.log")
     return figures
@@ -186,7 +255,316 @@ def table(rows):
     return "\n".join(lines) + "\n"
 
 
+# Liberty and Verilog figures against a second simulation
+
+def read_text(path, kind):
+    path = Path(path)
+    if not path.is_file():
+        raise CrosscheckError(f"{kind} {path}: no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CrosscheckError(f"{kind} {path}: unreadable ({error})") from None
+    if not text.strip():
+        raise CrosscheckError(f"{kind} {path}: empty file")
+    return text
+
+
+def numbers(text, where):
+    try:
+        values = [float(word) for word in re.split(r"[,\s]+", text.strip()) if word]
+    except ValueError:
+        raise CrosscheckError(f"{where}: {text.strip()!r} is not a list of numbers") from None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise CrosscheckError(f"{where}: {text.strip()!r} is not a list of finite numbers")
+    return values
+
+
+def number(text, where):
+    values = numbers(text, where)
+    if len(values) != 1:
+        raise CrosscheckError(f"{where}: {text.strip()!r} is not one number")
+    return values[0]
+
+
+def liberty_groups(text, where):
+    """Group tree of a Liberty text, with simple attributes as text and complex ones as argument lists."""
+    text = re.sub(r"\\[ \t]*\r?\n", " ", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
+    tokens = []
+    for word in LIBERTY_TOKEN.findall(text):
+        if word.startswith('"'):
+            tokens.append(("word", word[1:-1]))
+        else:
+            tokens.append((word if word in MARKS else "word", word))
+    root = {"kind": "file", "args": [], "attributes": {}, "groups": []}
+    stack, position = [root], 0
+    while position < len(tokens):
+        kind, name = tokens[position]
+
+        # Close a group
+        if kind == "}":
+            if len(stack) == 1:
+                raise CrosscheckError(f"{where}: '}}' closes no group")
+            stack.pop()
+            position += 1
+            continue
+        following = tokens[position + 1][0] if position + 1 < len(tokens) else None
+        if kind != "word" or following not in (":", "("):
+            raise CrosscheckError(f"{where}: unparsable statement at {name!r}")
+
+        # Read a simple attribute
+        end = position + 2
+        if following == ":":
+            while end < len(tokens) and tokens[end][0] == "word":
+                end += 1
+            if end == position + 2 or end == len(tokens) or tokens[end][0] != ";":
+                raise CrosscheckError(f"{where}: attribute {name} is not a value ended by ';'")
+            stack[-1]["attributes"][name] = " ".join(word for _, word in tokens[position + 2:end])
+            position = end + 1
+            continue
+
+        # Open a group or read a complex attribute
+        while end < len(tokens) and tokens[end][0] in ("word", ","):
+            end += 1
+        if end + 1 >= len(tokens) or tokens[end][0] != ")" or tokens[end + 1][0] not in ("{", ";"):
+            raise CrosscheckError(f"{where}: {name} (...) is followed by neither '{{' nor ';'")
+        args = [word for sort, word in tokens[position + 2:end] if sort == "word"]
+        if tokens[end + 1][0] == "{":
+            group = {"kind": name, "args": args, "attributes": {}, "groups": []}
+            stack[-1]["groups"].append(group)
+            stack.append(group)
+        else:
+            stack[-1]["attributes"][name] = args
+        position = end + 2
+    if len(stack) > 1:
+        raise CrosscheckError(f"{where}: {stack[-1]['kind']} ({', '.join(stack[-1]['args'])}) is not closed")
+    return root
+
+
+def read_small(path):
+    """The cells, pins, arcs and tables of a Liberty file, in the form of amplegate.liberty.read."""
+    where = f"Liberty {path}"
+    root = liberty_groups(read_text(path, "Liberty"), where)
+    libraries = [group for group in root["groups"] if group["kind"] == "library"]
+    if len(libraries) != 1:
+        raise CrosscheckError(f"{where}: {len(libraries)} library groups, not one")
+    templates = {group["args"][0]: group["attributes"] for group in libraries[0]["groups"]
+                 if group["kind"] in ("lu_table_template", "power_lut_template") and group["args"]}
+
+    def tables(group):
+        found = {}
+        for table in group["groups"]:
+            if "values" not in table["attributes"]:
+                continue
+            template = templates.get(table["args"][0], {}) if table["args"] else {}
+            indices = {name: numbers(",".join(table["attributes"].get(name) or template.get(name) or []),
+                                     f"{where}: {table['kind']} {name}") for name in ("index_1", "index_2")}
+            rows = [numbers(row, f"{where}: {table['kind']} values") for row in table["attributes"]["values"]]
+            found[table["kind"]] = {**indices, "values": rows}
+        return found
+
+    def arcs(pin, kind):
+        return [{"related_pin": group["attributes"].get("related_pin"), "when": group["attributes"].get("when"),
+                 "tables": tables(group)} for group in pin["groups"] if group["kind"] == kind]
+
+    # Collect the pins of every cell
+    cells = {}
+    for cell in libraries[0]["groups"]:
+        if cell["kind"] != "cell" or not cell["args"]:
+            continue
+        pins = {}
+        for pin in cell["groups"]:
+            if pin["kind"] != "pin":
+                continue
+            found = {"direction": pin["attributes"].get("direction"), "timing": arcs(pin, "timing"),
+                     "internal_power": arcs(pin, "internal_power")}
+            for name in ("rise_capacitance", "fall_capacitance"):
+                value = pin["attributes"].get(name)
+                found[name] = number(value, f"{where}: {name}") if isinstance(value, str) else None
+            for name in pin["args"]:
+                pins[name] = found
+        cells[cell["args"][0]] = {"pins": pins}
+    return {"path": str(path), "cells": cells}
+
+
+def read_liberty(path):
+    """A Liberty file as nested dictionaries, by amplegate.liberty.read where that exists."""
+    try:
+        from .liberty import read
+    except ImportError:
+        read = read_small
+    if not Path(path).is_file():
+        raise CrosscheckError(f"Liberty {path}: no such file")
+    try:
+        return read(path)
+    except ValueError as error:
+        raise CrosscheckError(f"Liberty {error}") from None
+
+
+def only_arc(groups, kind, where):
+    """The one group of the list that relates to A and carries no when condition."""
+    found = [group for group in groups if group.get("related_pin") == "A" and not group.get("when")]
+    if len(found) != 1:
+        raise CrosscheckError(f"{where}: {len(found)} unconditioned {kind} groups related to A, not one")
+    return found[0]
+
+
+def liberty_figures(path):
+    """Delays, energies and input capacitance of INV_8 at the middle table entry, in ps, fJ and fF."""
+    where = f"Liberty {path}"
+    cell = read_liberty(path).get("cells", {}).get(CELL)
+    if cell is None:
+        raise CrosscheckError(f"{where}: no cell {CELL}")
+    pins = cell.get("pins", {})
+    for pin in ("A", "Y"):
+        if pin not in pins:
+            raise CrosscheckError(f"{where}: cell {CELL} has no pin {pin}")
+    timing = only_arc(pins["Y"].get("timing", []), "timing", f"{where}: {CELL} pin Y")
+    power = only_arc(pins["Y"].get("internal_power", []), "internal_power", f"{where}: {CELL} pin Y")
+
+    # Take the middle entry of each table, all at one slew and load
+    figures, loads = {}, set()
+    for group, names in ((timing, ("cell_rise", "cell_fall")), (power, ("rise_power", "fall_power"))):
+        for name in names:
+            table = group.get("tables", {}).get(name)
+            if table is None:
+                raise CrosscheckError(f"{where}: {CELL} A to Y has no {name} table")
+            rows = table.get("values") or []
+            if (len(table.get("index_1") or []) != POINTS or len(table.get("index_2") or []) != POINTS
+                    or len(rows) != POINTS or any(len(row) != POINTS for row in rows)):
+                raise CrosscheckError(f"{where}: {CELL} {name} is not a {POINTS} by {POINTS} table with its indices")
+            if abs(table["index_1"][MIDDLE] - SLEW_NS) > 1e-6:
+                raise CrosscheckError(f"{where}: {CELL} {name} has index_1 entry {MIDDLE} at "
+                                      f"{table['index_1'][MIDDLE]} ns, not {SLEW_NS} ns")
+            loads.add(table["index_2"][MIDDLE])
+            figures[name] = table["values"][MIDDLE][MIDDLE] * 1000
+    if len(loads) != 1:
+        raise CrosscheckError(f"{where}: {CELL} tables differ in index_2 entry {MIDDLE} "
+                              f"({', '.join(map(str, sorted(loads)))} pF)")
+    load = loads.pop()
+    if not load > 0:
+        raise CrosscheckError(f"{where}: {CELL} middle load is {load} pF")
+    figures["load_ff"] = round(load * 1000, 6)
+
+    # Read the input capacitance
+    for name in ("rise_capacitance", "fall_capacitance"):
+        value = pins["A"].get(name)
+        if value is None:
+            raise CrosscheckError(f"{where}: {CELL} pin A has no {name}")
+        figures[name] = value * 1000
+    return figures
+
+
+def verilog_delays(path):
+    """Rise and fall delay of the (A => Y) specify line of the INV_8 model, in ps."""
+    where = f"Verilog {path}"
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", read_text(path, "Verilog"), flags=re.S)
+    module = re.search(rf"\bmodule\s+{CELL}\b(.*?)\bendmodule\b", text, re.S)
+    if not module:
+        raise CrosscheckError(f"{where}: no module {CELL}")
+    scale = TIMESCALE.search(text)
+    if not scale or (scale.group(1), scale.group(2)) != ("1", "ns"):
+        raise CrosscheckError(f"{where}: no `timescale 1ns, so the unit of its delays is unknown")
+    block = re.search(r"\bspecify\b(.*?)\bendspecify\b", module.group(1), re.S)
+    lines = SPECIFY_LINE.findall(block.group(1)) if block else []
+    if len(lines) != 1:
+        raise CrosscheckError(f"{where}: {len(lines)} specify lines (A => Y) = (rise, fall), not one")
+    values = lines[0].split(",")
+    if len(values) != 2:
+        raise CrosscheckError(f"{where}: (A => Y) holds {len(values)} delays, not rise and fall")
+    rise, fall = (number(value, f"{where}: (A => Y)") for value in values)
+    if rise <= 0 or fall <= 0:
+        raise CrosscheckError(f"{where}: (A => Y) = ({rise}, {fall}) is not two positive delays")
+    return {"verilog_rise": rise * 1000, "verilog_fall": fall * 1000}
+
+
+def edge_energies(raw, stimulus, where):
+    """Supply energy of each Y edge in fJ, less leakage, and less the load's C*V^2 when Y rises."""
+    for name, level in (("level_start_v", VDD), ("level_fall_v", 0.0), ("level_rise_v", VDD)):
+        if abs(raw[name] - level) > SETTLED * VDD:
+            raise CrosscheckError(f"{where}: Y is at {raw[name]:.3f} V, not {level} V, where it should have "
+                                  f"settled ({name})")
+
+    # Subtract leakage at the settled currents before and after each switching point (nA times ps is 1e-6 fC)
+    half, rest = stimulus.ramp_ps / 2, stimulus.window_ps - stimulus.ramp_ps / 2
+    leak_fall = (raw["current_high_na"] * half + raw["current_low_na"] * rest) * 1e-6
+    leak_rise = (raw["current_low_na"] * half + raw["current_end_na"] * rest) * 1e-6
+    return {"energy_fall_fj": VDD * (raw["supply_fall_fc"] - leak_fall),
+            "energy_rise_fj": VDD * (raw["supply_rise_fc"] - leak_rise) - stimulus.load_ff * VDD ** 2}
+
+
+def simulate_figures(netlist, folder, load_ff):
+    """Delays, edge energies and input capacitance of the own netlist at the check point."""
+    stimulus = Stimulus(ramp_ps=round(SLEW_NS / RAMP_SHARE * 1000, 3), load_ff=load_ff)
+    raw = simulate("own", netlist, folder, stimulus, FIGURES | SUPPLY)
+    figures = {name: raw[name] for name in ("delay_rise_ps", "delay_fall_ps", "cin_rise_ff", "cin_fall_ff")}
+    return figures | edge_energies(raw, stimulus, f"own netlist {netlist}")
+
+
+def compare_figures(views, simulated):
+    """One check per view figure against the simulated one, which is the reference."""
+    checks = []
+    for key, figure, unit, reference, limit, floor in CHECKS:
+        view, value = views[key], simulated[reference]
+        passed = abs(view - value) <= max(limit * abs(value), floor)
+        text = f"{limit:.0%}" + (f" or {floor} {unit}" if floor else "")
+        checks.append(Check(figure, unit, view, value, text, passed))
+    return checks
+
+
+def figures_table(checks):
+    lines = ["| Figure | View | Simulated | Ratio | Limit | Result |", "|---|---|---|---|---|---|"]
+    for check in checks:
+        ratio = f"{check.view / check.simulated:.3f}" if check.simulated else "-"
+        lines.append(f"| {check.figure} ({check.unit}) | {check.view:.2f} | {check.simulated:.2f} | {ratio} "
+                     f"| {check.limit} | {'pass' if check.passed else 'FAIL'} |")
+    return "\n".join(lines) + "\n"
+
+
+def figures_main(argv):
+    parser = argparse.ArgumentParser(prog="amplegate-crosscheck figures",
+                                     description=f"Liberty and Verilog figures of {CELL} against a second simulation")
+    parser.add_argument("--netlist", default=f"build/pex/{CELL}/{CELL}.spice")
+    parser.add_argument("--liberty", default=f"build/views/lib/amplegate_{CORNER}.lib")
+    parser.add_argument("--verilog", default=f"build/views/verilog/{CELL}.v")
+    parser.add_argument("--out", default="build/crosscheck/figures", help="folder for the run")
+    parser.add_argument("--table", default="build/crosscheck-figures.md")
+    arguments = parser.parse_args(argv)
+    table_path = Path(arguments.table)
+    table_path.unlink(missing_ok=True)
+
+    # Read the views and simulate their point
+    try:
+        print(f"figures: reading {arguments.liberty} and {arguments.verilog}", flush=True)
+        views = liberty_figures(arguments.liberty) | verilog_delays(arguments.verilog)
+        print(f"figures: simulating {arguments.netlist} at {SLEW_NS} ns slew and {views['load_ff']:g} fF "
+              f"in {arguments.out}", flush=True)
+        simulated = simulate_figures(arguments.netlist, arguments.out, views["load_ff"])
+    except CrosscheckError as error:
+        print(f"figures: {error}")
+        return 1
+
+    # Compare and write the table
+    checks = compare_figures(views, simulated)
+    text = figures_table(checks)
+    print(text, end="")
+    table_path.parent.mkdir(parents=True, exist_ok=True)
+    table_path.write_text(
+        f"# {CELL} Liberty and Verilog figures\n\n"
+        f"{CELL} was simulated at {CORNER} on the own RC netlist ({arguments.netlist}) with a {SLEW_NS} ns "
+        f"input slew (20% to 80% of a straight ramp) and a load of {views['load_ff']:g} fF, the middle entry of "
+        f"the tables in {arguments.liberty}. Each figure of that file and of {arguments.verilog} is compared "
+        "with the simulation. An energy is the VDD supply energy of one Y edge less leakage, and less the "
+        "load's C*V^2 when Y rises.\n\n" + text)
+    missed = sum(not check.passed for check in checks)
+    print(f"figures: {missed} of {len(checks)} figures miss their limit; table in {table_path}")
+    return 1 if missed else 0
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["figures"]:
+        return figures_main(argv[1:])
     parser = argparse.ArgumentParser(prog="amplegate-crosscheck",
                                      description=f"{CELL} input capacitance and delay on the own RC netlist "
                                                  "against signoff's extraction")

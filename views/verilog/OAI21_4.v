@@ -1,4 +1,4 @@
-// OAI21_4: written by amplegate.verilog from the function string
+// OAI21_4: written by amplegate.verilog from the function string, delays from amplegate_typ_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module OAI21_4 (Y, A1, A2, B1);
@@ -8,5 +8,11 @@ module OAI21_4 (Y, A1, A2, B1);
   input B1;
 
   assign Y = ~((A1 | A2) & B1);
+
+  specify
+    (A1 => Y) = (0.105, 0.101);
+    (A2 => Y) = (0.107, 0.094);
+    (B1 => Y) = (0.093, 0.106);
+  endspecify
 endmodule
 `endcelldefine

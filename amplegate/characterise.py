@@ -1,0 +1,625 @@
+# Cell characterisation in ngspice
+
+import argparse
+import itertools
+import json
+import math
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import jinja2
+
+from . import library, pex
+from .function import Device, FunctionError, Parallel, Series, parse
+from .kit import KitError, kit_root, spiceinit
+
+SLEWS_NS = (0.02, 0.04, 0.08, 0.17, 0.35, 0.73, 1.5)
+LOAD_FIRST_FF = 1.0
+LOAD_PER_DRIVE_FF = 60.0
+POINTS = 7
+CORNER_POINTS = ((0, 0), (0, POINTS - 1), (POINTS - 1, 0), (POINTS - 1, POINTS - 1))
+NEAR_SLOWEST = 0.05
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+RAMP_SHARE = SLEW_HIGH - SLEW_LOW
+START_NS = 0.05
+SETTLED = 0.02
+FINISH_NS = 0.02
+
+# Settling window of each half of a run. The drive resistance guess only sizes the window:
+# every point checks that the output has settled on its rail before the next edge.
+WINDOW_BASE_NS = 0.3
+DRIVE_OHMS = 16e3
+WINDOW_TAUS = 6
+
+# Step of every transient. Its internal step is held to a tenth of the input slew as well,
+# because with 10 ps alone the fastest output slews read up to 2 ps (17%) off a 1 ps run.
+STEP_PS = 10
+STEP_FLOOR_PS = 1
+STEP_SHARE = 0.1
+
+LIMITS = "signoff/amplegate.limits.toml"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+MEASURES = ("delay1", "delay2", "slew1", "slew2", "supply1", "supply2", "input1", "input2",
+            "current0", "current1", "current2", "level0", "level1", "level2")
+POINT = re.compile(r"^point\s+(.*)$")
+STATE = re.compile(r"^state\s+(.*)$")
+TROUBLE = re.compile(r"^\s*(?:error|fatal)\b|\bfailed\b|due to error|no simulations run|"
+                     r"no such vector|no such variable|timestep too small|singular matrix", re.IGNORECASE)
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def section(self):
+        return f"mos_{self.process}"
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    sense: str
+    states: tuple
+
+
+def loads_ff(drive):
+    """Load index of a cell: 1 fF to 60 fF times the drive, in equal ratios."""
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise CharacteriseError(f"drive {drive!r} is not a whole number of 1 or more")
+    top = LOAD_PER_DRIVE_FF * drive
+    ratio = (top / LOAD_FIRST_FF) ** (1 / (POINTS - 1))
+    return tuple(float(f"{LOAD_FIRST_FF * ratio ** n:.3g}") for n in range(POINTS))
+
+
+def check_point(slew_ns, load_ff, drive):
+    """Refuse a point outside the table's range, where the tables would be extrapolated."""
+    loads = loads_ff(drive)
+    if not SLEWS_NS[0] <= slew_ns <= SLEWS_NS[-1]:
+        raise CharacteriseError(f"slew {slew_ns} ns lies outside the table's {SLEWS_NS[0]} to {SLEWS_NS[-1]} ns")
+    if not loads[0] <= load_ff <= loads[-1]:
+        raise CharacteriseError(f"load {load_ff} fF lies outside the table's {loads[0]} to {loads[-1]} fF "
+                                f"for drive {drive}")
+
+
+def corners(path=LIMITS):
+    """Corners of the locked limits file, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such limits file, so no corner is known")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    found = {}
+    for raw in data.get("corner", []):
+        try:
+            corner = Corner(raw["name"], raw["process"], float(raw["vdd"]), float(raw["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: corner {raw!r} lacks a name, process, vdd or temp") from None
+        found[corner.name] = corner
+    if not found:
+        raise CharacteriseError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def model_library(corner):
+    """The kit's MOS corner library and its section, or a message naming what is missing."""
+    try:
+        models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    except KitError as error:
+        raise CharacteriseError(str(error)) from None
+    if not models.is_file():
+        raise CharacteriseError(f"{corner.name}: the kit has no MOS corner library {models}")
+    sections = re.findall(r"^\.lib\s+(\S+)", models.read_text(), re.IGNORECASE | re.MULTILINE)
+    if corner.section not in (name.lower() for name in sections):
+        raise CharacteriseError(f"{corner.name}: {models} has no section {corner.section}")
+    return models
+
+
+# Logic of the stages
+
+def _conducts(network, values):
+    if isinstance(network, Device):
+        return bool(values[network.gate])
+    if isinstance(network, Series):
+        return all(_conducts(part, values) for part in network.parts)
+    if isinstance(network, Parallel):
+        return any(_conducts(part, values) for part in network.parts)
+    raise CharacteriseError(f"unknown network element {network!r}")
+
+
+def evaluate(function, inputs):
+    """Output levels of a static cell for one input state, stage by stage."""
+    if not function.stages:
+        raise CharacteriseError(f"{function.name} has no static stages to characterise")
+    values = dict(inputs)
+    for stage in function.stages:
+        values[stage.output] = int(not _conducts(stage.pull_down, values))
+    return {output: values[output] for output in function.outputs}
+
+
+def arcs(function):
+    """Every input-to-output arc with its sense and its sensitising side states."""
+    found = []
+    for output in function.outputs:
+        for pin in function.inputs:
+            others = [name for name in function.inputs if name != pin]
+            states, senses = [], set()
+            for levels in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, levels))
+                low = evaluate(function, {**side, pin: 0})[output]
+                high = evaluate(function, {**side, pin: 1})[output]
+                if low != high:
+                    states.append(side)
+                    senses.add("positive_unate" if high else "negative_unate")
+            if not states:
+                continue
+            if len(senses) > 1:
+                raise CharacteriseError(f"{function.name}: {pin} to {output} is not unate, "
+                                        "which the arc bench does not handle")
+            found.append(Arc(pin, output, senses.pop(), tuple(states)))
+    return found
+
+
+def state_name(side):
+    return "_".join(f"{name}{'hi' if level else 'lo'}" for name, level in side.items()) or "none"
+
+
+def when(side):
+    return "&".join(name if level else f"!{name}" for name, level in side.items())
+
+
+# Netlist
+
+def netlist_ports(path, cell, function):
+    """Port order of the extracted .subckt, checked against the function's pins."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{cell}: no extracted netlist {path}")
+    try:
+        text = path.read_text()
+        _, ports, elements = pex.subcircuit(text, cell)
+        pex.check_pre_layout(text, cell)
+    except (OSError, UnicodeDecodeError, pex.ExtractionError) as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    if not any(kind == "mos" for kind, _ in elements):
+        raise CharacteriseError(f"{path}: {cell} holds no transistor")
+    expected = set(function.inputs) | set(function.outputs) | {"VDD", "VSS"}
+    if len(ports) != len(set(ports)) or set(ports) != expected:
+        raise CharacteriseError(f"{path}: ports {' '.join(ports)} are not exactly {' '.join(sorted(expected))}")
+    return ports
+
+
+# Benches
+
+def _render(template, **values):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(BENCHES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True)
+    return environment.get_template(template).render(**values)
+
+
+def window_ns(slew_ns, load_ff, drive):
+    """Length of each half of a run: the input ramp and the output's settling."""
+    return slew_ns / RAMP_SHARE + WINDOW_BASE_NS + WINDOW_TAUS * load_ff * 1e-15 * DRIVE_OHMS / drive * 1e9
+
+
+def step_limit_ps(slew_ns):
+    """Largest internal time step of a run: a tenth of the input slew, from 1 to 10 ps."""
+    return min(STEP_PS, max(STEP_FLOOR_PS, slew_ns * 1e3 * STEP_SHARE))
+
+
+def arc_deck(cell, ports, netlist, corner, arc, side, points, slews, loads, drive):
+    """The deck of one arc and side state over a list of (row, column) grid points."""
+    rising = arc.sense == "positive_unate"
+    edge1, edge2 = ("rise", "fall") if rising else ("fall", "rise")
+    vdd = corner.vdd
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    seconds, stops, finishes, limits = [], [], [], []
+    for row, column in points:
+        check_point(slews[row], loads[column], drive)
+        window = window_ns(slews[row], loads[column], drive)
+        seconds.append(f"{START_NS + window:.4g}n")
+        stops.append(f"{START_NS + 2 * window:.4g}n")
+        finishes.append(f"{START_NS + 2 * window + FINISH_NS:.4g}n")
+        limits.append(f"{step_limit_ps(slews[row]):.3g}p")
+    return _render(
+        "arc.sp.j2", cell=cell, pin=arc.pin, output=arc.output, corner=corner.name,
+        state=state_name(side) if side else "", models=model_library(corner), section=corner.section,
+        netlist=Path(netlist).resolve(), temp=corner.temp, vdd=vdd, nodes=ports, t1=f"{START_NS}n",
+        side=[(name, vdd if level else 0) for name, level in side.items()],
+        slews=[f"{slews[row]}n" for row, _ in points], loads=[f"{loads[column]}f" for _, column in points],
+        seconds=seconds, stops=stops, finishes=finishes, limits=limits, rows=[row for row, _ in points], columns=[column for _, column in points],
+        half=vdd / 2, edge1=edge1, edge2=edge2,
+        first1=low if edge1 == "rise" else high, last1=high if edge1 == "rise" else low,
+        first2=low if edge2 == "rise" else high, last2=high if edge2 == "rise" else low)
+
+
+def run_ngspice(deck_text, folder, where):
+    """One ngspice process on one deck in its own folder with a one-thread .spiceinit."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in (folder / "bench.sp", folder / "run.log"):
+        stale.unlink(missing_ok=True)
+    (folder / "bench.sp").write_text(deck_text)
+    try:
+        spiceinit(folder)
+    except KitError as error:
+        raise CharacteriseError(f"{where}: {error}") from None
+    try:
+        run = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise CharacteriseError(f"{where}: ngspice is not on PATH") from None
+    output = run.stdout + run.stderr
+    (folder / "run.log").write_text(output)
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise CharacteriseError(f"{where}: ngspice reported '{trouble[0]}' (log in {folder}/run.log)")
+    if run.returncode != 0:
+        raise CharacteriseError(f"{where}: ngspice exited with code {run.returncode} (log in {folder}/run.log)")
+    if not any(line.strip() == "done" for line in output.splitlines()):
+        raise CharacteriseError(f"{where}: ngspice stopped before the end of its sweep (log in {folder}/run.log)")
+    return output
+
+
+def _numbers(words, count, where, line):
+    if len(words) != count:
+        raise CharacteriseError(f"{where}: '{line.strip()}' holds {len(words)} fields, not {count}")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise CharacteriseError(f"{where}: unreadable number in '{line.strip()}'") from None
+    if not all(math.isfinite(value) for value in values):
+        raise CharacteriseError(f"{where}: '{line.strip()}' holds a value that is not finite")
+    return values
+
+
+def parse_points(output, points, where):
+    """Raw measures of every grid point, or an error for a missing, doubled or unread point."""
+    found = {}
+    for line in output.splitlines():
+        match = POINT.match(line.strip())
+        if not match:
+            continue
+        values = _numbers(match.group(1).split(), 2 + len(MEASURES), where, line)
+        key = (int(values[0]), int(values[1]))
+        if key in found:
+            raise CharacteriseError(f"{where}: point {key} printed twice")
+        found[key] = dict(zip(MEASURES, values[2:]))
+    missing = [point for point in points if point not in found]
+    if missing:
+        raise CharacteriseError(f"{where}: no result for grid point {missing[0]} "
+                                f"({len(missing)} of {len(points)} missing)")
+    extra = sorted(set(found) - set(points))
+    if extra:
+        raise CharacteriseError(f"{where}: unexpected grid point {extra[0]}")
+    return found
+
+
+def figures(raw, arc, vdd, slew_ns, load_ff, window, where):
+    """Delay, slew, energy and input capacitance of one point from its raw measures."""
+    rising = arc.sense == "positive_unate"
+    settled = SETTLED * vdd
+
+    # Check the output rests on its rails around both edges
+    before, after = (0.0, vdd) if rising else (vdd, 0.0)
+    for name, expected in (("level0", before), ("level1", after), ("level2", before)):
+        if abs(raw[name] - expected) > settled:
+            raise CharacteriseError(f"{where}: {arc.output} is at {raw[name]:.3f} V, not {expected:.2f} V, "
+                                    f"when it should have settled ({name})")
+
+    # Delays and slews by output edge
+    first, second = ("rise", "fall") if rising else ("fall", "rise")
+    result = {f"cell_{first}": raw["delay1"] * 1e9, f"cell_{second}": raw["delay2"] * 1e9,
+              f"{first}_transition": raw["slew1"] * 1e9, f"{second}_transition": raw["slew2"] * 1e9}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        if result[name] <= 0:
+            raise CharacteriseError(f"{where}: {name} is {result[name]:.4g} ns, which no working arc gives")
+
+    # Supply energy of each half, less leakage at the settled currents and the load's charge
+    ramp = slew_ns / RAMP_SHARE * 1e-9
+    start, switch = START_NS * 1e-9, START_NS * 1e-9 + ramp / 2
+    half = window * 1e-9
+    leak1 = raw["current0"] * (switch - start) + raw["current1"] * (start + half - switch)
+    leak2 = raw["current1"] * ramp / 2 + raw["current2"] * (half - ramp / 2)
+    energy1 = -vdd * (raw["supply1"] - leak1)
+    energy2 = -vdd * (raw["supply2"] - leak2)
+    load = load_ff * 1e-15 * vdd * vdd
+    if rising:
+        energy1 -= load
+    else:
+        energy2 -= load
+    result[f"{first}_power"] = energy1 * 1e15
+    result[f"{second}_power"] = energy2 * 1e15
+
+    # Input capacitance from the charge over each swing
+    result["capacitance_rise"] = -raw["input1"] / vdd * 1e15
+    result["capacitance_fall"] = raw["input2"] / vdd * 1e15
+    for name in ("capacitance_rise", "capacitance_fall"):
+        if result[name] <= 0:
+            raise CharacteriseError(f"{where}: input charge gives {name} {result[name]:.4g} fF")
+    return result
+
+
+def simulate_arc(cell, ports, netlist, corner, arc, side, points, slews, loads, drive, folder):
+    """Figures of one arc and side state at the given points from one ngspice run."""
+    where = f"{cell} {arc.pin} to {arc.output} at {corner.name}, side state {state_name(side)}"
+    deck = arc_deck(cell, ports, netlist, corner, arc, side, points, slews, loads, drive)
+    output = run_ngspice(deck, folder, where)
+    raw = parse_points(output, points, where)
+    return {point: figures(raw[point], arc, corner.vdd, slews[point[0]], loads[point[1]],
+                           window_ns(slews[point[0]], loads[point[1]], drive), f"{where}, point {point}")
+            for point in points}
+
+
+# Side states
+
+def choose(survey):
+    """States that get full grids: (slowest and those within 5% of it, extremes of each edge).
+
+    survey maps a state name to {"cell_rise": [...], "cell_fall": [...]} at the grid's four corner
+    points. The extremes are the fastest and slowest state of an edge where the two differ by
+    more than 5% at some corner point, so a hold check can use the fast one.
+    """
+    names = list(survey)
+    if not names:
+        raise CharacteriseError("no side state was surveyed")
+    for name in names:
+        for edge in ("cell_rise", "cell_fall"):
+            values = survey[name].get(edge)
+            if not values or len(values) != len(CORNER_POINTS):
+                raise CharacteriseError(f"state {name}: {edge} has no value at each of the four corner points")
+    full, extremes = [], []
+    for edge in ("cell_rise", "cell_fall"):
+        for k in range(len(CORNER_POINTS)):
+            slowest = max(survey[name][edge][k] for name in names)
+            for name in names:
+                if survey[name][edge][k] * (1 + NEAR_SLOWEST) >= slowest and name not in full:
+                    full.append(name)
+        totals = {name: sum(survey[name][edge]) for name in names}
+        fast = min(names, key=lambda name: totals[name])
+        slow = max(names, key=lambda name: totals[name])
+        spread = max(max(survey[name][edge][k] for name in names) / min(survey[name][edge][k] for name in names)
+                     for k in range(len(CORNER_POINTS)))
+        if spread > 1 + NEAR_SLOWEST:
+            for name in (slow, fast):
+                if name not in extremes:
+                    extremes.append(name)
+    order = {name: n for n, name in enumerate(names)}
+    return sorted(full, key=order.get), sorted(extremes, key=order.get)
+
+
+def slowest_tables(grids, names):
+    """Tables that take, at every point, the largest value over the named states."""
+    tables = {}
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        tables[table] = [[max(grids[name][(row, column)][table] for name in names) for column in range(POINTS)]
+                         for row in range(POINTS)]
+    return tables
+
+
+def characterise_arc(entry, corner, pin, netlist, folder):
+    """Survey, full grids and tables of one input pin's arc at one corner."""
+    start = time.perf_counter()
+    function = parse(entry.function)
+    ports = netlist_ports(netlist, entry.name, function)
+    matching = [arc for arc in arcs(function) if arc.pin == pin]
+    if not matching:
+        raise CharacteriseError(f"{entry.name}: {pin} is no input of a {entry.function} arc")
+    arc = matching[0]
+    slews, loads = SLEWS_NS, loads_ff(entry.drive)
+    folder = Path(folder)
+    names = [state_name(side) for side in arc.states]
+    sides = dict(zip(names, arc.states))
+    runs = 0
+
+    # Survey every side state at the grid's corners
+    survey = {}
+    if len(names) > 1:
+        for name in names:
+            found = simulate_arc(entry.name, ports, netlist, corner, arc, sides[name], list(CORNER_POINTS),
+                                 slews, loads, entry.drive, folder / "survey" / name)
+            runs += 1
+            survey[name] = {edge: [found[point][edge] for point in CORNER_POINTS] for edge in ("cell_rise", "cell_fall")}
+        full, extremes = choose(survey)
+    else:
+        full, extremes = names, []
+
+    # Run full grids
+    grid = [(row, column) for row in range(POINTS) for column in range(POINTS)]
+    grids = {}
+    for name in full + [name for name in extremes if name not in full]:
+        print(f"  {entry.name} {pin} {corner.name}: full grid, side state {name}", flush=True)
+        grids[name] = simulate_arc(entry.name, ports, netlist, corner, arc, sides[name], grid, slews, loads,
+                                   entry.drive, folder / "grid" / name)
+        runs += 1
+
+    # Tables and capacitance
+    middle = (POINTS // 2, POINTS // 2)
+    capacitance = {edge: max(grids[name][middle][f"capacitance_{edge}"] for name in full) for edge in ("rise", "fall")}
+    conditional = [{"state": sides[name], "when": when(sides[name]),
+                    "tables": {table: [[grids[name][(row, column)][table] for column in range(POINTS)]
+                                       for row in range(POINTS)]
+                               for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}
+                   for name in extremes]
+    return {"cell": entry.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+            "temp": corner.temp, "pin": pin, "output": arc.output, "sense": arc.sense,
+            "slews_ns": list(slews), "loads_ff": list(loads), "tables": slowest_tables(grids, full),
+            "conditional": conditional, "capacitance_ff": capacitance,
+            "states": [{"state": sides[name], "survey": survey.get(name), "full": name in full,
+                        "conditional": name in extremes} for name in names],
+            "runs": runs, "seconds": round(time.perf_counter() - start, 2)}
+
+
+def characterise_leakage(entry, corner, netlist, folder):
+    """Supply leakage of every input state, with the output checked against the function."""
+    start = time.perf_counter()
+    function = parse(entry.function)
+    ports = netlist_ports(netlist, entry.name, function)
+    where = f"{entry.name} leakage at {corner.name}"
+    if len(function.outputs) != 1:
+        raise CharacteriseError(f"{where}: the leakage bench takes one output")
+    output = function.outputs[0]
+    states = [dict(zip(function.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(function.inputs))]
+    deck = _render("leakage.sp.j2", cell=entry.name, corner=corner.name, models=model_library(corner),
+                   section=corner.section, netlist=Path(netlist).resolve(), temp=corner.temp, vdd=corner.vdd,
+                   nodes=ports, inputs=list(function.inputs), output=output, count=len(states),
+                   levels={name: [corner.vdd if state[name] else 0 for state in states] for name in function.inputs})
+    text = run_ngspice(deck, folder, where)
+
+    # Read one line per state
+    found = {}
+    for line in text.splitlines():
+        match = STATE.match(line.strip())
+        if match:
+            number, current, level, *inputs = _numbers(match.group(1).split(), 3 + len(function.inputs), where, line)
+            found[int(number)] = (current, level, inputs)
+    rows = []
+    for number, state in enumerate(states):
+        if number not in found:
+            raise CharacteriseError(f"{where}: no result for input state {when(state)}")
+        current, level, inputs = found[number]
+        expected = evaluate(function, state)[output]
+        if abs(level - expected * corner.vdd) > SETTLED * corner.vdd:
+            raise CharacteriseError(f"{where}: {output} rests at {level:.3f} V with {when(state)}, "
+                                    f"where the function gives {expected}")
+
+        # Count the inputs' gate current too, as the power that their drivers deliver
+        delivered = -current * corner.vdd - sum(level_in * current_in for level_in, current_in
+                                               in zip((corner.vdd * state[name] for name in function.inputs), inputs))
+        leakage = delivered * 1e9
+        if leakage <= 0:
+            raise CharacteriseError(f"{where}: VDD delivers {leakage:.4g} nW with {when(state)}")
+        rows.append({"inputs": state, "outputs": {output: expected}, "leakage_nw": leakage})
+    return {"cell": entry.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+            "temp": corner.temp, "states": rows, "seconds": round(time.perf_counter() - start, 2)}
+
+
+# Jobs
+
+def logic_entries(cells):
+    return [entry for entry in library.load(cells) if entry.role == "logic"]
+
+
+def netlist_path(netlists, cell):
+    return Path(netlists) / f"{cell}.spice"
+
+
+def job_text(cells, limits, netlists, out, python):
+    """A makefile with one target for each cell, corner and arc, and each cell's leakage."""
+    sources = " ".join(["amplegate/characterise.py", "benches/arc.sp.j2", "benches/leakage.sp.j2", limits])
+    targets, rules = [], []
+    for corner in corners(limits):
+        for entry in logic_entries(cells):
+            netlist = netlist_path(netlists, entry.name)
+            common = (f"--cells {cells} --limits {limits} --netlist {netlist} --out {out} "
+                      f"--corner {corner} --cell {entry.name}")
+            for arc in arcs(parse(entry.function)):
+                target = f"{out}/{corner}/{entry.name}/{arc.pin}.json"
+                targets.append(target)
+                rules.append(f"{target}: {netlist} {sources}\n\t{python} -m amplegate.characterise arc {common} "
+                             f"--pin {arc.pin}\n")
+            target = f"{out}/{corner}/{entry.name}/leakage.json"
+            targets.append(target)
+            rules.append(f"{target}: {netlist} {sources}\n\t{python} -m amplegate.characterise leakage {common}\n")
+    return ("# written by amplegate.characterise jobs\n\n.PHONY: all\n\nall: " + " ".join(targets) + "\n\n"
+            + "\n".join(rules))
+
+
+def times(out, limits=LIMITS):
+    """Characterisation time of each cell and corner from the written results."""
+    rows = {}
+    for path in sorted(Path(out).glob("*/*/*.json")):
+        data = json.loads(path.read_text())
+        key = (data["cell"], data["corner"])
+        seconds, runs = rows.get(key, (0.0, 0))
+        rows[key] = (seconds + data["seconds"], runs + data.get("runs", 1))
+    if not rows:
+        raise CharacteriseError(f"{out}: no characterisation results")
+    lines = ["| Cell | Corner | ngspice runs | Time on one core (s) |", "|---|---|---|---|"]
+    for (cell, corner), (seconds, runs) in sorted(rows.items()):
+        lines.append(f"| {cell} | {corner} | {runs} | {seconds:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def _write(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    partial.write_text(json.dumps(data, indent=1) + "\n")
+    partial.replace(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="amplegate-characterise")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name in ("arc", "leakage", "jobs"):
+        command = commands.add_parser(name)
+        command.add_argument("--cells", default="library/cells.toml")
+        command.add_argument("--limits", default=LIMITS)
+        command.add_argument("--out", default="build/characterise")
+        if name == "jobs":
+            command.add_argument("--netlists", default="build/extracted")
+            command.add_argument("--python", default=".venv/bin/python")
+        else:
+            command.add_argument("--cell", required=True)
+            command.add_argument("--corner", required=True)
+            command.add_argument("--netlist", required=True)
+        if name == "arc":
+            command.add_argument("--pin", required=True)
+    command = commands.add_parser("times")
+    command.add_argument("--out", default="build/characterise")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "jobs":
+            out = Path(arguments.out)
+            out.mkdir(parents=True, exist_ok=True)
+            (out / "jobs.mk").write_text(job_text(arguments.cells, arguments.limits, arguments.netlists,
+                                                  arguments.out, arguments.python))
+            return 0
+        if arguments.command == "times":
+            print(times(arguments.out), end="")
+            return 0
+
+        # One arc or the leakage of one cell at one corner
+        entries = {entry.name: entry for entry in logic_entries(arguments.cells)}
+        if arguments.cell not in entries:
+            raise CharacteriseError(f"{arguments.cell} is no logic cell of {arguments.cells}")
+        known = corners(arguments.limits)
+        if arguments.corner not in known:
+            raise CharacteriseError(f"corner {arguments.corner} is not in {arguments.limits}")
+        entry, corner = entries[arguments.cell], known[arguments.corner]
+        folder = Path(arguments.out) / corner.name / entry.name
+        if arguments.command == "arc":
+            target = folder / f"{arguments.pin}.json"
+            target.unlink(missing_ok=True)
+            data = characterise_arc(entry, corner, arguments.pin, arguments.netlist, folder / arguments.pin)
+        else:
+            target = folder / "leakage.json"
+            target.unlink(missing_ok=True)
+            data = characterise_leakage(entry, corner, arguments.netlist, folder / "leakage")
+        _write(target, data)
+        print(f"{entry.name} {arguments.command} {getattr(arguments, 'pin', '')} at {corner.name}: "
+              f"{data['seconds']:.1f} s", flush=True)
+        return 0
+    except (CharacteriseError, library.LibraryError, FunctionError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

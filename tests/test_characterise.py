@@ -1,0 +1,240 @@
+# Characteriser
+
+import math
+import shutil
+
+import pytest
+
+from amplegate import characterise
+from amplegate.characterise import CharacteriseError, Corner
+from amplegate.function import parse
+from amplegate.library import load
+
+CASES = "tests/cases/characterise"
+TYPICAL = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+
+
+@pytest.fixture
+def inverter(repository):
+    entry = load(repository / CASES / "inverter.toml")[0]
+    return entry, repository / CASES / "INV_2.spice"
+
+
+def survey(*rows):
+    # state name to both edges at the four corner points
+    return {name: {"cell_rise": list(values), "cell_fall": list(values)} for name, values in rows}
+
+
+# Side states
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_slowest_state_is_picked_in_either_order(order):
+    values = {"slow": (0.05, 0.50, 0.20, 1.00), "fast": (0.04, 0.40, 0.16, 0.80)}
+    full, extremes = characterise.choose(survey(*((name, values[name]) for name in order)))
+    print(order, full, extremes)
+    assert full == ["slow"]
+    assert sorted(extremes) == ["fast", "slow"]
+
+
+@pytest.mark.parametrize("order", [("slow", "near"), ("near", "slow")])
+def test_state_within_five_percent_gets_a_full_grid(order):
+    values = {"slow": (0.100, 0.500, 0.200, 1.000), "near": (0.0960, 0.480, 0.192, 0.960)}
+    full, extremes = characterise.choose(survey(*((name, values[name]) for name in order)))
+    assert sorted(full) == ["near", "slow"]
+    assert extremes == []
+
+
+def test_state_just_past_five_percent_gets_no_full_grid():
+    full, extremes = characterise.choose(survey(("slow", (0.1, 0.5, 0.2, 1.0)), ("far", (0.0952, 0.476, 0.19, 0.95))))
+    assert full == ["slow"]
+    assert extremes == ["slow", "far"]
+
+
+def test_slowest_table_takes_each_points_largest_value():
+    grid = [(row, column) for row in range(7) for column in range(7)]
+    one = {point: dict.fromkeys(("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                                 "fall_power"), 1.0) for point in grid}
+    two = {point: {name: (2.0 if point == (3, 4) else 0.5) for name in one[point]} for point in grid}
+    for names in (["one", "two"], ["two", "one"]):
+        tables = characterise.slowest_tables({"one": one, "two": two}, names)
+        assert tables["cell_rise"][3][4] == 2.0
+        assert tables["cell_fall"][0][0] == 1.0
+
+
+def test_survey_without_four_points_is_refused():
+    with pytest.raises(CharacteriseError, match="four corner points"):
+        characterise.choose(survey(("short", (0.1, 0.2, 0.3))))
+
+
+# Logic and arcs
+
+def test_aoi21_b1_has_three_side_states():
+    arcs = {arc.pin: arc for arc in characterise.arcs(parse("AOI21"))}
+    assert arcs["B1"].sense == "negative_unate"
+    assert arcs["B1"].states == ({"A1": 0, "A2": 0}, {"A1": 0, "A2": 1}, {"A1": 1, "A2": 0})
+    assert arcs["A1"].states == ({"A2": 1, "B1": 0},)
+
+
+def test_buffer_is_positive_unate():
+    assert [arc.sense for arc in characterise.arcs(parse("BUF"))] == ["positive_unate"]
+
+
+# Grid range
+
+def test_load_index_spans_one_to_sixty_times_drive():
+    assert characterise.loads_ff(4)[0] == 1.0
+    assert characterise.loads_ff(4)[-1] == 240.0
+    assert characterise.loads_ff(8)[-1] == 480.0
+
+
+@pytest.mark.parametrize("slew, load", [(0.0199, 10), (1.5001, 10), (0.1, 0.999), (0.1, 120.1)])
+def test_point_just_past_the_table_is_refused(slew, load):
+    with pytest.raises(CharacteriseError, match="outside the table"):
+        characterise.check_point(slew, load, 2)
+
+
+def test_table_ends_are_accepted():
+    characterise.check_point(0.02, 1.0, 2)
+    characterise.check_point(1.5, 120.0, 2)
+
+
+# Inputs
+
+def test_garbled_netlist_is_refused(inverter, tmp_path):
+    entry, netlist = inverter
+    garbled = tmp_path / "INV_2.spice"
+    garbled.write_text(netlist.read_text().replace(".ends INV_2", ""))
+    with pytest.raises(CharacteriseError, match="no single .subckt"):
+        characterise.netlist_ports(garbled, "INV_2", parse("INV"))
+
+
+def test_netlist_without_pre_layout_zero_is_refused(inverter, tmp_path):
+    entry, netlist = inverter
+    changed = tmp_path / "INV_2.spice"
+    changed.write_text(netlist.read_text().replace(" pre_layout=0", "", 1))
+    with pytest.raises(CharacteriseError, match="pre_layout=0"):
+        characterise.netlist_ports(changed, "INV_2", parse("INV"))
+
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        characterise.netlist_ports(tmp_path / "INV_2.spice", "INV_2", parse("INV"))
+
+
+def test_missing_corner_library_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharacteriseError, match="no MOS corner library"):
+        characterise.model_library(TYPICAL)
+
+
+def test_corner_missing_from_the_library_is_refused():
+    with pytest.raises(CharacteriseError, match="no section mos_xx"):
+        characterise.model_library(Corner("nokit", "xx", 1.2, 25.0))
+
+
+def test_corners_come_from_the_limits_file(repository):
+    found = characterise.corners(repository / "signoff" / "amplegate.limits.toml")
+    assert found["slow_1p08V_125C"] == Corner("slow_1p08V_125C", "ss", 1.08, 125.0)
+
+
+# ngspice runs
+
+def test_spiceinit_sets_one_thread(tmp_path):
+    characterise.run_ngspice("* empty\n.control\necho done\nquit\n.endc\n.end\n", tmp_path, "empty")
+    assert (tmp_path / ".spiceinit").read_text().splitlines()[0] == "set num_threads=1"
+
+
+def test_ngspice_error_stops_the_arc(tmp_path):
+    deck = "* broken\nx1 a b NOSUCHCELL\n.control\ntran 1p 1n\necho done\nquit\n.endc\n.end\n"
+    with pytest.raises(CharacteriseError, match="ngspice reported"):
+        characterise.run_ngspice(deck, tmp_path, "broken")
+
+
+def test_failed_measure_stops_the_arc(tmp_path):
+    deck = ("* failed measure\nv1 a 0 pwl(0 0 1n 1)\nr1 a 0 1k\n.control\ntran 10p 2n\n"
+            "meas tran never when v(a)=5\necho point 0 0 $&never\necho done\nquit\n.endc\n.end\n")
+    with pytest.raises(CharacteriseError, match="failed"):
+        characterise.run_ngspice(deck, tmp_path, "failed measure")
+
+
+def test_run_that_stops_early_is_refused(tmp_path):
+    with pytest.raises(CharacteriseError, match="before the end of its sweep"):
+        characterise.run_ngspice("* no end\n.control\nquit\n.endc\n.end\n", tmp_path, "early")
+
+
+def test_missing_point_is_refused():
+    line = "point 0 0 " + " ".join(["1e-11"] * len(characterise.MEASURES))
+    with pytest.raises(CharacteriseError, match=r"no result for grid point \(0, 6\)"):
+        characterise.parse_points(line, [(0, 0), (0, 6)], "test")
+
+
+@pytest.mark.parametrize("line", ["point 0 0 1e-11", "point 0 0 " + " ".join(["x"] * 14)])
+def test_garbled_point_is_refused(line):
+    with pytest.raises(CharacteriseError, match="fields|unreadable"):
+        characterise.parse_points(line, [(0, 0)], "test")
+
+
+# Figures of one point
+
+RAW = {"delay1": 20e-12, "delay2": 30e-12, "slew1": 15e-12, "slew2": 25e-12, "supply1": -2e-15, "supply2": -20e-15,
+       "input1": -6e-15, "input2": 6e-15, "current0": 0.0, "current1": 0.0, "current2": 0.0,
+       "level0": 1.2, "level1": 0.0, "level2": 1.2}
+ARC = characterise.Arc("A", "Y", "negative_unate", ({},))
+
+
+def test_negative_unate_edges_and_load_share():
+    found = characterise.figures(RAW, ARC, 1.2, 0.1, 10.0, 1.0, "test")
+
+    # input rising makes Y fall, so the first delay is the fall
+    assert found["cell_fall"] == pytest.approx(0.020)
+    assert found["cell_rise"] == pytest.approx(0.030)
+    assert found["fall_transition"] == pytest.approx(0.015)
+
+    # 24 fJ from VDD on the rise, less 10 fF times 1.44 V2 for the load
+    assert found["rise_power"] == pytest.approx(24.0 - 14.4)
+    assert found["fall_power"] == pytest.approx(2.4)
+    assert found["capacitance_rise"] == pytest.approx(5.0)
+    assert found["capacitance_fall"] == pytest.approx(5.0)
+
+
+def test_unsettled_output_is_refused():
+    with pytest.raises(CharacteriseError, match="should have settled"):
+        characterise.figures(dict(RAW, level1=0.05), ARC, 1.2, 0.1, 10.0, 1.0, "test")
+
+
+def test_zero_delay_is_refused():
+    with pytest.raises(CharacteriseError, match="no working arc"):
+        characterise.figures(dict(RAW, delay2=0.0), ARC, 1.2, 0.1, 10.0, 1.0, "test")
+
+
+def test_inverter_at_the_grid_corners(inverter, tmp_path):
+    entry, netlist = inverter
+    arc = characterise.arcs(parse("INV"))[0]
+    ports = characterise.netlist_ports(netlist, "INV_2", parse("INV"))
+    found = characterise.simulate_arc("INV_2", ports, netlist, TYPICAL, arc, {}, list(characterise.CORNER_POINTS),
+                                      characterise.SLEWS_NS, characterise.loads_ff(2), 2, tmp_path)
+    for point, values in sorted(found.items()):
+        print(point, {name: round(value, 4) for name, value in values.items()})
+
+    # heavier load and slower input both slow the output
+    assert found[(0, 6)]["cell_rise"] > 3 * found[(0, 0)]["cell_rise"]
+    assert found[(6, 0)]["cell_fall"] > found[(0, 0)]["cell_fall"]
+
+    # the load's 173 fJ at 120 fF leaves a small positive rise energy
+    assert 0 < found[(0, 6)]["rise_power"] < 20
+    assert all(math.isfinite(value) for values in found.values() for value in values.values())
+
+
+def test_leakage_of_every_state(inverter, tmp_path):
+    entry, netlist = inverter
+    found = characterise.characterise_leakage(entry, TYPICAL, netlist, tmp_path)
+    assert [row["outputs"]["Y"] for row in found["states"]] == [1, 0]
+    assert all(0 < row["leakage_nw"] < 10 for row in found["states"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert shutil.which("ngspice") is None
+    with pytest.raises(CharacteriseError, match="not on PATH"):
+        characterise.run_ngspice("* none\n.end\n", tmp_path, "no ngspice")
