@@ -56,6 +56,7 @@ liberty: .venv characterise
 	done
 	$(PYTHON) -m amplegate.liberty verilog --liberty build/views/lib/amplegate_$(TYPICAL).lib --cells library/cells.toml \
 	    --out build/views/verilog
+	$(PYTHON) -m amplegate.summary --liberty build/views/lib/amplegate_$(TYPICAL).lib --out build/kit-comparison.md
 
 # Own RC extraction against signoff extract on the same layouts, net by net
 calibration: .venv extract

@@ -38,6 +38,10 @@ ENERGY_LIMIT = 0.05
 ENERGY_FLOOR_FJ = 0.5
 CAPACITANCE_LIMIT = 0.05
 
+# Bilinear reading between grid points was 2.5 to 3% fast at the summary's point, and INV_8's
+# rise and fall lie 9.6% apart there.
+SUMMARY_LIMIT = 0.05
+
 # figures the deck prints as "result NAME VALUE", in table order
 FIGURES = {
     "cin_rise_ff": ("input capacitance, A rising", "fF"),
@@ -512,6 +516,32 @@ def compare_figures(views, simulated):
     return checks
 
 
+def summary_checks(liberty_path, netlist, folder):
+    """The summary's delays, read between grid points, against a run at their own point."""
+    from . import liberty, summary
+
+    # Interpolate the unconditioned A to Y tables
+    try:
+        cell = liberty.read(liberty_path)["cells"][CELL]
+        timing = [group for group in cell["pins"]["Y"]["timing"] if group["related_pin"] == "A" and not group["when"]]
+        if len(timing) != 1:
+            raise CrosscheckError(f"{liberty_path}: {CELL} has {len(timing)} unconditioned A to Y arcs, not one")
+        views = {edge: summary.interpolate(timing[0]["tables"][edge], summary.SLEW_NS, LOAD_FF / 1e3, liberty_path) * 1e3
+                 for edge in ("cell_rise", "cell_fall")}
+    except (liberty.LibertyError, summary.SummaryError, KeyError) as error:
+        raise CrosscheckError(f"{liberty_path}: no interpolated {CELL} delay ({error})") from None
+
+    # Simulate that point
+    stimulus = Stimulus(ramp_ps=round(summary.SLEW_NS / RAMP_SHARE * 1000, 3), load_ff=LOAD_FF)
+    simulated = simulate("own", netlist, folder, stimulus)
+    checks = []
+    for edge, reference, name in (("cell_rise", "delay_rise_ps", "Y rising"), ("cell_fall", "delay_fall_ps", "Y falling")):
+        passed = abs(views[edge] - simulated[reference]) <= SUMMARY_LIMIT * simulated[reference]
+        checks.append(Check(f"Summary delay at {summary.SLEW_NS} ns and {LOAD_FF} fF, {name}", "ps", views[edge],
+                            simulated[reference], f"{SUMMARY_LIMIT:.0%}", passed))
+    return checks
+
+
 def figures_table(checks):
     lines = ["| Figure | View | Simulated | Ratio | Limit | Result |", "|---|---|---|---|---|---|"]
     for check in checks:
@@ -540,12 +570,14 @@ def figures_main(argv):
         print(f"figures: simulating {arguments.netlist} at {SLEW_NS} ns slew and {views['load_ff']:g} fF "
               f"in {arguments.out}", flush=True)
         simulated = simulate_figures(arguments.netlist, arguments.out, views["load_ff"])
+        print(f"figures: simulating {arguments.netlist} at the summary's point, {LOAD_FF} fF", flush=True)
+        summary = summary_checks(arguments.liberty, arguments.netlist, Path(arguments.out) / "summary")
     except CrosscheckError as error:
         print(f"figures: {error}")
         return 1
 
     # Compare and write the table
-    checks = compare_figures(views, simulated)
+    checks = compare_figures(views, simulated) + summary
     text = figures_table(checks)
     print(text, end="")
     table_path.parent.mkdir(parents=True, exist_ok=True)
@@ -555,7 +587,9 @@ def figures_main(argv):
         f"input slew (20% to 80% of a straight ramp) and a load of {views['load_ff']:g} fF, the middle entry of "
         f"the tables in {arguments.liberty}. Each figure of that file and of {arguments.verilog} is compared "
         "with the simulation. An energy is the VDD supply energy of one Y edge less leakage, and less the "
-        "load's C*V^2 when Y rises.\n\n" + text)
+        "load's C*V^2 when Y rises. The summary rows compare the delays that the kit comparison reads "
+        f"between grid points with a second run at {LOAD_FF} fF, four times the input capacitance of "
+        "sg13g2_inv_8, and a 0.1 ns input slew.\n\n" + text)
     missed = sum(not check.passed for check in checks)
     print(f"figures: {missed} of {len(checks)} figures miss their limit; table in {table_path}")
     return 1 if missed else 0

@@ -311,3 +311,10 @@ def test_figures_bench_on_small_inverter(tmp_path):
     assert 0 < simulated["energy_rise_fj"] < 15
     assert abs(simulated["energy_fall_fj"]) < simulated["energy_rise_fj"]
     assert simulated["delay_rise_ps"] > 0 and simulated["delay_fall_ps"] > 0
+
+
+def test_summary_check_needs_the_cell(tmp_path):
+    lib = tmp_path / "empty.lib"
+    lib.write_text("library (x) {\n  cell (NAND2_4) {\n    area : 1.0;\n  }\n}\n")
+    with pytest.raises(crosscheck.CrosscheckError, match="no interpolated INV_8 delay"):
+        crosscheck.summary_checks(lib, tmp_path / "INV_8.spice", tmp_path / "run")
