@@ -283,6 +283,8 @@ def test_garbled_views_raise(tmp_path, monkeypatch, liberty, verilog, words):
 
 def test_figures_command(tmp_path, monkeypatch):
     monkeypatch.setattr(crosscheck, "simulate_figures", lambda netlist, folder, load_ff: SIMULATED)
+    summary = [crosscheck.Check("Summary delay", "ps", 80.0, 82.0, "5%", True)]
+    monkeypatch.setattr(crosscheck, "summary_checks", lambda liberty, netlist, folder: summary)
     (tmp_path / "views.lib").write_text(LIBERTY)
     arguments = ["figures", "--netlist", "INV_8.spice", "--liberty", str(tmp_path / "views.lib"),
                  "--verilog", str(tmp_path / "INV_8.v"), "--out", str(tmp_path / "run"),
@@ -291,7 +293,7 @@ def test_figures_command(tmp_path, monkeypatch):
     # Run it with good views, with swapped Verilog delays and without the Verilog file
     (tmp_path / "INV_8.v").write_text(VERILOG)
     assert crosscheck.main(arguments) == 0
-    assert (tmp_path / "figures.md").read_text().count("| pass |") == len(crosscheck.CHECKS)
+    assert (tmp_path / "figures.md").read_text().count("| pass |") == len(crosscheck.CHECKS) + 1
     (tmp_path / "INV_8.v").write_text(VERILOG.replace("0.065, 0.055", "0.055, 0.065"))
     assert crosscheck.main(arguments) == 1
     assert (tmp_path / "figures.md").read_text().count("| FAIL |") == 2
