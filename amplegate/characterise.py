@@ -230,6 +230,9 @@ def arc_deck(cell, ports, netlist, corner, arc, side, points, slews, loads, driv
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
     seconds, stops, finishes, limits = [], [], [], []
     for row, column in points:
+        if not (0 <= row < len(slews) and 0 <= column < len(loads)):
+            raise CharacteriseError(f"{cell}: grid point ({row}, {column}) lies outside the {len(slews)} by "
+                                    f"{len(loads)} table")
         check_point(slews[row], loads[column], drive)
         window = window_ns(slews[row], loads[column], drive)
         seconds.append(f"{START_NS + window:.4g}n")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import liberty, summary
 from .kit import KitError, kit_root, spiceinit
 from .pex import spice_lines
 
@@ -78,8 +79,6 @@ CHECKS = (
     ("fall_capacitance", "Liberty fall_capacitance of A", "fF", "cin_fall_ff", CAPACITANCE_LIMIT, 0.0),
 )
 
-LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
-MARKS = set("(){}:;,")
 SPECIFY_LINE = re.compile(r"\(\s*A\s*[-+]?=>\s*Y\s*\)\s*=\s*\(([^()]*)\)\s*;")
 TIMESCALE = re.compile(r"`timescale\s+(\d+)\s*([munpf]?s)\b")
 
@@ -291,117 +290,13 @@ def number(text, where):
     return values[0]
 
 
-def liberty_groups(text, where):
-    """Group tree of a Liberty text, with simple attributes as text and complex ones as argument lists."""
-    text = re.sub(r"\\[ \t]*\r?\n", " ", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
-    tokens = []
-    for word in LIBERTY_TOKEN.findall(text):
-        if word.startswith('"'):
-            tokens.append(("word", word[1:-1]))
-        else:
-            tokens.append((word if word in MARKS else "word", word))
-    root = {"kind": "file", "args": [], "attributes": {}, "groups": []}
-    stack, position = [root], 0
-    while position < len(tokens):
-        kind, name = tokens[position]
-
-        # Close a group
-        if kind == "}":
-            if len(stack) == 1:
-                raise CrosscheckError(f"{where}: '}}' closes no group")
-            stack.pop()
-            position += 1
-            continue
-        following = tokens[position + 1][0] if position + 1 < len(tokens) else None
-        if kind != "word" or following not in (":", "("):
-            raise CrosscheckError(f"{where}: unparsable statement at {name!r}")
-
-        # Read a simple attribute
-        end = position + 2
-        if following == ":":
-            while end < len(tokens) and tokens[end][0] == "word":
-                end += 1
-            if end == position + 2 or end == len(tokens) or tokens[end][0] != ";":
-                raise CrosscheckError(f"{where}: attribute {name} is not a value ended by ';'")
-            stack[-1]["attributes"][name] = " ".join(word for _, word in tokens[position + 2:end])
-            position = end + 1
-            continue
-
-        # Open a group or read a complex attribute
-        while end < len(tokens) and tokens[end][0] in ("word", ","):
-            end += 1
-        if end + 1 >= len(tokens) or tokens[end][0] != ")" or tokens[end + 1][0] not in ("{", ";"):
-            raise CrosscheckError(f"{where}: {name} (...) is followed by neither '{{' nor ';'")
-        args = [word for sort, word in tokens[position + 2:end] if sort == "word"]
-        if tokens[end + 1][0] == "{":
-            group = {"kind": name, "args": args, "attributes": {}, "groups": []}
-            stack[-1]["groups"].append(group)
-            stack.append(group)
-        else:
-            stack[-1]["attributes"][name] = args
-        position = end + 2
-    if len(stack) > 1:
-        raise CrosscheckError(f"{where}: {stack[-1]['kind']} ({', '.join(stack[-1]['args'])}) is not closed")
-    return root
-
-
-def read_small(path):
-    """The cells, pins, arcs and tables of a Liberty file, in the form of amplegate.liberty.read."""
-    where = f"Liberty {path}"
-    root = liberty_groups(read_text(path, "Liberty"), where)
-    libraries = [group for group in root["groups"] if group["kind"] == "library"]
-    if len(libraries) != 1:
-        raise CrosscheckError(f"{where}: {len(libraries)} library groups, not one")
-    templates = {group["args"][0]: group["attributes"] for group in libraries[0]["groups"]
-                 if group["kind"] in ("lu_table_template", "power_lut_template") and group["args"]}
-
-    def tables(group):
-        found = {}
-        for table in group["groups"]:
-            if "values" not in table["attributes"]:
-                continue
-            template = templates.get(table["args"][0], {}) if table["args"] else {}
-            indices = {name: numbers(",".join(table["attributes"].get(name) or template.get(name) or []),
-                                     f"{where}: {table['kind']} {name}") for name in ("index_1", "index_2")}
-            rows = [numbers(row, f"{where}: {table['kind']} values") for row in table["attributes"]["values"]]
-            found[table["kind"]] = {**indices, "values": rows}
-        return found
-
-    def arcs(pin, kind):
-        return [{"related_pin": group["attributes"].get("related_pin"), "when": group["attributes"].get("when"),
-                 "tables": tables(group)} for group in pin["groups"] if group["kind"] == kind]
-
-    # Collect the pins of every cell
-    cells = {}
-    for cell in libraries[0]["groups"]:
-        if cell["kind"] != "cell" or not cell["args"]:
-            continue
-        pins = {}
-        for pin in cell["groups"]:
-            if pin["kind"] != "pin":
-                continue
-            found = {"direction": pin["attributes"].get("direction"), "timing": arcs(pin, "timing"),
-                     "internal_power": arcs(pin, "internal_power")}
-            for name in ("rise_capacitance", "fall_capacitance"):
-                value = pin["attributes"].get(name)
-                found[name] = number(value, f"{where}: {name}") if isinstance(value, str) else None
-            for name in pin["args"]:
-                pins[name] = found
-        cells[cell["args"][0]] = {"pins": pins}
-    return {"path": str(path), "cells": cells}
-
-
 def read_liberty(path):
-    """A Liberty file as nested dictionaries, by amplegate.liberty.read where that exists."""
-    try:
-        from .liberty import read
-    except ImportError:
-        read = read_small
+    """A Liberty file as nested dictionaries."""
     if not Path(path).is_file():
         raise CrosscheckError(f"Liberty {path}: no such file")
     try:
-        return read(path)
-    except ValueError as error:
+        return liberty.read(path)
+    except liberty.LibertyError as error:
         raise CrosscheckError(f"Liberty {error}") from None
 
 
@@ -518,8 +413,6 @@ def compare_figures(views, simulated):
 
 def summary_checks(liberty_path, netlist, folder):
     """The summary's delays, read between grid points, against a run at their own point."""
-    from . import liberty, summary
-
     # Interpolate the unconditioned A to Y tables
     try:
         cell = liberty.read(liberty_path)["cells"][CELL]

@@ -238,3 +238,25 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     assert shutil.which("ngspice") is None
     with pytest.raises(CharacteriseError, match="not on PATH"):
         characterise.run_ngspice("* none\n.end\n", tmp_path, "no ngspice")
+
+
+@pytest.mark.parametrize("slew, limit", [(0.02, 2.0), (0.08, 8.0), (0.17, 10.0), (1.5, 10.0), (0.005, 1.0)])
+def test_internal_step_is_a_tenth_of_the_slew(slew, limit):
+    assert characterise.step_limit_ps(slew) == pytest.approx(limit)
+
+
+def test_deck_steps_10p_with_the_limit(inverter):
+    entry, netlist = inverter
+    arc = characterise.arcs(parse("INV"))[0]
+    deck = characterise.arc_deck("INV_2", ["Y", "A", "VDD", "VSS"], netlist, TYPICAL, arc, {}, [(0, 0), (6, 6)],
+                                 characterise.SLEWS_NS, characterise.loads_ff(2), 2)
+    assert "tran 10p $&finish 0 $&limit" in deck
+    assert "compose limits values 2p 10p" in deck
+
+
+def test_point_index_past_the_grid_is_refused(inverter):
+    entry, netlist = inverter
+    arc = characterise.arcs(parse("INV"))[0]
+    with pytest.raises(CharacteriseError, match="outside the 7 by 7 table"):
+        characterise.arc_deck("INV_2", ["Y", "A", "VDD", "VSS"], netlist, TYPICAL, arc, {}, [(7, 0)],
+                              characterise.SLEWS_NS, characterise.loads_ff(2), 2)

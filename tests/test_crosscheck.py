@@ -1,7 +1,6 @@
 # INV_8 cross-check
 
 import subprocess
-import sys
 
 import pytest
 
@@ -218,10 +217,8 @@ def read_views(folder, liberty=LIBERTY, verilog=VERILOG):
     return crosscheck.liberty_figures(folder / "views.lib") | crosscheck.verilog_delays(folder / "INV_8.v")
 
 
-@pytest.fixture(params=["liberty reader", "local reader"])
-def views(request, tmp_path, monkeypatch):
-    if request.param == "local reader":
-        monkeypatch.setitem(sys.modules, "amplegate.liberty", None)
+@pytest.fixture
+def views(tmp_path):
     return read_views(tmp_path)
 
 
@@ -272,13 +269,10 @@ def test_energies_subtract_leakage_and_load(tmp_path):
     (LIBERTY, VERILOG.replace("module INV_8", "module INV_4"), "no module INV_8"),
     (LIBERTY, "", "Verilog .*INV_8.v: empty file"),
 ])
-def test_garbled_views_raise(tmp_path, monkeypatch, liberty, verilog, words):
-    for reader in ("liberty reader", "local reader"):
-        if reader == "local reader":
-            monkeypatch.setitem(sys.modules, "amplegate.liberty", None)
-        print(f"{reader}: expecting {words!r}")
-        with pytest.raises(crosscheck.CrosscheckError, match=words):
-            read_views(tmp_path, liberty, verilog)
+def test_garbled_views_raise(tmp_path, liberty, verilog, words):
+    print(f"expecting {words!r}")
+    with pytest.raises(crosscheck.CrosscheckError, match=words):
+        read_views(tmp_path, liberty, verilog)
 
 
 def test_figures_command(tmp_path, monkeypatch):
