@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 3 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
+The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 4 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
-Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 3 runs every check of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP, now with the faults check and its two planted faults. In the CI run of commit 3f61e74 (a fresh clone with an empty HOME) the drc, abutment, lvs, lef, original, rebuilt and faults checks passed, and TAP's supply-current bench stood in for its logic. The pex and logic checks of the four logic cells passed at typ_1p20V_25C and slow_1p08V_125C on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key, because signoff's own RC extraction fails on a tapless well. The verdict was ``SIGNOFF OPEN`` with 11 checks passed, and the routed, liberty and arcs checks listed in signoff/pending. Step 3 leaves the layouts and views of these cells unchanged.
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 4 runs every check of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP, with the faults check and its two planted faults. In the CI run of commit 2af1f3c (a fresh clone with an empty HOME) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and TAP's supply-current bench stood in for its logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. Step 4 leaves the layouts of these cells unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - A 7 by 7 grid took 5 to 8 s on kit RC netlists, so every side state over the full grid puts AOI33_1 at about 214 s a corner and the library past its budget. A 100 ps step is no way out, because it moves delays by up to 9.2%.
      - degrades the 60-minute CI
      - Side states are simulated at the four corners of the grid, and the full grid runs only for the slowest state and any within 5% of it. The transient step is 10 ps. DFRQ_2 constraints are bracketed from the kit's values (the design review gives 3 by 3 grids, the architecture 4 by 4 as in the kit's Liberty).
-     - The characterisation time per cell and corner printed by CI, and signoff's arc checks, come with characterisation in step 4.
+     - ``make liberty``, a stage of ``make check``, prints the characterisation time of each cell and corner, and signoff's arcs check simulates the tables again. In the CI run of commit 2af1f3c the side-state survey sent AOI21_4 and OAI21_4 to full grids for every state of B1, because on one edge every state lay within 5% of the slowest at some corner point. test_slowest_state_is_picked_in_either_order, test_state_within_five_percent_gets_a_full_grid and test_state_just_past_five_percent_gets_no_full_grid in tests/test_characterise.py check the choice. The constraints of DFRQ_2 come in step 9.
    * - DR-11
      - At the last step about 99 grids a corner at three corners take 22 minutes of characterisation on 2 cores before the block, the study and sign-off, which puts CI past 60 minutes.
      - blocks the 60-minute requirement
@@ -93,7 +93,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - Two ngspice jobs on two cores with the kit's .spiceinit unchanged took 306 s for four grid points, against 1.7 s with ``set num_threads=1``. OMP_NUM_THREADS=1 changed nothing.
      - blocks the 60-minute CI
      - Each bench writes its own .spiceinit with ``set num_threads=1`` first, and ``make -j`` is given the core count.
-     - tests/test_kit.py checks that the .spiceinit that ``amplegate.kit.spiceinit`` writes beside a deck sets one thread first. The characterisation benches and the characterisation time printed by CI come in step 4.
+     - tests/test_kit.py checks that the .spiceinit that ``amplegate.kit.spiceinit`` writes beside a deck sets one thread first, and test_spiceinit_sets_one_thread in tests/test_characterise.py checks the one that every characterisation run writes in its own folder. ``make liberty`` runs its jobs with ``make -j`` and the core count, and prints the characterisation time of each cell and corner.
    * - DR-17
      - A gate's own pad takes a channel track at its column. With mirrored legs every order of AOI21_4, OAI21_4, NAND4_2 and AOI22_2 has a column that four nets must pass, and a flip-flop of the kit's topology has at least seven nets across some gap.
      - blocks use cases 1 and 3
@@ -145,7 +145,7 @@ A second reading of the architecture and the statement of work found four more c
    * - SR-2
      - Each arc keeps only its slowest side state, and the same table gives the minimum delay for hold at the fast corner. A faster state then breaks hold while the report shows slack.
      - benches/review/side_states.sp drives B1 with a 0.1 ns ramp and 4 times the largest pin capacitance as load. The B1 to Y rise of sg13g2_a21oi_2 takes 110.4, 119.7 and 89.1 ps with A1A2 at 01, 10 and 00, so the fastest state is 26% faster than the slowest. The B1 to Y fall of sg13g2_o21ai_1 takes 107.7, 97.3 and 81.2 ps with A1A2 at 10, 01 and 11. The opposite edges change by less than 1.1%. Each delay whose state the kit's typical Liberty holds lies within 6% of it, read at a 60 ps slew.
-     - Holds, not built yet. In step 4 an arc whose side states differ by more than 5% gets timing groups with ``when`` conditions and full grids for its fastest and slowest states, and the unconditioned table keeps the slowest. Note that the kit's o21ai_1 table for B1 holds the 01 state only, which is neither its slowest nor its fastest.
+     - Built in step 4. An arc whose fastest and slowest side states differ by more than 5% at a corner point of the grid gets timing groups with ``when`` conditions and full grids for its fastest and slowest state of each edge, and the unconditioned table keeps the slowest. B1 of AOI21_4 and of OAI21_4 has such groups at both corners, and signoff's arcs check simulates each of them. Note that the kit's o21ai_1 table for B1 holds the 01 state only, which is neither its slowest nor its fastest.
    * - SR-3
      - The divider-control block has no CLK period, interface delays or TC and MOD loads, so any SDC closes and step 7, with the registers as ports, has nothing to close.
      - Nothing was simulated. The kit's slow_1p08V_125C Liberty gives sg13g2_dfrbpq_1 242 to 344 ps from CLK to Q at 1 to 23 fF (0.0186 ns clock slew). A 77 GHz VCO divided by 32 would give a period of 416 ps, so the period decides whether the block can close at all.
@@ -174,3 +174,23 @@ After step 3 the own RC extraction was set beside ``signoff extract`` on the sam
      - blocks use case 4
      - Magic writes a lumped netlist and the resistor network in one run. Each lumped capacitor is shared out over the nodes of its two nets with the node capacitors as weights only, so every net keeps exactly its lumped capacitance, and capacitors within one net are dropped. Every MOS line carries ``pre_layout=0``, and the extraction refuses a netlist with a MOS line that lacks it. The design is unchanged.
      - ``make calibration``, a stage of ``make check``, compares every net of the four logic cells (signoff in c mode) and of sg13g2_inv_8, sg13g2_nand2_2, sg13g2_a21oi_2 and sg13g2_o21ai_1 (signoff in rc mode) within 10% or 0.1 fF, with any miss listed in signoff/pending. ``make crosscheck`` simulates INV_8 on both netlists and holds its input capacitance and delays within 10%. tests/test_pex.py checks the sharing and the refusal of a MOS line without ``pre_layout=0`` or with ``pre_layout=1``. In the ``make check`` run of commit b0e8665 (a fresh clone with an empty HOME) all 52 nets agreed with a ratio of 1.000, INV_8's input capacitance was 23.69 fF on the own netlist against 23.70 fF on signoff's and its delays 57.7 and 65.0 ps against 57.0 and 64.3 ps, and signoff's pex check read 4.132, 4.93, 7.618 and 9.141 fF of wiring for INV_8, NAND2_4, AOI21_4 and OAI21_4, against 9.267, 10.5, 15 and 18.45 fF before the fix.
+
+Characterisation
+----------------
+
+Building the characteriser of step 4 brought one more finding. Its figures are from one-off runs of the arc bench on AOI21_4 at typ_1p20V_25C, on the netlist that signoff checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-30
+     - With ``tran 10p`` alone the fastest output slews of AOI21_4 (B1 to Y with A1 high, 0.02 ns input slew, 1 to 6.2 fF) read 11.1 to 15.1 ps against 9.7 to 13.5 ps with a 1 ps step, and over the whole grid up to 2.05 ps and up to 16.7% off. signoff's arcs check allows 5% or 2 ps, so a grid point at the fast corner of the table could fail it. ngspice's largest internal step is the print step, and at 10 ps the 20% and 80% crossings of a 10 ps edge are interpolated across one or two points.
+     - degrades use case 3
+     - The transient keeps ``tran 10p`` and holds the largest internal step to a tenth of the input slew, from 1 to 10 ps. Over AOI21_4's 7 by 7 grid for that state the worst difference against a 1 ps step fell to 0.98 ps and 2.3%, in 11.4 s against 11.1 s (a 1 ps step took 62 s).
+     - tests/test_characterise.py runs a small inverter at the grid's corner points. signoff's arcs check simulates the tables again in every CI run. The comparison with a 1 ps step was a one-off run and is not part of CI.

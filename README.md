@@ -23,7 +23,7 @@ The areas are those that the signoff run of step 2 (`signoff run signoff/amplega
 | Python 3.11 with klayout, ortools, numpy, jinja2 and pytest | the generator and its tests (installed into .venv by make) |
 | `signoff` | the library's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs |
 | Magic 8.3 | the RC extraction of the logic cells (`make extract`) and its calibration |
-| ngspice 45 | the cross-check of the RC extraction and the review decks |
+| ngspice 45 | the characterisation, the cross-checks and the review decks |
 | the IHP SG13G2 kit under $PDK_ROOT | rules, DRC and LVS decks, device models |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, `SIGNOFF FAIL` and `SIGNOFF ERROR` mean that the run failed.
@@ -52,7 +52,7 @@ Run the tests:
 
     make check
 
-`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, extracts the logic cells with their resistance, calibrates that extraction against signoff's, cross-checks INV_8 in ngspice on both extractions, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
+`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, extracts the logic cells with their resistance, calibrates that extraction against signoff's, characterises the logic cells at both corners into Liberty, cross-checks INV_8 in ngspice, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
@@ -105,13 +105,109 @@ In the `make check` run of commit b0e8665 all 52 nets agreed exactly (26 nets of
 
 The figures are from the `make check` run of commit b0e8665. In one-off runs of the same bench, the own netlist as the previous release wrote it (no `pre_layout=0`, every net counted twice) read 33.1 fF at the input, and signoff's netlist with `pre_layout=0` taken off read 32.5 fF, so most of that excess came from the models' own layout capacitance.
 
+## Characterisation
+
+The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the `make check` run of commit 2af1f3c (a fresh clone with an empty HOME), in which signoff's liberty and arcs checks passed at both corners. Run it with:
+
+    make liberty
+
+This writes the two Liberty files into build/views/lib/ and the Verilog models with their specify blocks into build/views/verilog/. `make views` copies both into views/, and signoff's rebuilt check compares the committed files with a fresh build.
+
+| Corner | Models | VDD | Temperature | Liberty |
+|---|---|---|---|---|
+| typ_1p20V_25C | cornerMOSlv.lib mos_tt | 1.20 V | 25 C | views/lib/amplegate_typ_1p20V_25C.lib |
+| slow_1p08V_125C | cornerMOSlv.lib mos_ss | 1.08 V | 125 C | views/lib/amplegate_slow_1p08V_125C.lib |
+
+The corners are read from signoff/amplegate.limits.toml. Every ngspice process runs one cell, one corner and one arc in one side state, and sweeps its points inside a `.control` loop with `alterparam`, so the models load once. It runs in its own folder under build/characterise/ with the kit's .spiceinit, written there with `set num_threads=1` first. `make liberty` writes one make target for each cell, corner and input pin, and one for each cell's leakage, and runs them with `make -j` and the core count (`CORES`, by default `nproc`).
+
+### Benches
+
+benches/arc.sp.j2 drives the input with a straight ramp that rises and then falls, with the side inputs held, and measures both output edges of each grid point in one transient.
+
+| Figure | Measured as |
+|---|---|
+| Delay | input 50% to output 50% |
+| Slew | output 20% to 80% (slew_derate_from_library 1) |
+| Input slew | 20% to 80% of the ramp, so the ramp lasts slew / 0.6 |
+| Rise and fall energy | VDD supply energy over the edge's window, less the settled leakage current, less C_load V^2 on the rising edge |
+| Pin capacitance | input charge over the swing, divided by VDD, at the middle grid point |
+| Leakage | power from VDD and from the inputs in every input state, from an operating point (benches/leakage.sp.j2) |
+
+The transient step is `tran 10p`, with the largest internal step held to a tenth of the input slew (1 to 10 ps). With 10 ps alone the fastest output slews of AOI21_4 read up to 2.05 ps (16.7%) off a run at 1 ps, past the 2 ps that signoff's arcs check allows. With the held step the worst difference over a 7 by 7 grid was 0.98 ps, in the same run time. Each edge's window is sized from the load and the drive, and every point stops the arc with a message if the output has not settled on its rail before the next edge.
+
+The tables are 7 slews by 7 loads:
+
+| Index | Points |
+|---|---|
+| Input slew (ns) | 0.02, 0.04, 0.08, 0.17, 0.35, 0.73, 1.5 |
+| Load | 1 fF to 60 fF times the drive in equal ratios (1, 2.49, 6.2, 15.5, 38.6, 96.3 and 240 fF at drive 4) |
+
+### Side states
+
+Every side state that lets an input switch the output is simulated at the four corner points of the grid. The full grid then runs for the slowest state at any corner point and edge and for every state within 5% of it, and the unconditioned table takes the largest value of those states at each point. Where the fastest and the slowest state of an edge differ by more than 5% at a corner point, both also get a timing group with a `when` condition and an `sdf_cond`, so a hold check can see the fast case. AOI21_4 and OAI21_4 have such groups for B1 at both corners.
+
+An ngspice error, a failed measure, a missing or doubled point, an unsettled output or a delay of zero or less stops that arc with a message, and no result file is written, so the Liberty writer refuses to run. A grid point outside the table's range is refused.
+
+### Verilog delays
+
+Each Verilog model carries a specify block with one `(A => Y) = (rise, fall);` line per input, taken from the unconditioned tables of the typical Liberty at its middle entry (0.17 ns input slew and the middle load, 21.9 fF for INV_8, 15.5 fF for the drive 4 cells), in ns to 1 ps.
+
+### Checks of the figures
+
+signoff's liberty and arcs checks read both files and simulate again delays, slews, pin capacitance, three leakage states and the sum of rise and fall energy. The rest is checked by `make crosscheck`, which simulates INV_8 at the specify point with benches/crosscheck.sp.j2, a second bench, and writes build/crosscheck-figures.md:
+
+| Figure | View | Second simulation | Limit |
+|---|---|---|---|
+| Verilog specify, Y rising (ps) | 61.00 | 60.98 | 2% |
+| Verilog specify, Y falling (ps) | 59.00 | 58.73 | 2% |
+| Liberty rise_power (fJ) | 28.19 | 28.22 | 5% or 0.5 fJ |
+| Liberty fall_power (fJ) | -5.32 | -5.38 | 5% or 0.5 fJ |
+| Summary delay at 0.1 ns and 89.8 fF, Y rising (ps) | 80.17 | 82.24 | 5% |
+| Summary delay at 0.1 ns and 89.8 fF, Y falling (ps) | 72.75 | 75.01 | 5% |
+
+The fall energy is negative because the gate charge that the input delivers flows partly into VDD. The summary rows check the comparison below, which reads the tables between grid points.
+
+### Beside the kit
+
+`make liberty` also writes build/kit-comparison.md, which reads each logic cell and its kit counterpart from the two typical Liberty files at a 0.1 ns input slew and a load of four times the counterpart's largest input capacitance. The delay is the slowest arc and edge, and the energy is the internal energy per output transition, without the load's.
+
+| Cell | Area (um2) | Load (fF) | Worst delay (ps) | Input capacitance (fF) | Leakage (pW) | Energy per transition (fJ) |
+|---|---|---|---|---|---|---|
+| INV_8 | 19.35 | 89.8 | 80.2 (A rise) | 23.67 | 472 | 10.88 |
+| sg13g2_inv_8 | 18.14 | 89.8 | 77.2 (A rise) | 22.45 | 504 | 11.15 |
+| NAND2_4 | 19.35 | 22.9 | 77.6 (B fall) | 12.63 | 302 | 9.15 |
+| sg13g2_nand2_2 | 10.89 | 22.9 | 112.1 (B fall) | 5.71 | 161 | 4.78 |
+| AOI21_4 | 26.61 | 24.3 | 104.1 (A2 rise) | 12.63 | 432 | 12.64 |
+| sg13g2_a21oi_2 | 14.52 | 24.3 | 151.0 (A2 rise) | 6.08 | 229 | 6.72 |
+| OAI21_4 | 31.45 | 13.5 | 83.7 (A1 rise) | 12.63 | 393 | 14.16 |
+| sg13g2_o21ai_1 | 9.07 | 13.5 | 186.0 (A1 rise) | 3.37 | 127 | 3.48 |
+
+The drive 4 cells are faster than their kit counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
+
+### Time
+
+`make liberty` prints the characterisation time of each cell and corner, summed over its ngspice runs on one core:
+
+| Cell | Corner | ngspice runs | Time on one core (s) |
+|---|---|---|---|
+| INV_8 | typ_1p20V_25C | 2 | 6.6 |
+| INV_8 | slow_1p08V_125C | 2 | 6.7 |
+| NAND2_4 | typ_1p20V_25C | 3 | 13.5 |
+| NAND2_4 | slow_1p08V_125C | 3 | 13.8 |
+| AOI21_4 | typ_1p20V_25C | 9 | 64.4 |
+| AOI21_4 | slow_1p08V_125C | 9 | 64.5 |
+| OAI21_4 | typ_1p20V_25C | 9 | 66.8 |
+| OAI21_4 | slow_1p08V_125C | 9 | 64.9 |
+
+Each cell also has one leakage run a corner, which the count includes. With 8 cores the whole stage, Liberty, Verilog and comparison included, took 66 s. AOI21_4 and OAI21_4 take most of it, because every state of B1 gets a full grid (see Side states).
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | amplegate/ | the generator |
 | library/cells.toml | the library's cells: function, drive, Wf, strap and kit counterpart |
-| views/ | committed CDL, LEF and Verilog, written by the generator |
+| views/ | committed CDL, LEF, Verilog and Liberty, written by the generator and the characteriser |
 | benches/ | ngspice benches |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests |
