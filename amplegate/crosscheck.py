@@ -464,13 +464,13 @@ def figures_main(argv):
               f"in {arguments.out}", flush=True)
         simulated = simulate_figures(arguments.netlist, arguments.out, views["load_ff"])
         print(f"figures: simulating {arguments.netlist} at the summary's point, {LOAD_FF} fF", flush=True)
-        summary = summary_checks(arguments.liberty, arguments.netlist, Path(arguments.out) / "summary")
+        interpolated = summary_checks(arguments.liberty, arguments.netlist, Path(arguments.out) / "summary")
     except CrosscheckError as error:
         print(f"figures: {error}")
         return 1
 
     # Compare and write the table
-    checks = compare_figures(views, simulated) + summary
+    checks = compare_figures(views, simulated) + interpolated
     text = figures_table(checks)
     print(text, end="")
     table_path.parent.mkdir(parents=True, exist_ok=True)
