@@ -16,7 +16,7 @@ import jinja2
 
 from . import library, pex
 from .function import Device, FunctionError, Parallel, Series, parse
-from .kit import KitError, kit_root, spiceinit
+from .kit import NGSPICE_TROUBLE, KitError, kit_root, spiceinit
 
 SLEWS_NS = (0.02, 0.04, 0.08, 0.17, 0.35, 0.73, 1.5)
 LOAD_FIRST_FF = 1.0
@@ -48,8 +48,6 @@ MEASURES = ("delay1", "delay2", "slew1", "slew2", "supply1", "supply2", "input1"
             "current0", "current1", "current2", "level0", "level1", "level2")
 POINT = re.compile(r"^point\s+(.*)$")
 STATE = re.compile(r"^state\s+(.*)$")
-TROUBLE = re.compile(r"^\s*(?:error|fatal)\b|\bfailed\b|due to error|no simulations run|"
-                     r"no such vector|no such variable|timestep too small|singular matrix", re.IGNORECASE)
 
 
 class CharacteriseError(RuntimeError):
@@ -268,7 +266,7 @@ def run_ngspice(deck_text, folder, where):
         raise CharacteriseError(f"{where}: ngspice is not on PATH") from None
     output = run.stdout + run.stderr
     (folder / "run.log").write_text(output)
-    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    trouble = [line.strip() for line in output.splitlines() if NGSPICE_TROUBLE.search(line)]
     if trouble:
         raise CharacteriseError(f"{where}: ngspice reported '{trouble[0]}' (log in {folder}/run.log)")
     if run.returncode != 0:

@@ -11,7 +11,7 @@ from pathlib import Path
 import jinja2
 
 from . import liberty, summary
-from .kit import KitError, kit_root, spiceinit
+from .kit import NGSPICE_TROUBLE, KitError, kit_root, spiceinit
 from .pex import spice_lines
 
 CELL = "INV_8"
@@ -65,7 +65,6 @@ SUPPLY = {
 }
 
 RESULT = re.compile(r"^result\s+(\S+)(?:\s+(.*?))?\s*$")
-TROUBLE = re.compile(r"^\s*(?:error|fatal)\b|\bfailed\b|due to error|no simulations run", re.IGNORECASE)
 
 # view figure, its name and unit, the simulated figure it must match, relative limit and floor
 CHECKS = (
@@ -185,7 +184,7 @@ def parse(text, where, names=FIGURES):
             if name in results:
                 repeated.add(name)
             results[name] = match.group(2) or ""
-    trouble = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    trouble = [line.strip() for line in text.splitlines() if NGSPICE_TROUBLE.search(line)]
     reason = f"; ngspice reported: {trouble[0]}" if trouble else ""
 
     # Read every figure
@@ -414,15 +413,16 @@ def compare_figures(views, simulated):
 def summary_checks(liberty_path, netlist, folder):
     """The summary's delays, read between grid points, against a run at their own point."""
     # Interpolate the unconditioned A to Y tables
+    where = f"Liberty {liberty_path}"
+    cell = read_liberty(liberty_path)["cells"].get(CELL)
+    if cell is None or "Y" not in cell["pins"]:
+        raise CrosscheckError(f"{where}: no interpolated {CELL} delay, for it has no cell {CELL} with pin Y")
+    timing = only_arc(cell["pins"]["Y"]["timing"], "timing", f"{where}: {CELL} pin Y")
     try:
-        cell = liberty.read(liberty_path)["cells"][CELL]
-        timing = [group for group in cell["pins"]["Y"]["timing"] if group["related_pin"] == "A" and not group["when"]]
-        if len(timing) != 1:
-            raise CrosscheckError(f"{liberty_path}: {CELL} has {len(timing)} unconditioned A to Y arcs, not one")
-        views = {edge: summary.interpolate(timing[0]["tables"][edge], summary.SLEW_NS, LOAD_FF / 1e3, liberty_path) * 1e3
+        views = {edge: summary.interpolate(timing["tables"][edge], summary.SLEW_NS, LOAD_FF / 1e3, where) * 1e3
                  for edge in ("cell_rise", "cell_fall")}
-    except (liberty.LibertyError, summary.SummaryError, KeyError) as error:
-        raise CrosscheckError(f"{liberty_path}: no interpolated {CELL} delay ({error})") from None
+    except (summary.SummaryError, KeyError) as error:
+        raise CrosscheckError(f"{where}: no interpolated {CELL} delay ({error})") from None
 
     # Simulate that point
     stimulus = Stimulus(ramp_ps=round(summary.SLEW_NS / RAMP_SHARE * 1000, 3), load_ff=LOAD_FF)

@@ -1,9 +1,14 @@
 # Kit paths and ngspice set-up
 
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+
+# Lines of an ngspice log that void a run, though ngspice still exits 0
+NGSPICE_TROUBLE = re.compile(r"^\s*(?:error|fatal)\b|\bfailed\b|due to error|no simulations run|"
+                             r"no such vector|no such variable|timestep too small|singular matrix", re.IGNORECASE)
 
 
 class KitError(RuntimeError):
