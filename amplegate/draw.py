@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .rules import GATE_LENGTH, LAYERS, rule, snap
-from .template import (CONTACT, NWELL_OVERHANG, PSD_OVERHANG, ROW_HEIGHT, STRAP_WIDTH)
+from .template import CONTACT, NWELL_OVERHANG, PSD_OVERHANG, ROW_HEIGHT, SITE_WIDTH, STRAP_WIDTH
 
 DBU = 0.001
 
@@ -123,8 +123,9 @@ def draw_cell(placement, routing, template, width):
     # gate lines
     half = GATE_LENGTH / 2
     for slot in placement.gates():
+        # the router draws each half of a split column up to its own pad
         if slot.nmos != slot.pmos:
-            raise DrawingError(f"{placement.cell}: split gate columns are not drawn by this drawer")
+            continue
         drawing.add("GatPoly", slot.x - half, template.nmos[0] - rule("Gat.c"),
                     slot.x + half, template.pmos[1] + rule("Gat.c"), slot.nmos)
 
@@ -139,6 +140,13 @@ def draw_cell(placement, routing, template, width):
         if box is None:
             raise DrawingError(f"{placement.cell}: pin {net} has no access point on its pin boxes")
         drawing.label(net, box, at=(x, y))
+    return drawing
+
+
+def draw_fill(cell, template, width=SITE_WIDTH):
+    """Rails, NWell and pSD of the row, and no devices."""
+    drawing = Drawing(cell, width)
+    _frame(drawing, template)
     return drawing
 
 

@@ -3,10 +3,11 @@
 """The placement and routing model of route.CellModel, searched without CP-SAT.
 
 The search walks every spread step, break count, finger pattern, order and flip
-(place.candidates), every trunk track of every routed net, every pad of every comb,
-every stub, jumper and bridge of every diffusion column and every pair of access
-points of every pin. A branch is left only where a rule of the model is already
-broken, so the least breaks and tracks that it finds are the model's own.
+(place.every_candidate, which joins the candidates of each stage of a multi-stage
+cell side by side), every trunk track of every routed net, every pad of every comb
+and split half, every stub, jumper and bridge of every diffusion column and every
+pair of access points of every pin. A branch is left only where a rule of the model
+is already broken, so the least breaks and tracks that it finds are the model's own.
 """
 
 import itertools
@@ -44,10 +45,12 @@ class Geometry:
         self.xs = list(xs)
         self.slots = len(self.xs)
         self.tracks = len(template.tracks)
+        self.heights = list(template.tracks)
         self.pad_tracks = {t for t, y in enumerate(template.tracks) if y in template.pad_tracks}
         self.metal2 = template.metal2_tracks(width_for(snap(self.xs[-1] + place.EDGE)))
         xs, slots = self.xs, self.slots
         self.metal2_x, self.pin_x = route.column_metal(xs, self.metal2)
+        self.pin_blocks = route.pin_neighbours(xs, self.pin_x)
 
         # Metal1 neighbours (M1.b) and Metal2 columns too close (M2.b)
         self.near = {s: [] for s in range(slots)}
@@ -111,10 +114,16 @@ class Search:
             if port not in found:
                 raise EnumerationError(f"{cell}: port {port} reaches no transistor")
         self.nets = sorted(net for net, pieces in found.items() if net in ports or len(pieces) > 1)
-        self.combs = [(net, piece[1], piece[2]) for net in self.nets for piece in found[net] if piece[0] == "gate"]
+        self.combs = [(net, piece[1], piece[2]) for net in self.nets for piece in found[net]
+                      if piece[0] in ("gate", "gate_n", "gate_p")]
         self.gated = {net for net, _, _ in self.combs}
-        # slots that each net covers whatever else is chosen: its diffusion pieces, and
-        # between two combs, from the last gate of the first to the first gate of the last
+
+        # NMOS and PMOS gate nets of every split column
+        self.splits = [(nmos, pmos) for _, nmos, pmos in place.splits(candidate.columns)]
+
+        # slots that each net covers whatever else is chosen: its diffusion pieces, the
+        # slot of a split half, and between two combs, from the last gate of the first to
+        # the first gate of the last
         self.must = {}
         for net in self.nets:
             slots = [piece[1] for piece in found[net] if piece[0] != "gate"]
@@ -178,7 +187,7 @@ class Search:
             if s2 < s and self.metal1[s2][t] not in (None, net):
                 raise Conflict
         for s2 in (s - 1, s):
-            if s2 >= 0:
+            if s2 >= 0 and s in g.pin_blocks.get(s2, ()):
                 for other, t2 in self.pins[s2]:
                     if other != net and t in (t2 - 1, t2 + 2):
                         raise Conflict
@@ -207,9 +216,18 @@ class Search:
                 self.cover[net] = (s, None)
                 self.trunk[net] = track
                 self._use(track)
+                self._apart(net)
             self._metal1(net, s, self.trunk[net])
         elif start is not None and stop is None:
             self.cover[net] = (start, s)
+
+    def _apart(self, net):
+        """The PMOS half of a split column takes a trunk at least SPLIT_APART above the NMOS half's."""
+        heights = self.geometry.heights
+        for nmos, pmos in self.splits:
+            if net in (nmos, pmos) and self.trunk[nmos] is not None and self.trunk[pmos] is not None:
+                if heights[self.trunk[pmos]] - heights[self.trunk[nmos]] < route.SPLIT_APART - 1e-9:
+                    raise Conflict
 
     def _pad(self, net, first, s):
         if not self._covers(net, s):
@@ -251,8 +269,8 @@ class Search:
             raise Conflict
         self._use(t)
         self._use(t + 1)
-        for s2 in (s - 1, s):
-            if s2 >= 0:
+        for s2 in self.geometry.pin_blocks[s]:
+            if s2 <= s:
                 for t2 in (t - 1, t + 2):
                     if 0 <= t2 < self.geometry.tracks and self.metal1[s2][t2] not in (None, net):
                         raise Conflict
@@ -472,14 +490,14 @@ def least(schematic, template, width_for):
     start = time.perf_counter()
     counter = [0]
     ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
-    groups = place.candidates(schematic)
+    groups = place.every_candidate(schematic)
     walked = 0
     for steps in range(place.SPREAD_STEPS + 1):
         spacings = place.spread(place.SPACINGS, steps)
         for group in groups:
             geometries, best = {}, None
             for candidate in group:
-                xs = tuple(place.positions([kind for kind, _, _ in candidate.columns], spacings))
+                xs = tuple(place.positions(place.kinds(candidate.columns), spacings))
                 if xs not in geometries:
                     geometries[xs] = Geometry(xs, template, width_for)
                 search = Search(schematic.cell, candidate, geometries[xs], ports, counter)

@@ -9,7 +9,7 @@ from . import draw, lef, route, schematic, verilog
 from .function import FunctionError, parse
 from .template import WF_DEFAULT, Template, TemplateError
 
-ROLES = ("logic", "tap")
+ROLES = ("logic", "tap", "fill")
 STRAPS = ("m1",)
 KEYS = {"name", "function", "drive", "wf", "strap", "kit", "role"}
 
@@ -56,9 +56,9 @@ def read_entry(raw, number, source="library/cells.toml"):
     strap = raw.get("strap", "m1")
     if strap not in STRAPS:
         raise LibraryError(f"{where}: strap {strap!r} is not one of {', '.join(STRAPS)}")
-    if role == "tap":
+    if role != "logic":
         if "function" in raw or "drive" in raw:
-            raise LibraryError(f"{where}: a tap has no function or drive")
+            raise LibraryError(f"{where}: a {role} cell has no function or drive")
         return Entry(name, "", 0, wf, strap, kit, role)
     function = raw.get("function")
     if not isinstance(function, str):
@@ -123,12 +123,12 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
                  views / "lef" / f"{entry.name}.lef", views / "verilog" / f"{entry.name}.v"):
         path.unlink(missing_ok=True)
 
-    if entry.role == "tap":
+    if entry.role != "logic":
         netlist = schematic.empty(entry.name)
-        drawing = draw.draw_tap(entry.name, template)
+        drawing = (draw.draw_tap if entry.role == "tap" else draw.draw_fill)(entry.name, template)
         model = verilog.empty_text(entry.name)
         routing = route.Routing()
-        options = {"subclass": "WELLTAP"}
+        options = {"subclass": "WELLTAP" if entry.role == "tap" else "SPACER"}
     else:
         function = parse(entry.function)
         netlist = schematic.build(entry.name, function, entry.drive, entry.wf)

@@ -1,5 +1,6 @@
 # Transistor placement
 
+import dataclasses
 import itertools
 from dataclasses import dataclass, field
 
@@ -34,6 +35,10 @@ SPACINGS = (
     Spacing("overlap", ("diffusion", "gate"), 1, GATE_LENGTH / 2 + CONTACT / 2),
     Spacing("overlap", ("diffusion", "gap"), 1, CONTACT / 2),
 )
+
+# A split column's pads sit on the Metal1 of two nets, so a stub of either net in the
+# diffusion column beside it must keep M1.b to the other net's wire end there.
+SPLIT_SPACING = Spacing("M1.b", ("diffusion", "split"), 1, 2 * (rule("V1.a") / 2 + rule("V1.c1")) + rule("M1.b"))
 
 # First contact column from the left edge
 EDGE = EDGE_KEEP["Activ"] + rule("Cnt.c") + CONTACT / 2
@@ -74,10 +79,10 @@ class Candidate:
 
 
 def combs(columns):
-    """(net, first slot, last slot) of every run of gates joined by one poly comb."""
+    """(net, first slot, last slot) of every run of whole gates joined by one poly comb."""
     runs = []
-    for slot, (kind, net, _) in enumerate(columns):
-        if kind != "gate":
+    for slot, (kind, net, other) in enumerate(columns):
+        if kind != "gate" or net != other:
             continue
         if runs and runs[-1][0] == net and runs[-1][2] == slot - 2 and columns[slot - 1][0] == "diffusion":
             runs[-1] = (net, runs[-1][1], slot)
@@ -86,8 +91,14 @@ def combs(columns):
     return runs
 
 
+def splits(columns):
+    """(slot, NMOS gate net, PMOS gate net) of every split gate column."""
+    return [(slot, nmos, pmos) for slot, (kind, nmos, pmos) in enumerate(columns) if kind == "gate" and nmos != pmos]
+
+
 def pieces(columns):
-    """Pieces of every routed net: NMOS and PMOS diffusion columns and poly combs."""
+    """Pieces of every routed net: NMOS and PMOS diffusion columns, poly combs and the
+    NMOS and PMOS halves of split gate columns."""
     found = {}
     for slot, (kind, nmos, pmos) in enumerate(columns):
         if kind != "diffusion":
@@ -98,6 +109,9 @@ def pieces(columns):
             found.setdefault(pmos, []).append(("p", slot))
     for net, first, last in combs(columns):
         found.setdefault(net, []).append(("gate", first, last))
+    for slot, nmos, pmos in splits(columns):
+        found.setdefault(nmos, []).append(("gate_n", slot, slot))
+        found.setdefault(pmos, []).append(("gate_p", slot, slot))
     return found
 
 
@@ -144,7 +158,10 @@ class Placement:
 
 
 def pairs(schematic):
-    """Input pairs of a one-stage schematic, and their common finger count."""
+    """Gate columns of a one-stage schematic, and their common finger count.
+
+    An input that drives one NMOS and one PMOS takes a whole column. The transistors
+    left, each alone on its gate, are paired into split columns in schematic order."""
     cell = getattr(schematic, "cell", "?")
     devices = getattr(schematic, "transistors", None)
     if not devices:
@@ -162,15 +179,27 @@ def pairs(schematic):
             raise PlacementError(f"{cell}: transistor {device.name} has its drain and source on {device.drain}")
         by_gate.setdefault(device.gate, []).append(device)
     if len({device.stage for device in devices}) != 1:
-        raise PlacementError(f"{cell}: multi-stage cells are placed stage by stage, which this release does not do")
-    found = []
+        raise PlacementError(f"{cell}: a multi-stage cell is placed stage by stage (place.stages)")
+
+    # whole columns, then split columns
+    found, alone = [], {"n": [], "p": []}
     for gate, group in by_gate.items():
         polarities = sorted(device.polarity for device in group)
-        if polarities != ["n", "p"]:
+        if polarities == ["n", "p"]:
+            nmos, pmos = sorted(group, key=lambda device: device.polarity)
+            found.append(Pair(gate, nmos, pmos))
+        elif len(group) == 1:
+            alone[group[0].polarity].append(group[0])
+        else:
             raise PlacementError(f"{cell}: input {gate} drives {len(group)} transistors ({' '.join(polarities)}), "
-                                 "not one NMOS and one PMOS, and split columns are not placed by this release")
-        nmos, pmos = sorted(group, key=lambda device: device.polarity)
-        found.append(Pair(gate, nmos, pmos))
+                                 "not one NMOS and one PMOS")
+    if len(alone["n"]) != len(alone["p"]):
+        names = " ".join(device.name for device in alone["n"] + alone["p"])
+        raise PlacementError(f"{cell}: {len(alone['n'])} NMOS and {len(alone['p'])} PMOS each have a gate of "
+                             f"their own ({names}), so they do not pair into split columns")
+    for nmos, pmos in zip(alone["n"], alone["p"]):
+        found.append(Pair(f"{nmos.gate}/{pmos.gate}", nmos, pmos))
+
     fingers = {device.fingers for device in devices}
     if len(fingers) != 1:
         raise PlacementError(f"{cell}: the transistors of one stage have different finger counts {sorted(fingers)}")
@@ -182,20 +211,81 @@ def pairs(schematic):
     return sorted(found, key=lambda pair: pair.gate), fingers.pop()
 
 
+def stages(schematic):
+    """One schematic for each stage, in the order of the topology, whose ports are the
+    stage's inputs and output."""
+    devices = getattr(schematic, "transistors", None)
+    if not devices:
+        raise PlacementError(f"{getattr(schematic, 'cell', '?')}: the network has no transistors to place")
+    numbers = sorted({device.stage for device in devices})
+    if len(numbers) == 1:
+        return [schematic]
+    found = []
+    for number in numbers:
+        members = tuple(device for device in devices if device.stage == number)
+        drains = {net for device in members for net in (device.drain, device.source)} - set(RAILS.values())
+        gates = {device.gate for device in members}
+        outputs = sorted(net for net in drains
+                         if net in schematic.ports or any(other.gate == net for other in devices if other.stage != number))
+        inputs = sorted(gates)
+        ports = tuple(outputs + inputs + ["VDD", "VSS"])
+        directions = {port: "O" for port in outputs} | {port: "I" for port in inputs} | {"VDD": "B", "VSS": "B"}
+        name = f"{schematic.cell} stage {number + 1} of {len(numbers)} ({', '.join(outputs)} from {', '.join(inputs)})"
+        found.append(dataclasses.replace(schematic, cell=name, ports=ports, directions=directions, transistors=members))
+    return found
+
+
+def _side_by_side(parts):
+    """Every join of column lists in order: at each junction a shared diffusion column where
+    the two ends are equal, and a diffusion break in any case, as (columns, added breaks)."""
+    found = [(list(parts[0]), 0)]
+    for part in parts[1:]:
+        joined = []
+        for columns, breaks in found:
+            if columns[-1] == part[0] and columns[-1][0] == "diffusion":
+                joined.append((columns + list(part[1:]), breaks))
+            joined.append((columns + [("gap", None, None)] + list(part), breaks + 1))
+        found = joined
+    return found
+
+
+def _grouped(found):
+    groups, seen = {}, set()
+    for candidate in found:
+        if candidate.columns not in seen:
+            seen.add(candidate.columns)
+            groups.setdefault(candidate.breaks, []).append(candidate)
+    return [groups[breaks] for breaks in sorted(groups)]
+
+
+def joins(parts):
+    """Stage placements side by side in topology order, each as placed or turned, grouped by
+    breaks. A turned stage is its mirror image, which is a legal placement of the same stage."""
+    found = []
+    for turns in itertools.product((1, -1), repeat=len(parts)):
+        columns = [part.columns()[::turn] for part, turn in zip(parts, turns)]
+        for joined, added in _side_by_side(columns):
+            found.append(Candidate("stages", tuple(part.cell for part in parts), turns, tuple(joined),
+                                   sum(part.breaks for part in parts) + added))
+    return _grouped(found)
+
+
 def _ends(device, flip):
     return (device.source, device.drain) if flip == 0 else (device.drain, device.source)
 
 
 def _columns(fingers):
-    """Columns of a row of single fingers (gate, nmos ends, pmos ends), with a break where they differ."""
+    """Columns of a row of single fingers (gate, nmos ends, pmos ends), with a break where they differ.
+    The gate is one net, or the NMOS and PMOS nets of a split column."""
     columns, breaks = [], 0
     for gate, (n_left, n_right), (p_left, p_right) in fingers:
+        nmos_gate, pmos_gate = (gate, gate) if isinstance(gate, str) else gate
         if columns and columns[-1][1:] != (n_left, p_left):
             columns.append(("gap", None, None))
             breaks += 1
         if not columns or columns[-1][0] != "diffusion":
             columns.append(("diffusion", n_left, p_left))
-        columns.append(("gate", gate, gate))
+        columns.append(("gate", nmos_gate, pmos_gate))
         columns.append(("diffusion", n_right, p_right))
     return tuple(columns), breaks
 
@@ -207,8 +297,8 @@ def candidates(schematic):
     for pattern in PATTERNS:
         for order in itertools.permutations(found):
             for flips in itertools.product((0, 1), repeat=2 * len(order)):
-                ends = [(pair.gate, _ends(pair.nmos, flips[2 * n]), _ends(pair.pmos, flips[2 * n + 1]))
-                        for n, pair in enumerate(order)]
+                ends = [((pair.nmos.gate, pair.pmos.gate), _ends(pair.nmos, flips[2 * n]),
+                         _ends(pair.pmos, flips[2 * n + 1])) for n, pair in enumerate(order)]
                 fingers = []
                 if pattern == "comb":
                     for gate, n_ends, p_ends in ends:
@@ -230,14 +320,39 @@ def candidates(schematic):
     return [groups[breaks] for breaks in sorted(groups)]
 
 
+def kinds(columns):
+    """Kind of every column, with split gate columns apart from whole ones."""
+    return ["split" if kind == "gate" and nmos != pmos else kind for kind, nmos, pmos in columns]
+
+
+def every_candidate(schematic):
+    """Candidates of a whole cell grouped by breaks: a one-stage cell's own, and for a
+    multi-stage cell every side-by-side join of its stages' candidates in topology order,
+    for an exhaustive search to set against the stage-by-stage solve."""
+    parts = stages(schematic)
+    if len(parts) == 1:
+        return candidates(schematic)
+    found = []
+    for chosen in itertools.product(*[[c for group in candidates(part) for c in group] for part in parts]):
+        for joined, added in _side_by_side([candidate.columns for candidate in chosen]):
+            found.append(Candidate("stages", tuple(c.order for c in chosen), tuple(c.flips for c in chosen),
+                                   tuple(joined), sum(c.breaks for c in chosen) + added))
+    return _grouped(found)
+
+
 def positions(kinds, spacings=SPACINGS):
-    """Column centres along the cell from the named spacings: the smallest x each spacing allows."""
+    """Column centres along the cell from the named spacings: the smallest x each spacing allows.
+    A split column keeps every spacing of a gate column and SPLIT_SPACING besides."""
     xs = []
+    whole = ["gate" if kind == "split" else kind for kind in kinds]
     for slot, kind in enumerate(kinds):
         x = EDGE if slot == 0 else xs[-1]
-        for spacing in spacings:
+        for spacing in tuple(spacings) + (SPLIT_SPACING,):
             before = slot - spacing.apart
-            if before < 0 or {kinds[before], kind} != set(spacing.kinds):
+            if before < 0:
+                continue
+            named = kinds if spacing is SPLIT_SPACING else whole
+            if {named[before], named[slot]} != set(spacing.kinds):
                 continue
             x = max(x, xs[before] + spacing.value)
         xs.append(snap(x))

@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from . import place
+from .template import Template
 from .rules import GATE_LENGTH, rule, snap
-from .template import CONTACT, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_STRAP_WIDTH
+from .template import WF_MAX, WF_MIN, CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_STRAP_WIDTH
 
 # Solver settings: one worker, a fixed seed and a conflict count, never seconds
 SEED = 1
@@ -20,6 +21,9 @@ VIA_REACH = VIA / 2 + rule("V1.c1")
 
 # Wire ends reach past the last column far enough to enclose a Via1 there
 WIRE_END = VIA_REACH
+
+# Pads of a split column lie two Metal1 pitches apart or more (Gat.b)
+SPLIT_APART = 2 * METAL1_PITCH
 
 # Metal2 of an access point: the Via1 and Via2 landing with its end cap
 ACCESS_HALF_X = METAL2_WIDTH / 2
@@ -91,6 +95,20 @@ def column_metal(xs, metal2):
     return metal2_x, pin_x
 
 
+def pin_neighbours(xs, pin_x):
+    """For each slot with a vertical pin, the slots whose Metal1 of another net must keep
+    M1.b from the pin's ends: its own, and a slot beside it whose wire ends or pin come
+    closer than M1.b across."""
+    found = {}
+    for s, xm in enumerate(pin_x):
+        if xm is None:
+            continue
+        found[s] = [s2 for s2 in (s - 1, s, s + 1) if 0 <= s2 < len(xs) and (
+            s2 == s or abs(xs[s2] - xm) < TRACK_WIDTH / 2 + WIRE_END + rule("M1.b") - 1e-9
+            or (pin_x[s2] is not None and abs(pin_x[s2] - xm) < TRACK_WIDTH + rule("M1.b") - 1e-9))]
+    return found
+
+
 def access_geometry(xs, metal2, metal2_x):
     """For each Metal2 track: the slots a horizontal via there needs covered, whether their
     wire ends hold it, and the columns whose Metal2 would break M2.b to its stub."""
@@ -156,12 +174,12 @@ class CellModel:
             for net, found in candidate.pieces().items():
                 counts.setdefault(net, {}).setdefault(len(found), []).append(c)
                 for piece in found:
-                    if piece[0] == "gate":
-                        comb_members.setdefault((net, piece[1], piece[2]), []).append(c)
+                    if piece[0].startswith("gate"):
+                        comb_members.setdefault((net, piece[1], piece[2], piece[0]), []).append(c)
                     else:
                         sides.setdefault((net, piece[0], piece[1]), []).append(c)
         self.side = {key: self._choice(f"d_{key[0]}_{key[1]}{key[2]}", members) for key, members in sides.items()}
-        self.comb = {key: self._choice(f"comb_{key[0]}_{key[1]}_{key[2]}", members)
+        self.comb = {key: self._choice(f"comb_{key[0]}_{key[1]}_{key[2]}_{key[3]}", members)
                      for key, members in comb_members.items()}
         self.nets = sorted(counts)
         for port in self.ports:
@@ -186,7 +204,7 @@ class CellModel:
         self.trunk = {(n, t): model.NewBoolVar(f"trunk_{n}_{t}") for n in self.nets for t in tracks}
         for net in self.nets:
             model.Add(sum(self.trunk[net, t] for t in tracks) == self.used[net])
-            gated = [literal for (n, _, _), literal in self.comb.items() if n == net]
+            gated = [literal for (n, _, _, _), literal in self.comb.items() if n == net]
             for t in tracks:
                 if t not in self.pad_tracks:
                     for literal in gated:
@@ -309,20 +327,34 @@ class CellModel:
     def _pads(self, model, slots, tracks, diffusion):
         """Comb pads on the trunk track, at a gate or between two gates of the comb."""
         self.pad = {}
-        for (net, first, last), present in self.comb.items():
+        for (net, first, last, half), present in self.comb.items():
             choices = []
             for p in range(first, last + 1):
-                literal = model.NewBoolVar(f"pad_{net}_{first}_{p}")
+                literal = model.NewBoolVar(f"pad_{net}_{first}_{p}_{half}")
                 model.AddImplication(literal, self.cover[net, p])
-                self.pad[net, first, last, p] = literal
+                self.pad[net, first, last, half, p] = literal
                 choices.append(literal)
             model.Add(sum(choices) == present)
+
+        # split columns: the PMOS half's pad at least two tracks above the NMOS half's
+        for (net, first, _, half), present in self.comb.items():
+            if half != "gate_n":
+                continue
+            for (other, slot, _, other_half), beside in self.comb.items():
+                if other_half != "gate_p" or slot != first:
+                    continue
+                for t in tracks:
+                    for t2 in tracks:
+                        if self.tracks[t2] - self.tracks[t] < SPLIT_APART - 1e-9:
+                            model.AddBoolOr([present.Not(), beside.Not(), self.trunk[net, t].Not(),
+                                             self.trunk[other, t2].Not()])
 
     def _pins(self, model, slots, tracks, diffusion):
         """Vertical pins on a Metal2 track beside a column, and access points."""
 
         # vertical pins
         self.vertical, self.access = {}, {}
+        blocks = pin_neighbours(self.xs, self.pin_x)
         for net in self.ports:
             for s in range(slots):
                 if self.pin_x[s] is None:
@@ -334,9 +366,9 @@ class CellModel:
                     model.AddImplication(literal, self.metal1[net, s, t + 1])
                     model.AddImplication(literal, self.cover[net, s])
                     model.AddBoolOr([literal.Not(), self.trunk[net, t], self.trunk[net, t + 1]])
-                    for s2 in (s - 1, s, s + 1):
+                    for s2 in blocks[s]:
                         for t2 in (t - 1, t + 2):
-                            if 0 <= s2 < slots and 0 <= t2 < len(self.tracks):
+                            if 0 <= t2 < len(self.tracks):
                                 for other in self.nets:
                                     if other != net:
                                         model.AddBoolOr([literal.Not(), self.metal1[other, s2, t2].Not()])
@@ -460,11 +492,19 @@ class CellModel:
                             x + METAL2_WIDTH / 2, pmos_via + ACCESS_HALF_Y)
 
         # poly combs, pads and gate contacts
-        for (net, first, last, p), literal in self.pad.items():
+        for (net, first, last, kind, p), literal in self.pad.items():
             if not value(literal):
                 continue
             y = self.tracks[trunk[net]]
             routing.pads.append((net, p))
+
+            # a split half runs from its own Activ to its pad
+            if kind == "gate_n":
+                routing.add("GatPoly", net, xs[p] - GATE_LENGTH / 2, template.nmos[0] - rule("Gat.c"),
+                            xs[p] + GATE_LENGTH / 2, y)
+            elif kind == "gate_p":
+                routing.add("GatPoly", net, xs[p] - GATE_LENGTH / 2, y,
+                            xs[p] + GATE_LENGTH / 2, template.pmos[1] + rule("Gat.c"))
             if last > first:
                 routing.add("GatPoly", net, xs[first] - GATE_LENGTH / 2, y - PAD / 2,
                             xs[last] + GATE_LENGTH / 2, y + PAD / 2)
@@ -496,15 +536,54 @@ class CellModel:
                         max(x + half, strap + STRAP_WIDTH / 2), y + VIA_REACH)
 
 
+def split_tracks(template):
+    """Channel tracks that can hold the two pads of a split column, lowest and highest."""
+    usable = [y for y in template.tracks if y in template.pad_tracks]
+    if len(usable) < 2 or usable[-1] - usable[0] < SPLIT_APART - 1e-9:
+        return None
+    return usable[0], usable[-1]
+
+
+def widest_split_wf():
+    """Widest finger width on the 5 nm grid whose channel holds a split column."""
+    wf = WF_MAX
+    while wf >= WF_MIN - 1e-9:
+        if split_tracks(Template(round(wf, 3))):
+            return round(wf, 3)
+        wf -= 0.005
+    return None
+
+
 def solve(schematic, template, width_for, conflicts=CONFLICTS):
-    """Placement and routing of a one-stage cell, OPTIMAL or an error naming the cell and status.
+    """Placement and routing of a cell, OPTIMAL or an error naming the cell and status.
+
+    A multi-stage cell is placed stage by stage in the order of its topology, each stage
+    OPTIMAL on its own, and the stages side by side are then routed as one cell.
+    """
+    parts = place.stages(schematic)
+    if len(parts) == 1:
+        groups = place.candidates(schematic)
+    else:
+        placed = [_solve_groups(part, template, width_for, conflicts, place.candidates(part))[0] for part in parts]
+        groups = place.joins(placed)
+
+    return _solve_groups(schematic, template, width_for, conflicts, groups)
+
+
+def _solve_groups(schematic, template, width_for, conflicts, groups):
+    """Best OPTIMAL placement and routing over candidate groups in order of their breaks.
 
     Breaks come first in the objective, so the candidates are solved in order of their
     break count, and a count whose model is proved INFEASIBLE passes on to the next.
     Where every count is INFEASIBLE, the diffusion columns are spread one step and all
     counts are tried again.
     """
-    groups = place.candidates(schematic)
+    # split columns need two pad tracks far enough apart
+    if any(place.splits(candidate.columns) for group in groups for candidate in group) and not split_tracks(template):
+        raise RoutingError(f"{schematic.cell}: a split column needs its two gate pads {SPLIT_APART:g} um apart on "
+                           f"channel tracks, and Wf {template.wf:g} um gives pad tracks at "
+                           f"{', '.join(f'{y:g}' for y in template.tracks if y in template.pad_tracks)} um; "
+                           f"use a Wf of {widest_split_wf():g} um or less")
     for steps in range(place.SPREAD_STEPS + 1):
         spacings = place.spread(place.SPACINGS, steps)
         for group in groups:
@@ -512,7 +591,7 @@ def solve(schematic, template, width_for, conflicts=CONFLICTS):
             # one model for each set of column positions
             layouts = {}
             for candidate in group:
-                kinds = [kind for kind, _, _ in candidate.columns]
+                kinds = place.kinds(candidate.columns)
                 layouts.setdefault(tuple(place.positions(kinds, spacings)), []).append(candidate)
             best = None
             for xs, members in layouts.items():

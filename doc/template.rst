@@ -75,7 +75,7 @@ The numbers below are those that the generator draws. Rule names are those of th
      - 0.435, where the corners of pads on neighbouring tracks are 0.18 apart
      - Gat.b
    * - Split column
-     - an NMOS and a PMOS with different gates under one x, with their pads at least two tracks apart (for example 1.68 and 2.52), so such cells need Wf of 1.16 or less
+     - an NMOS and a PMOS with different gates under one x, with their pads at least two tracks apart (for example 1.68 and 2.52). Each half runs from its own Activ to its pad. The generator takes Wf of 1.15 or less for such cells, because the 1.68 channel track ends there (listed in signoff/pending)
      - Gat.b
    * - Left and right edges
      - each layer keeps half its spacing rule from the edge: Activ 0.105, GatPoly 0.09, Metal1 0.09, Metal2 0.105
@@ -96,7 +96,7 @@ The numbers below are those that the generator draws. Rule names are those of th
      - every Activ lies within 20 of a tie of its own well, with a TAP at both ends of each row and at a spacing that keeps every point within 20 of a TAP in its own row
      - LU.a, LU.b
 
-The CP-SAT router draws the Metal2 inside a cell, and a strap carries a Via1 only where a jumper or a bridge starts. Vias along the whole strap come with the Metal1 plus Metal2 strap option, which the generator refuses in this release (``--strap m1m2``). A split column is refused by the placer and by the drawer.
+The CP-SAT router draws the Metal2 inside a cell, and a strap carries a Via1 only where a jumper or a bridge starts. Vias along the whole strap come with the Metal1 plus Metal2 strap option, which the generator refuses in this release (``--strap m1m2``). The router draws the two halves of a split column, each from its own Activ to its pad.
 
 The name of a pin is placed on one pin box, at its first access point, and the other shapes of the pin carry none. Magic made no port of a net that was named on two overlapping pin boxes.
 
@@ -278,8 +278,13 @@ The placer and router solve a one-stage cell as one CP-SAT model of OR-Tools, so
      - 2
      - 0.51 + 0.04 N
      - the tightest diffusion pitch and N spread steps, used only where no break count routes at N - 1 steps
+   * - M1.b
+     - diffusion and split gate
+     - 1
+     - 0.47
+     - twice the 0.145 that a wire reaches past its column, and M1.b, so a stub of one net keeps M1.b from the other net's pad wire beside it
 
-The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then the wire length and the number of Metal2 pieces. Candidates of one count whose columns lie at different positions are solved as models of their own, one for each set of positions. Their objective values have different scales, so the best of them is chosen by comparing (breaks, tracks, width in sites, the rest of the objective) as a tuple.
+The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. An input that drives one NMOS and one PMOS takes whole gate columns. Transistors left alone on their gates are paired NMOS with PMOS, in schematic order, into split columns, and a cell whose lone NMOS and PMOS do not pair up is refused with a message. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then the wire length and the number of Metal2 pieces. Candidates of one count whose columns lie at different positions are solved as models of their own, one for each set of positions. Their objective values have different scales, so the best of them is chosen by comparing (breaks, tracks, width in sites, the rest of the objective) as a tuple.
 
 The router first tries the tightest column positions at every break count. If every model at every break count ends INFEASIBLE, the diffusion columns two slots apart are kept one more step of 0.04 further apart (the spread spacing above), up to 8 steps, and all break counts are tried again. A cell therefore takes more breaks before it takes a spread step. ``make library`` prints ``columns spread N steps`` for a cell with N above 0, and if 8 steps do not route the cell, the build stops with a message that names the cell. No cell of the library needs a spread step. The fault drop_gate_contact_spacing of signoff's faults check removes Cnt.f in a copy of the project. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc rejects the layout (Design review, DR-4).
 
@@ -289,15 +294,15 @@ Every pin and every net of two or more pieces is routed on one trunk, which lies
 * a Metal2 jumper, with a Via1 on the strap, vertical Metal2 and a Via1 that lands on the trunk,
 * a Metal2 bridge that joins the NMOS and PMOS straps of its column.
 
-Each poly comb has one gate pad, on the track of its trunk, at one of its gates or between two of them. Two slots less than 0.47 apart (twice the 0.145 that a wire reaches past its last column, and M1.b) must not carry different nets on one track, which at the pitch of 0.255 means neighbouring slots. The Metal2 of two nets in one column is kept one track band apart (M2.b). A jumper or bridge that lies on a Metal2 routing track blocks one track of the block router instead of two. The limit on moving its Via1 keeps the via's 0.21 Metal1 at M1.b from the next strap.
+Each poly comb has one gate pad, on the track of its trunk, at one of its gates or between two of them. Each half of a split column has a pad of its own on its net's trunk track, and the PMOS half's track lies at least 0.84 (two tracks) above the NMOS half's (Design review, DR-3). Two slots less than 0.47 apart (twice the 0.145 that a wire reaches past its last column, and M1.b) must not carry different nets on one track, which at the pitch of 0.255 means neighbouring slots. The Metal2 of two nets in one column is kept one track band apart (M2.b). A jumper or bridge that lies on a Metal2 routing track blocks one track of the block router instead of two. The limit on moving its Via1 keeps the via's 0.21 Metal1 at M1.b from the next strap.
 
-A vertical pin lies on the Metal2 track nearest its column within the pin offset (see the Pins row of Template numbers), which is at most 0.185, half the track wire plus half the strap. The pin then touches or overlaps the strap or stub of its own column and leaves no Metal1 notch. Without that cap, the first spread build of INV_1 had a notch of 0.01 (M1.b) between its Y pin and its Y stub. The library cells are unchanged by the cap.
+A vertical pin keeps the Metal1 of other nets off the tracks just past its ends, in its own slot and in a slot beside it whose wire ends (0.145 past the column) or pin come within M1.b across. Beside a split column the slots are far enough apart for a pin there, which TIEHL needs for its second access point below Wf 0.74 and above 1.04. A vertical pin lies on the Metal2 track nearest its column within the pin offset (see the Pins row of Template numbers), which is at most 0.185, half the track wire plus half the strap. The pin then touches or overlaps the strap or stub of its own column and leaves no Metal1 notch. Without that cap, the first spread build of INV_1 had a notch of 0.01 (M1.b) between its Y pin and its Y stub. The library cells are unchanged by the cap.
 
 The model takes the cut density as a lower bound on the tracks, and the router reports it. The cut density is the largest number of nets crossing a cut between two columns, where a gate pad counts the nets passing its column plus its own track.
 
 The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written. test_small_conflict_limit_leaves_no_layout in tests/test_route.py solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming FEASIBLE or UNKNOWN and writes no GDS or LEF.
 
-.. list-table:: Placements in the library build of step 2
+.. list-table:: Placements in the library build of step 5
    :header-rows: 1
    :widths: 16 14 18 12 12 14
 
@@ -312,29 +317,68 @@ The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts.
      - A
      - 0
      - 2
-     - 0.06
+     - 0.05
    * - NAND2_4
      - grouped
      - B A
      - 0
      - 3
-     - 0.11
+     - 0.10
    * - AOI21_4
      - grouped
      - A2 A1 B1
      - 0
      - 4
-     - 0.35
+     - 0.32
    * - OAI21_4
      - grouped
      - A2 A1 B1
      - 2
      - 4
-     - 2.73
+     - 2.46
+   * - BUF_8
+     - two stages
+     - A A_B
+     - 0
+     - 2
+     - 0.12
+   * - TIEHL
+     - split
+     - HI/LO
+     - 0
+     - 3
+     - 0.01
+   * - NAND4_2
+     - grouped
+     - A B C D
+     - 1
+     - 4
+     - 0.72
+   * - NOR3_2
+     - grouped
+     - C B A
+     - 1
+     - 4
+     - 0.44
+   * - AOI22_2
+     - grouped
+     - B1 B2 A1 A2
+     - 2
+     - 4
+     - 6.22
+
+The build times are of the placement and routing solve alone, from one run of this table on an 8-core machine. TIEHL's input column gives the NMOS and PMOS gate nets of its split column.
 
 Step 3 leaves these placements unchanged, and every cell routes at spread 0. OAI21_4 takes two diffusion breaks because no break-free placement gives every pin two access points in four tracks. With the pin rule removed, the break-free model routes it in four tracks.
 
-Horizontal Metal2 is not in the model yet, so the tracks counted are Metal1 channel tracks only. In this release the placer refuses multi-stage cells (BUF_8, DFRQ_2) and split columns (TIEHL) with a message.
+Horizontal Metal2 is not in the model yet, so the tracks counted are Metal1 channel tracks only.
+
+Stage by stage
+~~~~~~~~~~~~~~
+
+A cell of more than one stage is split into one schematic for each stage, whose ports are the stage's inputs and its output (BUF_8: ``A_B`` from ``A``, then ``X`` from ``A_B``). Each stage is placed and routed as a cell of its own, in the order of the topology, and must end OPTIMAL. Any other status stops the build with a message that names the stage, for example ``BUF_8 stage 1 of 2 (A_B from A): the placement and routing solve ended UNKNOWN``, and no layout is written. The stage placements are then put side by side, each as placed or turned, with a shared diffusion column where the ends of two stages are equal and with a break in any case. These joins are grouped by their breaks and routed like the candidates of a one-stage cell, so a break is taken before a spread step, and the solve must also end OPTIMAL. The two stages of BUF_8 share a rail column, so BUF_8 has no break. When only the best shared join was routed, BUF_1 needed 5 spread steps where the whole-cell enumeration found one break and no spread. test_stopped_stage_solve_names_the_stage_and_leaves_no_layout in tests/test_stages.py stops the first stage of BUF_8 at one conflict.
+
+The enumeration check searches the whole of such a cell, every join of every stage's candidates, so it also shows where placing stage by stage costs a break or a track.
 
 Exhaustive enumeration
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -2,6 +2,7 @@
 
 import dataclasses
 import tomllib
+import types
 from pathlib import Path
 
 import pytest
@@ -10,7 +11,7 @@ from amplegate import enumerate as enumerator
 from amplegate import library, place, route, schematic
 from amplegate.function import parse
 from amplegate.place import PlacementError
-from amplegate.template import Template
+from amplegate.template import METAL1_PITCH, Template
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 REPORT = REPOSITORY / "build" / "enumeration.md"
@@ -24,6 +25,8 @@ class Case:
     wf: float
     fingers: int = 0
     miss: str = ""
+    solver: tuple = ()
+    enumerator: tuple = ()
     source: str = "library"
 
     def netlist(self):
@@ -40,14 +43,24 @@ def library_cases():
     return found
 
 
+def figures(value):
+    return tuple(value) if isinstance(value, list) else value
+
+
 def own_cases():
     data = tomllib.loads((REPOSITORY / "tests" / "cases" / "enumeration.toml").read_text())
-    return [Case(source="tests/cases", **raw) for raw in data["case"]]
+    found = []
+    for raw in data["case"]:
+        raw = dict(raw, solver=figures(raw.get("solver", ())), enumerator=figures(raw.get("enumerator", ())))
+        found.append(Case(source="tests/cases", **raw))
+    return found
 
 
 def params():
+    # A miss with its figures is checked against them in the test, and one without is a strict xfail
     return [pytest.param(case, id=case.name,
-                         marks=[pytest.mark.xfail(strict=True, reason=case.miss)] if case.miss else [])
+                         marks=[pytest.mark.xfail(strict=True, reason=case.miss)]
+                         if case.miss and not case.solver else [])
             for case in library_cases() + own_cases()]
 
 
@@ -87,17 +100,25 @@ def report():
 @pytest.mark.parametrize("case", params())
 def test_solver_matches_enumeration(case, report):
     netlist = case.netlist()
-    fingers = netlist.transistors[0].fingers
+    counts = [part.transistors[0].fingers for part in place.stages(netlist)]
+    fingers = counts[-1]
     if case.fingers:
         assert fingers == case.fingers, f"{case.name} has Nf {fingers}, not the {case.fingers} its case names"
     template = Template(case.wf)
     solver = solver_figures(netlist, template)
     enumerated, result = enumerated_figures(netlist, template)
     agree = solver == enumerated
-    report.append([case.name, case.source, fingers, solver, enumerated, result.candidates if result else "",
-                   result.steps if result else "", f"{result.seconds:.1f}" if result else "",
+    report.append([case.name, case.source, " + ".join(str(count) for count in counts), solver, enumerated,
+                   result.candidates if result else "", result.steps if result else "",
+                   f"{result.seconds:.1f}" if result else "",
                    "yes" if agree else "no, listed miss" if case.miss else "no"])
     print(f"{case.name}: solver {solver}, enumerator {enumerated}")
+
+    # a listed miss holds exactly its own figures
+    if case.miss and case.solver:
+        assert (solver, enumerated) == (case.solver, case.enumerator), \
+            f"{case.name} was listed as a miss at solver {case.solver}, enumerator {case.enumerator}"
+        pytest.xfail(case.miss)
     assert agree
 
 
@@ -177,7 +198,7 @@ def test_each_candidate_alone(name, function, drive):
     netlist = schematic.build(name, parse(function), drive, 1.00)
     template = Template(1.00)
     for number, candidate in enumerate(place.candidates(netlist)[0]):
-        xs = place.positions([kind for kind, _, _ in candidate.columns])
+        xs = place.positions(place.kinds(candidate.columns))
         model = route.CellModel(netlist, template, template.width_for, [candidate], xs)
         status, solver = model.solve()
         assert status in ("OPTIMAL", "INFEASIBLE")
@@ -193,11 +214,97 @@ def test_failed_states_change_no_answer(monkeypatch):
     netlist = schematic.build("NOR2_1", parse("NOR2"), 1, 1.00)
     template = Template(1.00)
     candidates = [candidate for group in place.candidates(netlist)[:2] for candidate in group]
-    remembered = [[enumerated_tracks(netlist, c, place.positions([k for k, _, _ in c.columns]), template)]
+    remembered = [[enumerated_tracks(netlist, c, place.positions(place.kinds(c.columns)), template)]
                   for c in candidates]
     monkeypatch.setattr(enumerator.Search, "_failed_before", lambda self, key: False)
-    forgotten = [[enumerated_tracks(netlist, c, place.positions([k for k, _, _ in c.columns]), template)]
+    forgotten = [[enumerated_tracks(netlist, c, place.positions(place.kinds(c.columns)), template)]
                  for c in candidates]
     print(f"NOR2_1, {len(candidates)} candidates: {remembered}")
     assert remembered == forgotten
     assert {tracks for tracks, in remembered} >= {3, None}
+
+
+def test_failed_states_change_no_answer_with_split_columns(monkeypatch):
+    netlist = schematic.build("TIEHL", parse("TIE"), 1, 0.60)
+    template = Template(0.60)
+    candidates = [candidate for group in place.candidates(netlist) for candidate in group]
+    remembered = [enumerated_tracks(netlist, c, place.positions(place.kinds(c.columns)), template)
+                  for c in candidates]
+    monkeypatch.setattr(enumerator.Search, "_failed_before", lambda self, key: False)
+    forgotten = [enumerated_tracks(netlist, c, place.positions(place.kinds(c.columns)), template)
+                 for c in candidates]
+    print(f"TIEHL at Wf 0.60, {len(candidates)} candidates: {remembered}")
+    assert remembered == forgotten
+
+
+# split columns: one column of NMOS gate on one net and PMOS gate on the other
+def split_case(nmos, pmos, wf):
+    columns = (("diffusion", "VSS", nmos), ("gate", nmos, pmos), ("diffusion", pmos, "VDD"))
+    candidate = place.Candidate("comb", (f"{nmos}/{pmos}",), (), columns, 0)
+    netlist = types.SimpleNamespace(cell="SPLIT", ports=("A", "B", "VDD", "VSS"))
+    return netlist, candidate, place.positions(place.kinds(columns)), Template(wf)
+
+
+def split_search(netlist, candidate, xs, template):
+    geometry = enumerator.Geometry(xs, template, template.width_for)
+    return enumerator.Search(netlist.cell, candidate, geometry, ["A", "B"], [0])
+
+
+def solver_tracks(netlist, candidate, xs, template):
+    model = route.CellModel(netlist, template, template.width_for, [candidate], xs)
+    status, solver = model.solve()
+    assert status in ("OPTIMAL", "INFEASIBLE")
+    return solver.Value(model.track_count) if status == "OPTIMAL" else None
+
+
+@pytest.mark.parametrize("nmos, pmos", [("A", "B"), ("B", "A")])
+def test_split_pads_one_track_apart_do_not_route(monkeypatch, nmos, pmos):
+    # Wf 1.20 leaves two channel tracks, one pitch apart
+    netlist, candidate, xs, template = split_case(nmos, pmos, 1.20)
+    assert len(template.tracks) == 2
+    tracks = enumerated_tracks(netlist, candidate, xs, template)
+    print(f"NMOS gate {nmos}, PMOS gate {pmos} at Wf 1.20: enumerator {tracks}")
+    assert tracks is None
+    assert solver_tracks(netlist, candidate, xs, template) is None
+
+    # check that the split rule alone stops it
+    monkeypatch.setattr(route, "SPLIT_APART", METAL1_PITCH)
+    assert enumerated_tracks(netlist, candidate, xs, template) == 2
+    assert solver_tracks(netlist, candidate, xs, template) == 2
+
+
+@pytest.mark.parametrize("nmos, pmos", [("A", "B"), ("B", "A")])
+def test_split_pads_two_tracks_apart_route(nmos, pmos):
+    # Wf 1.15 leaves three channel tracks
+    netlist, candidate, xs, template = split_case(nmos, pmos, 1.15)
+    assert len(template.tracks) == 3
+    search = split_search(netlist, candidate, xs, template)
+    assert not search.routes(2)
+    assert search.routes(3)
+    heights = {net: template.tracks[track] for net, track in search.trunk.items()}
+    print(f"NMOS gate {nmos}, PMOS gate {pmos} at Wf 1.15: trunks at {heights}")
+    assert heights[pmos] - heights[nmos] >= route.SPLIT_APART - 1e-9
+    assert solver_tracks(netlist, candidate, xs, template) == 3
+
+
+# stages: the solver's joined placement is one of the whole-cell candidates
+@pytest.mark.parametrize("drive, wf", [(1, 1.00), (8, 1.00), (8, 0.80)])
+def test_joined_stages_are_whole_cell_candidates(drive, wf):
+    netlist = schematic.build(f"BUF_{drive}", parse("BUF"), drive, wf)
+    template = Template(wf)
+    placement, _ = route.solve(netlist, template, template.width_for)
+    whole = {candidate.columns for group in place.every_candidate(netlist) for candidate in group}
+    print(f"BUF_{drive} at Wf {wf}: {len(placement.slots)} columns, {len(whole)} whole-cell candidates")
+    assert placement.columns() in whole
+
+
+# the BUF_1 miss comes from the stage-by-stage placement: CP-SAT over the whole cell agrees
+def test_whole_cell_solve_of_buf_1_matches_enumeration():
+    netlist = schematic.build("BUF_1", parse("BUF"), 1, 1.00)
+    template = Template(1.00)
+    _, routing = route._solve_groups(netlist, template, template.width_for, route.CONFLICTS,
+                                     place.every_candidate(netlist))
+    result = enumerator.least(netlist, template, template.width_for)
+    print(f"BUF_1 whole cell: solver {(routing.breaks, routing.tracks, routing.spread)}, "
+          f"enumerator {(result.breaks, result.tracks, result.spread)}")
+    assert (routing.breaks, routing.tracks, routing.spread) == (result.breaks, result.tracks, result.spread) == (1, 3, 0)

@@ -111,7 +111,7 @@ def test_bad_entry_names_the_loaded_file(write_cells):
 
 
 # library build: a failing cell is named, the others still build, and no old layout stays
-REFUSED = '[[cell]]\nname = "BUF_2"\nfunction = "BUF"\ndrive = 2\nkit = "none"\n'
+REFUSED = '[[cell]]\nname = "DFRQ_2"\nfunction = "DFRQ"\ndrive = 2\nkit = "none"\n'
 BUILDS = '[[cell]]\nname = "INV_2"\nfunction = "INV"\ndrive = 2\nkit = "none"\n'
 
 
@@ -120,9 +120,9 @@ def test_failing_cell_is_named_and_the_others_build(write_cells, tmp_path, capsy
     text = REFUSED + "\n" + BUILDS if order == "failing first" else BUILDS + "\n" + REFUSED
     gds = tmp_path / "gds"
     gds.mkdir()
-    (gds / "BUF_2.gds").write_text("an earlier layout")
-    with pytest.raises(LibraryError, match=r"1 of 2 cells failed and have no layout: BUF_2"):
+    (gds / "DFRQ_2.gds").write_text("an earlier layout")
+    with pytest.raises(LibraryError, match=r"1 of 2 cells failed and have no layout: DFRQ_2"):
         library.build_all(write_cells(text), gds, tmp_path / "views")
-    assert "BUF_2 failed: BUF_2: multi-stage cells" in capsys.readouterr().out
+    assert "DFRQ_2 failed: DFRQ_2: the DFRQ topology has no schematic" in capsys.readouterr().out
     assert (gds / "INV_2.gds").is_file()
-    assert not (gds / "BUF_2.gds").exists()
+    assert not (gds / "DFRQ_2.gds").exists()

@@ -140,7 +140,7 @@ GARBLED = {
     "fingers as text": ({"fingers": "2"}, "'2' fingers"),
     "unknown model": ({"model": "nokit_nmos"}, "model 'nokit_nmos'"),
     "drain on source": ({"drain": "n1"}, "drain and source on n1"),
-    "unpaired input": ({"gate": "C"}, "input C drives 1 transistors"),
+    "input on three": ({"gate": "B"}, r"input B drives 3 transistors \(n n p\)"),
 }
 
 
@@ -161,7 +161,7 @@ def test_garbled_network_fails_the_build(tmp_path, logic_entry, monkeypatch):
         return dataclasses.replace(netlist, transistors=netlist.transistors[1:])
 
     monkeypatch.setattr(schematic, "build", garbled)
-    with pytest.raises(PlacementError, match="NAND2_G: input A drives 1 transistors"):
+    with pytest.raises(PlacementError, match=r"NAND2_G: 0 NMOS and 1 PMOS each have a gate of their own \(MP0\)"):
         library.build(logic_entry("NAND2_G", "NAND2", 2), gds_folder=tmp_path / "gds", views=tmp_path / "views")
     assert not (tmp_path / "gds" / "NAND2_G.gds").exists()
 

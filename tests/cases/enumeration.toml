@@ -1,6 +1,8 @@
 # Cells of the enumeration test beside the library's own, written for it.
-# Each names its function, drive and finger width, and the finger count that these give.
-# A case whose solver and enumerator disagree stays in with miss = "its reason".
+# Each names its function, drive and finger width, and the finger count that these give
+# (for a cell of two stages, the count of the output stage).
+# A case whose solver and enumerator disagree stays in with miss = "its reason", and
+# solver and enumerator give the breaks, tracks and spread steps that each then finds.
 
 [[case]]
 name = "NAND3_1"
@@ -79,3 +81,58 @@ function = "NAND2"
 drive = 1
 wf = 1.00
 fingers = 1
+
+# two fingers, so two split columns
+[[case]]
+name = "TIEHL_WF060"
+function = "TIE"
+drive = 1
+wf = 0.60
+fingers = 2
+
+# three channel tracks, the fewest that hold a split column
+[[case]]
+name = "TIEHL_WF110"
+function = "TIE"
+drive = 1
+wf = 1.10
+fingers = 1
+
+# one input finger
+[[case]]
+name = "BUF_4_WF080"
+function = "BUF"
+drive = 4
+wf = 0.80
+fingers = 4
+
+# two input fingers
+[[case]]
+name = "BUF_8_WF080"
+function = "BUF"
+drive = 8
+wf = 0.80
+fingers = 8
+
+# one finger in each stage
+[[case]]
+name = "BUF_1"
+function = "BUF"
+drive = 1
+wf = 1.00
+fingers = 1
+
+# one finger in each stage at the widest Wf, where the joined stages first needed spread steps
+[[case]]
+name = "BUF_1_WF120"
+function = "BUF"
+drive = 1
+wf = 1.20
+fingers = 1
+
+[[case]]
+name = "BUF_4_WF120"
+function = "BUF"
+drive = 4
+wf = 1.20
+fingers = 3
