@@ -23,8 +23,9 @@ library: .venv
 
 # Refresh the committed views from a fresh build
 views: library liberty
-	rm -rf views/cdl views/lef views/verilog views/lib
+	rm -rf views/cdl views/lef views/verilog views/lib doc/datasheets
 	cp -r build/views/cdl build/views/lef build/views/verilog build/views/lib views/
+	cp -r build/doc/datasheets doc/
 
 # Unit tests
 test: .venv
@@ -47,7 +48,8 @@ characterise: .venv extract
 	$(MAKE) --no-print-directory -j$(CORES) -f $(CHARACTERISE)/jobs.mk
 	$(PYTHON) -m amplegate.characterise times --out $(CHARACTERISE)
 
-# Liberty at each corner, then the Verilog models with specify delays from the typical one
+# Liberty at each corner, then the Verilog models with specify delays from the typical one,
+# the comparison with the kit and the datasheets
 liberty: .venv characterise
 	mkdir -p build/views/lib
 	for corner in $(CORNERS); do \
@@ -57,6 +59,8 @@ liberty: .venv characterise
 	$(PYTHON) -m amplegate.liberty verilog --liberty build/views/lib/amplegate_$(TYPICAL).lib --cells library/cells.toml \
 	    --out build/views/verilog
 	$(PYTHON) -m amplegate.summary --liberty build/views/lib/amplegate_$(TYPICAL).lib --out build/kit-comparison.md
+	$(PYTHON) -m amplegate.datasheet --cells library/cells.toml --liberty build/views/lib --lef build/views/lef \
+	    --out build/doc/datasheets
 
 # Own RC extraction against signoff extract on the same layouts, net by net
 calibration: .venv extract

@@ -142,6 +142,8 @@ def _conducts(network, values):
 
 def evaluate(function, inputs):
     """Output levels of a static cell for one input state, stage by stage."""
+    if function.kind == "TIE":
+        return {"HI": 1, "LO": 0}
     if not function.stages:
         raise CharacteriseError(f"{function.name} has no static stages to characterise")
     values = dict(inputs)
@@ -471,13 +473,11 @@ def characterise_leakage(entry, corner, netlist, folder):
     function = parse(entry.function)
     ports = netlist_ports(netlist, entry.name, function)
     where = f"{entry.name} leakage at {corner.name}"
-    if len(function.outputs) != 1:
-        raise CharacteriseError(f"{where}: the leakage bench takes one output")
-    output = function.outputs[0]
+    outputs = list(function.outputs)
     states = [dict(zip(function.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(function.inputs))]
     deck = _render("leakage.sp.j2", cell=entry.name, corner=corner.name, models=model_library(corner),
                    section=corner.section, netlist=Path(netlist).resolve(), temp=corner.temp, vdd=corner.vdd,
-                   nodes=ports, inputs=list(function.inputs), output=output, count=len(states),
+                   nodes=ports, inputs=list(function.inputs), outputs=outputs, count=len(states),
                    levels={name: [corner.vdd if state[name] else 0 for state in states] for name in function.inputs})
     text = run_ngspice(deck, folder, where)
 
@@ -486,25 +486,27 @@ def characterise_leakage(entry, corner, netlist, folder):
     for line in text.splitlines():
         match = STATE.match(line.strip())
         if match:
-            number, current, level, *inputs = _numbers(match.group(1).split(), 3 + len(function.inputs), where, line)
-            found[int(number)] = (current, level, inputs)
+            values = _numbers(match.group(1).split(), 2 + len(outputs) + len(function.inputs), where, line)
+            number, current = values[:2]
+            found[int(number)] = (current, values[2:2 + len(outputs)], values[2 + len(outputs):])
     rows = []
     for number, state in enumerate(states):
         if number not in found:
             raise CharacteriseError(f"{where}: no result for input state {when(state)}")
-        current, level, inputs = found[number]
-        expected = evaluate(function, state)[output]
-        if abs(level - expected * corner.vdd) > SETTLED * corner.vdd:
-            raise CharacteriseError(f"{where}: {output} rests at {level:.3f} V with {when(state)}, "
-                                    f"where the function gives {expected}")
+        current, levels, inputs = found[number]
+        expected = evaluate(function, state)
+        for output, level in zip(outputs, levels):
+            if abs(level - expected[output] * corner.vdd) > SETTLED * corner.vdd:
+                raise CharacteriseError(f"{where}: {output} rests at {level:.3f} V with {when(state) or 'no input'}, "
+                                        f"where the function gives {expected[output]}")
 
         # Count the inputs' gate current too, as the power that their drivers deliver
         delivered = -current * corner.vdd - sum(level_in * current_in for level_in, current_in
                                                in zip((corner.vdd * state[name] for name in function.inputs), inputs))
         leakage = delivered * 1e9
         if leakage <= 0:
-            raise CharacteriseError(f"{where}: VDD delivers {leakage:.4g} nW with {when(state)}")
-        rows.append({"inputs": state, "outputs": {output: expected}, "leakage_nw": leakage})
+            raise CharacteriseError(f"{where}: VDD delivers {leakage:.4g} nW with {when(state) or 'no input'}")
+        rows.append({"inputs": state, "outputs": {output: expected[output] for output in outputs}, "leakage_nw": leakage})
     return {"cell": entry.name, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
             "temp": corner.temp, "states": rows, "seconds": round(time.perf_counter() - start, 2)}
 

@@ -239,7 +239,7 @@ def area(lef_folder, cell):
 
 def characterised(entry, corner, results, lef_folder, seen):
     function = parse(entry.function)
-    if not function.stages or not function.inputs:
+    if not (function.stages and function.inputs) and function.kind != "TIE":
         raise LibertyError(f"{entry.name}: the {function.kind} function has no Liberty model in this release")
     folder = Path(results) / corner / entry.name
     arcs = []
@@ -297,14 +297,21 @@ def timing_lines(arc, tables, state=None):
     return lines + ["      }"]
 
 
+def output_functions(function):
+    """Liberty function of each output."""
+    if function.kind == "TIE":
+        return {"HI": "1", "LO": "0"}
+    return {output: function.expression for output in function.outputs}
+
+
 def cell_lines(cell):
     function = cell.function
     mean = sum(value for _, _, value in cell.leakage) / len(cell.leakage)
     lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:.10g};",
              f'    cell_footprint : "{function.name.lower()}";', f"    cell_leakage_power : {figure(mean * 1000)};"]
 
-    # Write the leakage of each input state
-    for inputs, outputs, value in cell.leakage:
+    # Write the leakage of each input state, where there are inputs
+    for inputs, outputs, value in cell.leakage if function.inputs else ():
         state = dict(zip(function.inputs, inputs)) | dict(zip(function.outputs, outputs))
         lines += ["    leakage_power () {", f"      value : {figure(value * 1000)};", f'      when : "{when(state)}";',
                   "    }"]
@@ -319,12 +326,12 @@ def cell_lines(cell):
                   f"      max_transition : {figure(max(arc.slews))};", "    }"]
 
     # Write the output pins with their arcs and energies
-    for output in function.outputs:
+    for output, text in output_functions(function).items():
         arcs = [arc for arc in cell.arcs if arc.output == output]
-        loads = cell.arcs[0].loads
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{function.expression}";',
-                  f"      max_capacitance : {figure(max(loads) / 1000)};",
-                  f"      min_capacitance : {figure(min(loads) / 1000)};"]
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{text}";']
+        if arcs:
+            lines += [f"      max_capacitance : {figure(max(arcs[0].loads) / 1000)};",
+                      f"      min_capacitance : {figure(min(arcs[0].loads) / 1000)};"]
         for arc in arcs:
             lines += timing_lines(arc, arc.tables)
             for state, tables in arc.conditional:
@@ -342,6 +349,12 @@ def cell_lines(cell):
 def tap_lines(name, cell_area):
     return [f"  cell ({name}) {{", f"    area : {cell_area:.10g};", "    dont_touch : true;", "    dont_use : true;",
             "  }"]
+
+
+def fill_lines(name, cell_area):
+    return [f"  cell ({name}) {{", f"    area : {cell_area:.10g};", '    cell_footprint : "fill";',
+            "    cell_leakage_power : 0;", "    dont_touch : true;", "    dont_use : true;",
+            "    is_filler_cell : true;", "  }"]
 
 
 def header_lines(name, corner, seen, slews, loads):
@@ -378,12 +391,12 @@ def library_text(corner, results, cells_toml, lef_folder):
     seen, body = {}, []
     first = None
     for entry in load_cells(cells_toml):
-        if entry.role == "tap":
-            body += tap_lines(entry.name, area(lef_folder, entry.name))
-            print(f"{name}: {entry.name}, tap", flush=True)
+        if entry.role != "logic":
+            body += (tap_lines if entry.role == "tap" else fill_lines)(entry.name, area(lef_folder, entry.name))
+            print(f"{name}: {entry.name}, {entry.role}", flush=True)
             continue
         cell = characterised(entry, corner, results, lef_folder, seen)
-        first = first or cell
+        first = first or (cell if cell.arcs else None)
         body += cell_lines(cell)
         print(f"{name}: {cell.name}, arcs from {', '.join(arc.pin for arc in cell.arcs)}, "
               f"{sum(len(arc.conditional) for arc in cell.arcs)} conditioned, {len(cell.leakage)} leakage states",
@@ -684,10 +697,13 @@ def write_models(liberty, cells_toml, out_folder):
     data = read(liberty)
     texts = {}
     for entry in load_cells(cells_toml):
-        if entry.role == "tap":
+        if entry.role != "logic":
             texts[entry.name] = verilog.empty_text(entry.name)
             continue
         function = parse(entry.function)
+        if not function.inputs:
+            texts[entry.name] = verilog.model_text(entry.name, function)
+            continue
         delays = specify_delays(data, entry.name)
         expected = {(pin, output) for pin in function.inputs for output in function.outputs}
         if set(delays) != expected:

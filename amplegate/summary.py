@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import liberty
 from .kit import KitError, kit_root
+from .function import parse
 from .library import LibraryError, load
 
 SLEW_NS = 0.1
@@ -60,7 +61,9 @@ def output_pin(cell, data, where):
 
 def input_capacitance(cell, data, where):
     values = [pin["capacitance"] for pin in data["pins"].values() if pin["direction"] == "input"]
-    if not values or any(value is None for value in values):
+    if not values:
+        raise SummaryError(f"{where}: {cell} has no input pin")
+    if any(value is None for value in values):
         raise SummaryError(f"{where}: {cell} has an input without a capacitance")
     return max(values)
 
@@ -107,6 +110,11 @@ def compare(cells, own_path, kit_path):
     rows = []
     for entry in load(cells):
         if entry.role != "logic" or entry.kit == "none":
+            continue
+
+        # Leave out cells with no timing arc, such as TIEHL, and say so
+        if not parse(entry.function).inputs:
+            print(f"summary: {entry.name} has no input, so no delay or energy to compare", flush=True)
             continue
         if entry.name not in own["cells"]:
             raise SummaryError(f"{own_path}: no cell {entry.name}")

@@ -260,3 +260,24 @@ def test_point_index_past_the_grid_is_refused(inverter):
     with pytest.raises(CharacteriseError, match="outside the 7 by 7 table"):
         characterise.arc_deck("INV_2", ["Y", "A", "VDD", "VSS"], netlist, TYPICAL, arc, {}, [(7, 0)],
                               characterise.SLEWS_NS, characterise.loads_ff(2), 2)
+
+
+# Tie cell: no arc, both outputs held
+def test_tie_has_no_arc():
+    assert characterise.arcs(parse("TIE")) == []
+
+
+def test_tie_leakage_holds_both_outputs(repository, tmp_path):
+    entry = load(repository / CASES / "tie.toml")[0]
+    found = characterise.characterise_leakage(entry, TYPICAL, repository / CASES / "TIEHL.spice", tmp_path)
+    print(f"TIEHL leakage: {found['states']}")
+    (state,) = found["states"]
+    assert state["inputs"] == {} and state["outputs"] == {"HI": 1, "LO": 0}
+    assert 0 < state["leakage_nw"] < 1
+
+
+def test_tie_output_off_its_rail_is_refused(repository, tmp_path, monkeypatch):
+    entry = load(repository / CASES / "tie.toml")[0]
+    monkeypatch.setattr(characterise, "evaluate", lambda function, inputs: {"HI": 0, "LO": 0})
+    with pytest.raises(CharacteriseError, match="TIEHL leakage at typ_1p20V_25C: HI rests at 1.2.* V with no input"):
+        characterise.characterise_leakage(entry, TYPICAL, repository / CASES / "TIEHL.spice", tmp_path)

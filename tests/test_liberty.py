@@ -284,3 +284,32 @@ def test_missing_cell_or_arc_is_refused(written):
 
 def test_model_without_delays_is_unchanged():
     assert verilog.model_text("INV_8", parse("INV")) == INVERTER_MODEL
+
+
+# tie and filler cells
+def test_tie_cell_has_constant_outputs_and_one_leakage(tmp_path):
+    cell = liberty.Cell("TIEHL", parse("TIE"), 9.6768, [], [((), (1, 0), 0.0596)])
+    path = tmp_path / "tie.lib"
+    path.write_text("library (tie) {\n" + "\n".join(liberty.cell_lines(cell)) + "\n}\n")
+    data = liberty.read(path)["cells"]["TIEHL"]
+    print(f"TIEHL read back: {data}")
+    assert {name: (pin["direction"], pin["function"]) for name, pin in data["pins"].items()} == {
+        "HI": ("output", "1"), "LO": ("output", "0")}
+    assert float(data["attributes"]["cell_leakage_power"]) == pytest.approx(59.6)
+    assert "leakage_power ()" not in path.read_text()
+    assert not any(pin["timing"] for pin in data["pins"].values())
+
+
+def test_filler_is_marked_as_the_kit_marks_its_own(tmp_path):
+    path = tmp_path / "fill.lib"
+    path.write_text("library (fill) {\n" + "\n".join(liberty.fill_lines("FILL", 2.4192)) + "\n}\n")
+    data = liberty.read(path)["cells"]["FILL"]
+    assert data["area"] == pytest.approx(2.4192)
+    assert data["attributes"]["is_filler_cell"] in ("true", True)
+    assert float(data["attributes"]["cell_leakage_power"]) == 0
+    assert not data["pins"]
+
+
+def test_tie_model_has_no_specify_block(written, tmp_path):
+    text = verilog.model_text("TIEHL", parse("TIE"))
+    assert "assign HI = 1'b1;" in text and "assign LO = 1'b0;" in text and "specify" not in text

@@ -1,0 +1,366 @@
+.. AOI21_4: written by amplegate.datasheet from the Liberty and LEF views
+
+AOI21_4
+=======
+
+AOI21_4 computes ``Y = !((A1 & A2) | B1)``. It is drawn at drive 4 with a finger width Wf of 1.00 um. Its kit counterpart is sg13g2_a21oi_2.
+
+Size
+----
+
+Sites are those of AmplegateSite, 0.48 um wide. The kit's area is that of its typ_1p20V_25C Liberty.
+
+.. list-table:: Size
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+     - Sites
+   * - AOI21_4
+     - 5.28
+     - 5.04
+     - 26.61
+     - 11
+   * - sg13g2_a21oi_2
+     - —
+     - —
+     - 14.52
+     - —
+
+Pins
+----
+
+Capacitance is the Liberty pin capacitance of each input. The kit's column gives the pin of the same name in the kit counterpart, and a dash stands where there is none.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - typ_1p20V_25C (fF)
+     - slow_1p08V_125C (fF)
+     - Kit pin
+     - Kit typ_1p20V_25C (fF)
+     - Kit slow_1p08V_125C (fF)
+   * - A1
+     - input
+     - 11.96
+     - 11.45
+     - A1
+     - 5.81
+     - 5.43
+   * - A2
+     - input
+     - 11.18
+     - 10.66
+     - A2
+     - 6.08
+     - 5.64
+   * - B1
+     - input
+     - 12.63
+     - 12.15
+     - B1
+     - 5.64
+     - 5.32
+   * - Y
+     - output
+     - —
+     - —
+     - Y
+     - —
+     - —
+
+Delay
+-----
+
+Each entry gives the delay and then the output transition in ps, for an input slew of 0.1 and 0.5 ns and loads of 1, 4 and 16 times the largest input capacitance of the kit counterpart sg13g2_a21oi_2 at typ_1p20V_25C (6.08 fF). Only the timing groups without a when condition are shown, and the kit's rows are read from its own tables in the same way.
+
+.. list-table:: Delay and output transition at typ_1p20V_25C (ps)
+   :header-rows: 1
+
+   * - Arc
+     - Cell
+     - 0.1 ns, 6.08 fF
+     - 0.1 ns, 24.32 fF
+     - 0.1 ns, 97.29 fF
+     - 0.5 ns, 6.08 fF
+     - 0.5 ns, 24.32 fF
+     - 0.5 ns, 97.29 fF
+   * - A1 to Y rise
+     - AOI21_4
+     - 68.1 / 39.9
+     - 97.6 / 73.2
+     - 205.9 / 217.7
+     - 114.9 / 92.8
+     - 169.6 / 129.9
+     - 318.9 / 258.8
+   * - A1 to Y rise
+     - sg13g2_a21oi_2
+     - 83.9 / 51.0
+     - 141.3 / 122.1
+     - 359.1 / 413.3
+     - 128.3 / 97.3
+     - 217.5 / 172.3
+     - 494.8 / 452.7
+   * - A1 to Y fall
+     - AOI21_4
+     - 63.3 / 39.0
+     - 85.0 / 58.9
+     - 159.9 / 149.1
+     - 129.3 / 98.2
+     - 175.7 / 130.1
+     - 300.7 / 214.9
+   * - A1 to Y fall
+     - sg13g2_a21oi_2
+     - 77.0 / 51.3
+     - 121.9 / 98.0
+     - 281.7 / 289.0
+     - 143.6 / 105.7
+     - 221.9 / 166.9
+     - 457.9 / 368.4
+   * - A2 to Y rise
+     - AOI21_4
+     - 75.3 / 44.4
+     - 104.1 / 78.7
+     - 212.2 / 224.4
+     - 132.0 / 96.2
+     - 182.6 / 133.8
+     - 327.0 / 263.9
+   * - A2 to Y rise
+     - sg13g2_a21oi_2
+     - 94.9 / 57.8
+     - 151.0 / 129.3
+     - 366.4 / 421.2
+     - 151.7 / 104.1
+     - 235.6 / 178.9
+     - 504.4 / 459.5
+   * - A2 to Y fall
+     - AOI21_4
+     - 65.8 / 34.2
+     - 86.8 / 56.0
+     - 161.5 / 148.9
+     - 131.6 / 84.0
+     - 173.6 / 111.3
+     - 288.2 / 196.2
+   * - A2 to Y fall
+     - sg13g2_a21oi_2
+     - 81.4 / 45.9
+     - 124.1 / 93.9
+     - 281.1 / 288.4
+     - 148.9 / 93.7
+     - 219.5 / 147.9
+     - 436.8 / 342.6
+   * - B1 to Y rise
+     - AOI21_4
+     - 69.9 / 48.7
+     - 98.8 / 81.0
+     - 206.7 / 224.5
+     - 132.6 / 108.4
+     - 189.3 / 152.7
+     - 344.5 / 280.9
+   * - B1 to Y rise
+     - sg13g2_a21oi_2
+     - 83.1 / 64.1
+     - 141.7 / 133.4
+     - 360.7 / 420.9
+     - 143.5 / 116.9
+     - 238.6 / 198.6
+     - 530.2 / 481.9
+   * - B1 to Y fall
+     - AOI21_4
+     - 44.2 / 33.3
+     - 61.6 / 42.1
+     - 106.7 / 84.4
+     - 87.1 / 99.6
+     - 131.6 / 118.7
+     - 238.6 / 169.8
+   * - B1 to Y fall
+     - sg13g2_a21oi_2
+     - 49.0 / 41.3
+     - 81.4 / 65.8
+     - 181.3 / 164.9
+     - 90.9 / 105.1
+     - 160.9 / 142.4
+     - 349.4 / 261.8
+
+.. list-table:: Delay and output transition at slow_1p08V_125C (ps)
+   :header-rows: 1
+
+   * - Arc
+     - Cell
+     - 0.1 ns, 6.08 fF
+     - 0.1 ns, 24.32 fF
+     - 0.1 ns, 97.29 fF
+     - 0.5 ns, 6.08 fF
+     - 0.5 ns, 24.32 fF
+     - 0.5 ns, 97.29 fF
+   * - A1 to Y rise
+     - AOI21_4
+     - 95.0 / 53.2
+     - 139.0 / 108.4
+     - 308.1 / 336.3
+     - 172.6 / 110.0
+     - 243.1 / 161.0
+     - 442.6 / 358.5
+   * - A1 to Y rise
+     - sg13g2_a21oi_2
+     - 119.5 / 71.9
+     - 206.0 / 184.0
+     - 542.8 / 638.7
+     - 198.6 / 119.3
+     - 316.0 / 228.9
+     - 703.7 / 661.0
+   * - A1 to Y fall
+     - AOI21_4
+     - 83.9 / 50.6
+     - 116.4 / 86.3
+     - 237.5 / 240.8
+     - 177.4 / 120.9
+     - 237.1 / 160.3
+     - 396.5 / 283.4
+   * - A1 to Y fall
+     - sg13g2_a21oi_2
+     - 107.0 / 72.1
+     - 174.8 / 150.0
+     - 430.4 / 471.9
+     - 202.0 / 134.5
+     - 307.5 / 221.0
+     - 636.1 / 531.6
+   * - A2 to Y rise
+     - AOI21_4
+     - 104.6 / 60.9
+     - 148.5 / 117.1
+     - 317.4 / 346.0
+     - 192.8 / 114.6
+     - 258.4 / 166.4
+     - 453.4 / 366.8
+   * - A2 to Y rise
+     - sg13g2_a21oi_2
+     - 133.6 / 81.9
+     - 219.0 / 195.1
+     - 554.0 / 649.5
+     - 226.5 / 127.4
+     - 338.1 / 238.0
+     - 716.8 / 671.6
+   * - A2 to Y fall
+     - AOI21_4
+     - 90.3 / 47.3
+     - 122.4 / 84.9
+     - 243.3 / 240.7
+     - 187.7 / 99.9
+     - 241.3 / 137.5
+     - 392.6 / 270.2
+   * - A2 to Y fall
+     - sg13g2_a21oi_2
+     - 115.5 / 66.9
+     - 181.9 / 146.8
+     - 436.0 / 471.7
+     - 216.8 / 116.0
+     - 312.9 / 199.1
+     - 623.6 / 512.1
+   * - B1 to Y rise
+     - AOI21_4
+     - 92.9 / 63.4
+     - 136.7 / 117.8
+     - 305.6 / 346.0
+     - 183.5 / 135.3
+     - 256.8 / 189.6
+     - 458.7 / 376.7
+   * - B1 to Y rise
+     - sg13g2_a21oi_2
+     - 114.5 / 87.5
+     - 201.8 / 198.0
+     - 539.8 / 649.7
+     - 202.3 / 150.4
+     - 327.5 / 261.9
+     - 727.8 / 685.7
+   * - B1 to Y fall
+     - AOI21_4
+     - 59.0 / 37.5
+     - 80.5 / 53.6
+     - 147.7 / 133.6
+     - 124.4 / 121.2
+     - 181.0 / 143.3
+     - 312.2 / 205.1
+   * - B1 to Y fall
+     - sg13g2_a21oi_2
+     - 67.1 / 51.9
+     - 111.8 / 92.3
+     - 260.9 / 261.8
+     - 133.4 / 133.7
+     - 224.1 / 182.7
+     - 471.8 / 353.3
+
+Energy and leakage
+------------------
+
+Energy is the internal energy of one output transition at a 0.1 ns input slew and 24.32 fF, from the rise_power and fall_power tables. It leaves out the energy that charges the load, so it can be negative on an edge where the input's gate charge flows back into VDD. Because the two libraries split the energy between the edges differently, compare the sum of the rise and fall figures with the kit's.
+
+.. list-table:: Energy per output transition (fJ)
+   :header-rows: 1
+
+   * - Arc
+     - Cell
+     - typ_1p20V_25C rise (fJ)
+     - typ_1p20V_25C fall (fJ)
+     - slow_1p08V_125C rise (fJ)
+     - slow_1p08V_125C fall (fJ)
+   * - A1 to Y
+     - AOI21_4
+     - 25.03
+     - 0.10
+     - 19.90
+     - 0.73
+   * - A1 to Y
+     - sg13g2_a21oi_2
+     - 8.77
+     - 5.24
+     - 6.93
+     - 4.53
+   * - A2 to Y
+     - AOI21_4
+     - 29.28
+     - 0.45
+     - 23.03
+     - 1.02
+   * - A2 to Y
+     - sg13g2_a21oi_2
+     - 9.19
+     - 8.61
+     - 7.37
+     - 7.09
+   * - B1 to Y
+     - AOI21_4
+     - 23.34
+     - -2.38
+     - 18.54
+     - -1.52
+   * - B1 to Y
+     - sg13g2_a21oi_2
+     - 4.59
+     - 3.03
+     - 3.68
+     - 2.48
+
+Leakage is the cell_leakage_power of each Liberty file.
+
+.. list-table:: Leakage (pW)
+   :header-rows: 1
+
+   * - Cell
+     - typ_1p20V_25C (pW)
+     - slow_1p08V_125C (pW)
+   * - AOI21_4
+     - 432
+     - 1775
+   * - sg13g2_a21oi_2
+     - 229
+     - 878
+
+Source
+------
+
+The figures are read from amplegate_typ_1p20V_25C.lib and amplegate_slow_1p08V_125C.lib, which ``make liberty`` writes from the project's ngspice characterisation on the RC netlists that ``signoff extract`` writes. The size is read from AOI21_4.lef, which ``make library`` writes. The kit's figures are read from sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib.

@@ -1,0 +1,11 @@
+// TIEHL: written by amplegate.verilog from the function string
+`timescale 1ns/1ps
+`celldefine
+module TIEHL (HI, LO);
+  output HI;
+  output LO;
+
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+endmodule
+`endcelldefine

@@ -13,8 +13,16 @@ Every transistor of a cell keeps one finger width Wf, and drive is set only by t
 | AOI21_4 | Y = !((A1 & A2) \| B1) | 4 | 1.00 | 3 | 5.28 x 5.04 | 26.61 | sg13g2_a21oi_2 | 14.52 |
 | OAI21_4 | Y = !((A1 \| A2) & B1) | 4 | 1.00 | 3 | 6.24 x 5.04 | 31.45 | sg13g2_o21ai_1 | 9.07 |
 | TAP | well and substrate ties, row end cap | | 1.00 | | 0.96 x 5.04 | 4.84 | none | |
+| BUF_8 | X = A | 8 | 1.00 | 2 and 6 | 4.80 x 5.04 | 24.19 | sg13g2_buf_8 | 23.59 |
+| TIEHL | HI = 1, LO = 0 | 1 | 1.00 | 1 | 1.92 x 5.04 | 9.68 | sg13g2_tiehi, sg13g2_tielo | 7.26 each |
+| FILL | rails, NWell and pSD, no devices | | 1.00 | | 0.48 x 5.04 | 2.42 | sg13g2_fill_1 | 1.81 |
+| NAND4_2 | Y = !(A & B & C & D) | 2 | 1.00 | 2 | 5.28 x 5.04 | 26.61 | sg13g2_nand4_1 | 10.89 |
+| NOR3_2 | Y = !(A \| B \| C) | 2 | 1.00 | 2 | 4.32 x 5.04 | 21.77 | sg13g2_nor3_2 | 16.33 |
+| AOI22_2 | Y = !((A1 & A2) \| (B1 & B2)) | 2 | 1.00 | 2 | 5.76 x 5.04 | 29.03 | sg13g2_a22oi_1 | 10.85 |
 
-The areas are those that the signoff run of step 2 (`signoff run signoff/amplegate.toml`) reports (INV_8.area_um2 = 19.354, NAND2_4.area_um2 = 19.354, AOI21_4.area_um2 = 26.611, OAI21_4.area_um2 = 31.45, TAP.area_um2 = 4.8384). Kit areas are from the kit's typical Liberty. The cells are tapless, so you must place a TAP at both ends of every row and close enough that every transistor lies within 20 um of a TAP in its own row.
+The areas are those that the signoff run of CI reports (CELL.area_um2). Kit areas are from the kit's typical Liberty. The cells are tapless, so you must place a TAP at both ends of every row and close enough that every transistor lies within 20 um of a TAP in its own row. TIEHL gives both constants in one cell, where the kit has two. FILL and TAP carry `dont_use` in the Liberty, and FILL is marked `is_filler_cell` as the kit marks its own fillers.
+
+Each cell has a one-page datasheet in doc/datasheets/, generated from the Liberty and the LEF (see Datasheets).
 
 ## Tools you need
 
@@ -40,7 +48,9 @@ Build one cell from a function string:
 
 The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value.
 
-The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. In this release BUF and DFRQ (more than one stage) and TIE (a split column) stop with a message. The model and its settings are described in doc/template.rst.
+The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. The model and its settings are described in doc/template.rst.
+
+A cell of more than one stage, such as BUF, is placed stage by stage in the order of its topology. Each stage is solved on its own and must end OPTIMAL, and a stage that does not stops the build with a message that names the stage (for example `BUF_8 stage 1 of 2 (A_B from A)`). The stages are then put side by side, sharing a rail column where their ends allow, and the router joins them in one more solve that must also end OPTIMAL. TIE is one NMOS and one PMOS with gates of their own in one split column. Its NMOS gate pad lies at least two Metal1 tracks (0.84 um) below its PMOS gate pad, so TIE is refused above Wf 1.15 um, the widest whose channel tracks hold two such pads. DFRQ has no schematic in this release and stops with a message.
 
 Build the library:
 
@@ -144,13 +154,15 @@ The tables are 7 slews by 7 loads:
 
 ### Side states
 
-Every side state that lets an input switch the output is simulated at the four corner points of the grid. The full grid then runs for the slowest state at any corner point and edge and for every state within 5% of it, and the unconditioned table takes the largest value of those states at each point. Where the fastest and the slowest state of an edge differ by more than 5% at a corner point, both also get a timing group with a `when` condition and an `sdf_cond`, so a hold check can see the fast case. AOI21_4 and OAI21_4 have such groups for B1 at both corners.
+Every side state that lets an input switch the output is simulated at the four corner points of the grid. The full grid then runs for the slowest state at any corner point and edge and for every state within 5% of it, and the unconditioned table takes the largest value of those states at each point. Where the fastest and the slowest state of an edge differ by more than 5% at a corner point, both also get a timing group with a `when` condition and an `sdf_cond`, so a hold check can see the fast case. AOI21_4 and OAI21_4 have such groups for B1 at both corners, and AOI22_2 for all four inputs.
 
 An ngspice error, a failed measure, a missing or doubled point, an unsettled output or a delay of zero or less stops that arc with a message, and no result file is written, so the Liberty writer refuses to run. A grid point outside the table's range is refused.
 
 ### Verilog delays
 
-Each Verilog model carries a specify block with one `(A => Y) = (rise, fall);` line per input, taken from the unconditioned tables of the typical Liberty at its middle entry (0.17 ns input slew and the middle load, 21.9 fF for INV_8, 15.5 fF for the drive 4 cells), in ns to 1 ps.
+Each Verilog model carries a specify block with one `(A => Y) = (rise, fall);` line per input, taken from the unconditioned tables of the typical Liberty at its middle entry (0.17 ns input slew and the middle load, 21.9 fF for INV_8 and BUF_8, 15.5 fF for the drive 4 cells and 11.0 fF for the drive 2 cells), in ns to 1 ps. TIEHL has no input, so its model has no specify block, and TAP and FILL have empty modules.
+
+TIEHL is characterised for leakage only, with both outputs checked on their rails. BUF_8 is positive unate, and its arc is measured on the output of its second stage.
 
 ### Checks of the figures
 
@@ -201,6 +213,21 @@ The drive 4 cells are faster than their kit counterparts at this load and spend 
 
 Each cell also has one leakage run a corner, which the count includes. With 8 cores the whole stage, Liberty, Verilog and comparison included, took 66 s. AOI21_4 and OAI21_4 take most of it, because every state of B1 gets a full grid (see Side states).
 
+## Datasheets
+
+Every cell has a one-page datasheet in doc/datasheets/CELL.rst, with doc/datasheets/index.rst listing them. `make liberty` writes them into build/doc/datasheets/ with amplegate/datasheet.py, `make views` copies them into doc/datasheets/, and signoff's rebuilt check compares the committed pages with a fresh build. A datasheet gives:
+
+| Part | Read from |
+|---|---|
+| Function, drive and Wf | the Liberty output functions and library/cells.toml |
+| Width, height, area and sites | the cell's LEF (its area must equal the Liberty's) |
+| Pin capacitance at both corners | the Liberty |
+| Delay and output slew of every unconditioned arc and edge, at input slews of 0.1 and 0.5 ns and loads of 1, 4 and 16 times the kit counterpart's largest input capacitance, at both corners | the Liberty tables, read between grid points by bilinear interpolation |
+| Internal energy per transition at 0.1 ns and the fanout-of-four load, and leakage, at both corners | the Liberty |
+| The kit counterpart's figures beside each of these | the kit's Liberty of the same corner |
+
+A missing, empty or garbled Liberty, a cell missing from it, a missing LEF or a point outside a table stops the writer with a message, and the page of that cell is not written. tests/test_datasheet.py compares one delay with a bilinear interpolation of the four table entries around it and the area with the LEF outline.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -213,4 +240,4 @@ Each cell also has one leakage run a corner, which the count includes. With 8 co
 | tests/ | pytest tests |
 | tests/cases/ | test inputs that the project writes, such as the cases of the enumeration test |
 | tests/faults/ | the fault patches of signoff's faults check |
-| doc/ | the template and the design review table |
+| doc/ | the template, the design review table and the datasheets |
