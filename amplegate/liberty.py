@@ -225,7 +225,11 @@ def area(lef_folder, cell):
     path = Path(lef_folder) / f"{cell}.lef"
     if not path.is_file():
         raise LibertyError(f"{path}: no such LEF")
-    match = SIZE_LINE.search(path.read_text())
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"{path}: unreadable ({error})") from None
+    match = SIZE_LINE.search(text)
     if not match:
         raise LibertyError(f"{path}: no SIZE line")
     try:

@@ -41,6 +41,8 @@ def kit_liberty(corner=CORNER):
 def interpolate(table, slew, load, where):
     """Bilinear interpolation inside a table, as static timing reads it; a point outside is refused."""
     slews, loads, values = table["index_1"], table["index_2"], table["values"]
+    if len(slews) < 2 or len(loads) < 2:
+        raise SummaryError(f"{where}: a table of {len(slews)} by {len(loads)} points has nothing to interpolate between")
     if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= loads[-1]:
         raise SummaryError(f"{where}: slew {slew} ns and load {load} pF lie outside the table")
     row = max(n for n in range(len(slews) - 1) if slews[n] <= slew)

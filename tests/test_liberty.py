@@ -213,6 +213,12 @@ def test_lef_without_size_is_refused(copied):
         write(copied, copied / "refused.lib")
 
 
+def test_unreadable_lef_is_refused(copied):
+    (copied / "lef" / "INV_8.lef").write_bytes(b"MACRO INV_8\n\xff\xfe SIZE\n")
+    with pytest.raises(liberty.LibertyError, match="INV_8.lef: unreadable"):
+        write(copied, copied / "refused.lib")
+
+
 # reader
 def test_small_table_is_read(tmp_path):
     path = tmp_path / "small.lib"

@@ -22,6 +22,18 @@ def test_point_outside_the_table_is_refused(slew, load):
         summary.interpolate(TABLE, slew, load, "test")
 
 
+def test_one_point_table_is_refused():
+    single = {"index_1": [0.1], "index_2": [0.0, 0.1], "values": [[10.0, 30.0]]}
+    with pytest.raises(SummaryError, match="test: a table of 1 by 2 points has nothing to interpolate between"):
+        summary.interpolate(single, 0.1, 0.05, "test")
+
+
+def test_cell_with_no_input_is_named():
+    tie = {"pins": {"HI": {"direction": "output", "capacitance": None}}}
+    with pytest.raises(SummaryError, match="test: TIEHL has no input pin"):
+        summary.input_capacitance("TIEHL", tie, "test")
+
+
 def cell(first, second):
     # one output with two arcs whose delays are the given constants
     def arc(pin, delay):
