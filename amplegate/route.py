@@ -5,9 +5,9 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from . import place
-from .template import Template
 from .rules import GATE_LENGTH, rule, snap
-from .template import WF_MAX, WF_MIN, CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_STRAP_WIDTH
+from .template import (CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_STRAP_WIDTH, WF_MAX,
+                       WF_MIN, Template)
 
 # Solver settings: one worker, a fixed seed and a conflict count, never seconds
 SEED = 1

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 4 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
+The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 5 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
-Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 4 runs every check of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP, with the faults check and its two planted faults. In the CI run of commit 2af1f3c (a fresh clone with an empty HOME) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and TAP's supply-current bench stood in for its logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. Step 4 leaves the layouts of these cells unchanged.
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 5 runs every check of the eleven cells INV_8, NAND2_4, AOI21_4, OAI21_4, TAP, BUF_8, TIEHL, FILL, NAND4_2, NOR3_2 and AOI22_2, with the faults check and its two planted faults. In the CI run of commit 1691314 (a fresh clone with an empty HOME, held to 2 cores) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and the supply-current benches of TAP and FILL stood in for their logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. Step 5 leaves the layouts of the step 4 cells unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - At Wf 1.20 the channel holds three Metal1 tracks, and a gate pad blocks vertical Metal1 beside it (0.045 from a strap against M1.b 0.18). AOI21_4 in three mirrored legs needs five nets across one cut (A1, A2, B1, Y and the pull-up node), and NAND4_2 and AOI22_2 need five or six.
      - blocks use cases 1 and 3
      - The default Wf is 1.00, which gives four channel tracks. A second finger pattern groups the fingers of each transistor under a poly comb. Metal2 is used inside cells, vertical on source and drain columns and horizontal where Metal1 runs out, and every piece is OBS in the LEF.
-     - tests/test_template.py checks the four channel tracks at Wf 1.00. For every cell of library/cells.toml, test_nets_fit_the_tracks in tests/test_route.py checks that the nets crossing any cut are no more than the template's tracks at the cell's Wf. The signoff run in CI runs DRC and LVS of INV_8, NAND2_4, AOI21_4, OAI21_4 and TAP. NAND4_2 and AOI22_2 join them in step 5.
+     - tests/test_template.py checks the four channel tracks at Wf 1.00. For every cell of library/cells.toml, test_nets_fit_the_tracks in tests/test_route.py checks that the nets crossing any cut are no more than the template's tracks at the cell's Wf. The signoff run in CI runs DRC and LVS of all eleven cells, NAND4_2 and AOI22_2 among them, both in four channel tracks at Wf 1.00.
    * - DR-2
      - In the AOI21 pull-up the node between A1, A2 and B1 has odd degree, so every unbroken order ends on it and two mirrored legs share it, while a schematic of one line per leg keeps the legs apart. netgen counted 13 devices against 16 and reported "Netlists do not match", so the A1 and B1 swap fault could not turn a pass into a fail.
      - blocks use case 1
@@ -28,12 +28,12 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - Pads of a split column on 2.10 and 2.52 are 0.30 tall, so they lie 0.12 apart against Gat.b 0.18, which the kit's DRC flags. TIEHL is one split column and DFRQ_2 needs several.
      - blocks use case 3
      - The pads of a split column lie at least two tracks apart (1.68 and 2.52), which needs Wf of 1.16 or less.
-     - DRC of TIEHL in step 5 and of DFRQ_2 in step 8. Until then the placer and the drawer refuse a split column with a message.
+     - The placement model holds the two pads of a split column at least 0.84 apart, and the signoff run in CI runs DRC and LVS of TIEHL, a split column at Wf 1.00. test_tie_pads_lie_two_tracks_apart_at_every_accepted_width in tests/test_stages.py solves TIEHL at each of the 151 widths from 0.40 to 1.15 on the 5 nm grid and checks the pads, and test_tie_past_the_widest_width_is_refused checks that 1.155, 1.16, 1.165 and 1.20 stop the build with a message. Two misses are listed in signoff/pending. The generator stops at 1.15 and not 1.16, because the template's 1.68 track ends there. With two fingers (Wf below 0.74), TIEHL failed M1.d in the kit's DRC in a one-off run, on the Metal1 of a jumper on a one-contact strap. DRC of DFRQ_2 comes in step 8.
    * - DR-4
      - At a gate pitch of 0.31 a pad edge lies 0.095 from the neighbouring poly line in the channel, against Gat.b 0.18. The width objective would choose 0.31 inside the clocked inverters of DFRQ_2.
      - blocks use case 3
      - Gates with no contact between them are placed 0.48 apart when both pads lie on one track and 0.435 apart when the pads lie on different tracks.
-     - In this release a contacted diffusion column lies between every two gates, and the signoff run in CI runs DRC of the series stacks of NAND2_4, AOI21_4 and OAI21_4 at that pitch. The placement model holds the Gat.b spacing as one of its named column spacings, and test_dropping_cnt_f_moves_the_columns in tests/test_route.py checks that the column positions come from those spacings (without Cnt.f the gate-to-contact distance falls below 0.11). The [[fault]] entry drop_gate_contact_spacing removes Cnt.f from the placer's spacings in a copy built with ``make library``. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc must catch it. In the CI run of commit 3f61e74 drc caught it, and printed for AOI21_4 "56 of 'Min. Cont on Activ space to GatPoly = 0.11'". test_cnt_f_binds_in_the_placement_model in tests/test_faults.py builds NAND2_4 as it is and in a copy with the patch applied, and measures the least gate-to-contact distance on the GDS: 0.110 as built and 0.000 without Cnt.f. DRC of the series stacks of NAND4_2 in step 5 and of DFRQ_2 in step 8.
+     - In this release a contacted diffusion column lies between every two gates, and the signoff run in CI runs DRC of the series stacks of NAND2_4, AOI21_4 and OAI21_4 at that pitch. The placement model holds the Gat.b spacing as one of its named column spacings, and test_dropping_cnt_f_moves_the_columns in tests/test_route.py checks that the column positions come from those spacings (without Cnt.f the gate-to-contact distance falls below 0.11). The [[fault]] entry drop_gate_contact_spacing removes Cnt.f from the placer's spacings in a copy built with ``make library``. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc must catch it. In the CI run of commit 3f61e74 drc caught it, and printed for AOI21_4 "56 of 'Min. Cont on Activ space to GatPoly = 0.11'". test_cnt_f_binds_in_the_placement_model in tests/test_faults.py builds NAND2_4 as it is and in a copy with the patch applied, and measures the least gate-to-contact distance on the GDS: 0.110 as built and 0.000 without Cnt.f. The signoff run in CI runs DRC of the four-gate series stack of NAND4_2, with a contacted column between every two gates. DRC of DFRQ_2 comes in step 8.
    * - DR-5
      - A cell at a row end failed NW.c and pSD.c. Its PMOS Activ lay 0.105 from the side edge where NWell and pSD stopped, against 0.31 and 0.18, and OpenROAD's tapcell put no TAP at the row ends.
      - blocks the routed block's DRC
@@ -103,7 +103,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - CP-SAT with one worker on a 16-column flip-flop stayed FEASIBLE after 120 to 300 s (breaks alone reached OPTIMAL in 16.9 s, a 9-column latch in 2.3 s), so a build that demands OPTIMAL would fail.
      - blocks use case 3
      - Placement runs stage by stage in the order of the topology, and each stage must be OPTIMAL on its own. The cut-density lower bound is stated to the router.
-     - test_every_cell_solves_to_optimal in tests/test_route.py solves every cell of library/cells.toml and requires OPTIMAL within the default conflict limit. test_small_conflict_limit_leaves_no_layout solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming the cell and the status and writes no GDS or LEF. test_empty_network_is_refused and test_garbled_network_is_refused check that a network the placer cannot read stops with a message. test_solver_matches_enumeration in tests/test_enumerate.py compares the solver's breaks, tracks and spread steps with an exhaustive enumeration without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml, and test_step_limit_is_a_failure checks that an enumeration that reaches its step limit fails and proves nothing. The stage-by-stage placement of DFRQ_2 comes in step 8.
+     - test_every_cell_solves_to_optimal in tests/test_route.py solves every cell of library/cells.toml and requires OPTIMAL within the default conflict limit. test_small_conflict_limit_leaves_no_layout solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming the cell and the status and writes no GDS or LEF. test_empty_network_is_refused and test_garbled_network_is_refused check that a network the placer cannot read stops with a message. test_solver_matches_enumeration in tests/test_enumerate.py compares the solver's breaks, tracks and spread steps with an exhaustive enumeration without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml, and test_step_limit_is_a_failure checks that an enumeration that reaches its step limit fails and proves nothing. BUF_8 is placed stage by stage, each stage OPTIMAL, and then routed whole. test_stopped_stage_solve_names_the_stage_and_leaves_no_layout in tests/test_stages.py stops the first stage of BUF_8 at one conflict and checks that the message names the stage and that no layout or view is written. The enumeration searches BUF_8 whole, over every join of its stages' candidates. The stage-by-stage placement of DFRQ_2 comes in step 8.
    * - DR-19
      - A window of a factor 1.33 on the C V\ :sup:`2` check fails correct multi-stage cells even with junction and overlap terms (sg13g2_buf_8 1.45 to 1.53, sg13g2_dfrbpq_1 1.64), because clock nets switch twice per output transition.
      - blocks use case 4

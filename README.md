@@ -117,7 +117,7 @@ The figures are from the `make check` run of commit b0e8665. In one-off runs of 
 
 ## Characterisation
 
-The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the `make check` run of commit 2af1f3c (a fresh clone with an empty HOME), in which signoff's liberty and arcs checks passed at both corners. Run it with:
+The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the `make check` run of commit 1691314 (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), in which signoff's liberty and arcs checks passed at both corners. Run it with:
 
     make liberty
 
@@ -193,8 +193,18 @@ The fall energy is negative because the gate charge that the input delivers flow
 | sg13g2_a21oi_2 | 14.52 | 24.3 | 151.0 (A2 rise) | 6.08 | 229 | 6.72 |
 | OAI21_4 | 31.45 | 13.5 | 83.7 (A1 rise) | 12.63 | 393 | 14.16 |
 | sg13g2_o21ai_1 | 9.07 | 13.5 | 186.0 (A1 rise) | 3.37 | 127 | 3.48 |
+| BUF_8 | 24.19 | 34.3 | 103.1 (A fall) | 8.10 | 629 | 31.14 |
+| sg13g2_buf_8 | 23.59 | 34.3 | 113.2 (A fall) | 8.57 | 693 | 36.17 |
+| NAND4_2 | 26.61 | 12.1 | 130.3 (D fall) | 8.28 | 222 | 10.86 |
+| sg13g2_nand4_1 | 10.89 | 12.1 | 199.6 (D fall) | 3.03 | 92 | 4.41 |
+| NOR3_2 | 21.77 | 23.0 | 156.9 (B rise) | 8.46 | 232 | 8.77 |
+| sg13g2_nor3_2 | 16.33 | 23.0 | 195.3 (A rise) | 5.76 | 186 | 7.11 |
+| AOI22_2 | 29.03 | 12.4 | 113.7 (A2 rise) | 8.49 | 345 | 11.95 |
+| sg13g2_a22oi_1 | 10.85 | 12.4 | 161.0 (A2 rise) | 3.10 | 139 | 4.31 |
 
-The drive 4 cells are faster than their kit counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
+TIEHL has no input and is left out of the table. Its leakage is 60 pW at typical, against 58 pW for each of sg13g2_tiehi and sg13g2_tielo.
+
+The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 9% faster than sg13g2_buf_8 and spends 14% less energy. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
 
 ### Time
 
@@ -202,16 +212,41 @@ The drive 4 cells are faster than their kit counterparts at this load and spend 
 
 | Cell | Corner | ngspice runs | Time on one core (s) |
 |---|---|---|---|
-| INV_8 | typ_1p20V_25C | 2 | 6.6 |
-| INV_8 | slow_1p08V_125C | 2 | 6.7 |
-| NAND2_4 | typ_1p20V_25C | 3 | 13.5 |
-| NAND2_4 | slow_1p08V_125C | 3 | 13.8 |
-| AOI21_4 | typ_1p20V_25C | 9 | 64.4 |
-| AOI21_4 | slow_1p08V_125C | 9 | 64.5 |
-| OAI21_4 | typ_1p20V_25C | 9 | 66.8 |
-| OAI21_4 | slow_1p08V_125C | 9 | 64.9 |
+| INV_8 | typ_1p20V_25C | 2 | 6.7 |
+| INV_8 | slow_1p08V_125C | 2 | 6.3 |
+| NAND2_4 | typ_1p20V_25C | 3 | 14.9 |
+| NAND2_4 | slow_1p08V_125C | 3 | 13.7 |
+| AOI21_4 | typ_1p20V_25C | 9 | 65.1 |
+| AOI21_4 | slow_1p08V_125C | 9 | 64.4 |
+| OAI21_4 | typ_1p20V_25C | 9 | 67.6 |
+| OAI21_4 | slow_1p08V_125C | 9 | 67.3 |
+| BUF_8 | typ_1p20V_25C | 2 | 9.0 |
+| BUF_8 | slow_1p08V_125C | 2 | 9.3 |
+| TIEHL | typ_1p20V_25C | 1 | 0.1 |
+| TIEHL | slow_1p08V_125C | 1 | 0.1 |
+| NAND4_2 | typ_1p20V_25C | 5 | 44.4 |
+| NAND4_2 | slow_1p08V_125C | 5 | 43.9 |
+| NOR3_2 | typ_1p20V_25C | 4 | 23.6 |
+| NOR3_2 | slow_1p08V_125C | 4 | 25.1 |
+| AOI22_2 | typ_1p20V_25C | 25 | 167.1 |
+| AOI22_2 | slow_1p08V_125C | 25 | 167.4 |
 
-Each cell also has one leakage run a corner, which the count includes. With 8 cores the whole stage, Liberty, Verilog and comparison included, took 66 s. AOI21_4 and OAI21_4 take most of it, because every state of B1 gets a full grid (see Side states).
+Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. On 2 cores the whole stage, Liberty, Verilog, comparison and datasheets included, took 426 s. AOI22_2 takes 42% of the ngspice time (334 of 796 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
+
+The stages of that `make check` run took:
+
+| Stage | Time on 2 cores (s) |
+|---|---|
+| unit tests | 66 |
+| enumeration | 400 |
+| library build | 11 |
+| rc extraction | 3 |
+| calibration | 6 |
+| characterisation | 426 |
+| cross-check | 2 |
+| signoff run | 235 |
+
+The whole .ci/run, with the installation of the virtual environment, took 19 min 29 s.
 
 ## Datasheets
 
