@@ -61,12 +61,10 @@ def kit_path(folder, corner):
 def outline(lef_folder, name):
     """Width, height and area of a cell from its LEF, with the LEF's path."""
     try:
-        area = liberty.area(lef_folder, name)
+        width, height = liberty.outline(lef_folder, name)
     except LibertyError as error:
         raise DatasheetError(str(error)) from None
-    path = Path(lef_folder) / f"{name}.lef"
-    width, height = (float(value) for value in liberty.SIZE_LINE.search(path.read_text()).groups())
-    return path, width, height, area
+    return Path(lef_folder) / f"{name}.lef", width, height, round(width * height, 4)
 
 
 def unconditioned(library, cell, data, output, related, kind):
@@ -83,11 +81,8 @@ def point(library, cell, group, table, slew, load, label):
     where = f"{library.path}: {cell} {label} {table}"
     if table not in group["tables"]:
         raise DatasheetError(f"{where}: no such table")
-    values = group["tables"][table]
-    if len(values["index_1"]) < 2 or len(values["index_2"]) < 2:
-        raise DatasheetError(f"{where}: not a table of input slews by loads")
     try:
-        return summary.interpolate(values, slew, load, where)
+        return summary.interpolate(group["tables"][table], slew, load, where)
     except SummaryError as error:
         raise DatasheetError(str(error)) from None
 

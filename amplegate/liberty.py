@@ -221,7 +221,8 @@ def read_leakage(path, cell, corner, function, seen):
     return [(inputs, *rows[inputs]) for inputs in sorted(rows)]
 
 
-def area(lef_folder, cell):
+def outline(lef_folder, cell):
+    """Width and height of a cell from the SIZE line of its LEF."""
     path = Path(lef_folder) / f"{cell}.lef"
     if not path.is_file():
         raise LibertyError(f"{path}: no such LEF")
@@ -238,6 +239,11 @@ def area(lef_folder, cell):
         raise LibertyError(f"{path}: SIZE {match.group(1)} BY {match.group(2)} is not two numbers") from None
     if not (math.isfinite(width) and math.isfinite(height)) or width <= 0 or height <= 0:
         raise LibertyError(f"{path}: SIZE {width} BY {height} is not an outline")
+    return width, height
+
+
+def area(lef_folder, cell):
+    width, height = outline(lef_folder, cell)
     return round(width * height, 4)
 
 
