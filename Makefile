@@ -6,10 +6,12 @@ CORES ?= $(shell nproc)
 STAGE = scripts/stage
 CALIBRATION = build/calibration
 CHARACTERISE = build/characterise
+GRID = build/grid
+WF_GRID = tests/cases/wf_grid.toml
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
 
-.PHONY: library views test enumeration extract characterise liberty calibration crosscheck signoff check review clean
+.PHONY: library grid views test enumeration extract characterise liberty calibration crosscheck signoff check review clean
 
 # Virtual environment with the generator and its test packages
 .venv: pyproject.toml
@@ -20,6 +22,14 @@ TYPICAL = typ_1p20V_25C
 # Build every cell of library/cells.toml into build/
 library: .venv
 	$(PYTHON) -m amplegate.cli library --gds build/gds --views build/views
+
+# Fixed grid of cells over Wf and drive, one build job per run folder, then its sign-off
+grid: .venv
+	rm -rf $(GRID)
+	$(PYTHON) -m amplegate.grid jobs --grid $(WF_GRID) --out $(GRID) --python $(PYTHON)
+	$(MAKE) --no-print-directory -j$(CORES) -f $(GRID)/jobs.mk
+	$(PYTHON) -m amplegate.grid collect --grid $(WF_GRID) --out $(GRID)
+	signoff run signoff/wfgrid.toml --only drc,lvs,lef
 
 # Refresh the committed views from a fresh build
 views: library liberty
@@ -98,6 +108,7 @@ check: .venv
 	@$(STAGE) "unit tests" $(PYTHON) -m pytest -v tests --ignore=tests/test_enumerate.py
 	@$(STAGE) "enumeration" $(MAKE) --no-print-directory enumeration
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
+	@$(STAGE) "wf grid" $(MAKE) --no-print-directory grid
 	@$(STAGE) "rc extraction" $(PYTHON) -m amplegate.pex
 	@$(STAGE) "calibration" $(MAKE) --no-print-directory -o library -o extract calibration
 	@$(STAGE) "characterisation" $(MAKE) --no-print-directory -o library -o extract liberty

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import place
 from .rules import GATE_LENGTH, LAYERS, rule, snap
-from .template import CONTACT, NWELL_OVERHANG, PSD_OVERHANG, ROW_HEIGHT, SITE_WIDTH, STRAP_WIDTH
+from .template import CONTACT, NWELL_OVERHANG, PSD_OVERHANG, ROW_HEIGHT, SITE_WIDTH, STRAP_WIDTH, TAP_WIDTH, TIE_HALF
 
 DBU = 0.001
 
@@ -102,6 +103,11 @@ def draw_cell(placement, routing, template, width):
     _frame(drawing, template)
     reach = CONTACT / 2 + rule("Cnt.c")
 
+    # An internal node in one shared column carries no current through a contact, and at a
+    # narrow Wf its strap alone is under M1.d, so it is left uncontacted.
+    lone = {net for net, found in place.pieces(placement.columns()).items()
+            if len(found) == 1 and net not in routing.pins}
+
     # diffusion and contacts
     for side, band, rail_net, rail_y in (("nmos", template.nmos, "VSS", 0.0),
                                          ("pmos", template.pmos, "VDD", ROW_HEIGHT)):
@@ -111,7 +117,7 @@ def draw_cell(placement, routing, template, width):
             drawing.add("Activ", run[0].x - reach, band[0], run[-1].x + reach, band[1])
         for slot in placement.diffusion():
             net = getattr(slot, side)
-            if net is None:
+            if net is None or net in lone:
                 continue
             on_rail = net == rail_net
             if side == "nmos":
@@ -150,10 +156,10 @@ def draw_fill(cell, template, width=SITE_WIDTH):
     return drawing
 
 
-def draw_tap(cell, template, width=0.96):
+def draw_tap(cell, template, width=TAP_WIDTH):
     """NWell tie to VDD and substrate tie to VSS, both inside the row."""
     drawing = Drawing(cell, width)
-    reach = CONTACT / 2 + rule("Cnt.c")
+    reach = TIE_HALF
     x = snap(width / 2)
     tie = (x - reach, x + reach)
     if tie[0] < 0.12 - 1e-9:

@@ -5,9 +5,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import draw, lef, route, schematic, verilog
+from . import draw, lef, place, route, schematic, verilog
 from .function import FunctionError, parse
-from .template import WF_DEFAULT, Template, TemplateError
+from .template import TIED_WIDTH, WF_DEFAULT, Template, TemplateError
 
 ROLES = ("logic", "tap", "fill")
 STRAPS = ("m1",)
@@ -112,6 +112,19 @@ class Built:
         return round(self.width * self.height, 4)
 
 
+def largest_drive(entry):
+    """Largest drive of the entry's function and Wf whose narrowest row a TAP on each side ties."""
+    function = parse(entry.function)
+    template = Template(entry.wf)
+    drive = entry.drive
+    while drive > 1:
+        netlist = schematic.build(entry.name, function, drive, entry.wf)
+        if template.width_for(place.least_extent(netlist)) <= TIED_WIDTH + 1e-9:
+            return drive
+        drive -= 1
+    return drive
+
+
 def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICTS):
     """Schematic, layout, LEF and Verilog of one cell."""
     start = time.perf_counter()
@@ -132,8 +145,16 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
     else:
         function = parse(entry.function)
         netlist = schematic.build(entry.name, function, entry.drive, entry.wf)
+        least = template.width_for(place.least_extent(netlist))
+        if least > TIED_WIDTH + 1e-9:
+            raise LibraryError(f"{entry.name}: drive {entry.drive} at Wf {entry.wf:g} um gives a cell at least "
+                               f"{least:.2f} um wide, and a TAP on each side ties at most {TIED_WIDTH:.2f} um (LU.a); "
+                               f"the largest drive of {entry.function} at this Wf is {largest_drive(entry)}")
         placement, routing = route.solve(netlist, template, template.width_for, conflicts)
         width = template.width_for(placement.extent())
+        if width > TIED_WIDTH + 1e-9:
+            raise LibraryError(f"{entry.name}: the placed cell is {width:.2f} um wide with {routing.breaks} breaks, "
+                               f"and a TAP on each side ties at most {TIED_WIDTH:.2f} um (LU.a), so no layout is written")
         drawing = draw.draw_cell(placement, routing, template, width)
         model = verilog.model_text(entry.name, function)
         options = {}

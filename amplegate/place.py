@@ -157,6 +157,39 @@ class Placement:
                 for net, slot in pads]
 
 
+def least_span(found):
+    """Fewest slots, as (first, last), that hold every diffusion piece of a net and one
+    gate of each of its combs, or None where a lone comb may take any one of its gates."""
+    points = [piece[1] for piece in found if not piece[0].startswith("gate")]
+    ranges = [(piece[1], piece[2]) for piece in found if piece[0].startswith("gate")]
+    if points:
+        first, last = min(points), max(points)
+    elif len(ranges) > 1:
+        first, last = min(end for _, end in ranges), max(start for start, _ in ranges)
+        first = min(first, last)
+    else:
+        return None
+    for start, end in ranges:
+        first, last = min(first, end), max(last, start)
+    return first, last
+
+
+def track_bound(columns, ports):
+    """Least channel tracks of a candidate: the routed nets that must cover a slot, and at
+    a lone comb one more than the fewest nets across its gates."""
+    spans, free = [], []
+    for net, found in pieces(columns).items():
+        if len(found) < 2 and net not in ports:
+            continue
+        span = least_span(found)
+        if span is None:
+            free.append((found[0][1], found[0][2]))
+        else:
+            spans.append(span)
+    crossing = [sum(first <= slot <= last for first, last in spans) for slot in range(len(columns))]
+    return max([max(crossing or [0])] + [1 + min(crossing[start:end + 1]) for start, end in free])
+
+
 def pairs(schematic):
     """Gate columns of a one-stage schematic, and their common finger count.
 
@@ -233,6 +266,17 @@ def stages(schematic):
         name = f"{schematic.cell} stage {number + 1} of {len(numbers)} ({', '.join(outputs)} from {', '.join(inputs)})"
         found.append(dataclasses.replace(schematic, cell=name, ports=ports, directions=directions, transistors=members))
     return found
+
+
+def least_extent(schematic):
+    """Right edge of the narrowest row that can hold every gate finger of a cell: one gate
+    column a finger between diffusion columns, with no break and no split spacing."""
+    gates = 0
+    for part in stages(schematic):
+        found, fingers = pairs(part)
+        gates += len(found) * fingers
+    xs = positions(["diffusion"] + ["gate", "diffusion"] * gates)
+    return snap(xs[-1] + EDGE)
 
 
 def _side_by_side(parts):

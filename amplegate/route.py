@@ -123,6 +123,22 @@ def access_geometry(xs, metal2, metal2_x):
     return found
 
 
+def _nearest_pads(combs, slots):
+    """A pad slot for each comb nearest to the hull of the given slots, and the hull that results."""
+    if slots:
+        low, high = min(slots), max(slots)
+    else:
+        # least span that meets every comb, whose allowed slots are each one run
+        low, high = min(max(allowed) for _, allowed in combs), max(min(allowed) for _, allowed in combs)
+        low = min(low, high)
+    chosen = []
+    for key, allowed in combs:
+        pick = min(allowed, key=lambda p: (max(low - p, p - high, 0), p))
+        chosen.append((key, pick))
+        low, high = min(low, pick), max(high, pick)
+    return chosen, (low, high)
+
+
 class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
@@ -353,7 +369,7 @@ class CellModel:
         """Vertical pins on a Metal2 track beside a column, and access points."""
 
         # vertical pins
-        self.vertical, self.access = {}, {}
+        self.vertical, self.access, self.horizontal = {}, {}, {}
         blocks = pin_neighbours(self.xs, self.pin_x)
         for net in self.ports:
             for s in range(slots):
@@ -385,6 +401,7 @@ class CellModel:
                         for s in reach:
                             model.AddImplication(horizontal, self.cover[net, s])
                         ways.append(horizontal)
+                        self.horizontal[net, m, t] = (horizontal, reach)
                     for s in range(slots):
                         if self.pin_x[s] == xm:
                             ways += [self.vertical[net, s, t2] for t2 in (t - 1, t) if (net, s, t2) in self.vertical]
@@ -417,13 +434,17 @@ class CellModel:
         self.track_count = sum(self.in_use)
         for s in range(slots):
             model.Add(self.track_count >= sum(self.cover[net, s] for net in self.nets))
+        model.Add(self.track_count >= sum(place.track_bound(c.columns, self.ports) * self.choose[n]
+                                          for n, c in enumerate(self.candidates)))
 
-        # breaks, then tracks, then width, then wire and Metal2
+        # Breaks, then tracks, then width, then Metal2 pieces and vertical pins. Wire length
+        # is left out, because proving it least took minutes on wide cells; every trunk is
+        # cut back to the slots that need it when the layout is read out.
         breaks = sum(c.breaks * self.choose[n] for n, c in enumerate(self.candidates))
         width = sum(round(w / SITE_WIDTH) * self.choose[n] for n, w in enumerate(self.widths))
         metal2 = list(self.jumper.values()) + list(self.bridge.values())
-        rest = sum(self.cover.values()) + 2 * sum(metal2) + sum(self.vertical.values())
-        rest_top = len(self.cover) + 2 * len(metal2) + len(self.vertical) + 1
+        rest = 2 * sum(metal2) + sum(self.vertical.values())
+        rest_top = 2 * len(metal2) + len(self.vertical) + 1
         width_top = max(round(w / SITE_WIDTH) for w in self.widths) + 1
         track_top = len(self.tracks) + 1
         self.model.Minimize(((breaks * track_top + self.track_count) * width_top + width) * rest_top + rest)
@@ -452,11 +473,14 @@ class CellModel:
         half = TRACK_WIDTH / 2
         trunk = {net: t for (net, t), literal in self.trunk.items() if value(literal)}
 
-        # trunks
+        # trunks, over the slots that need them
+        spans, pads, access = self._read_spans(solver)
         for net, t in trunk.items():
-            span = [s for s in range(self.slots) if value(self.cover[net, s])]
+            span = spans[net]
+            if not all(value(self.cover[net, s]) for s in range(span[0], span[1] + 1)):
+                raise RoutingError(f"{self.cell}: net {net} needs its trunk at a slot that it does not cover")
             y = self.tracks[t]
-            box = (xs[span[0]] - WIRE_END, y - half, xs[span[-1]] + WIRE_END, y + half)
+            box = (xs[span[0]] - WIRE_END, y - half, xs[span[1]] + WIRE_END, y + half)
             routing.add("Metal1", net, *box)
             if net in self.ports:
                 routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
@@ -464,8 +488,7 @@ class CellModel:
         # stubs, jumpers and bridges of the diffusion pieces
         nmos_top = template.nmos_inner.top + rule("M1.c1")
         pmos_bottom = template.pmos_inner.bottom - rule("M1.c1")
-        nmos_via = nmos_top - VIA_REACH
-        pmos_via = pmos_bottom + VIA_REACH
+        landing = {"n": (template.nmos_via, template.nmos_landing), "p": (template.pmos_via, template.pmos_landing)}
         for (net, side, s), literal in self.stub.items():
             if value(literal):
                 y = self.tracks[trunk[net]]
@@ -478,23 +501,21 @@ class CellModel:
         for (net, side, s), literal in self.jumper.items():
             if value(literal):
                 y, x = self.tracks[trunk[net]], self.metal2_x[s]
-                end = nmos_via if side == "n" else pmos_via
-                self._via(routing, net, x, end, strap=xs[s])
+                end, box = landing[side]
+                self._via(routing, net, x, end, strap=xs[s], landing=box)
                 self._via(routing, net, x, y)
                 routing.add("Metal2", net, x - METAL2_WIDTH / 2, min(end, y) - ACCESS_HALF_Y,
                             x + METAL2_WIDTH / 2, max(end, y) + ACCESS_HALF_Y)
         for (net, s), literal in self.bridge.items():
             if value(literal):
                 x = self.metal2_x[s]
-                self._via(routing, net, x, nmos_via, strap=xs[s])
-                self._via(routing, net, x, pmos_via, strap=xs[s])
-                routing.add("Metal2", net, x - METAL2_WIDTH / 2, nmos_via - ACCESS_HALF_Y,
-                            x + METAL2_WIDTH / 2, pmos_via + ACCESS_HALF_Y)
+                for end, box in landing.values():
+                    self._via(routing, net, x, end, strap=xs[s], landing=box)
+                routing.add("Metal2", net, x - METAL2_WIDTH / 2, landing["n"][0] - ACCESS_HALF_Y,
+                            x + METAL2_WIDTH / 2, landing["p"][0] + ACCESS_HALF_Y)
 
         # poly combs, pads and gate contacts
-        for (net, first, last, kind, p), literal in self.pad.items():
-            if not value(literal):
-                continue
+        for (net, first, last, kind), p in pads:
             y = self.tracks[trunk[net]]
             routing.pads.append((net, p))
 
@@ -520,20 +541,70 @@ class CellModel:
                 routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
 
         # access points
-        for (net, m, t), literal in self.access.items():
-            if value(literal):
-                routing.access.setdefault(net, []).append((self.metal2[m], self.tracks[t]))
+        routing.access = {net: points for net, points in access.items() if points}
         routing.tracks = sum(value(literal) for literal in self.in_use)
         routing.density = max(placement.crossings() + placement.beside_pads(routing.pads))
         return placement, routing
 
-    def _via(self, routing, net, x, y, strap=None):
-        """Via1 at (x, y); on a strap at column x = strap, widened to enclose it."""
+    def _read_spans(self, solver):
+        """Each routed net's trunk span, pads and access points, as short as the solution allows.
+
+        A trunk must reach its pieces, shifted jumpers and vertical pins. Each comb's pad may
+        lie at any of its slots that the solver's trunk covers, and each pin keeps the two of
+        its access points that stretch the trunk least, with every other one it still reaches."""
+        value = solver.BooleanValue
+        spans, pads, access = {}, [], {}
+        for net in self.nets:
+            if not value(self.used[net]):
+                continue
+
+            # slots fixed by the solution
+            fixed = set()
+            for (other, side, s), present in self.side.items():
+                if other == net and value(present):
+                    fixed.add(s)
+                    if value(self.jumper[net, side, s]) and abs(self.metal2_x[s] - self.xs[s]) > 1e-9:
+                        fixed.add(s + (1 if self.metal2_x[s] > self.xs[s] else -1))
+            pins = {(self.pin_x[s], t2) for (other, s, t), literal in self.vertical.items()
+                    if other == net and value(literal) for t2 in (t, t + 1)}
+            fixed.update(s for (other, s, _), literal in self.vertical.items() if other == net and value(literal))
+
+            # pad slots the trunk covers, and what each access point needs
+            combs = [(key, [p for p in range(key[1], key[2] + 1) if value(self.cover[net, p])])
+                     for key, present in self.comb.items() if key[0] == net and value(present)]
+            points = []
+            for (other, m, t), literal in self.access.items():
+                if other != net or not value(literal):
+                    continue
+                if (self.metal2[m], t) in pins:
+                    points.append(((m, t), set()))
+                elif (net, m, t) in self.horizontal and value(self.horizontal[net, m, t][0]):
+                    points.append(((m, t), set(self.horizontal[net, m, t][1])))
+            if net in self.ports and len(points) < 2:
+                raise RoutingError(f"{self.cell}: pin {net} has {len(points)} access points in the solution, not two")
+            pairs = [(a, b) for n, a in enumerate(points) for b in points[n + 1:]] if net in self.ports else [None]
+
+            best = None
+            for pair in pairs:
+                slots = set(fixed).union(*(need for _, need in (pair or ())))
+                chosen, span = _nearest_pads(combs, slots)
+                key = (span[1] - span[0], span)
+                if best is None or key < best[0]:
+                    best = (key, span, chosen)
+            _, span, chosen = best
+            spans[net] = span
+            pads += chosen
+            access[net] = [(self.metal2[m], self.tracks[t]) for (m, t), need in points
+                           if all(span[0] <= s <= span[1] for s in need)]
+        return spans, pads, access
+
+    def _via(self, routing, net, x, y, strap=None, landing=None):
+        """Via1 at (x, y); on a strap at column x = strap, with its Metal1 landing widened to enclose it."""
         routing.add("Via1", net, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
         if strap is not None:
             half = VIA_STRAP_WIDTH / 2
-            routing.add("Metal1", net, min(x - half, strap - STRAP_WIDTH / 2), y - VIA_REACH,
-                        max(x + half, strap + STRAP_WIDTH / 2), y + VIA_REACH)
+            routing.add("Metal1", net, min(x - half, strap - STRAP_WIDTH / 2), landing[0],
+                        max(x + half, strap + STRAP_WIDTH / 2), landing[1])
 
 
 def split_tracks(template):
@@ -584,6 +655,17 @@ def _solve_groups(schematic, template, width_for, conflicts, groups):
                            f"channel tracks, and Wf {template.wf:g} um gives pad tracks at "
                            f"{', '.join(f'{y:g}' for y in template.tracks if y in template.pad_tracks)} um; "
                            f"use a Wf of {widest_split_wf():g} um or less")
+    # Drop the candidates whose nets must cross more tracks than the channel holds. The
+    # bound does not depend on the column positions, so no spread step can route them.
+    ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
+    bounds = {candidate.columns: place.track_bound(candidate.columns, ports) for group in groups for candidate in group}
+    fitting = [[c for c in group if bounds[c.columns] <= len(template.tracks)] for group in groups]
+    if not any(fitting):
+        raise RoutingError(f"{schematic.cell}: every placement needs at least {min(bounds.values())} channel tracks "
+                           f"for the nets that cross one slot, and Wf {template.wf:.2f} um gives "
+                           f"{len(template.tracks)}, so no layout is written")
+    groups = [group for group in fitting if group]
+
     for steps in range(place.SPREAD_STEPS + 1):
         spacings = place.spread(place.SPACINGS, steps)
         for group in groups:

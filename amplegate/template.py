@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .rules import GATE_LENGTH, rule, snap
+from .rules import GATE_LENGTH, rule, snap, snap_up
 
 ROW_HEIGHT = 5.04
 SITE_NAME = "AmplegateSite"
@@ -29,6 +29,13 @@ WF_MIN = 0.40
 WF_MAX = 1.20
 WF_DEFAULT = 1.00
 
+# TAP cell and its ties, which lie across its middle
+TAP_WIDTH = 0.96
+TIE_HALF = rule("Cnt.a") / 2 + rule("Cnt.c")
+
+# Widest cell that a TAP on each side ties: its middle lies within LU.a of a tie
+TIED_WIDTH = round(math.floor(round(2 * (rule("LU.a") - (TAP_WIDTH / 2 - TIE_HALF)) / SITE_WIDTH, 6)) * SITE_WIDTH, 3)
+
 # Half of each spacing rule, kept from the side edges
 EDGE_KEEP = {
     "Activ": rule("Act.b") / 2,
@@ -42,6 +49,10 @@ TRACK_WIDTH = rule("V1.a") + 2 * rule("V1.c")
 STRAP_WIDTH = rule("Cnt.a")
 VIA_STRAP_WIDTH = rule("V1.a") + 2 * rule("V1.c")
 VIA_PITCH = 0.41
+
+# Via1 landing on a strap: the via with its end caps, or the length that holds the Metal1 area
+VIA_LANDING = rule("V1.a") + 2 * rule("V1.c1")
+AREA_LANDING = snap_up(rule("M1.d") / VIA_STRAP_WIDTH)
 
 CONTACT = rule("Cnt.a")
 CONTACT_PITCH = rule("Cnt.a") + rule("Cnt.b")
@@ -112,6 +123,22 @@ def _contact_rows(low, high):
                         for n in range(count)))
 
 
+def _landing(strap, rail_keep, toward):
+    """(bottom, top) of the Metal1 under a strap's Via1, at the strap's channel end.
+
+    The landing is the via with its end caps where strap and landing together hold M1.d,
+    and AREA_LANDING long otherwise, run from the rail's spacing toward the channel."""
+    low, high = strap
+    overlap = min(high - low, VIA_LANDING)
+    area = (high - low) * STRAP_WIDTH + VIA_LANDING * VIA_STRAP_WIDTH - overlap * STRAP_WIDTH
+    length = VIA_LANDING if area >= rule("M1.d") - 1e-9 else AREA_LANDING
+    if toward > 0:
+        top = max(high, rail_keep + length)
+        return snap(top - length), snap(top)
+    bottom = min(low, rail_keep - length)
+    return snap(bottom), snap(bottom + length)
+
+
 class Template:
     """Every number of the row template at one finger width."""
 
@@ -136,9 +163,18 @@ class Template:
         if not all((self.nmos_rail, self.nmos_inner, self.pmos_rail, self.pmos_inner)):
             raise TemplateError(f"finger width {self.wf:g} um leaves no room for a drain contact")
 
-        # strap ends, with their end caps
-        self.nmos_strap_top = snap(max(self.nmos_rail.top, self.nmos_inner.top) + cap)
-        self.pmos_strap_bottom = snap(min(self.pmos_rail.bottom, self.pmos_inner.bottom) - cap)
+        # Via1 landings on the off-rail straps, kept M1.b from the rails
+        self.nmos_landing = _landing((self.nmos_inner.bottom - cap, self.nmos_inner.top + cap),
+                                     self.vss_rail[1] + space, 1)
+        self.pmos_landing = _landing((self.pmos_inner.bottom - cap, self.pmos_inner.top + cap),
+                                     self.vdd_rail[0] - space, -1)
+        self.nmos_via = snap(self.nmos_landing[1] - VIA_LANDING / 2)
+        self.pmos_via = snap(self.pmos_landing[0] + VIA_LANDING / 2)
+
+        # strap and landing ends, with their end caps
+        self.nmos_strap_top = snap(max(self.nmos_rail.top + cap, self.nmos_inner.top + cap, self.nmos_landing[1]))
+        self.pmos_strap_bottom = snap(min(self.pmos_rail.bottom - cap, self.pmos_inner.bottom - cap,
+                                          self.pmos_landing[0]))
 
         # channel between the Activ regions
         self.channel = (self.nmos[1], self.pmos[0])

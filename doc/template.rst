@@ -51,8 +51,8 @@ The numbers below are those that the generator draws. Rule names are those of th
      - 0.16 square at a pitch of 0.34, as many as fit inside the Activ with 0.07 enclosure, centred in the space left
      - Cnt.a, Cnt.b, Cnt.c
    * - Diffusion straps
-     - Metal1 0.16 wide over each contact column, with an end cap of 0.05 beyond the last contact. A strap on a rail runs into it. A strap off the rail ends 0.18 from the rail edge, so its contacts start at y = 0.47 on the NMOS side and end at y = 4.57 on the PMOS side.
-     - M1.b, M1.c1
+     - Metal1 0.16 wide over each contact column, with an end cap of 0.05 beyond the last contact. A strap on a rail runs into it. A strap off the rail ends 0.18 from the rail edge, so its contacts start at y = 0.47 on the NMOS side and end at y = 4.57 on the PMOS side. A column whose net has no other piece in the cell (an internal node of a series stack in one shared column) has no contacts and no strap, because no current flows through them and at narrow Wf such a strap is under M1.d.
+     - M1.b, M1.c1, M1.d
    * - Routing channel
      - between the NMOS and PMOS Activ, y = 1.30 to 3.22 at Wf 1.00
      -
@@ -84,8 +84,8 @@ The numbers below are those that the generator draws. Rule names are those of th
      - vertical only, as jumpers from a strap to a channel track and as bridges between the NMOS and PMOS straps of one column. A piece lies on a Metal2 track where the strap's Via1 can move there within 0.145 of its column, and over the column otherwise. Every piece is OBS in the LEF.
      - M1.b, M2.a, M2.b
    * - Via1 on a strap
-     - pitch 0.41 or more, the strap widened to 0.21 where a via lands, the same contact rows with and without Metal2 straps
-     - V1.b, V1.c
+     - pitch 0.41 or more, the strap widened to 0.21 where a via lands, the same contact rows with and without Metal2 straps. The landing is 0.29 long (the via and its end caps) at the channel end of the strap. Where strap and landing together would hold less than 0.09 um2, the landing is 0.43 long and starts 0.18 from the rail edge, so it reaches past a short strap toward the channel (Wf 0.40 to 0.735 on the NMOS side).
+     - V1.b, V1.c, V1.c1, M1.d
    * - Pins
      - Metal1, each with at least two Via1 access points on a Metal1 track and a Metal2 track, along the net's channel track or on a vertical pin. An access point needs 0.145 of Metal1 either side of the Metal2 track, and its Metal2 stub and Via2 landing (0.20 x 0.29) keep M2.b from the cell's own Metal2. A vertical pin is Metal1 0.21 wide on the Metal2 track nearest its column within the pin offset, and spans two channel tracks. The pin offset keeps M1.b to the next metal (0.08 at the tightest columns, 0.04 more for each spread step) and is at most 0.185, half the track wire plus half the strap, so that the pin touches or overlaps the strap or stub of its own column. Each pin carries one name.
      - V1.c1, M2.b
@@ -141,12 +141,12 @@ The numbers that depend on Wf are listed below at the default and at both limits
      - 4.30
      - 3.34, 3.68, 4.02, 4.36
      - 3.02, 3.36, 3.70, 4.04, 4.38
-   * - Top of the NMOS straps
-     - 0.68
+   * - Top of the NMOS straps and landings
+     - 0.85
      - 1.27
      - 1.42
-   * - Bottom of the PMOS straps
-     - 4.25
+   * - Bottom of the PMOS straps and landings
+     - 4.19
      - 3.29
      - 2.97
    * - Routing channel
@@ -203,6 +203,8 @@ Finger count
 ------------
 
 Drive X gives every transistor of a stage a total width of at least X kit unit inverters (0.74 NMOS, 1.12 PMOS, from the kit's sg13g2_inv_1). The finger count is Nf = ceil(X * 0.74 / Wf), the same for every transistor of the stage, and each schematic line carries the total width with ng = Nf.
+
+The cells are tapless, so a cell must be narrow enough that its middle lies within 20 (LU.a) of the tie of a TAP on either side. The TAP's ties end 0.33 from its side edge, so a cell may be at most 38.88 wide (81 sites). Before it solves, the generator takes the narrowest row that can hold every gate finger of the cell, one gate column a finger between diffusion columns with no break. If that row is wider than 38.88, the generator stops with a message that names the largest drive of the function at that Wf. A cell whose solved placement comes out wider, because of breaks or spread steps, is refused after the solve. At Wf 1.00 the largest drives are 101 for INV and 33 for AOI21.
 
 .. list-table:: Finger counts at Wf 1.00
    :header-rows: 1
@@ -284,7 +286,7 @@ The placer and router solve a one-stage cell as one CP-SAT model of OR-Tools, so
      - 0.47
      - twice the 0.145 that a wire reaches past its column, and M1.b, so a stub of one net keeps M1.b from the other net's pad wire beside it
 
-The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. An input that drives one NMOS and one PMOS takes whole gate columns. Transistors left alone on their gates are paired NMOS with PMOS, in schematic order, into split columns, and a cell whose lone NMOS and PMOS do not pair up is refused with a message. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then the wire length and the number of Metal2 pieces. Candidates of one count whose columns lie at different positions are solved as models of their own, one for each set of positions. Their objective values have different scales, so the best of them is chosen by comparing (breaks, tracks, width in sites, the rest of the objective) as a tuple.
+The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. An input that drives one NMOS and one PMOS takes whole gate columns. Transistors left alone on their gates are paired NMOS with PMOS, in schematic order, into split columns, and a cell whose lone NMOS and PMOS do not pair up is refused with a message. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then twice the Metal2 pieces plus the vertical pins. Wire length is not in the objective. In one-off runs on an 8-core machine, made while the finger-width grid was brought in, NAND4 drive 2 at Wf 0.40 took 44 s to prove its optimum with wire length and 5.5 s without it. In the grid run of commit 313b548, NAND4 drive 8 at Wf 0.40 had stopped FEASIBLE at the conflict limit after 2,065 s. Every trunk is instead cut back, when the layout is read out, to the slots that its pieces, pads, shifted jumpers, vertical pins and chosen access points need. No rule of the model is broken by a shorter trunk. Candidates of one count whose columns lie at different positions are solved as models of their own, one for each set of positions. Their objective values have different scales, so the best of them is chosen by comparing (breaks, tracks, width in sites, the rest of the objective) as a tuple.
 
 The router first tries the tightest column positions at every break count. If every model at every break count ends INFEASIBLE, the diffusion columns two slots apart are kept one more step of 0.04 further apart (the spread spacing above), up to 8 steps, and all break counts are tried again. A cell therefore takes more breaks before it takes a spread step. ``make library`` prints ``columns spread N steps`` for a cell with N above 0, and if 8 steps do not route the cell, the build stops with a message that names the cell. No cell of the library needs a spread step. The fault drop_gate_contact_spacing of signoff's faults check removes Cnt.f in a copy of the project. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc rejects the layout (Design review, DR-4).
 
@@ -299,6 +301,8 @@ Each poly comb has one gate pad, on the track of its trunk, at one of its gates 
 A vertical pin keeps the Metal1 of other nets off the tracks just past its ends, in its own slot and in a slot beside it whose wire ends (0.145 past the column) or pin come within M1.b across. Beside a split column the slots are far enough apart for a pin there, which TIEHL needs for its second access point below Wf 0.74 and above 1.04. A vertical pin lies on the Metal2 track nearest its column within the pin offset (see the Pins row of Template numbers), which is at most 0.185, half the track wire plus half the strap. The pin then touches or overlaps the strap or stub of its own column and leaves no Metal1 notch. Without that cap, the first spread build of INV_1 had a notch of 0.01 (M1.b) between its Y pin and its Y stub. The library cells are unchanged by the cap.
 
 The model takes the cut density as a lower bound on the tracks, and the router reports it. The cut density is the largest number of nets crossing a cut between two columns, where a gate pad counts the nets passing its column plus its own track.
+
+Before any model is built, each candidate gets a second lower bound that holds at every spread step. A routed net must cover its diffusion pieces and one gate of each of its combs, so it covers at least the span from its outermost pieces, stretched to the nearest gate of any comb outside it. A net of a lone comb covers one gate of its choice, which adds one to the fewest other nets across that comb. A candidate whose bound exceeds the channel tracks is dropped, and if every candidate is dropped the build stops at once with a message that gives the bound, without a spread step. The model also requires the tracks in use to reach the bound of the candidate it picks. At Wf 1.20 this refuses 18 of the 22 grid points that cannot route in two tracks (see Finger-width grid), each within 3 s. In the grid run of commit 313b548 such solves had taken up to 185 s to end INFEASIBLE.
 
 The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written. test_small_conflict_limit_leaves_no_layout in tests/test_route.py solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming FEASIBLE or UNKNOWN and writes no GDS or LEF.
 

@@ -126,3 +126,33 @@ def test_failing_cell_is_named_and_the_others_build(write_cells, tmp_path, capsy
     assert "DFRQ_2 failed: DFRQ_2: the DFRQ topology has no schematic" in capsys.readouterr().out
     assert (gds / "INV_2.gds").is_file()
     assert not (gds / "DFRQ_2.gds").exists()
+
+
+# largest drive that a TAP on each side ties
+def test_tied_width_comes_from_the_tap_and_lu_a():
+    from amplegate.template import TAP_WIDTH, TIE_HALF, TIED_WIDTH
+    from amplegate.rules import rule
+    reach = 2 * (rule("LU.a") - (TAP_WIDTH / 2 - TIE_HALF))
+    print(f"a TAP on each side ties {reach:.2f} um, {TIED_WIDTH:.2f} um in whole sites")
+    assert TIED_WIDTH == 38.88 and TIED_WIDTH <= reach < TIED_WIDTH + 0.48
+
+
+@pytest.mark.parametrize("function, largest", [("INV", 101), ("AOI21", 33)])
+def test_drive_past_the_largest_is_refused(tmp_path, logic_entry, function, largest):
+    entry = logic_entry(f"{function}_{largest + 1}", function, largest + 1)
+    assert library.largest_drive(logic_entry("X", function, largest)) == largest
+    assert library.largest_drive(entry) == largest
+    with pytest.raises(LibraryError) as caught:
+        library.build(entry, gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    print(caught.value)
+    assert f"the largest drive of {function} at this Wf is {largest}" in str(caught.value)
+    assert "LU.a" in str(caught.value)
+    assert not (tmp_path / "gds" / f"{entry.name}.gds").exists()
+
+
+def test_placed_cell_past_the_tied_width_is_refused(tmp_path, logic_entry, monkeypatch):
+    # OAI21_4 fits 5.28 um with no break and is placed 6.24 um wide with two
+    monkeypatch.setattr(library, "TIED_WIDTH", 5.76)
+    with pytest.raises(LibraryError, match=r"OAI21_4: the placed cell is 6.24 um wide with 2 breaks"):
+        library.build(logic_entry("OAI21_4", "OAI21", 4), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    assert not (tmp_path / "gds" / "OAI21_4.gds").exists()

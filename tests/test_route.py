@@ -218,3 +218,104 @@ def test_best_model_in_either_order(monkeypatch, turn):
     placement, routing = route.solve(netlist, template, template.width_for)
     assert routing.breaks == 0
     assert placement.columns() == listed[0][0].columns
+
+
+# track bound of a candidate, before any model
+def columns_of(*columns):
+    return row(*columns).columns()
+
+
+def test_track_bound_counts_the_busiest_slot():
+    # Y spans 0 to 6, n1 2 to 6 and A's two combs 1 to 5, so B's lone gate at 3 makes four
+    columns = columns_of("Y/VDD", "gA", "n1/Y", "gB", "Y/VDD", "gA", "n1/Y")
+    assert place.track_bound(columns, ["Y", "A", "B"]) == 4
+
+
+@pytest.mark.parametrize("columns, bound", [
+    (("n1/VDD", "gA", "Y/Y", "gA", "n1/VDD", "gB", "VSS/Y", "gB", "n1/VDD"), 2),
+    (("n1/Y", "gA", "Y/VDD", "gA", "n1/Y", "gB", "VSS/VDD", "gB", "n1/Y"), 3),
+])
+def test_track_bound_in_either_order(columns, bound):
+    for turn in (1, -1):
+        print(f"{' '.join(columns[::turn])}: bound {bound}")
+        assert place.track_bound(columns_of(*columns[::turn]), ["Y", "A", "B"]) == bound
+
+
+def test_lone_comb_adds_one_to_the_fewest_nets_across_it():
+    # A's comb spans slots 1 to 3, where n1 alone crosses slot 1
+    columns = columns_of("n1/VDD", "gA", "Y/Y", "gA", "n1/VDD")
+    assert place.least_span([("gate", 1, 3)]) is None
+    assert place.track_bound(columns, ["Y", "A"]) == 2
+
+
+def test_comb_outside_the_diffusion_stretches_the_span():
+    assert place.least_span([("n", 4), ("p", 6), ("gate", 9, 11)]) == (4, 9)
+    assert place.least_span([("gate", 0, 2), ("n", 4), ("p", 6)]) == (2, 6)
+    assert place.least_span([("gate", 1, 3), ("gate", 7, 9)]) == (3, 7)
+
+
+def test_garbled_columns_fail_the_bound():
+    with pytest.raises(ValueError):
+        place.track_bound((("diffusion", "Y"),), ["Y"])
+
+
+@pytest.mark.parametrize("function, bound", [("NAND2", 2), ("NAND3", 3)])
+def test_bound_past_the_tracks_stops_before_any_model(monkeypatch, function, bound):
+    # Wf 1.20 gives two channel tracks: a bound of 2 is still solved, 3 is refused at once
+    netlist = schematic.build(f"{function}_2", parse(function), 2, 1.20)
+    template = Template(1.20)
+    least = min(place.track_bound(c.columns, ["Y", "A", "B", "C"]) for g in place.candidates(netlist) for c in g)
+    assert least == bound
+    models = []
+    original = route.CellModel.__init__
+
+    def counted(self, *arguments, **keywords):
+        models.append(1)
+        original(self, *arguments, **keywords)
+
+    monkeypatch.setattr(route.CellModel, "__init__", counted)
+    with pytest.raises(RoutingError) as caught:
+        route.solve(netlist, template, template.width_for)
+    print(f"{function}_2 at Wf 1.20: {caught.value}")
+    if bound > len(template.tracks):
+        assert "needs at least 3 channel tracks" in str(caught.value) and "Wf 1.20 um gives 2" in str(caught.value)
+        assert not models
+    else:
+        assert "ended INFEASIBLE" in str(caught.value)
+        assert models
+
+
+# trunks read out as short as the solution allows
+@pytest.mark.parametrize("slots, picks, span", [({4, 6}, [3, 8], (3, 8)), ({2}, [2, 8], (2, 8)), (set(), [3, 8], (3, 8))])
+def test_nearest_pads_in_either_order(slots, picks, span):
+    combs = [(("A", 1, 3, "gate"), [1, 2, 3]), (("B", 8, 10, "gate"), [8, 9, 10])]
+    for turn in (1, -1):
+        chosen, found = route._nearest_pads(combs[::turn], slots)
+        print(f"slots {sorted(slots)}, combs {[key[0] for key, _ in combs[::turn]]}: pads {chosen}, span {found}")
+        assert sorted(pick for _, pick in chosen) == picks
+        assert found == span
+
+
+def test_nearest_pad_of_one_comb():
+    chosen, span = route._nearest_pads([(("A", 1, 3, "gate"), [1, 2, 3])], set())
+    assert chosen == [(("A", 1, 3, "gate"), 1)] and span == (1, 1)
+
+
+def test_trunks_end_at_slots_that_need_them(cells, layouts):
+    for name, (placement, routing) in layouts.items():
+        xs = [slot.x for slot in placement.slots]
+        for shape in routing.shapes:
+            if shape.layer != "Metal1" or shape.box[3] - shape.box[1] > 0.25:
+                continue
+            ends = [shape.box[0] + route.WIRE_END, shape.box[2] - route.WIRE_END]
+            slots = [min(range(len(xs)), key=lambda s: abs(xs[s] - end)) for end in ends]
+            pieces = place.pieces(placement.columns()).get(shape.net, [])
+            held = {piece[1] for piece in pieces} | {piece[-1] for piece in pieces}
+            held |= {slot for net, slot in routing.pads if net == shape.net}
+            held |= {s for s, x in enumerate(xs) for xm, _ in routing.access.get(shape.net, [])
+                     if abs(x - xm) < route.WIRE_END + route.VIA_REACH}
+            held |= {s for s, x in enumerate(xs) for other in routing.shapes
+                     if other.net == shape.net and other.layer in ("Metal1", "Metal2")
+                     and other.box[0] - 0.3 <= x <= other.box[2] + 0.3 and other.box[3] - other.box[1] > 0.25}
+            print(f"{name} {shape.net}: trunk from slot {slots[0]} to {slots[1]}")
+            assert set(slots) <= held

@@ -4,7 +4,9 @@ import math
 
 import pytest
 
-from amplegate.template import Template, TemplateError, finger_count
+from amplegate.rules import rule
+from amplegate.template import (AREA_LANDING, STRAP_WIDTH, TRACK_WIDTH, VIA_LANDING, VIA_STRAP_WIDTH, Template,
+                                TemplateError, finger_count)
 
 # Wf: NMOS Activ, PMOS Activ
 ACTIV = {
@@ -90,3 +92,43 @@ def test_bad_drive_is_refused(drive):
     with pytest.raises(TemplateError) as caught:
         finger_count(drive, 1.0)
     assert repr(drive) in str(caught.value)
+
+
+# Via1 landings on the off-rail straps
+def metal1_area(strap, landing):
+    overlap = max(0.0, min(strap[1], landing[1]) - max(strap[0], landing[0]))
+    return (strap[1] - strap[0]) * STRAP_WIDTH + (landing[1] - landing[0]) * VIA_STRAP_WIDTH - overlap * STRAP_WIDTH
+
+
+@pytest.mark.parametrize("wf", GRID_WIDTHS)
+def test_landing_holds_metal1_area_and_keeps_the_rails(wf):
+    template = Template(wf)
+    cap = rule("M1.c1")
+    for rows, landing, via in ((template.nmos_inner, template.nmos_landing, template.nmos_via),
+                               (template.pmos_inner, template.pmos_landing, template.pmos_via)):
+        strap = (rows.bottom - cap, rows.top + cap)
+        assert metal1_area(strap, landing) >= rule("M1.d") - 1e-9
+        assert landing[0] <= via - VIA_LANDING / 2 + 1e-9 and via + VIA_LANDING / 2 <= landing[1] + 1e-9
+        assert landing[0] < strap[1] and strap[0] < landing[1]
+    assert template.nmos_landing[0] >= template.vss_rail[1] + rule("M1.b") - 1e-9
+    assert template.pmos_landing[1] <= template.vdd_rail[0] - rule("M1.b") + 1e-9
+    for y in template.tracks:
+        assert y - TRACK_WIDTH / 2 >= template.nmos_landing[1] + rule("M1.b") - 1e-9
+        assert y + TRACK_WIDTH / 2 <= template.pmos_landing[0] - rule("M1.b") + 1e-9
+
+
+# Wf: NMOS landing length, PMOS landing length, on both sides of each change
+@pytest.mark.parametrize("wf, nmos, pmos", [(0.40, 0.43, 0.43), (0.475, 0.43, 0.43), (0.48, 0.43, 0.29),
+                                            (0.735, 0.43, 0.29), (0.74, 0.29, 0.29), (1.00, 0.29, 0.29)])
+def test_landing_lengthens_only_where_the_short_one_is_under_m1_d(wf, nmos, pmos):
+    template = Template(wf)
+    found = [round(high - low, 3) for low, high in (template.nmos_landing, template.pmos_landing)]
+    print(f"Wf {wf}: landings {found}")
+    assert found == [nmos, pmos]
+    assert AREA_LANDING * VIA_STRAP_WIDTH >= rule("M1.d") and (AREA_LANDING - 0.005) * VIA_STRAP_WIDTH < rule("M1.d")
+
+
+def test_landing_at_wf_1_00_is_the_via_and_its_end_caps():
+    template = Template(1.00)
+    assert template.nmos_landing == (0.86, 1.15) and template.nmos_via == 1.005
+    assert template.pmos_landing == (3.29, 3.58) and template.pmos_via == 3.435

@@ -201,3 +201,26 @@ def test_access_point_keeps_clear_of_cell_metal2():
 def test_access_point_needs_the_whole_enclosure(left, points):
     lef = f"  PIN Z\n    PORT\n      LAYER Metal1 ;\n        RECT {left:.3f} 1.575 0.385 1.785 ;\n    END\n  END Z\n"
     assert access_points(lef, "Z") == points
+
+
+# uncontacted internal node of a series stack
+def test_lone_internal_column_has_no_contacts(tmp_path, logic_entry):
+    from amplegate import place, route, schematic
+    from amplegate.template import Template
+    entry = logic_entry("NAND2_1", "NAND2", 1)
+    netlist = schematic.build(entry.name, parse(entry.function), entry.drive, entry.wf)
+    template = Template(entry.wf)
+    placement, _ = route.solve(netlist, template, template.width_for)
+    lone = [slot.x for slot in placement.diffusion() if slot.nmos == "n1"]
+    others = [slot.x for slot in placement.diffusion() if slot.nmos != "n1"]
+    assert len(lone) == 1 and len(place.pieces(placement.columns())["n1"]) == 1
+
+    library.build(entry, gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "NAND2_1.gds"))
+    contacts = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(6, 0)))
+    nmos = [box for box in (polygon.bbox() for polygon in contacts.each()) if box.top * layout.dbu < template.nmos[1]]
+    xs = {round(box.center().x * layout.dbu, 3) for box in nmos}
+    print(f"NMOS contact columns at {sorted(xs)}, lone n1 column at {lone}")
+    assert not xs & {round(x, 3) for x in lone}
+    assert {round(x, 3) for x in others} <= xs

@@ -46,8 +46,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 23.67
-     - 22.75
+     - 23.71
+     - 22.80
      - A
      - 22.45
      - 21.12
@@ -78,11 +78,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
    * - A to Y rise
      - INV_8
      - 48.1 / 35.4
-     - 80.2 / 61.6
-     - 176.6 / 189.5
-     - 92.1 / 91.4
-     - 167.0 / 139.6
-     - 326.4 / 253.6
+     - 80.1 / 61.5
+     - 176.4 / 189.0
+     - 92.0 / 91.3
+     - 167.0 / 139.5
+     - 326.3 / 253.2
    * - A to Y rise
      - sg13g2_inv_8
      - 41.6 / 33.1
@@ -93,12 +93,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 352.7 / 283.9
    * - A to Y fall
      - INV_8
-     - 45.5 / 30.1
-     - 72.7 / 48.0
-     - 148.0 / 135.9
-     - 93.0 / 84.0
-     - 160.9 / 122.4
-     - 300.2 / 204.5
+     - 45.6 / 30.1
+     - 72.8 / 48.1
+     - 148.2 / 136.3
+     - 93.1 / 84.0
+     - 160.9 / 122.5
+     - 300.3 / 204.8
    * - A to Y fall
      - sg13g2_inv_8
      - 41.6 / 28.1
@@ -121,12 +121,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 359.21 fF
    * - A to Y rise
      - INV_8
-     - 64.5 / 40.9
-     - 106.0 / 84.6
-     - 254.3 / 290.7
+     - 64.5 / 40.8
+     - 106.0 / 84.4
+     - 254.2 / 290.2
      - 133.5 / 112.7
-     - 228.1 / 167.6
-     - 427.4 / 332.7
+     - 228.1 / 167.5
+     - 427.3 / 332.3
    * - A to Y rise
      - sg13g2_inv_8
      - 58.5 / 42.7
@@ -138,11 +138,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
    * - A to Y fall
      - INV_8
      - 60.4 / 35.1
-     - 95.9 / 66.4
-     - 216.3 / 220.3
+     - 95.9 / 66.5
+     - 216.5 / 220.6
      - 130.4 / 103.9
-     - 216.3 / 148.5
-     - 391.3 / 268.2
+     - 216.4 / 148.6
+     - 391.4 / 268.5
    * - A to Y fall
      - sg13g2_inv_8
      - 57.4 / 37.3
@@ -168,10 +168,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - INV_8
-     - 27.39
-     - -5.64
-     - 21.74
-     - -3.82
+     - 27.34
+     - -5.54
+     - 21.70
+     - -3.75
    * - A to Y
      - sg13g2_inv_8
      - 11.90

@@ -53,8 +53,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - 5.27
    * - B
      - input
-     - 11.67
-     - 11.18
+     - 11.69
+     - 11.19
      - B
      - 5.71
      - 5.34
@@ -84,11 +84,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 91.41 fF
    * - A to Y rise
      - NAND2_4
-     - 45.2 / 33.4
+     - 45.3 / 33.4
      - 64.7 / 46.2
-     - 117.6 / 104.7
-     - 83.2 / 88.2
-     - 130.1 / 117.8
+     - 117.7 / 104.7
+     - 83.4 / 88.3
+     - 130.2 / 117.9
      - 245.4 / 188.9
    * - A to Y rise
      - sg13g2_nand2_2
@@ -100,12 +100,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 358.5 / 288.9
    * - A to Y fall
      - NAND2_4
-     - 52.5 / 35.4
-     - 75.1 / 52.4
-     - 145.8 / 134.5
-     - 102.9 / 89.0
-     - 152.8 / 121.6
-     - 279.9 / 204.2
+     - 52.6 / 35.4
+     - 75.1 / 52.5
+     - 145.9 / 134.5
+     - 103.1 / 89.1
+     - 153.0 / 121.7
+     - 280.0 / 204.3
    * - A to Y fall
      - sg13g2_nand2_2
      - 61.8 / 44.3
@@ -116,12 +116,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 439.5 / 356.3
    * - B to Y rise
      - NAND2_4
-     - 51.2 / 35.1
-     - 68.8 / 47.9
-     - 120.5 / 107.6
-     - 100.1 / 90.4
-     - 142.4 / 119.7
-     - 251.7 / 190.1
+     - 51.3 / 35.1
+     - 68.9 / 48.0
+     - 120.6 / 107.7
+     - 100.2 / 90.5
+     - 142.6 / 119.8
+     - 251.8 / 190.2
    * - B to Y rise
      - sg13g2_nand2_2
      - 58.1 / 40.7
@@ -132,12 +132,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 365.1 / 291.9
    * - B to Y fall
      - NAND2_4
-     - 57.0 / 28.6
-     - 77.6 / 48.4
-     - 147.7 / 133.9
-     - 107.9 / 77.5
-     - 153.3 / 104.3
-     - 269.0 / 184.6
+     - 57.1 / 28.6
+     - 77.7 / 48.4
+     - 147.8 / 134.0
+     - 108.1 / 77.5
+     - 153.5 / 104.2
+     - 269.1 / 184.6
    * - B to Y fall
      - sg13g2_nand2_2
      - 69.6 / 38.1
@@ -160,12 +160,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 91.41 fF
    * - A to Y rise
      - NAND2_4
-     - 61.5 / 38.3
-     - 85.1 / 58.5
+     - 61.6 / 38.3
+     - 85.2 / 58.6
      - 162.4 / 158.2
-     - 124.2 / 108.3
-     - 184.0 / 142.1
-     - 323.6 / 226.4
+     - 124.4 / 108.4
+     - 184.2 / 142.2
+     - 323.7 / 226.5
    * - A to Y rise
      - sg13g2_nand2_2
      - 67.5 / 48.0
@@ -176,12 +176,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 476.5 / 375.8
    * - A to Y fall
      - NAND2_4
-     - 71.0 / 43.4
-     - 101.6 / 74.1
-     - 214.5 / 216.4
-     - 142.7 / 112.4
-     - 207.8 / 152.2
-     - 369.2 / 266.6
+     - 71.1 / 43.5
+     - 101.7 / 74.2
+     - 214.6 / 216.5
+     - 142.9 / 112.6
+     - 208.0 / 152.3
+     - 369.3 / 266.7
    * - A to Y fall
      - sg13g2_nand2_2
      - 87.0 / 61.6
@@ -192,12 +192,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.6 / 510.4
    * - B to Y rise
      - NAND2_4
-     - 67.8 / 39.7
-     - 89.8 / 61.5
+     - 67.9 / 39.8
+     - 89.9 / 61.6
      - 166.7 / 162.7
-     - 144.4 / 110.2
-     - 198.2 / 143.5
-     - 330.5 / 228.6
+     - 144.7 / 110.3
+     - 198.4 / 143.6
+     - 330.6 / 228.6
    * - B to Y rise
      - sg13g2_nand2_2
      - 78.4 / 51.2
@@ -208,12 +208,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 484.6 / 380.4
    * - B to Y fall
      - NAND2_4
-     - 78.7 / 37.6
-     - 108.3 / 71.5
-     - 220.8 / 216.3
-     - 157.8 / 92.1
-     - 215.7 / 128.5
-     - 366.4 / 250.9
+     - 78.8 / 37.6
+     - 108.5 / 71.6
+     - 221.0 / 216.4
+     - 158.2 / 92.0
+     - 215.9 / 128.5
+     - 366.6 / 251.0
    * - B to Y fall
      - sg13g2_nand2_2
      - 99.6 / 54.9
@@ -239,10 +239,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NAND2_4
-     - 17.14
-     - -1.34
-     - 13.64
-     - -0.54
+     - 17.17
+     - -1.30
+     - 13.66
+     - -0.51
    * - A to Y
      - sg13g2_nand2_2
      - 3.13
@@ -251,10 +251,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.74
    * - B to Y
      - NAND2_4
-     - 21.82
-     - -1.02
-     - 17.20
-     - -0.21
+     - 21.89
+     - -1.01
+     - 17.25
+     - -0.20
    * - B to Y
      - sg13g2_nand2_2
      - 3.72

@@ -46,29 +46,29 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 8.07
-     - 7.75
+     - 8.10
+     - 7.78
      - A
      - 2.87
      - 2.71
    * - B
      - input
-     - 8.17
-     - 7.83
+     - 8.86
+     - 8.53
      - B
      - 3.01
      - 2.82
    * - C
      - input
-     - 8.28
-     - 7.94
+     - 8.38
+     - 8.04
      - C
      - 3.03
      - 2.84
    * - D
      - input
-     - 8.24
-     - 7.90
+     - 8.34
+     - 7.99
      - D
      - 3.00
      - 2.81
@@ -98,12 +98,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 48.47 fF
    * - A to Y rise
      - NAND4_2
-     - 51.6 / 37.2
-     - 66.5 / 46.5
+     - 51.7 / 37.3
+     - 66.5 / 46.6
      - 108.4 / 92.5
-     - 95.4 / 100.5
-     - 132.3 / 122.5
-     - 227.1 / 178.6
+     - 95.7 / 100.6
+     - 132.5 / 122.5
+     - 227.2 / 178.6
    * - A to Y rise
      - sg13g2_nand4_1
      - 60.5 / 44.9
@@ -114,12 +114,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 375.4 / 302.8
    * - A to Y fall
      - NAND4_2
-     - 77.3 / 59.7
-     - 105.0 / 90.8
-     - 211.5 / 227.4
-     - 150.3 / 120.1
-     - 199.3 / 157.7
-     - 339.2 / 276.7
+     - 77.7 / 60.6
+     - 105.4 / 91.6
+     - 211.9 / 228.3
+     - 151.0 / 120.9
+     - 199.9 / 158.5
+     - 339.6 / 277.4
    * - A to Y fall
      - sg13g2_nand4_1
      - 101.0 / 83.4
@@ -130,12 +130,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 634.3 / 593.7
    * - B to Y rise
      - NAND4_2
-     - 58.1 / 38.1
-     - 71.5 / 48.5
-     - 112.5 / 95.7
-     - 113.3 / 102.9
-     - 146.5 / 124.6
-     - 235.8 / 180.2
+     - 58.8 / 38.1
+     - 72.2 / 48.4
+     - 113.2 / 95.8
+     - 114.4 / 103.0
+     - 147.4 / 124.5
+     - 236.6 / 180.0
    * - B to Y rise
      - sg13g2_nand4_1
      - 67.8 / 47.5
@@ -146,12 +146,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 381.5 / 305.7
    * - B to Y fall
      - NAND4_2
-     - 92.4 / 56.4
-     - 120.0 / 89.4
-     - 226.5 / 227.3
-     - 163.4 / 111.2
-     - 210.2 / 145.4
-     - 346.1 / 265.0
+     - 93.8 / 57.3
+     - 121.6 / 90.3
+     - 228.4 / 228.2
+     - 165.0 / 112.3
+     - 211.7 / 146.3
+     - 347.7 / 265.9
    * - B to Y fall
      - sg13g2_nand4_1
      - 114.6 / 80.0
@@ -162,12 +162,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 632.4 / 579.5
    * - C to Y rise
      - NAND4_2
-     - 60.9 / 39.4
-     - 73.9 / 49.8
-     - 114.8 / 98.2
-     - 123.7 / 104.5
-     - 155.0 / 125.6
-     - 241.2 / 181.2
+     - 61.8 / 39.6
+     - 74.6 / 50.3
+     - 115.5 / 98.8
+     - 125.6 / 105.2
+     - 156.6 / 126.2
+     - 242.3 / 181.5
    * - C to Y rise
      - sg13g2_nand4_1
      - 72.5 / 49.8
@@ -178,12 +178,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 386.9 / 308.3
    * - C to Y fall
      - NAND4_2
-     - 98.2 / 54.6
-     - 125.5 / 88.8
-     - 231.9 / 227.3
-     - 164.9 / 96.7
-     - 206.4 / 130.8
-     - 334.8 / 255.9
+     - 99.8 / 55.6
+     - 127.2 / 89.7
+     - 233.7 / 228.2
+     - 166.4 / 98.7
+     - 208.0 / 132.3
+     - 336.3 / 256.9
    * - C to Y fall
      - sg13g2_nand4_1
      - 122.2 / 77.3
@@ -194,12 +194,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 614.6 / 571.0
    * - D to Y rise
      - NAND4_2
-     - 63.6 / 40.7
-     - 76.1 / 52.0
-     - 117.3 / 101.1
-     - 133.7 / 106.8
-     - 163.5 / 127.6
-     - 247.1 / 182.4
+     - 64.1 / 41.0
+     - 76.5 / 52.4
+     - 117.7 / 101.5
+     - 134.9 / 107.4
+     - 164.4 / 128.0
+     - 247.7 / 182.7
    * - D to Y rise
      - sg13g2_nand4_1
      - 75.4 / 52.0
@@ -210,12 +210,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 391.4 / 310.5
    * - D to Y fall
      - NAND4_2
-     - 103.1 / 53.9
-     - 130.3 / 88.3
-     - 236.8 / 227.2
-     - 168.3 / 84.5
-     - 205.4 / 119.1
-     - 328.2 / 249.3
+     - 104.1 / 54.8
+     - 131.3 / 89.3
+     - 237.6 / 228.1
+     - 169.3 / 86.0
+     - 206.4 / 120.3
+     - 329.0 / 250.2
    * - D to Y fall
      - sg13g2_nand4_1
      - 126.0 / 75.5
@@ -238,12 +238,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 48.47 fF
    * - A to Y rise
      - NAND4_2
-     - 69.2 / 43.2
-     - 87.0 / 59.6
+     - 69.3 / 43.3
+     - 87.1 / 59.6
      - 148.2 / 138.6
-     - 143.1 / 121.5
-     - 189.2 / 146.3
-     - 303.1 / 212.0
+     - 143.4 / 121.6
+     - 189.4 / 146.3
+     - 303.2 / 212.0
    * - A to Y rise
      - sg13g2_nand4_1
      - 82.6 / 57.4
@@ -254,12 +254,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 499.3 / 397.6
    * - A to Y fall
      - NAND4_2
-     - 107.5 / 87.4
-     - 151.3 / 142.4
-     - 324.5 / 366.4
-     - 204.3 / 156.5
-     - 268.9 / 206.0
-     - 461.3 / 393.8
+     - 108.1 / 88.8
+     - 152.0 / 143.9
+     - 325.2 / 367.9
+     - 205.2 / 157.7
+     - 269.6 / 207.2
+     - 461.9 / 395.1
    * - A to Y fall
      - sg13g2_nand4_1
      - 147.3 / 126.7
@@ -270,12 +270,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 925.0 / 921.9
    * - B to Y rise
      - NAND4_2
-     - 76.4 / 45.5
-     - 93.4 / 63.2
-     - 154.5 / 144.0
-     - 164.7 / 123.1
-     - 205.8 / 147.5
-     - 312.9 / 214.1
+     - 77.4 / 45.5
+     - 94.4 / 63.1
+     - 155.6 / 144.1
+     - 166.3 / 123.0
+     - 207.2 / 147.4
+     - 314.0 / 213.8
    * - B to Y rise
      - sg13g2_nand4_1
      - 91.1 / 60.6
@@ -286,12 +286,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 506.9 / 401.9
    * - B to Y fall
      - NAND4_2
-     - 133.2 / 86.4
-     - 177.0 / 142.0
-     - 349.6 / 366.4
-     - 232.7 / 139.4
-     - 293.6 / 188.1
-     - 483.7 / 385.2
+     - 135.8 / 88.1
+     - 179.9 / 143.5
+     - 353.0 / 367.8
+     - 235.1 / 141.0
+     - 296.1 / 189.5
+     - 486.5 / 386.6
    * - B to Y fall
      - sg13g2_nand4_1
      - 170.7 / 124.0
@@ -302,12 +302,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 939.7 / 913.2
    * - C to Y rise
      - NAND4_2
-     - 79.1 / 47.7
-     - 96.1 / 65.8
-     - 157.8 / 147.6
-     - 176.1 / 124.1
-     - 215.0 / 148.4
-     - 318.5 / 215.5
+     - 80.2 / 48.2
+     - 97.2 / 66.4
+     - 158.9 / 148.5
+     - 178.5 / 124.8
+     - 217.0 / 148.7
+     - 319.9 / 215.9
    * - C to Y rise
      - sg13g2_nand4_1
      - 96.3 / 64.0
@@ -318,12 +318,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 513.4 / 405.6
    * - C to Y fall
      - NAND4_2
-     - 143.7 / 86.0
-     - 187.4 / 141.8
-     - 360.1 / 366.4
-     - 240.7 / 122.9
-     - 296.2 / 174.3
-     - 481.6 / 380.5
+     - 146.6 / 87.4
+     - 190.5 / 143.3
+     - 363.3 / 367.9
+     - 243.3 / 125.1
+     - 298.9 / 176.0
+     - 484.3 / 381.8
    * - C to Y fall
      - sg13g2_nand4_1
      - 183.8 / 122.0
@@ -334,12 +334,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 931.4 / 908.5
    * - D to Y rise
      - NAND4_2
-     - 81.7 / 50.0
-     - 98.9 / 69.3
-     - 161.6 / 152.3
-     - 187.2 / 126.0
-     - 224.3 / 149.8
-     - 324.8 / 217.2
+     - 82.3 / 50.7
+     - 99.5 / 70.0
+     - 162.2 / 152.9
+     - 188.6 / 126.6
+     - 225.5 / 150.3
+     - 325.5 / 217.7
    * - D to Y rise
      - sg13g2_nand4_1
      - 99.3 / 67.2
@@ -350,12 +350,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 518.6 / 409.2
    * - D to Y fall
      - NAND4_2
-     - 152.4 / 85.6
-     - 196.2 / 141.7
-     - 368.9 / 366.4
-     - 249.2 / 111.3
-     - 301.0 / 164.6
-     - 483.1 / 376.9
+     - 153.9 / 87.1
+     - 197.6 / 143.3
+     - 370.2 / 367.9
+     - 251.0 / 112.9
+     - 302.6 / 166.1
+     - 484.4 / 378.3
    * - D to Y fall
      - sg13g2_nand4_1
      - 190.8 / 120.8
@@ -381,10 +381,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NAND4_2
-     - 14.92
-     - 1.58
-     - 11.85
-     - 1.84
+     - 14.96
+     - 1.59
+     - 11.89
+     - 1.85
    * - A to Y
      - sg13g2_nand4_1
      - 1.86
@@ -393,10 +393,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.59
    * - B to Y
      - NAND4_2
-     - 18.90
-     - 1.86
-     - 14.97
-     - 2.11
+     - 19.39
+     - 1.64
+     - 15.39
+     - 1.97
    * - B to Y
      - sg13g2_nand4_1
      - 2.01
@@ -405,10 +405,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.90
    * - C to Y
      - NAND4_2
-     - 21.31
-     - 1.89
-     - 16.71
-     - 2.12
+     - 22.22
+     - 1.73
+     - 17.45
+     - 2.01
    * - C to Y
      - sg13g2_nand4_1
      - 2.23
@@ -417,10 +417,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 6.02
    * - D to Y
      - NAND4_2
-     - 24.63
-     - 1.78
-     - 19.13
-     - 2.09
+     - 25.17
+     - 1.88
+     - 19.57
+     - 2.15
    * - D to Y
      - sg13g2_nand4_1
      - 2.45

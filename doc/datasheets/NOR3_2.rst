@@ -46,22 +46,22 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 7.91
-     - 7.57
+     - 7.97
+     - 7.63
      - A
      - 5.76
      - 5.36
    * - B
      - input
-     - 8.46
-     - 8.13
+     - 8.15
+     - 7.82
      - B
      - 5.75
      - 5.37
    * - C
      - input
-     - 8.10
-     - 7.79
+     - 8.49
+     - 8.17
      - C
      - 5.57
      - 5.26
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 92.16 fF
    * - A to Y rise
      - NOR3_2
-     - 96.8 / 67.7
-     - 156.7 / 145.3
-     - 389.4 / 462.7
-     - 149.3 / 112.8
-     - 230.3 / 185.3
-     - 479.9 / 479.3
+     - 99.0 / 68.9
+     - 158.7 / 146.5
+     - 390.6 / 463.2
+     - 153.1 / 113.9
+     - 233.4 / 186.1
+     - 482.0 / 479.6
    * - A to Y rise
      - sg13g2_nor3_2
      - 117.1 / 76.7
@@ -107,12 +107,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.1 / 617.4
    * - A to Y fall
      - NOR3_2
-     - 56.9 / 33.9
-     - 76.1 / 47.8
-     - 134.1 / 115.4
-     - 125.0 / 96.6
-     - 173.7 / 125.0
-     - 284.4 / 188.5
+     - 57.5 / 34.4
+     - 76.6 / 48.3
+     - 134.7 / 116.0
+     - 127.1 / 97.7
+     - 175.3 / 125.6
+     - 285.3 / 189.0
    * - A to Y fall
      - sg13g2_nor3_2
      - 64.9 / 40.2
@@ -123,12 +123,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 354.4 / 256.0
    * - B to Y rise
      - NOR3_2
-     - 97.0 / 69.2
-     - 156.9 / 145.5
-     - 389.4 / 462.7
-     - 160.7 / 126.6
-     - 250.3 / 198.6
-     - 504.5 / 483.2
+     - 97.6 / 70.5
+     - 157.2 / 146.8
+     - 388.8 / 463.2
+     - 162.1 / 127.4
+     - 250.6 / 199.1
+     - 503.5 / 483.4
    * - B to Y rise
      - sg13g2_nor3_2
      - 111.7 / 80.0
@@ -139,12 +139,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 634.4 / 625.6
    * - B to Y fall
      - NOR3_2
-     - 55.1 / 32.4
-     - 74.9 / 46.0
-     - 132.6 / 112.9
-     - 115.4 / 94.0
-     - 167.0 / 123.2
-     - 280.8 / 186.9
+     - 55.5 / 32.8
+     - 75.1 / 46.4
+     - 132.8 / 113.4
+     - 117.0 / 95.0
+     - 168.0 / 123.9
+     - 281.2 / 187.4
    * - B to Y fall
      - sg13g2_nor3_2
      - 61.3 / 37.0
@@ -155,12 +155,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 349.5 / 253.0
    * - C to Y rise
      - NOR3_2
-     - 83.8 / 71.9
-     - 143.0 / 146.0
-     - 374.7 / 462.7
-     - 155.5 / 134.5
-     - 250.6 / 213.0
-     - 505.9 / 489.8
+     - 85.9 / 73.2
+     - 144.9 / 147.3
+     - 376.0 / 463.2
+     - 158.6 / 136.5
+     - 253.0 / 214.3
+     - 507.4 / 490.2
    * - C to Y rise
      - sg13g2_nor3_2
      - 92.4 / 84.7
@@ -171,12 +171,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 643.3 / 639.9
    * - C to Y fall
      - NOR3_2
-     - 49.1 / 31.0
-     - 70.9 / 44.0
-     - 128.9 / 109.7
-     - 97.3 / 91.5
-     - 154.9 / 121.5
-     - 274.2 / 185.4
+     - 50.1 / 31.2
+     - 71.7 / 44.3
+     - 129.9 / 110.5
+     - 99.2 / 92.4
+     - 156.4 / 122.0
+     - 275.5 / 185.9
    * - C to Y fall
      - sg13g2_nor3_2
      - 52.1 / 33.2
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 92.16 fF
    * - A to Y rise
      - NOR3_2
-     - 140.8 / 100.8
-     - 234.4 / 222.8
-     - 599.0 / 713.2
-     - 222.8 / 142.4
-     - 334.6 / 251.9
-     - 707.7 / 719.6
+     - 144.3 / 103.4
+     - 237.7 / 225.2
+     - 601.5 / 714.8
+     - 228.8 / 144.2
+     - 339.5 / 253.5
+     - 711.4 / 721.0
    * - A to Y rise
      - sg13g2_nor3_2
      - 170.2 / 113.6
@@ -215,12 +215,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 901.2 / 932.2
    * - A to Y fall
      - NOR3_2
-     - 73.6 / 40.9
-     - 99.9 / 66.7
-     - 193.7 / 186.5
-     - 172.5 / 115.2
-     - 233.1 / 148.8
-     - 369.2 / 238.7
+     - 74.5 / 41.8
+     - 100.7 / 67.8
+     - 194.7 / 187.8
+     - 175.4 / 116.4
+     - 235.2 / 149.6
+     - 370.5 / 239.5
    * - A to Y fall
      - sg13g2_nor3_2
      - 86.9 / 53.1
@@ -231,12 +231,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 478.6 / 344.7
    * - B to Y rise
      - NOR3_2
-     - 139.0 / 101.2
-     - 232.1 / 222.8
-     - 596.2 / 713.2
-     - 230.2 / 158.2
-     - 348.9 / 262.1
-     - 723.4 / 720.8
+     - 140.3 / 103.9
+     - 233.0 / 225.3
+     - 596.3 / 714.8
+     - 232.8 / 159.9
+     - 350.2 / 263.8
+     - 723.4 / 722.3
    * - B to Y rise
      - sg13g2_nor3_2
      - 161.7 / 115.7
@@ -247,12 +247,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 917.0 / 936.0
    * - B to Y fall
      - NOR3_2
-     - 72.0 / 38.4
-     - 98.3 / 63.6
-     - 191.1 / 182.6
-     - 162.1 / 112.6
-     - 226.0 / 146.8
-     - 365.2 / 236.2
+     - 72.5 / 39.1
+     - 98.6 / 64.4
+     - 191.5 / 183.5
+     - 164.0 / 114.0
+     - 227.2 / 147.8
+     - 365.7 / 237.0
    * - B to Y fall
      - sg13g2_nor3_2
      - 82.9 / 48.6
@@ -263,12 +263,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 471.9 / 340.4
    * - C to Y rise
      - NOR3_2
-     - 115.8 / 101.8
-     - 207.8 / 222.8
-     - 571.2 / 713.2
-     - 212.8 / 173.6
-     - 336.3 / 276.9
-     - 708.4 / 723.7
+     - 119.3 / 104.3
+     - 211.3 / 225.2
+     - 574.0 / 714.8
+     - 217.7 / 176.1
+     - 340.0 / 278.9
+     - 711.1 / 725.1
    * - C to Y rise
      - sg13g2_nor3_2
      - 131.4 / 119.9
@@ -279,12 +279,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 908.4 / 942.7
    * - C to Y fall
      - NOR3_2
-     - 65.2 / 36.2
-     - 92.5 / 59.7
-     - 184.9 / 177.3
-     - 140.1 / 111.0
-     - 211.7 / 145.7
-     - 357.0 / 233.6
+     - 66.4 / 36.6
+     - 93.6 / 60.3
+     - 186.4 / 178.5
+     - 142.9 / 112.0
+     - 213.7 / 146.3
+     - 358.6 / 234.3
    * - C to Y fall
      - sg13g2_nor3_2
      - 71.5 / 43.9
@@ -310,10 +310,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NOR3_2
-     - 20.76
-     - 0.60
-     - 16.47
-     - 0.94
+     - 21.46
+     - 0.96
+     - 17.07
+     - 1.25
    * - A to Y
      - sg13g2_nor3_2
      - 14.14
@@ -322,10 +322,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.08
    * - B to Y
      - NOR3_2
-     - 18.09
-     - 0.04
-     - 14.52
-     - 0.42
+     - 18.50
+     - 0.17
+     - 14.90
+     - 0.52
    * - B to Y
      - sg13g2_nor3_2
      - 10.35
@@ -334,10 +334,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.62
    * - C to Y
      - NOR3_2
-     - 14.30
-     - -1.18
-     - 11.58
-     - -0.72
+     - 15.25
+     - -1.46
+     - 12.42
+     - -0.93
    * - C to Y
      - sg13g2_nor3_2
      - 6.22

@@ -46,8 +46,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A1
      - input
-     - 12.50
-     - 12.00
+     - 12.51
+     - 12.01
      - A1
      - 3.37
      - 3.13
@@ -60,8 +60,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - 3.14
    * - B1
      - input
-     - 12.06
-     - 11.56
+     - 12.16
+     - 11.66
      - B1
      - 3.21
      - 3.03
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 53.94 fF
    * - A1 to Y rise
      - OAI21_4
-     - 66.8 / 42.7
-     - 83.7 / 60.7
-     - 145.0 / 138.9
-     - 114.1 / 95.3
-     - 147.1 / 117.1
-     - 240.1 / 191.7
+     - 67.1 / 42.7
+     - 84.1 / 60.7
+     - 145.3 / 138.9
+     - 114.6 / 95.3
+     - 147.6 / 117.2
+     - 240.5 / 191.7
    * - A1 to Y rise
      - sg13g2_o21ai_1
      - 113.2 / 76.2
@@ -107,12 +107,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.9 / 583.2
    * - A1 to Y fall
      - OAI21_4
-     - 62.7 / 39.2
-     - 75.5 / 49.7
-     - 118.3 / 97.7
-     - 126.5 / 99.0
-     - 155.0 / 118.5
-     - 235.2 / 171.9
+     - 63.0 / 39.3
+     - 75.7 / 49.9
+     - 118.5 / 97.9
+     - 127.2 / 99.2
+     - 155.6 / 118.6
+     - 235.6 / 172.0
    * - A1 to Y fall
      - sg13g2_o21ai_1
      - 84.9 / 48.2
@@ -123,12 +123,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 450.9 / 373.1
    * - A2 to Y rise
      - OAI21_4
-     - 64.4 / 47.6
-     - 81.8 / 63.9
-     - 143.0 / 139.4
-     - 117.3 / 108.9
-     - 154.3 / 135.7
-     - 256.4 / 212.5
+     - 64.4 / 47.7
+     - 81.9 / 64.0
+     - 143.0 / 139.5
+     - 117.5 / 109.0
+     - 154.4 / 135.7
+     - 256.5 / 212.6
    * - A2 to Y rise
      - sg13g2_o21ai_1
      - 106.2 / 81.4
@@ -139,12 +139,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 643.8 / 599.7
    * - A2 to Y fall
      - OAI21_4
-     - 56.1 / 36.9
-     - 70.2 / 46.9
-     - 113.5 / 93.6
-     - 108.1 / 95.8
-     - 139.9 / 115.6
-     - 225.3 / 169.3
+     - 56.2 / 36.9
+     - 70.2 / 47.0
+     - 113.6 / 93.7
+     - 108.3 / 95.9
+     - 140.1 / 115.7
+     - 225.4 / 169.4
    * - A2 to Y fall
      - sg13g2_o21ai_1
      - 74.4 / 40.7
@@ -155,12 +155,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 440.7 / 363.8
    * - B1 to Y rise
      - OAI21_4
-     - 58.6 / 40.7
-     - 68.8 / 48.4
-     - 100.2 / 83.5
-     - 118.3 / 108.7
-     - 142.7 / 124.6
-     - 211.9 / 168.2
+     - 58.7 / 40.7
+     - 68.9 / 48.5
+     - 100.3 / 83.7
+     - 118.5 / 109.1
+     - 142.9 / 124.9
+     - 212.1 / 168.5
    * - B1 to Y rise
      - sg13g2_o21ai_1
      - 60.9 / 44.4
@@ -171,12 +171,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 437.9 / 352.9
    * - B1 to Y fall
      - OAI21_4
-     - 70.1 / 32.9
-     - 81.8 / 45.1
-     - 124.0 / 96.1
-     - 136.9 / 82.3
-     - 162.0 / 98.2
-     - 233.3 / 148.9
+     - 70.4 / 33.0
+     - 82.0 / 45.3
+     - 124.3 / 96.3
+     - 137.6 / 82.5
+     - 162.5 / 98.3
+     - 233.7 / 149.0
    * - B1 to Y fall
      - sg13g2_o21ai_1
      - 63.9 / 47.0
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 53.94 fF
    * - A1 to Y rise
      - OAI21_4
-     - 94.0 / 58.0
-     - 118.9 / 88.0
-     - 213.4 / 213.4
-     - 170.3 / 115.8
-     - 213.1 / 145.4
-     - 335.6 / 253.5
+     - 94.4 / 58.1
+     - 119.3 / 88.1
+     - 213.9 / 213.5
+     - 171.1 / 115.6
+     - 213.8 / 145.3
+     - 336.3 / 253.4
    * - A1 to Y rise
      - sg13g2_o21ai_1
      - 157.6 / 108.5
@@ -215,12 +215,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 858.0 / 855.4
    * - A1 to Y fall
      - OAI21_4
-     - 83.7 / 50.9
-     - 101.9 / 70.0
-     - 169.5 / 154.3
-     - 174.8 / 122.8
-     - 211.6 / 146.6
-     - 313.2 / 217.3
+     - 84.0 / 51.2
+     - 102.3 / 70.2
+     - 169.9 / 154.7
+     - 175.7 / 123.1
+     - 212.3 / 146.8
+     - 313.8 / 217.5
    * - A1 to Y fall
      - sg13g2_o21ai_1
      - 122.8 / 71.7
@@ -231,12 +231,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 657.0 / 570.2
    * - A2 to Y rise
      - OAI21_4
-     - 87.0 / 61.6
-     - 112.0 / 89.4
-     - 206.1 / 213.6
-     - 167.0 / 137.2
-     - 215.0 / 169.4
-     - 345.4 / 271.4
+     - 87.1 / 61.7
+     - 112.0 / 89.5
+     - 206.1 / 213.7
+     - 167.3 / 137.4
+     - 215.2 / 169.5
+     - 345.5 / 271.5
    * - A2 to Y rise
      - sg13g2_o21ai_1
      - 144.5 / 112.4
@@ -247,12 +247,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 879.2 / 863.9
    * - A2 to Y fall
      - OAI21_4
-     - 75.7 / 46.4
-     - 94.2 / 64.4
-     - 161.8 / 147.4
-     - 152.4 / 119.6
-     - 193.3 / 143.8
-     - 301.1 / 214.0
+     - 75.8 / 46.5
+     - 94.3 / 64.5
+     - 161.9 / 147.5
+     - 152.7 / 119.8
+     - 193.6 / 143.9
+     - 301.3 / 214.1
    * - A2 to Y fall
      - sg13g2_o21ai_1
      - 108.2 / 60.3
@@ -263,12 +263,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 642.2 / 555.8
    * - B1 to Y rise
      - OAI21_4
-     - 76.4 / 47.8
-     - 89.2 / 61.5
-     - 135.4 / 121.8
-     - 167.7 / 130.8
-     - 198.6 / 148.9
-     - 282.9 / 200.6
+     - 76.6 / 47.9
+     - 89.4 / 61.6
+     - 135.5 / 122.1
+     - 168.0 / 131.2
+     - 198.8 / 149.3
+     - 283.1 / 200.9
    * - B1 to Y rise
      - sg13g2_o21ai_1
      - 81.7 / 56.9
@@ -279,12 +279,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 572.1 / 470.2
    * - B1 to Y fall
      - OAI21_4
-     - 96.7 / 46.3
-     - 114.5 / 67.6
-     - 182.0 / 153.8
-     - 197.0 / 96.7
-     - 228.4 / 119.1
-     - 320.4 / 194.4
+     - 97.1 / 46.6
+     - 114.9 / 67.9
+     - 182.5 / 154.2
+     - 197.8 / 97.0
+     - 229.1 / 119.3
+     - 321.0 / 194.6
    * - B1 to Y fall
      - sg13g2_o21ai_1
      - 91.3 / 67.1
@@ -310,10 +310,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A1 to Y
      - OAI21_4
-     - 26.15
-     - 1.48
-     - 20.92
-     - 2.01
+     - 26.32
+     - 1.56
+     - 21.05
+     - 2.07
    * - A1 to Y
      - sg13g2_o21ai_1
      - 4.98
@@ -322,10 +322,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.73
    * - A2 to Y
      - OAI21_4
-     - 21.53
-     - 0.86
-     - 17.36
-     - 1.36
+     - 21.68
+     - 0.82
+     - 17.49
+     - 1.32
    * - A2 to Y
      - sg13g2_o21ai_1
      - 2.60
@@ -334,10 +334,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.55
    * - B1 to Y
      - OAI21_4
-     - 33.11
-     - 1.80
-     - 26.09
-     - 2.34
+     - 33.31
+     - 1.87
+     - 26.25
+     - 2.39
    * - B1 to Y
      - sg13g2_o21ai_1
      - 1.81

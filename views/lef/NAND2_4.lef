@@ -18,11 +18,11 @@ MACRO NAND2_4
       LAYER Metal1 ;
         RECT 2.055 0.860 2.375 1.150 ;
         RECT 2.215 0.550 2.375 0.860 ;
-        RECT 0.685 2.625 0.845 4.570 ;
-        RECT 1.705 2.625 1.865 4.570 ;
-        RECT 2.725 2.625 2.885 4.570 ;
-        RECT 0.620 2.415 3.460 2.625 ;
-        RECT 3.235 0.550 3.395 2.415 ;
+        RECT 0.685 3.045 0.845 4.570 ;
+        RECT 1.705 3.045 1.865 4.570 ;
+        RECT 2.725 3.045 2.885 4.570 ;
+        RECT 0.620 2.835 3.460 3.045 ;
+        RECT 3.235 0.550 3.395 2.835 ;
     END
   END Y
   PIN A
@@ -31,7 +31,7 @@ MACRO NAND2_4
     ANTENNAGATEAREA 0.9750 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.875 1.995 2.185 2.205 ;
+        RECT 0.875 2.415 2.185 2.625 ;
     END
   END A
   PIN B
@@ -40,9 +40,9 @@ MACRO NAND2_4
     ANTENNAGATEAREA 0.9750 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.955 0.345 1.995 ;
-        RECT 0.110 1.995 0.655 2.205 ;
-        RECT 0.135 2.205 0.345 2.665 ;
+        RECT 0.135 2.375 0.345 2.415 ;
+        RECT 0.110 2.415 0.655 2.625 ;
+        RECT 0.135 2.625 0.345 3.085 ;
     END
   END B
   PIN VDD
@@ -71,12 +71,12 @@ MACRO NAND2_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.685 0.550 0.845 1.575 ;
-      RECT 1.705 0.550 1.865 1.575 ;
-      RECT 0.620 1.575 2.950 1.785 ;
-      RECT 2.725 0.550 2.885 1.575 ;
+      RECT 0.685 0.550 0.845 1.995 ;
+      RECT 1.705 0.550 1.865 1.995 ;
+      RECT 0.620 1.995 2.950 2.205 ;
+      RECT 2.725 0.550 2.885 1.995 ;
     LAYER Metal2 ;
-      RECT 2.060 0.860 2.260 2.665 ;
+      RECT 2.060 0.860 2.260 3.085 ;
   END
 END NAND2_4
 

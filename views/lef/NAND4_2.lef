@@ -43,7 +43,7 @@ MACRO NAND4_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.895 1.995 2.950 2.205 ;
+        RECT 0.875 2.415 2.950 2.625 ;
     END
   END B
   PIN C
@@ -52,7 +52,7 @@ MACRO NAND4_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.425 1.995 4.990 2.205 ;
+        RECT 3.425 2.415 4.990 2.625 ;
     END
   END C
   PIN D
@@ -61,7 +61,7 @@ MACRO NAND4_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.680 2.415 4.990 2.625 ;
+        RECT 3.680 1.995 4.990 2.205 ;
     END
   END D
   PIN VDD
@@ -103,10 +103,10 @@ MACRO NAND4_2
       RECT 3.745 0.550 3.905 1.575 ;
       RECT 2.660 1.575 4.990 1.785 ;
       RECT 4.765 0.550 4.925 1.575 ;
-      RECT 1.385 2.415 3.460 2.625 ;
+      RECT 1.385 1.995 3.460 2.205 ;
     LAYER Metal2 ;
-      RECT 1.580 0.860 1.780 2.665 ;
-      RECT 3.215 0.860 3.415 2.665 ;
+      RECT 1.580 0.860 1.780 2.245 ;
+      RECT 3.215 0.860 3.415 2.245 ;
       RECT 0.620 0.860 0.820 3.580 ;
   END
 END NAND4_2

@@ -13,13 +13,13 @@ MACRO NOR3_2
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 1.7100 ;
+    ANTENNADIFFAREA 2.0100 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 0.860 0.685 1.150 ;
-        RECT 0.685 0.550 0.845 1.575 ;
-        RECT 1.705 0.550 1.865 1.575 ;
-        RECT 0.620 1.575 3.460 1.785 ;
+        RECT 0.175 0.550 0.335 1.575 ;
+        RECT 1.195 0.550 1.355 1.575 ;
+        RECT 2.215 0.550 2.375 1.575 ;
+        RECT 0.110 1.575 3.460 1.785 ;
         RECT 3.235 0.550 3.395 1.575 ;
         RECT 0.685 3.580 0.845 4.570 ;
         RECT 0.615 3.290 0.845 3.580 ;
@@ -31,7 +31,7 @@ MACRO NOR3_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.915 1.995 3.970 2.205 ;
+        RECT 2.915 2.415 3.970 2.625 ;
     END
   END A
   PIN B
@@ -40,7 +40,7 @@ MACRO NOR3_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.875 1.995 2.440 2.205 ;
+        RECT 2.405 1.995 3.460 2.205 ;
     END
   END B
   PIN C
@@ -49,9 +49,7 @@ MACRO NOR3_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.345 1.995 0.655 2.205 ;
-        RECT 0.110 1.995 0.135 2.205 ;
-        RECT 0.135 1.535 0.345 2.245 ;
+        RECT 0.875 1.995 1.930 2.205 ;
     END
   END C
   PIN VDD
@@ -60,9 +58,8 @@ MACRO NOR3_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.725 3.330 2.885 4.800 ;
         RECT 0.000 4.800 4.320 5.280 ;
-        RECT 3.745 3.330 3.905 4.800 ;
+        RECT 3.235 3.330 3.395 4.800 ;
     END
   END VDD
   PIN VSS
@@ -71,9 +68,8 @@ MACRO NOR3_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.240 0.335 1.270 ;
-        RECT 1.195 0.240 1.355 1.270 ;
-        RECT 2.215 0.240 2.375 1.270 ;
+        RECT 0.685 0.240 0.845 1.270 ;
+        RECT 1.705 0.240 1.865 1.270 ;
         RECT 2.725 0.240 2.885 1.270 ;
         RECT 3.745 0.240 3.905 1.270 ;
         RECT 0.000 -0.240 4.320 0.240 ;
@@ -81,17 +77,18 @@ MACRO NOR3_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.705 3.580 1.865 4.570 ;
-      RECT 1.575 3.290 1.865 3.580 ;
-      RECT 0.175 3.045 0.335 4.570 ;
-      RECT 1.195 3.045 1.355 4.570 ;
-      RECT 2.215 3.045 2.375 4.570 ;
-      RECT 0.110 2.835 2.440 3.045 ;
-      RECT 3.235 2.625 3.395 4.570 ;
-      RECT 1.385 2.415 3.460 2.625 ;
+      RECT 0.175 2.625 0.335 4.570 ;
+      RECT 1.195 2.625 1.355 4.570 ;
+      RECT 0.110 2.415 2.440 2.625 ;
+      RECT 2.215 3.580 2.375 4.570 ;
+      RECT 2.055 3.290 2.375 3.580 ;
+      RECT 1.705 3.045 1.865 4.570 ;
+      RECT 2.725 3.045 2.885 4.570 ;
+      RECT 3.745 3.045 3.905 4.570 ;
+      RECT 1.640 2.835 3.970 3.045 ;
     LAYER Metal2 ;
-      RECT 0.620 0.860 0.820 3.580 ;
-      RECT 1.580 2.375 1.780 3.580 ;
+      RECT 0.620 1.535 0.820 3.580 ;
+      RECT 2.060 2.375 2.260 3.580 ;
   END
 END NOR3_2
 

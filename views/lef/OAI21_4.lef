@@ -29,9 +29,9 @@ MACRO OAI21_4
         RECT 0.175 3.580 0.335 4.570 ;
         RECT 0.135 3.290 0.345 3.580 ;
         RECT 0.175 2.625 0.335 3.290 ;
-        RECT 4.255 2.625 4.415 4.570 ;
-        RECT 5.275 2.625 5.435 4.570 ;
-        RECT 0.110 2.415 5.500 2.625 ;
+        RECT 4.765 2.625 4.925 4.570 ;
+        RECT 5.785 2.625 5.945 4.570 ;
+        RECT 0.110 2.415 6.010 2.625 ;
     END
   END Y
   PIN A1
@@ -67,11 +67,11 @@ MACRO OAI21_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 2.725 3.330 2.885 4.800 ;
-        RECT 3.745 3.330 3.905 4.800 ;
-        RECT 4.765 3.330 4.925 4.800 ;
+        RECT 2.215 3.330 2.375 4.800 ;
+        RECT 3.235 3.330 3.395 4.800 ;
+        RECT 4.255 3.330 4.415 4.800 ;
         RECT 0.000 4.800 6.240 5.280 ;
-        RECT 5.785 3.330 5.945 4.800 ;
+        RECT 5.275 3.330 5.435 4.800 ;
     END
   END VDD
   PIN VSS
@@ -96,9 +96,9 @@ MACRO OAI21_4
       RECT 5.275 0.550 5.435 1.575 ;
       RECT 0.685 3.045 0.845 4.570 ;
       RECT 1.705 3.045 1.865 4.570 ;
-      RECT 2.215 3.045 2.375 4.570 ;
-      RECT 3.235 3.045 3.395 4.570 ;
-      RECT 0.620 2.835 3.460 3.045 ;
+      RECT 2.725 3.045 2.885 4.570 ;
+      RECT 3.745 3.045 3.905 4.570 ;
+      RECT 0.620 2.835 3.970 3.045 ;
     LAYER Metal2 ;
       RECT 2.060 0.860 2.260 2.665 ;
       RECT 3.215 0.860 3.415 2.665 ;

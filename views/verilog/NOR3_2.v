@@ -10,9 +10,9 @@ module NOR3_2 (Y, A, B, C);
   assign Y = ~(A | B | C);
 
   specify
-    (A => Y) = (0.132, 0.086);
+    (A => Y) = (0.134, 0.086);
     (B => Y) = (0.136, 0.083);
-    (C => Y) = (0.125, 0.075);
+    (C => Y) = (0.127, 0.076);
   endspecify
 endmodule
 `endcelldefine
