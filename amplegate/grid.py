@@ -6,7 +6,6 @@ import math
 import shutil
 import sys
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,8 +37,17 @@ class Point:
         return {"name": self.name, "function": self.function, "drive": self.drive, "wf": self.wf, "kit": "none"}
 
 
+def width_text(wf):
+    """Wf to 0.01 um, or to 0.001 um where it lies off the 0.01 um grid."""
+    return f"{wf:.3f}" if round(wf * 1000) % 10 else f"{wf:.2f}"
+
+
 def point_name(function, drive, wf):
-    return f"{function}_{drive}_W{round(wf * 100):03d}"
+    """FUNCTION_DRIVE_Wnnn with Wf in hundredths, or Wnnnn in thousandths off the 0.01 um grid."""
+    thousandths = round(wf * 1000)
+    if thousandths % 10:
+        return f"{function}_{drive}_W{thousandths:04d}"
+    return f"{function}_{drive}_W{thousandths // 10:03d}"
 
 
 def _number(value):
@@ -72,7 +80,7 @@ def read_point(raw, number, source):
     if not _number(wf) or wf <= 0:
         raise GridError(f"{where}: wf {wf!r} is not a finger width in um")
     if name != point_name(function, drive, wf):
-        raise GridError(f"{where}: a point of {function}, drive {drive} and Wf {wf:.2f} um is named "
+        raise GridError(f"{where}: a point of {function}, drive {drive} and Wf {width_text(wf)} um is named "
                         f"{point_name(function, drive, wf)}")
     refused = raw.get("refused", "")
     if not isinstance(refused, str) or ("refused" in raw and not refused.strip()):
@@ -81,25 +89,7 @@ def read_point(raw, number, source):
 
 
 def read_grid(path=GRID):
-    path = Path(path)
-    if not path.is_file():
-        raise GridError(f"{path}: no such grid")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise GridError(f"{path}: {error}") from None
-    unknown = sorted(set(data) - {"cell"})
-    if unknown:
-        raise GridError(f"{path}: unknown table {', '.join(unknown)}")
-    cells = data.get("cell")
-    if not isinstance(cells, list) or not cells:
-        raise GridError(f"{path}: no [[cell]] points")
-    points = [read_point(raw, number + 1, path) for number, raw in enumerate(cells)]
-    names = [point.name for point in points]
-    doubled = sorted({name for name in names if names.count(name) > 1})
-    if doubled:
-        raise GridError(f"{path}: point {', '.join(doubled)} is listed twice")
-    return points
+    return library.read_tables(path, read_point, GridError, "grid", "points", "point")
 
 
 def run_folder(out, name):
@@ -241,7 +231,7 @@ def point_table(points, results):
              "|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
         result = results[point.name]
-        lines.append(f"| {point.name} | {point.function} | {point.drive} | {point.wf:.2f} | {result['status']} | "
+        lines.append(f"| {point.name} | {point.function} | {point.drive} | {width_text(point.wf)} | {result['status']} | "
                      f"{result['seconds']:.2f} | {_figure(result, 'breaks')} | {_figure(result, 'tracks')} | "
                      f"{_figure(result, 'spread')} | {_figure(result, 'width', '{:.2f}')} |")
     return "\n".join(lines) + "\n"
@@ -251,7 +241,7 @@ def wf_table(points, results):
     lines = ["| Wf (um) | Points | Built | No layout | Refused |", "|---|---|---|---|---|"]
     for wf in sorted({point.wf for point in points}):
         statuses = [results[point.name]["status"] for point in points if point.wf == wf]
-        lines.append(f"| {wf:.2f} | {len(statuses)} | {statuses.count('built')} | {statuses.count('failed')} | "
+        lines.append(f"| {width_text(wf)} | {len(statuses)} | {statuses.count('built')} | {statuses.count('failed')} | "
                      f"{statuses.count('refused')} |")
     return "\n".join(lines) + "\n"
 

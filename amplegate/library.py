@@ -73,26 +73,31 @@ def read_entry(raw, number, source="library/cells.toml"):
     return Entry(name, function, drive, wf, strap, kit, role)
 
 
-def load(path="library/cells.toml"):
+def read_tables(path, reader, error=LibraryError, what="cell list", noun="entries", item="cell"):
+    """The [[cell]] tables of a TOML file, each read by reader(raw, number, source), with no name twice."""
     path = Path(path)
     if not path.is_file():
-        raise LibraryError(f"{path}: no such cell list")
+        raise error(f"{path}: no such {what}")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LibraryError(f"{path}: {error}") from None
+    except tomllib.TOMLDecodeError as caught:
+        raise error(f"{path}: {caught}") from None
     cells = data.get("cell")
     if not isinstance(cells, list) or not cells:
-        raise LibraryError(f"{path}: no [[cell]] entries")
+        raise error(f"{path}: no [[cell]] {noun}")
     unknown = sorted(set(data) - {"cell"})
     if unknown:
-        raise LibraryError(f"{path}: unknown table {', '.join(unknown)}")
-    entries = [read_entry(raw, number + 1, str(path)) for number, raw in enumerate(cells)]
-    names = [entry.name for entry in entries]
+        raise error(f"{path}: unknown table {', '.join(unknown)}")
+    found = [reader(raw, number + 1, str(path)) for number, raw in enumerate(cells)]
+    names = [entry.name for entry in found]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:
-        raise LibraryError(f"{path}: cell {', '.join(doubled)} is listed twice")
-    return entries
+        raise error(f"{path}: {item} {', '.join(doubled)} is listed twice")
+    return found
+
+
+def load(path="library/cells.toml"):
+    return read_tables(path, read_entry)
 
 
 @dataclass

@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 5 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
-Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 5 runs every check of the eleven cells INV_8, NAND2_4, AOI21_4, OAI21_4, TAP, BUF_8, TIEHL, FILL, NAND4_2, NOR3_2 and AOI22_2, with the faults check and its two planted faults. In the CI run of commit 1691314 (a fresh clone with an empty HOME, held to 2 cores) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and the supply-current benches of TAP and FILL stood in for their logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. Step 5 leaves the layouts of the step 4 cells unchanged.
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 5 runs every check of the eleven cells INV_8, NAND2_4, AOI21_4, OAI21_4, TAP, BUF_8, TIEHL, FILL, NAND4_2, NOR3_2 and AOI22_2, with the faults check and its two planted faults. In the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and the supply-current benches of TAP and FILL stood in for their logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. The finger-width repair changed the layouts of INV_8, NAND2_4, AOI21_4, OAI21_4, BUF_8, NAND4_2 and NOR3_2 with their areas unchanged, and their views were made again. The same run took the finger-width grid through drc, lvs and lef with its Wf 1.20 misses listed.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
    * - DR-8
      - At Wf 0.30 the only drain contact lies 0.13 from the VSS rail edge, against M1.b 0.18.
      - degrades a result
-     - Wf is limited to 0.40 to 1.20.
-     - tests/test_template.py refuses Wf 0.395 and 1.205 with a message and accepts 0.40 and 1.20 (in part). The DRC of a cell built at Wf 0.40 in CI comes when signoff/amplegate.toml lists such a cell. A one-off signoff run of drc, lvs, lef and abutment on INV drive 8 at Wf 0.40, 0.74 and 1.075 and INV drive 3 at Wf 1.00, taken while step 1 was built, found no violation, but it is not part of CI.
+     - Wf is limited to 0.40 to 1.20. Below 0.74 a Via1 landing on a one-contact strap and a strap with no other piece of its net broke M1.d, and the landing broke M1.b to the VSS rail at 0.40 (DR-33).
+     - tests/test_template.py refuses Wf 0.395 and 1.205. The wf grid stage of ``make check`` takes every function at Wf 0.40 to 1.20 through drc, lvs and lef (see Row template, section Finger-width grid), with its misses at Wf 1.20 listed in signoff/pending.
    * - DR-9
      - The C V\ :sup:`2` check failed on correct cells. For BUF_8 the planned C left out the gate capacitance of the internal net (ratio 1.64), and for a lightly loaded inverter PSP reads cdd of about 0 for the off device (ratios 1.47 and 1.70).
      - blocks use case 4
@@ -194,3 +194,28 @@ Building the characteriser of step 4 brought one more finding. Its figures are f
      - degrades use case 3
      - The transient keeps ``tran 10p`` and holds the largest internal step to a tenth of the input slew, from 1 to 10 ps. Over AOI21_4's 7 by 7 grid for that state the worst difference against a 1 ps step fell to 0.98 ps and 2.3%, in 11.4 s against 11.1 s (a 1 ps step took 62 s).
      - tests/test_characterise.py runs a small inverter at the grid's corner points. signoff's arcs check simulates the tables again in every CI run. The comparison with a 1 ps step was a one-off run and is not part of CI.
+
+Finger-width range
+------------------
+
+The third review of the architecture and the finger-width grid brought these findings. The figures of DR-35 are from one-off runs on an 8-core machine, made while the grid was brought in, and from the grid run of commit 313b548.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-33
+     - A one-contact strap at Wf 0.60 breaks M1.d. A Via1 on it leaves a Metal1 island of 0.21 by 0.29 (0.061 um2 against 0.09). At Wf 0.40 the same landing lies 0.15 from the VSS rail (M1.b), and the strap of an internal node with no other piece is 0.16 by 0.26.
+     - blocks step 8's drc
+     - A landing that would hold less than 0.09 um2 with its strap is 0.43 long and starts 0.18 from the rail. A column whose net has no other piece carries no contacts and no strap.
+     - tests/test_template.py checks M1.d, the rail spacing and the track clearance of the landings at every Wf on the 5 nm grid. The wf grid stage runs TIE at Wf 0.40, 0.80 and 1.15 and every function at drive 1 with uncontacted internal nodes.
+   * - DR-35
+     - The wire length in the objective made wide cells slow to prove. NAND4 drive 2 at Wf 0.40 took 44 s with it and 5.5 s without it, and NAND4 drive 8 at Wf 0.40 stopped FEASIBLE at the conflict limit after 2,065 s. At Wf 1.20 solves took up to 185 s to end INFEASIBLE where no placement fits two tracks.
+     - degrades the 60-minute CI
+     - The objective keeps breaks, tracks, width and Metal2 pieces with vertical pins, and each trunk is cut back to the slots it needs when the layout is read out. A track bound drops every candidate whose nets must cross more tracks than the channel holds, before any model is built.
+     - The wf grid stage prints every build time, the five slowest and every build over 20 s, which are listed in signoff/pending. test_solver_matches_enumeration in tests/test_enumerate.py still compares breaks, tracks and spread with the exhaustive enumeration, and tests/test_route.py checks the bound on hand rows and on NAND2 and NAND3 at Wf 1.20.

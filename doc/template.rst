@@ -306,7 +306,7 @@ Before any model is built, each candidate gets a second lower bound that holds a
 
 The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written. test_small_conflict_limit_leaves_no_layout in tests/test_route.py solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming FEASIBLE or UNKNOWN and writes no GDS or LEF.
 
-.. list-table:: Placements in the library build of step 5
+.. list-table:: Placements in the library build
    :header-rows: 1
    :widths: 16 14 18 12 12 14
 
@@ -321,31 +321,31 @@ The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts.
      - A
      - 0
      - 2
-     - 0.05
+     - 0.04
    * - NAND2_4
      - grouped
      - B A
      - 0
      - 3
-     - 0.10
+     - 0.09
    * - AOI21_4
      - grouped
-     - A2 A1 B1
+     - B1 A1 A2
      - 0
      - 4
-     - 0.32
+     - 0.26
    * - OAI21_4
      - grouped
      - A2 A1 B1
      - 2
      - 4
-     - 2.46
+     - 1.93
    * - BUF_8
      - two stages
      - A A_B
      - 0
      - 2
-     - 0.12
+     - 0.11
    * - TIEHL
      - split
      - HI/LO
@@ -357,23 +357,23 @@ The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts.
      - A B C D
      - 1
      - 4
-     - 0.72
+     - 0.95
    * - NOR3_2
      - grouped
      - C B A
      - 1
      - 4
-     - 0.44
+     - 0.29
    * - AOI22_2
      - grouped
      - B1 B2 A1 A2
      - 2
      - 4
-     - 6.22
+     - 3.63
 
 The build times are of the placement and routing solve alone, from one run of this table on an 8-core machine. TIEHL's input column gives the NMOS and PMOS gate nets of its split column.
 
-Step 3 leaves these placements unchanged, and every cell routes at spread 0. OAI21_4 takes two diffusion breaks because no break-free placement gives every pin two access points in four tracks. With the pin rule removed, the break-free model routes it in four tracks.
+Every cell of the library routes at spread 0. Since wire length left the objective, AOI21_4 is placed as the mirror image of its earlier order, with the same breaks, tracks and width. OAI21_4 takes two diffusion breaks because no break-free placement gives every pin two access points in four tracks. With the pin rule removed, the break-free model routes it in four tracks.
 
 Horizontal Metal2 is not in the model yet, so the tracks counted are Metal1 channel tracks only.
 
@@ -542,3 +542,121 @@ TAP is 0.96 wide (two sites) and is drawn at the default Wf of 1.00. Its LEF cla
 The NWell tie is N+ Activ 0.30 wide, centred at x = 0.48 from y = 3.22 to 4.70, so it lies 0.33 from each side edge. The pSD band is cut away around it with 0.03 of clearance (pSD.d1), from y = 3.19 to 4.73. The tie stops 0.34 below the row edge (pSD.a and pSD.d1), so the pSD above the cut is 0.31 wide on its own, whatever the TAP of the flipped row draws beside it. When the cut ran to the row edge, the abutment check of signoff found a pSD sliver 0.12 wide (pSD.a) where a TAP met a TAP of the flipped row at an offset of 0.48. The substrate tie is P+ Activ of the same width over the NMOS band (y = 0.30 to 1.30), in its own pSD with 0.03 of enclosure (pSD.c1). Both ties carry the contact rows of a rail column and are tied to their rails by Metal1 straps, the NWell tie to VDD and the substrate tie to VSS.
 
 You must place a TAP at both ends of every row and often enough that every point of the row lies within 20 um of a TAP in that row (LU.a, LU.b).
+
+Finger-width grid
+-----------------
+
+Every value of function, drive and Wf that the generator accepts must give a clean cell or a listed miss, so ``make check`` builds a fixed grid of cells over the ends and the middle of each range and judges them in the kit's DRC and LVS. The grid is tests/cases/wf_grid.toml, and its cells are named FUNCTION_DRIVE_Wnnn with nnn the Wf in hundredths (NAND4_8_W040), or Wnnnn in thousandths for a Wf off the 0.01 grid (NAND3_2_W0735).
+
+.. list-table:: Points of the grid
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Functions
+     - Drive
+     - Wf
+   * - INV, NAND2 to NAND4, NOR2 to NOR4, AOI21, AOI22, AOI211, OAI21, OAI22
+     - 1
+     - 0.40, 0.80, 1.20
+   * - the same
+     - 2
+     - 0.40, 0.60, 0.80, 1.00, 1.20
+   * - the same
+     - 8
+     - 0.40, 1.20
+   * - NAND3 and NOR3
+     - 2
+     - 0.475, 0.48, 0.735 and 0.74, on both sides of each change of the Via1 landings
+   * - TIE
+     - 1
+     - 0.40, 0.80, 1.15, and 1.20, which must be refused
+   * - BUF
+     - 1, 2 and 8
+     - 0.80 at drive 1, and 0.40, 0.80 and 1.20 at drives 2 and 8
+   * - INV and AOI21
+     - 101 and 33, and 102 and 34, which must be refused
+     - 1.00
+   * - DFRQ
+     - 2, which must be refused
+     - 1.00
+
+``make grid`` writes one make target for each point and runs them with ``make -j`` and the core count. Each target builds its cell with ``amplegate.grid one`` into its own run folder under build/grid/run/ and writes result.json there with the status, the build time and the figures of the build. A point that must be refused passes only if the generator stops with a message that contains the words given in the grid. A failed build is printed with its message and has no layout. ``amplegate.grid collect`` then copies every built cell and a TAP into build/grid/, writes build/grid/builds.md and prints the tables and the build times. ``signoff run signoff/wfgrid.toml --only drc,lvs,lef`` judges every cell that must build, each placed between TAP cells, and a cell without a layout fails all three checks. Every such miss is a row of signoff/pending.
+
+The table below is from the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores). Every built cell passed drc, lvs and lef.
+
+.. list-table:: Grid by Wf
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Wf
+     - Points
+     - Clean
+     - No layout
+     - Refused
+   * - 0.40
+     - 39
+     - 39
+     - 0
+     - 0
+   * - 0.60
+     - 12
+     - 12
+     - 0
+     - 0
+   * - 0.80
+     - 28
+     - 28
+     - 0
+     - 0
+   * - 1.00
+     - 17
+     - 14
+     - 0
+     - 3
+   * - 1.15
+     - 1
+     - 1
+     - 0
+     - 0
+   * - 1.20
+     - 39
+     - 5
+     - 33
+     - 1
+
+The eight points at Wf 0.475, 0.48, 0.735 and 0.74 were added after that run. In a ``make grid`` run on an 8-core machine, made while they were added, all eight passed drc, lvs and lef.
+
+At Wf 1.20 only INV and BUF build. The channel there holds two tracks, and every other function either needs three tracks by the track bound or ends INFEASIBLE in two, at every drive of the grid. These 33 points wait for horizontal Metal2 tracks in the model.
+
+The build times of that run, on one core each, were under 20 s for all but seven points:
+
+.. list-table:: Builds over 20 s
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Build (s)
+     - Breaks, spread
+   * - AOI211_2_W080
+     - 39.71
+     - 3, 1
+   * - AOI211_8_W040
+     - 39.44
+     - 0, 0
+   * - AOI211_2_W100
+     - 39.43
+     - 3, 1
+   * - NOR4_8_W040
+     - 29.41
+     - 0, 0
+   * - OAI22_1_W080
+     - 24.42
+     - 1, 2
+   * - NAND4_8_W040
+     - 24.34
+     - 0, 0
+   * - AOI22_1_W080
+     - 20.06
+     - 1, 2
+
+AOI211 at drive 2 at Wf 0.80 and 1.00 routes only with its columns spread one step, and AOI22 and OAI22 at drive 1 at Wf 0.80 only with two, so the solver first proves every break count INFEASIBLE at the tighter positions. Each point over 20 s is a row of signoff/pending. The wf grid stage took 268 s of that run, signoff's 16 s of DRC included.

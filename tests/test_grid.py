@@ -13,13 +13,8 @@ TIE = '[[cell]]\nname = "TIE_1_W120"\nfunction = "TIE"\ndrive = 1\nwf = 1.20\nre
 
 
 @pytest.fixture
-def write_grid(tmp_path):
-    # write a grid into tmp_path
-    def write(text):
-        path = tmp_path / "grid.toml"
-        path.write_text(text)
-        return path
-    return write
+def write_grid(write_cells):
+    return write_cells
 
 
 def result(name, seconds, status="built", message=""):
@@ -45,7 +40,7 @@ def test_grid_is_read(write_grid):
 def test_project_grid_is_read(repository):
     points = grid.read_grid(repository / grid.GRID)
     print(f"{len(points)} points, {sum(bool(point.refused) for point in points)} refused")
-    assert len(points) == 136
+    assert len(points) == 144
     assert sum(bool(point.refused) for point in points) == 4
 
 
@@ -210,3 +205,10 @@ def test_signoff_cells_follow_the_grid(repository):
     expected = [point.name for point in grid.read_grid(repository / grid.GRID) if not point.refused] + ["TAP"]
     print(f"{len(expected)} cells")
     assert configuration["library"]["cells"] == expected
+
+
+@pytest.mark.parametrize("wf, name", [(0.40, "NAND3_2_W040"), (0.475, "NAND3_2_W0475"), (0.48, "NAND3_2_W048"),
+                                      (0.735, "NAND3_2_W0735"), (0.74, "NAND3_2_W074"), (1.15, "NAND3_2_W115")])
+def test_point_names_keep_widths_apart(wf, name):
+    assert grid.point_name("NAND3", 2, wf) == name
+    assert float(grid.width_text(wf)) == wf

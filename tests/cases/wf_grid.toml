@@ -732,6 +732,56 @@ function = "OAI22"
 drive = 8
 wf = 1.20
 
+# Both sides of each Wf where a Via1 landing changes its length (Row template, Via1 on a strap)
+
+[[cell]]
+name = "NAND3_2_W0475"
+function = "NAND3"
+drive = 2
+wf = 0.475
+
+[[cell]]
+name = "NAND3_2_W048"
+function = "NAND3"
+drive = 2
+wf = 0.48
+
+[[cell]]
+name = "NAND3_2_W0735"
+function = "NAND3"
+drive = 2
+wf = 0.735
+
+[[cell]]
+name = "NAND3_2_W074"
+function = "NAND3"
+drive = 2
+wf = 0.74
+
+[[cell]]
+name = "NOR3_2_W0475"
+function = "NOR3"
+drive = 2
+wf = 0.475
+
+[[cell]]
+name = "NOR3_2_W048"
+function = "NOR3"
+drive = 2
+wf = 0.48
+
+[[cell]]
+name = "NOR3_2_W0735"
+function = "NOR3"
+drive = 2
+wf = 0.735
+
+[[cell]]
+name = "NOR3_2_W074"
+function = "NOR3"
+drive = 2
+wf = 0.74
+
 # TIE, which is refused above Wf 1.15 um
 
 [[cell]]

@@ -46,9 +46,9 @@ Build one cell from a function string:
 
     amplegate build INV --drive 8 --wf 1.00
 
-The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value.
+The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value. The cells are tapless, so a drive whose cell would be wider than a TAP on each side can tie (38.88 um, from LU.a) is refused with a message that names the largest drive of that function and Wf (101 for INV and 33 for AOI21 at Wf 1.00).
 
-The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. The model and its settings are described in doc/template.rst.
+The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. A placement whose nets must cross more channel tracks than the Wf gives is dropped before any model is built, and a cell with no placement left stops at once with a message that gives the tracks it needs. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. The model and its settings are described in doc/template.rst.
 
 A cell of more than one stage, such as BUF, is placed stage by stage in the order of its topology. Each stage is solved on its own and must end OPTIMAL, and a stage that does not stops the build with a message that names the stage (for example `BUF_8 stage 1 of 2 (A_B from A)`). The stages are then put side by side, sharing a rail column where their ends allow, and the router joins them in one more solve that must also end OPTIMAL. TIE is one NMOS and one PMOS with gates of their own in one split column. Its NMOS gate pad lies at least two Metal1 tracks (0.84 um) below its PMOS gate pad, so TIE is refused above Wf 1.15 um, the widest whose channel tracks hold two such pads. DFRQ has no schematic in this release and stops with a message.
 
@@ -66,7 +66,9 @@ Run the tests:
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
-signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In the CI run of commit 3f61e74 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
+`make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one build job to a run folder under build/grid/run/. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells. The stage prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
+
+signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In the CI run of commit c71e4a7 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
 
 The decks in benches/review/ simulate the kit's own cells for the cases of the design review (doc/design_review.rst). Run them with:
 
@@ -109,15 +111,15 @@ In the `make check` run of commit b0e8665 all 52 nets agreed exactly (26 nets of
 
 | Figure | Own RC netlist | signoff, c mode | Ratio |
 |---|---|---|---|
-| Input capacitance, mean of both edges (fF) | 23.69 | 23.70 | 1.000 |
-| Delay A to Y, Y falling (ps) | 57.72 | 56.97 | 1.013 |
-| Delay A to Y, Y rising (ps) | 64.99 | 64.30 | 1.011 |
+| Input capacitance, mean of both edges (fF) | 23.73 | 23.74 | 1.000 |
+| Delay A to Y, Y falling (ps) | 57.77 | 56.97 | 1.014 |
+| Delay A to Y, Y rising (ps) | 64.96 | 64.31 | 1.010 |
 
-The figures are from the `make check` run of commit b0e8665. In one-off runs of the same bench, the own netlist as the previous release wrote it (no `pre_layout=0`, every net counted twice) read 33.1 fF at the input, and signoff's netlist with `pre_layout=0` taken off read 32.5 fF, so most of that excess came from the models' own layout capacitance.
+The figures are from the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores). In one-off runs of the same bench, the own netlist as the previous release wrote it (no `pre_layout=0`, every net counted twice) read 33.1 fF at the input, and signoff's netlist with `pre_layout=0` taken off read 32.5 fF, so most of that excess came from the models' own layout capacitance.
 
 ## Characterisation
 
-The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the `make check` run of commit 1691314 (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), in which signoff's liberty and arcs checks passed at both corners. Run it with:
+The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), in which signoff's liberty and arcs checks passed at both corners. Run it with:
 
     make liberty
 
@@ -170,12 +172,12 @@ signoff's liberty and arcs checks read both files and simulate again delays, sle
 
 | Figure | View | Second simulation | Limit |
 |---|---|---|---|
-| Verilog specify, Y rising (ps) | 61.00 | 60.98 | 2% |
-| Verilog specify, Y falling (ps) | 59.00 | 58.73 | 2% |
-| Liberty rise_power (fJ) | 28.19 | 28.22 | 5% or 0.5 fJ |
-| Liberty fall_power (fJ) | -5.32 | -5.38 | 5% or 0.5 fJ |
-| Summary delay at 0.1 ns and 89.8 fF, Y rising (ps) | 80.17 | 82.24 | 5% |
-| Summary delay at 0.1 ns and 89.8 fF, Y falling (ps) | 72.75 | 75.01 | 5% |
+| Verilog specify, Y rising (ps) | 61.00 | 60.96 | 2% |
+| Verilog specify, Y falling (ps) | 59.00 | 58.76 | 2% |
+| Liberty rise_power (fJ) | 28.12 | 28.15 | 5% or 0.5 fJ |
+| Liberty fall_power (fJ) | -5.26 | -5.32 | 5% or 0.5 fJ |
+| Summary delay at 0.1 ns and 89.8 fF, Y rising (ps) | 80.13 | 82.21 | 5% |
+| Summary delay at 0.1 ns and 89.8 fF, Y falling (ps) | 72.79 | 75.06 | 5% |
 
 The fall energy is negative because the gate charge that the input delivers flows partly into VDD. The summary rows check the comparison below, which reads the tables between grid points.
 
@@ -183,28 +185,27 @@ The fall energy is negative because the gate charge that the input delivers flow
 
 `make liberty` also writes build/kit-comparison.md, which reads each logic cell and its kit counterpart from the two typical Liberty files at a 0.1 ns input slew and a load of four times the counterpart's largest input capacitance. The delay is the slowest arc and edge, and the energy is the internal energy per output transition, without the load's.
 
-| Cell | Area (um2) | Load (fF) | Worst delay (ps) | Input capacitance (fF) | Leakage (pW) | Energy per transition (fJ) |
 |---|---|---|---|---|---|---|
-| INV_8 | 19.35 | 89.8 | 80.2 (A rise) | 23.67 | 472 | 10.88 |
+| INV_8 | 19.35 | 89.8 | 80.1 (A rise) | 23.71 | 472 | 10.90 |
 | sg13g2_inv_8 | 18.14 | 89.8 | 77.2 (A rise) | 22.45 | 504 | 11.15 |
-| NAND2_4 | 19.35 | 22.9 | 77.6 (B fall) | 12.63 | 302 | 9.15 |
+| NAND2_4 | 19.35 | 22.9 | 77.7 (B fall) | 12.63 | 302 | 9.19 |
 | sg13g2_nand2_2 | 10.89 | 22.9 | 112.1 (B fall) | 5.71 | 161 | 4.78 |
-| AOI21_4 | 26.61 | 24.3 | 104.1 (A2 rise) | 12.63 | 432 | 12.64 |
+| AOI21_4 | 26.61 | 24.3 | 104.6 (A2 rise) | 12.47 | 432 | 12.67 |
 | sg13g2_a21oi_2 | 14.52 | 24.3 | 151.0 (A2 rise) | 6.08 | 229 | 6.72 |
-| OAI21_4 | 31.45 | 13.5 | 83.7 (A1 rise) | 12.63 | 393 | 14.16 |
+| OAI21_4 | 31.45 | 13.5 | 84.1 (A1 rise) | 12.63 | 393 | 14.26 |
 | sg13g2_o21ai_1 | 9.07 | 13.5 | 186.0 (A1 rise) | 3.37 | 127 | 3.48 |
-| BUF_8 | 24.19 | 34.3 | 103.1 (A fall) | 8.10 | 629 | 31.14 |
+| BUF_8 | 24.19 | 34.3 | 103.9 (A fall) | 8.42 | 629 | 31.31 |
 | sg13g2_buf_8 | 23.59 | 34.3 | 113.2 (A fall) | 8.57 | 693 | 36.17 |
-| NAND4_2 | 26.61 | 12.1 | 130.3 (D fall) | 8.28 | 222 | 10.86 |
+| NAND4_2 | 26.61 | 12.1 | 131.3 (D fall) | 8.86 | 222 | 11.07 |
 | sg13g2_nand4_1 | 10.89 | 12.1 | 199.6 (D fall) | 3.03 | 92 | 4.41 |
-| NOR3_2 | 21.77 | 23.0 | 156.9 (B rise) | 8.46 | 232 | 8.77 |
+| NOR3_2 | 21.77 | 23.0 | 158.7 (A rise) | 8.49 | 232 | 9.15 |
 | sg13g2_nor3_2 | 16.33 | 23.0 | 195.3 (A rise) | 5.76 | 186 | 7.11 |
 | AOI22_2 | 29.03 | 12.4 | 113.7 (A2 rise) | 8.49 | 345 | 11.95 |
 | sg13g2_a22oi_1 | 10.85 | 12.4 | 161.0 (A2 rise) | 3.10 | 139 | 4.31 |
 
 TIEHL has no input and is left out of the table. Its leakage is 60 pW at typical, against 58 pW for each of sg13g2_tiehi and sg13g2_tielo.
 
-The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 9% faster than sg13g2_buf_8 and spends 14% less energy. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
+The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 8% faster than sg13g2_buf_8 and spends 13% less energy. Since wire length left the placement objective (Row template, section Placement and routing), the cells spend up to 4% more energy than in the run of commit 1691314 (NOR3_2 9.15 fJ against 8.77 fJ, NAND4_2 11.07 fJ against 10.86 fJ), with INV_8, AOI21_4 and AOI22_2 within 0.3%. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
 
 ### Time
 
@@ -212,41 +213,42 @@ The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are fas
 
 | Cell | Corner | ngspice runs | Time on one core (s) |
 |---|---|---|---|
-| INV_8 | typ_1p20V_25C | 2 | 6.7 |
-| INV_8 | slow_1p08V_125C | 2 | 6.3 |
-| NAND2_4 | typ_1p20V_25C | 3 | 14.9 |
-| NAND2_4 | slow_1p08V_125C | 3 | 13.7 |
-| AOI21_4 | typ_1p20V_25C | 9 | 65.1 |
-| AOI21_4 | slow_1p08V_125C | 9 | 64.4 |
-| OAI21_4 | typ_1p20V_25C | 9 | 67.6 |
-| OAI21_4 | slow_1p08V_125C | 9 | 67.3 |
-| BUF_8 | typ_1p20V_25C | 2 | 9.0 |
-| BUF_8 | slow_1p08V_125C | 2 | 9.3 |
+| INV_8 | typ_1p20V_25C | 2 | 6.4 |
+| INV_8 | slow_1p08V_125C | 2 | 6.9 |
+| NAND2_4 | typ_1p20V_25C | 3 | 13.3 |
+| NAND2_4 | slow_1p08V_125C | 3 | 14.6 |
+| AOI21_4 | typ_1p20V_25C | 9 | 66.5 |
+| AOI21_4 | slow_1p08V_125C | 9 | 64.3 |
+| OAI21_4 | typ_1p20V_25C | 9 | 73.4 |
+| OAI21_4 | slow_1p08V_125C | 9 | 66.0 |
+| BUF_8 | typ_1p20V_25C | 2 | 8.9 |
+| BUF_8 | slow_1p08V_125C | 2 | 9.1 |
 | TIEHL | typ_1p20V_25C | 1 | 0.1 |
 | TIEHL | slow_1p08V_125C | 1 | 0.1 |
-| NAND4_2 | typ_1p20V_25C | 5 | 44.4 |
-| NAND4_2 | slow_1p08V_125C | 5 | 43.9 |
-| NOR3_2 | typ_1p20V_25C | 4 | 23.6 |
-| NOR3_2 | slow_1p08V_125C | 4 | 25.1 |
-| AOI22_2 | typ_1p20V_25C | 25 | 167.1 |
-| AOI22_2 | slow_1p08V_125C | 25 | 167.4 |
+| NAND4_2 | typ_1p20V_25C | 5 | 47.4 |
+| NAND4_2 | slow_1p08V_125C | 5 | 44.6 |
+| NOR3_2 | typ_1p20V_25C | 4 | 24.3 |
+| NOR3_2 | slow_1p08V_125C | 4 | 24.0 |
+| AOI22_2 | typ_1p20V_25C | 25 | 198.2 |
+| AOI22_2 | slow_1p08V_125C | 25 | 171.1 |
 
-Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. On 2 cores the whole stage, Liberty, Verilog, comparison and datasheets included, took 426 s. AOI22_2 takes 42% of the ngspice time (334 of 796 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
+Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. On 2 cores the whole stage, Liberty, Verilog, comparison and datasheets included, took 450 s. AOI22_2 takes 44% of the ngspice time (369 of 839 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
 
-The stages of that `make check` run took:
+The stages of that CI run took:
 
 | Stage | Time on 2 cores (s) |
 |---|---|
-| unit tests | 66 |
-| enumeration | 400 |
-| library build | 11 |
+| unit tests | 52 |
+| enumeration | 404 |
+| library build | 9 |
+| wf grid | 268 |
 | rc extraction | 3 |
-| calibration | 6 |
-| characterisation | 426 |
+| calibration | 5 |
+| characterisation | 450 |
 | cross-check | 2 |
-| signoff run | 235 |
+| signoff run | 171 |
 
-The whole .ci/run, with the installation of the virtual environment, took 19 min 29 s.
+The whole .ci/run, with the installation of the virtual environment, took 23 min 2 s.
 
 ## Datasheets
 
