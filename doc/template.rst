@@ -302,7 +302,7 @@ A vertical pin keeps the Metal1 of other nets off the tracks just past its ends,
 
 The model takes the cut density as a lower bound on the tracks, and the router reports it. The cut density is the largest number of nets crossing a cut between two columns, where a gate pad counts the nets passing its column plus its own track.
 
-Before any model is built, each candidate gets a second lower bound that holds at every spread step. A routed net must cover its diffusion pieces and one gate of each of its combs, so it covers at least the span from its outermost pieces, stretched to the nearest gate of any comb outside it. A net of a lone comb covers one gate of its choice, which adds one to the fewest other nets across that comb. A candidate whose bound exceeds the channel tracks is dropped, and if every candidate is dropped the build stops at once with a message that gives the bound, without a spread step. The model also requires the tracks in use to reach the bound of the candidate it picks. At Wf 1.20 this refuses 18 of the 22 grid points that cannot route in two tracks (see Finger-width grid), each within 3 s. In the grid run of commit 313b548 such solves had taken up to 185 s to end INFEASIBLE.
+Before any model is built, each candidate gets a second lower bound that holds at every spread step. A routed net must cover its diffusion pieces and one gate of each of its combs, so it covers at least the span from its outermost pieces, stretched to the nearest gate of any comb outside it. A net of a lone comb covers one gate of its choice, which adds one to the fewest other nets across that comb. A candidate whose bound exceeds the channel tracks is dropped, and if every candidate is dropped the build stops at once with a message that gives the bound, without a spread step. The model also requires the tracks in use to reach the bound of the candidate it picks. At Wf 1.20 this refuses 21 of the 33 grid points that cannot route in two tracks (see Finger-width grid), and every one of the 33 stopped within 1.5 s in the CI run of commit c71e4a7. In the grid run of commit 313b548 such solves had taken up to 185 s to end INFEASIBLE.
 
 The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written. test_small_conflict_limit_leaves_no_layout in tests/test_route.py solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming FEASIBLE or UNKNOWN and writes no GDS or LEF.
 
