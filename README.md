@@ -205,7 +205,7 @@ The fall energy is negative because the gate charge that the input delivers flow
 
 TIEHL has no input and is left out of the table. Its leakage is 60 pW at typical, against 58 pW for each of sg13g2_tiehi and sg13g2_tielo.
 
-The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 8% faster than sg13g2_buf_8 and spends 13% less energy. Since wire length left the placement objective (Row template, section Placement and routing), the cells spend up to 4% more energy than in the run of commit 1691314 (NOR3_2 9.15 fJ against 8.77 fJ, NAND4_2 11.07 fJ against 10.86 fJ), with INV_8, AOI21_4 and AOI22_2 within 0.3%. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
+The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 8% faster than sg13g2_buf_8 and spends 13% less energy. Since wire length left the placement objective (Row template, section Placement and routing), the cells spend up to 4.3% more energy than in the run of commit 1691314 (NOR3_2 9.15 fJ against 8.77 fJ, and NAND4_2 11.07 fJ against 10.86 fJ), and the other logic cells within 0.7% of it. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
 
 ### Time
 
