@@ -7,7 +7,8 @@ import klayout.db as db
 
 from . import place
 from .rules import GATE_LENGTH, LAYERS, rule, snap
-from .template import CONTACT, NWELL_OVERHANG, PSD_OVERHANG, ROW_HEIGHT, SITE_WIDTH, STRAP_WIDTH, TAP_WIDTH, TIE_HALF
+from .template import (CONTACT, DIFFUSION_REACH, NWELL_OVERHANG, PSD_OVERHANG, ROW_HEIGHT, SITE_WIDTH, STRAP_WIDTH,
+                       TAP_WIDTH)
 
 DBU = 0.001
 
@@ -101,7 +102,7 @@ def _runs(slots, side):
 def draw_cell(placement, routing, template, width):
     drawing = Drawing(placement.cell, width)
     _frame(drawing, template)
-    reach = CONTACT / 2 + rule("Cnt.c")
+    reach = DIFFUSION_REACH
 
     # An internal node in one shared column carries no current through a contact, and at a
     # narrow Wf its strap alone is under M1.d, so it is left uncontacted.
@@ -159,7 +160,7 @@ def draw_fill(cell, template, width=SITE_WIDTH):
 def draw_tap(cell, template, width=TAP_WIDTH):
     """NWell tie to VDD and substrate tie to VSS, both inside the row."""
     drawing = Drawing(cell, width)
-    reach = TIE_HALF
+    reach = DIFFUSION_REACH
     x = snap(width / 2)
     tie = (x - reach, x + reach)
     if tie[0] < 0.12 - 1e-9:

@@ -1,6 +1,7 @@
 # Transistor placement
 
 import dataclasses
+import functools
 import itertools
 from dataclasses import dataclass, field
 
@@ -177,6 +178,12 @@ def least_span(found):
 def track_bound(columns, ports):
     """Least channel tracks of a candidate: the routed nets that must cover a slot, and at
     a lone comb one more than the fewest nets across its gates."""
+    return _track_bound(tuple(columns), frozenset(ports))
+
+
+# The router asks once to drop candidates and again in every model that holds them
+@functools.lru_cache(maxsize=None)
+def _track_bound(columns, ports):
     spans, free = [], []
     for net, found in pieces(columns).items():
         if len(found) < 2 and net not in ports:

@@ -6,8 +6,8 @@ from ortools.sat.python import cp_model
 
 from . import place
 from .rules import GATE_LENGTH, rule, snap
-from .template import (CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_STRAP_WIDTH, WF_MAX,
-                       WF_MIN, Template)
+from .template import (CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_LANDING, VIA_STRAP_WIDTH,
+                       WF_MAX, WF_MIN, Template)
 
 # Solver settings: one worker, a fixed seed and a conflict count, never seconds
 SEED = 1
@@ -17,7 +17,7 @@ VIA = rule("V1.a")
 METAL2_WIDTH = VIA + 2 * rule("M2.c")
 
 # Via1 landing on a horizontal Metal1 wire: Metal1 reach either side of the Metal2 track
-VIA_REACH = VIA / 2 + rule("V1.c1")
+VIA_REACH = VIA_LANDING / 2
 
 # Wire ends reach past the last column far enough to enclose a Via1 there
 WIRE_END = VIA_REACH
@@ -565,9 +565,11 @@ class CellModel:
                     fixed.add(s)
                     if value(self.jumper[net, side, s]) and abs(self.metal2_x[s] - self.xs[s]) > 1e-9:
                         fixed.add(s + (1 if self.metal2_x[s] > self.xs[s] else -1))
-            pins = {(self.pin_x[s], t2) for (other, s, t), literal in self.vertical.items()
-                    if other == net and value(literal) for t2 in (t, t + 1)}
-            fixed.update(s for (other, s, _), literal in self.vertical.items() if other == net and value(literal))
+            pins = set()
+            for (other, s, t), literal in self.vertical.items():
+                if other == net and value(literal):
+                    fixed.add(s)
+                    pins.update({(self.pin_x[s], t), (self.pin_x[s], t + 1)})
 
             # pad slots the trunk covers, and what each access point needs
             combs = [(key, [p for p in range(key[1], key[2] + 1) if value(self.cover[net, p])])

@@ -29,12 +29,12 @@ WF_MIN = 0.40
 WF_MAX = 1.20
 WF_DEFAULT = 1.00
 
-# TAP cell and its ties, which lie across its middle
+# Activ either side of a contact column, and the TAP cell, whose ties lie across its middle
+DIFFUSION_REACH = rule("Cnt.a") / 2 + rule("Cnt.c")
 TAP_WIDTH = 0.96
-TIE_HALF = rule("Cnt.a") / 2 + rule("Cnt.c")
 
 # Widest cell that a TAP on each side ties: its middle lies within LU.a of a tie
-TIED_WIDTH = round(math.floor(round(2 * (rule("LU.a") - (TAP_WIDTH / 2 - TIE_HALF)) / SITE_WIDTH, 6)) * SITE_WIDTH, 3)
+TIED_WIDTH = round(math.floor(round(2 * (rule("LU.a") - (TAP_WIDTH / 2 - DIFFUSION_REACH)) / SITE_WIDTH, 6)) * SITE_WIDTH, 3)
 
 # Half of each spacing rule, kept from the side edges
 EDGE_KEEP = {

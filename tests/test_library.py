@@ -130,9 +130,9 @@ def test_failing_cell_is_named_and_the_others_build(write_cells, tmp_path, capsy
 
 # largest drive that a TAP on each side ties
 def test_tied_width_comes_from_the_tap_and_lu_a():
-    from amplegate.template import TAP_WIDTH, TIE_HALF, TIED_WIDTH
+    from amplegate.template import DIFFUSION_REACH, TAP_WIDTH, TIED_WIDTH
     from amplegate.rules import rule
-    reach = 2 * (rule("LU.a") - (TAP_WIDTH / 2 - TIE_HALF))
+    reach = 2 * (rule("LU.a") - (TAP_WIDTH / 2 - DIFFUSION_REACH))
     print(f"a TAP on each side ties {reach:.2f} um, {TIED_WIDTH:.2f} um in whole sites")
     assert TIED_WIDTH == 38.88 and TIED_WIDTH <= reach < TIED_WIDTH + 0.48
 
