@@ -15,7 +15,7 @@ def _build(arguments):
     entry = library.read_entry(raw, 1, "the command line")
     built = library.build(entry, f"{arguments.out}/gds", f"{arguments.out}/views")
     print(f"{built.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, "
-          f"{built.breaks} breaks, {built.tracks} tracks, {built.seconds:.2f} s")
+          f"{built.breaks} breaks, {built.tracks} tracks ({built.metal2} of horizontal Metal2), {built.seconds:.2f} s")
 
 
 def _library(arguments):

@@ -61,6 +61,40 @@ class Geometry:
         self.close = {s: [s2 for s2 in range(slots) if s2 != s and abs(self.metal2_x[s2] - self.metal2_x[s]) < apart - 1e-9]
                       for s in range(slots)}
 
+        # horizontal Metal2: rows, same-row neighbours, Via1 pairs and run ends
+        self.rows = set(route.horizontal_rows(template))
+        self.m2_near = {s: [] for s in range(slots)}
+        for s, s2 in route.horizontal_neighbours(xs):
+            self.m2_near[s2].append(s)
+        for s, s2 in route.horizontal_neighbours(xs) + route.neighbours(xs):
+            if s2 > s + 1:
+                raise EnumerationError(f"slots {s} and {s2} are close enough for one net's runs to break a "
+                                       "spacing rule across a slot between, which the enumeration does not walk")
+        self.via_near = {s: [s2 for s2, s3 in route.via_pairs(xs) if s3 == s] for s in range(slots)}
+        self.ends = route.run_ends(xs)
+        self.rows_near = [route.rows_near(self.heights, t) for t in range(self.tracks)]
+
+        # column Metal2 against horizontal Metal2: slots near each column, and runs that pass it
+        self.band_cells, self.band_links = {}, {}
+        for s2 in range(slots):
+            self.band_cells[s2], self.band_links[s2] = route.horizontal_near(xs, self.metal2_x[s2])
+        self.cells_of_band = {s: [s2 for s2 in range(slots) if s in self.band_cells[s2]] for s in range(slots)}
+        self.links_of_band = {s: [s2 for s2 in range(slots) if s - 1 in self.band_links[s2]] for s in range(slots)}
+
+        # a net's own column Metal2 and a run beside it: (column, run slot, next slot toward it)
+        touch = route.HORIZONTAL_END + route.METAL2_WIDTH / 2
+        self.meets = {}
+        for s2 in range(slots):
+            for s in self.band_cells[s2]:
+                offset = self.metal2_x[s2] - xs[s]
+                if abs(offset) >= touch - 1e-9:
+                    toward = s + (1 if offset > 0 else -1)
+                    toward = toward if 0 <= toward < slots else None
+                    self.meets.setdefault(max(s2, s, toward if toward is not None else s), []).append((s2, s, toward))
+
+        # jumper Via1 at a column's Metal2 against trunk Via1s
+        self.jumper_vias = {s: [s2 for s2, _ in route.via_pairs(xs, [self.metal2_x[s]])] for s in range(slots)}
+
         # per Metal2 track: slots of a horizontal via, whether they hold it, blocking columns, pin columns
         access = route.access_geometry(xs, self.metal2, self.metal2_x)
         self.reach = [reach for reach, _, _ in access]
@@ -68,26 +102,41 @@ class Geometry:
         self.blockers = [blockers for _, _, blockers in access]
         self.pin_slots = [[s for s in range(slots) if self.pin_x[s] == xm] for xm in self.metal2]
         self.pinned = {s for s in range(slots) if self.pin_x[s] is not None}
+        self.access_near = [route.horizontal_near(xs, xm, route.ACCESS_HALF_X) for xm in self.metal2]
 
         # access points of each Metal2 track, counted after the last slot they depend on
         self.counted_after = {}
         for m in range(len(self.metal2)):
             depends = set(self.reach[m] if self.covered[m] else ()) | {s for s in self.pin_slots[m] if s in self.pinned}
             if depends:
-                depends |= set(self.blockers[m])
+                cells, links = self.access_near[m]
+                depends |= set(self.blockers[m]) | set(cells) | {s + 1 for s in links}
                 self.counted_after.setdefault(max(depends), []).append(m)
 
         # earlier slots that the rules at slot s and after still read, for the search state
         self.back = []
         for s in range(slots):
             later = [m for last, ms in self.counted_after.items() if last >= s for m in ms]
-            metal1 = {s2 for s3 in range(s, slots) for s2 in self.near[s3] if s2 < s} | {s - 1}
+            metal1 = ({s2 for s3 in range(s, slots) for s2 in self.near[s3] if s2 < s} | {s - 1, s - 2}
+                      | {r for m in later if self.covered[m] for r in self.reach[m] if r < s}
+                      | {s2 for s3 in range(s, slots) for s2 in self.via_near[s3] + self.jumper_vias[s3] if s2 < s})
             band = ({s2 for s3 in range(s, slots) for s2 in self.close[s3] if s2 < s}
-                    | {b for m in later for b in self.blockers[m] if b < s})
+                    | {b for m in later for b in self.blockers[m] if b < s}
+                    | {s2 for s3 in range(s, slots) for s2 in self.cells_of_band[s3] + self.links_of_band[s3]
+                       if s2 < s}
+                    | {s2 for k, found in self.meets.items() if k >= s for s2, _, _ in found if s2 < s})
+            m2 = ({s2 for s3 in range(s, slots) for s2 in self.m2_near[s3] + self.via_near[s3] + self.jumper_vias[s3]
+                   + self.band_cells[s3] + [x + d for x in self.band_links[s3] for d in (0, 1)] if s2 < s}
+                  | {s - 1, s - 2}
+                  | {x + d for m in later for x in self.access_near[m][0] + self.access_near[m][1] for d in (0, 1)
+                     if x + d < s}
+                  | {x for k, found in self.meets.items() if k >= s for _, s0, toward in found
+                     for x in (s0, toward) if x is not None and x < s})
+            vias = {s2 for s3 in range(s, slots) for s2 in range(slots) if s2 < s and s3 in self.jumper_vias[s2]}
             pins = {s - 1} | {p for m in later for p in self.pin_slots[m] if p < s}
-            low = min([s - 1] + [r for m in later if self.covered[m] for r in self.reach[m]])
-            self.back.append((tuple(sorted(x for x in metal1 if x >= 0)), tuple(sorted(x for x in band if x >= 0)),
-                              tuple(sorted(x for x in pins if x >= 0)), max(low, 0)))
+            low = min([s - 2] + [r for m in later if self.covered[m] for r in self.reach[m]])
+            self.back.append(tuple(tuple(sorted(x for x in found if x >= 0)) for found in (metal1, band, pins, m2, vias))
+                             + (max(low, 0),))
 
 
 class Conflict(Exception):
@@ -95,15 +144,20 @@ class Conflict(Exception):
 
 
 class Search:
+    # trunk row layers of a covered slot, Metal1 first
+    LAYERS = (("m1",), ("m1", "m2"), ("m2",))
+
     """Routing of one candidate in at most a given number of tracks, slot by slot from the left.
 
     At each slot the search decides which routed nets cover it, with its trunk track
-    where a net's cover starts, the pads, the stub, jumper or bridge of each diffusion
-    piece and the vertical pins. An access point needs nothing new, so once the search
-    has passed every slot that it depends on, each one that the rules allow is counted.
-    A state after a slot that has failed before fails again: the state holds the covers
-    and trunks, the Metal1, Metal2 and pins of the slots that later rules look back on,
-    the open requirements, the pads, the access counts and the tracks in use.
+    where a net's cover starts and the layers on the trunk row (Metal1, horizontal Metal2
+    or both), the pads, the stub, jumper or bridge of each diffusion piece and the
+    vertical pins. The rules that read a whole slot are settled once it is filled. An
+    access point needs nothing new, so once the search has passed every slot that it
+    depends on, each one that the rules allow is counted. A state after a slot that has
+    failed before fails again: the state holds the covers and trunks, the Metal1, Metal2
+    and pins of the slots that later rules look back on, the open requirements, the
+    pads, the access counts and the tracks in use.
     """
 
     def __init__(self, cell, candidate, geometry, ports, counter):
@@ -167,8 +221,15 @@ class Search:
         self.cover = {net: (None, None) for net in self.nets}
         self.metal1 = [self.empty] * g.slots
         self.band = [self.empty] * g.slots
+        self.m2 = [self.empty] * g.slots
         self.pins = [frozenset()] * g.slots
+        self.vias = [frozenset()] * g.slots
+        self.stubs = [frozenset()] * g.slots
+        self.pad_at = [frozenset()] * g.slots
+        self.until = {net: None for net in self.nets}
+        self.run = {net: None for net in self.nets}
         self.padded, self.pending, self.in_use = frozenset(), frozenset(), frozenset()
+        self.pending_m2 = frozenset()
         self.found = {net: 0 for net in self.ports}
         self.failed = {}
         return self.density <= limit and self._slot(0)
@@ -201,15 +262,55 @@ class Search:
         for s2 in g.close[s]:
             if s2 < s and any(self.band[s2][t2] is not None for t2 in (t - 1, t, t + 1) if 0 <= t2 < g.tracks):
                 raise Conflict
+
+        # another net's horizontal Metal2 near the column
+        for t2 in g.rows_near[t]:
+            for s2 in g.band_cells[s]:
+                if s2 <= s and self.m2[s2][t2] not in (None, net):
+                    raise Conflict
+            for s2 in g.band_links[s]:
+                if s2 + 1 <= s and self.m2[s2][t2] not in (None, net) and self.m2[s2][t2] == self.m2[s2 + 1][t2]:
+                    raise Conflict
         self.band[s] = row[:t] + (net,) + row[t + 1:]
+
+    def _m2h(self, net, s, t):
+        g = self.geometry
+        if t not in g.rows:
+            raise Conflict
+        row = self.m2[s]
+        if row[t] not in (None, net):
+            raise Conflict
+        for s2 in g.m2_near[s]:
+            if self.m2[s2][t] not in (None, net):
+                raise Conflict
+
+        # another net's column Metal2 near the run
+        for t2 in g.rows_near[t]:
+            for s2 in g.cells_of_band[s]:
+                if s2 <= s and self.band[s2][t2] not in (None, net):
+                    raise Conflict
+            if s > 0 and self.m2[s - 1][t] == net:
+                for s2 in g.links_of_band[s]:
+                    if s2 <= s and self.band[s2][t2] not in (None, net):
+                        raise Conflict
+        self._use(("m2", t))
+        self.m2[s] = row[:t] + (net,) + row[t + 1:]
 
     def _use(self, t):
         if t not in self.in_use:
             if len(self.in_use) >= self.limit:
                 raise Conflict
+            rows = [used for used in self.in_use if isinstance(used, tuple)]
+            if isinstance(t, tuple) and len(rows) >= route.METAL2_ROWS:
+                raise Conflict
             self.in_use = self.in_use | {t}
 
-    def _cover(self, net, s, on, track=None):
+    def _used_up(self):
+        """Horizontal Metal2 only once every Metal1 track is in use."""
+        metal1 = [used for used in self.in_use if not isinstance(used, tuple)]
+        return len(metal1) == self.geometry.tracks or len(metal1) == len(self.in_use)
+
+    def _cover(self, net, s, on, track=None, layers=("m1",)):
         start, stop = self.cover[net]
         if on:
             if start is None:
@@ -217,7 +318,10 @@ class Search:
                 self.trunk[net] = track
                 self._use(track)
                 self._apart(net)
-            self._metal1(net, s, self.trunk[net])
+            if "m1" in layers:
+                self._metal1(net, s, self.trunk[net])
+            if "m2" in layers:
+                self._m2h(net, s, self.trunk[net])
         elif start is not None and stop is None:
             self.cover[net] = (start, s)
 
@@ -233,6 +337,7 @@ class Search:
         if not self._covers(net, s):
             raise Conflict
         self.padded = self.padded | {(net, first)}
+        self.pad_at[s] = self.pad_at[s] | {net}
 
     def _way(self, net, side, s, way):
         g = self.geometry
@@ -241,16 +346,22 @@ class Search:
         if way == "stub":
             for t2 in reach:
                 self._metal1(net, s, t2)
+            self.stubs[s] = self.stubs[s] | {net}
             return
+        meets = self.m2[s][t] == net
         shift = g.metal2_x[s] - g.xs[s]
         if abs(shift) > 1e-9:
             beside = s + (1 if shift > 0 else -1)
             if not 0 <= beside < g.slots:
                 raise Conflict
-            if beside < s and not self._covers(net, beside):
+            if beside < s and (not self._covers(net, beside) or (meets and self.m2[beside][t] != net)):
                 raise Conflict
             if beside > s:
                 self.pending = self.pending | {net}
+                if meets:
+                    self.pending_m2 = self.pending_m2 | {(net, beside)}
+        if not meets:
+            self.vias[s] = self.vias[s] | {net}
         for t2 in reach:
             self._band(net, s, t2)
 
@@ -282,15 +393,17 @@ class Search:
     def _key(self, s, index, needed):
         """Everything that the rest of the search reads: stage index, covers and trunks, the
         slots that later rules look back on, with slot s as far as it is filled, and the rest."""
-        metal1, band, pins, low = self.geometry.back[s]
+        metal1, band, pins, m2, vias, low = self.geometry.back[s]
         covers = []
         for net in self.nets:
             start, stop = self.cover[net]
             covers.append((None if start is None else max(start, low), None if stop is None else max(stop, low),
-                           self.trunk[net]))
+                           self.trunk[net], self.until[net], self.run[net]))
         window = (tuple(self.metal1[s2] for s2 in metal1), tuple(self.band[s2] for s2 in band),
-                  tuple(self.pins[s2] for s2 in pins), self.metal1[s], self.band[s], self.pins[s])
-        return (s, index, needed, tuple(covers), window, self.pending, self.padded)
+                  tuple(self.pins[s2] for s2 in pins), tuple(self.m2[s2] for s2 in m2),
+                  tuple(self.vias[s2] for s2 in vias), self.stubs[s - 1] if s else frozenset(),
+                  self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s])
+        return (s, index, needed, tuple(covers), window, self.pending, self.pending_m2, self.padded)
 
     def _failed_before(self, key):
         """A state fails if one like it failed with as many access points found and no more tracks in use."""
@@ -299,23 +412,29 @@ class Search:
                    for other, used in self.failed.get(key, ()))
 
     def _save(self, s):
-        return (self.metal1[s], self.band[s], self.pins[s], dict(self.trunk), dict(self.cover),
-                self.padded, self.pending, dict(self.found), self.in_use)
+        return (self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s],
+                dict(self.trunk), dict(self.cover), dict(self.until), dict(self.run), self.padded, self.pending,
+                self.pending_m2, dict(self.found), self.in_use)
 
     def _restore(self, s, saved):
-        self.metal1[s], self.band[s], self.pins[s], trunk, cover, self.padded, self.pending, found, self.in_use = saved
-        self.trunk, self.cover, self.found = dict(trunk), dict(cover), dict(found)
+        (self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s],
+         trunk, cover, until, run, self.padded, self.pending, self.pending_m2, found, self.in_use) = saved
+        self.trunk, self.cover, self.until, self.found = dict(trunk), dict(cover), dict(until), dict(found)
+        self.run = dict(run)
 
     # search
     def _slot(self, s):
         g = self.geometry
         if s == g.slots:
             return (not self.pending and all(self.cover[net][0] is not None for net in self.nets)
-                    and all(count == 2 for count in self.found.values()))
+                    and all(count == 2 for count in self.found.values()) and self._landed(s)
+                    and all(self.run[net] is not False for net in self.nets) and self._used_up())
         self.metal1[s], self.band[s], self.pins[s] = self.empty, self.empty, frozenset()
+        self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s] = self.empty, frozenset(), frozenset(), frozenset()
         n, p = self.column.get(s, (None, None))
         needed = frozenset(self.pending | {net for net in (n, p) if net}
-                           | {net for net, span in self.must.items() if span and span[0] <= s <= span[1]})
+                           | {net for net, span in self.must.items() if span and span[0] <= s <= span[1]}
+                           | {net for net, until in self.until.items() if until is not None and until >= s})
         self.pending = frozenset()
 
         # needed covers, the diffusion column, other covers, pads and pins
@@ -333,7 +452,7 @@ class Search:
         """Options of each stage of slot s in turn, then the access points and the next slot.
         A state that has failed before fails again."""
         if index == len(stages):
-            return self._count(s) and self._slot(s + 1)
+            return self._settle(s) and self._count(s) and self._slot(s + 1)
         options = stages[index]()
         if len(options) == 1:
             self._step()
@@ -359,9 +478,93 @@ class Search:
         self.failed.setdefault(key, []).append((tuple(self.found[net] for net in self.ports), self.in_use))
         return False
 
+    # rules of a filled slot
+    def _layers(self, net, s):
+        """Metal1 and horizontal Metal2 of a net on its trunk row at slot s."""
+        t = self.trunk[net]
+        if t is None or not 0 <= s < self.geometry.slots:
+            return False, False
+        return self.metal1[s][t] == net, self.m2[s][t] == net
+
+    def _crossed(self, net, s, t):
+        """Whether another net has Metal1 on row t at slot s."""
+        return 0 <= s < self.geometry.slots and self.metal1[s][t] not in (None, net)
+
+    def _landed(self, s):
+        """The Metal1 under each trunk Via1 at slot s - 1 holds M1.d: Metal1 beside it, a stub or a pin."""
+        for net in self.nets:
+            if all(self._layers(net, s - 1)):
+                t = self.trunk[net]
+                held = (self._layers(net, s - 2)[0] or self._layers(net, s)[0] or net in self.stubs[s - 1]
+                        or any(other == net and t in (t2, t2 + 1) for other, t2 in self.pins[s - 1]))
+                if not held:
+                    return False
+        return True
+
+    def _settle(self, s):
+        """Rules that read the whole of slot s and the slots before it."""
+        g = self.geometry
+        # a jumper at s - 1 that meets horizontal Metal2 over its own Metal2 track
+        due = {(net, slot) for net, slot in self.pending_m2 if slot == s}
+        if any(not self._layers(net, s)[1] for net, _ in due):
+            return False
+        self.pending_m2 = self.pending_m2 - due
+        for net in self.nets:
+            t = self.trunk[net]
+            if t is None:
+                continue
+            m1, m2 = self._layers(net, s)
+            before = self._layers(net, s - 1)
+
+            # pads on Metal1, and two covered slots side by side sharing a layer
+            if net in self.pad_at[s] and not m1:
+                return False
+            if (m1 or m2) and any(before) and not ((m1 and before[0]) or (m2 and before[1])):
+                return False
+
+            # Via1s keep V1.b: trunk Via1s, and jumper Via1s onto Metal1
+            if m1 and m2:
+                if any(all(self._layers(net, s2)) for s2 in g.via_near[s]):
+                    return False
+                if any(net in self.vias[s2] for s2 in range(s + 1) if s in g.jumper_vias[s2]):
+                    return False
+            if net in self.vias[s] and any(all(self._layers(net, s2)) for s2 in g.jumper_vias[s] if s2 <= s):
+                return False
+
+            # a run of horizontal Metal2 long enough for M2.d
+            until = self.until[net]
+            if until is not None and s <= until and not m2:
+                return False
+            if m2 and not before[1]:
+                if g.ends[s] is None:
+                    return False
+                self.until[net] = g.ends[s]
+            elif until is not None and s >= until:
+                self.until[net] = None
+
+            # each run passes another net's Metal1 on its row at some slot of Metal2 alone
+            if before[1] and not before[0] and self._crossed(net, s, t):
+                self.run[net] = True
+            if m2 and not before[1]:
+                self.run[net] = False
+            if m2 and not m1 and (self._crossed(net, s - 1, t) or self._crossed(net, s, t)):
+                self.run[net] = True
+            if before[1] and not m2:
+                if not self.run[net]:
+                    return False
+                self.run[net] = None
+
+            # a net's own column Metal2 meets its run or keeps M2.b from it
+            for s2, s0, toward in g.meets.get(s, ()):
+                if (self.band[s2][t] == net and self._layers(net, s0)[1]
+                        and (toward is None or not self._layers(net, toward)[1])):
+                    return False
+        return self._landed(s)
+
     # options of each stage
     def _cover_options(self, net, s, needed):
-        """Leave the slot, cover it, or start here on each track that the net may take."""
+        """Leave the slot, cover it, or start here on each track that the net may take, with
+        Metal1, horizontal Metal2 or both on the trunk row."""
         g = self.geometry
         start, stop = self.cover[net]
         if stop is not None:
@@ -369,27 +572,62 @@ class Search:
         on = []
         if start is None:
             tracks = sorted(g.pad_tracks) if net in self.gated else range(g.tracks)
-            on = [lambda t=t: self._cover(net, s, True, t) for t in tracks]
+            on = [lambda t=t, layers=layers: self._cover(net, s, True, t, layers)
+                  for t in tracks for layers in self._layer_options(net, s, t)]
         else:
-            on = [lambda: self._cover(net, s, True)]
+            on = [lambda layers=layers: self._cover(net, s, True, layers=layers)
+                  for layers in self._layer_options(net, s, self.trunk[net])]
         if needed:
             return on
         if not self._useful(net, s):
             return [lambda: self._cover(net, s, False)]
         return on + [lambda: self._cover(net, s, False)]
 
+    def _layer_options(self, net, s, t):
+        """Layers on the trunk row at slot s that the rules of a settled slot can still pass.
+
+        After Metal1 alone the next slot holds Metal1 (a Via1 over it adds Metal2), after
+        Metal2 alone it holds Metal2, a Via1 keeps V1.b from the one before it, and a run
+        of Metal2 runs on until it holds M2.d. Horizontal Metal2 is only placed here, so
+        each option left out would fail when the slot is settled, or reaches the same slot
+        as one kept, where a stub, pad or pin adds the Metal1 later.
+        """
+        g = self.geometry
+        if t not in g.rows:
+            return self.LAYERS[:1]
+        if self.limit <= g.tracks:
+            # horizontal Metal2 needs every Metal1 track and one more
+            return self.LAYERS[:1]
+        m1, m2 = self._layers(net, s - 1) if self.trunk[net] == t else (False, False)
+        options = list(self.LAYERS)
+        if m1 and not m2:
+            options.remove(("m2",))
+        if m2 and not m1:
+            options.remove(("m1",))
+        if m1 and m2 and s - 1 in g.via_near[s]:
+            options.remove(("m1", "m2"))
+        if self.until[net] is not None and self.until[net] >= s:
+            options = [layers for layers in options if "m2" in layers]
+        if not m2 and g.ends[s] is None:
+            options = [layers for layers in options if "m2" not in layers]
+        return options
+
     def _useful(self, net, s):
         """Whether covering slot s, which nothing needs, can help: metal beyond that only blocks.
 
-        A pin short of two access points may use it, a comb not yet padded may, and the
-        jumper of the first piece may need the slot before it.
+        A pin short of two access points may use it, a comb not yet padded may, the jumper
+        of the first piece may need the slot before it, a run of horizontal Metal2 may
+        start up to two slots before the first piece to hold M2.d, and horizontal Metal2
+        at the slot before may run on or need Metal1 beside its Via1.
         """
         span = self.must[net]
         if net in self.ports and self.found[net] < 2:
             return True
         if any(comb == net and (comb, first) not in self.padded for comb, first, _ in self.combs):
             return True
-        return bool(span) and s == span[0] - 1
+        if self._layers(net, s - 1)[1]:
+            return True
+        return bool(span) and span[0] - 2 <= s < span[0]
 
     def _ways(self, n, p):
         """Ways of one diffusion column: (nmos way, pmos way, bridge), none larger than needed."""
@@ -434,11 +672,19 @@ class Search:
         if any(b <= s and self.band[b][t2] is not None
                for b in g.blockers[m] for t2 in (t - 1, t, t + 1) if 0 <= t2 < g.tracks):
             return False
+
+        # horizontal Metal2 of any net near the access point
+        cells, links = g.access_near[m]
+        for t2 in g.rows_near[t]:
+            if any(c <= s and self.m2[c][t2] is not None for c in cells):
+                return False
+            if any(c + 1 <= s and self.m2[c][t2] is not None and self.m2[c][t2] == self.m2[c + 1][t2] for c in links):
+                return False
         start, stop = self.cover[net]
         trunk = self.trunk[net]
         if g.covered[m] and trunk in (t, None):
-            if all(self._covers(net, r) if r <= s else stop is None and self._room(net, t, r)
-                   for r in g.reach[m]):
+            if all(self._covers(net, r) and self.metal1[r][t] == net if r <= s
+                   else stop is None and self._room(net, t, r) for r in g.reach[m]):
                 return True
         for p in g.pin_slots[m]:
             if p in g.pinned:
@@ -453,11 +699,14 @@ class Search:
         return False
 
     def _room(self, net, t, r):
-        """Whether net may yet take track t at a later slot r: no other open cover must run
-        on it that far, and the nets that must cover r leave a track over."""
+        """Whether net may yet take track t at a later slot r: the nets that must cover r
+        leave a track over, and where the row holds no horizontal Metal2, no other open
+        cover must run on it that far."""
         span = self.must[net]
         if self.crossing[r] - bool(span and span[0] <= r <= span[1]) >= self.limit:
             return False
+        if t in self.geometry.rows:
+            return True
         return not any(other != net and self.trunk[other] == t and self.cover[other][0] is not None
                        and self.cover[other][1] is None and self.must[other] and self.must[other][1] >= r
                        for other in self.nets)
@@ -495,22 +744,18 @@ def least(schematic, template, width_for):
     for steps in range(place.SPREAD_STEPS + 1):
         spacings = place.spread(place.SPACINGS, steps)
         for group in groups:
-            geometries, best = {}, None
+            geometries, searches = {}, []
             for candidate in group:
                 xs = tuple(place.positions(place.kinds(candidate.columns), spacings))
                 if xs not in geometries:
                     geometries[xs] = Geometry(xs, template, width_for)
-                search = Search(schematic.cell, candidate, geometries[xs], ports, counter)
+                searches.append(Search(schematic.cell, candidate, geometries[xs], ports, counter))
                 walked += 1
 
-                # routes at all, then in fewer tracks while it can
-                top = len(template.tracks) if best is None else best - 1
-                if top < 1 or not search.routes(top):
-                    continue
-                best = top
-                while best > 1 and search.routes(best - 1):
-                    best -= 1
-            if best is not None:
-                return Result(schematic.cell, group[0].breaks, best, steps, walked, counter[0],
-                              time.perf_counter() - start)
+            # the fewest tracks in use at which any candidate routes, counted up from the least density
+            low = max(1, min(search.density for search in searches))
+            for limit in range(low, route.routed_tracks(template, steps) + 1):
+                if any(search.routes(limit) for search in searches):
+                    return Result(schematic.cell, group[0].breaks, limit, steps, walked, counter[0],
+                                  time.perf_counter() - start)
     raise EnumerationError(f"{schematic.cell}: no candidate routes at any break count or spread step")

@@ -15,7 +15,7 @@ GRID = "tests/cases/wf_grid.toml"
 KEYS = {"name", "function", "drive", "wf", "refused"}
 REQUIRED = ("name", "function", "drive", "wf")
 STATUSES = ("built", "failed", "refused")
-FIGURES = ("width", "area", "breaks", "tracks", "spread", "conflicts")
+FIGURES = ("width", "area", "breaks", "tracks", "metal2", "spread", "conflicts")
 VIEWS = {"cdl": "cdl", "lef": "lef", "verilog": "v"}
 SLOWEST = 5
 SLOW_SECONDS = 20.0
@@ -144,7 +144,7 @@ def build_point(point, folder, source=GRID):
     result = {"name": point.name, "status": status, "seconds": round(seconds, 3), "message": message}
     if built is not None:
         result.update(width=built.width, area=built.area, breaks=built.breaks, tracks=built.tracks,
-                      spread=built.spread, conflicts=built.conflicts)
+                      metal2=built.metal2, spread=built.spread, conflicts=built.conflicts)
     return result
 
 
@@ -227,13 +227,14 @@ def _figure(result, key, form="{}"):
 
 
 def point_table(points, results):
-    lines = ["| Cell | Function | Drive | Wf (um) | Status | Build (s) | Breaks | Tracks | Spread | Width (um) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Cell | Function | Drive | Wf (um) | Status | Build (s) | Breaks | Tracks | Metal2 rows | Spread "
+             "| Width (um) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for point in points:
         result = results[point.name]
         lines.append(f"| {point.name} | {point.function} | {point.drive} | {width_text(point.wf)} | {result['status']} | "
                      f"{result['seconds']:.2f} | {_figure(result, 'breaks')} | {_figure(result, 'tracks')} | "
-                     f"{_figure(result, 'spread')} | {_figure(result, 'width', '{:.2f}')} |")
+                     f"{_figure(result, 'metal2')} | {_figure(result, 'spread')} | {_figure(result, 'width', '{:.2f}')} |")
     return "\n".join(lines) + "\n"
 
 

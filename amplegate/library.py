@@ -107,6 +107,7 @@ class Built:
     height: float
     seconds: float
     tracks: int = 0
+    metal2: int = 0
     breaks: int = 0
     spread: int = 0
     conflicts: int = 0
@@ -174,7 +175,7 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
     layout.write(str(Path(gds_folder) / f"{entry.name}.gds"))
     lef.write(views / "lef" / f"{entry.name}.lef", layout.top_cell(), netlist, drawing.width, **options)
     return Built(entry.name, drawing.width, drawing.height, time.perf_counter() - start, tracks=routing.tracks,
-                 breaks=routing.breaks, spread=routing.spread, conflicts=routing.conflicts, density=routing.density)
+                 metal2=routing.metal2, breaks=routing.breaks, spread=routing.spread, conflicts=routing.conflicts, density=routing.density)
 
 
 def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
@@ -192,8 +193,9 @@ def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
             failed.append(entry.name)
             continue
         spread = f"columns spread {built.spread} steps, " if built.spread else ""
+        metal2 = f" ({built.metal2} of horizontal Metal2)" if built.metal2 else ""
         print(f"  {entry.name}: {built.width:.2f} x {built.height:.2f} um, {built.area:.2f} um2, "
-              f"{built.breaks} breaks, {built.tracks} tracks over a cut density of {built.density}, "
+              f"{built.breaks} breaks, {built.tracks} tracks{metal2} over a cut density of {built.density}, "
               f"{spread}{built.conflicts} conflicts, {built.seconds:.2f} s",
               flush=True)
         results.append(built)

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from . import place
-from .rules import GATE_LENGTH, rule, snap
+from .rules import GATE_LENGTH, rule, snap, snap_up
 from .template import (CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_LANDING, VIA_STRAP_WIDTH,
                        WF_MAX, WF_MIN, Template)
 
@@ -29,6 +29,12 @@ SPLIT_APART = 2 * METAL1_PITCH
 ACCESS_HALF_X = METAL2_WIDTH / 2
 ACCESS_HALF_Y = VIA / 2 + rule("M2.c1")
 
+# Horizontal Metal2 on a trunk row: its end past a via, the least run between its end
+# slots that holds M2.d, and the least Via1 pitch (V1.b)
+HORIZONTAL_END = VIA / 2 + rule("M2.c1")
+HORIZONTAL_RUN = snap(snap_up(rule("M2.d") / METAL2_WIDTH) - 2 * HORIZONTAL_END)
+VIA_APART = VIA + rule("V1.b")
+
 
 class RoutingError(ValueError):
     pass
@@ -48,6 +54,7 @@ class Routing:
     access: dict = field(default_factory=dict)
     pads: list = field(default_factory=list)
     tracks: int = 0
+    metal2: int = 0
     density: int = 0
     breaks: int = 0
     spread: int = 0
@@ -123,6 +130,75 @@ def access_geometry(xs, metal2, metal2_x):
     return found
 
 
+def _runs(slots):
+    """(first, last) of every run of consecutive slots."""
+    found = []
+    for s in sorted(slots):
+        if found and found[-1][1] == s - 1:
+            found[-1] = (found[-1][0], s)
+        else:
+            found.append((s, s))
+    return found
+
+
+def horizontal_rows(template):
+    """Channel tracks whose row may hold horizontal Metal2: every one, over a net's own trunk."""
+    return list(range(len(template.tracks)))
+
+
+# Rows of horizontal Metal2 that one cell may use, each only once every Metal1 channel track is in
+# use, and only at the tightest column positions: a cell whose columns spread routes in Metal1 alone
+METAL2_ROWS = 1
+
+
+def metal2_rows(steps):
+    """Rows of horizontal Metal2 at a spread step."""
+    return METAL2_ROWS if steps == 0 else 0
+
+
+def routed_tracks(template, steps=0):
+    """Metal1 channel tracks and rows of horizontal Metal2 that a cell may route in at a spread step."""
+    return len(template.tracks) + min(metal2_rows(steps), len(horizontal_rows(template)))
+
+
+def horizontal_neighbours(xs):
+    """Slot pairs whose horizontal Metal2 of two nets on one row would break M2.b."""
+    return [(s, s2) for s in range(len(xs)) for s2 in range(s + 1, len(xs))
+            if xs[s2] - xs[s] < 2 * HORIZONTAL_END + rule("M2.b") - 1e-9]
+
+
+def horizontal_near(xs, x, half=METAL2_WIDTH / 2):
+    """Slots whose horizontal Metal2 breaks M2.b to a vertical Metal2 of the given half width
+    at x, and slots s whose run on to s + 1 passes it with neither end near."""
+    reach = HORIZONTAL_END + rule("M2.b") + half
+    cells = [s for s, xc in enumerate(xs) if abs(x - xc) < reach - 1e-9]
+    links = [s for s in range(len(xs) - 1) if xs[s] < x < xs[s + 1] and s not in cells and s + 1 not in cells]
+    return cells, links
+
+
+def rows_near(heights, t):
+    """Rows whose horizontal Metal2 breaks M2.b to the end of a vertical Metal2 on row t."""
+    reach = ACCESS_HALF_Y + METAL2_WIDTH / 2 + rule("M2.b")
+    return [t2 for t2, y in enumerate(heights) if abs(y - heights[t]) < reach - 1e-9]
+
+
+def via_pairs(xs, other=None):
+    """Slot pairs (s, s2) whose Via1 at x = xs[s] and at other[s2] (xs where not given) break V1.b."""
+    other = xs if other is None else other
+    return [(s, s2) for s in range(len(xs)) for s2 in range(len(other))
+            if (other is not xs or s2 > s) and abs(other[s2] - xs[s]) < VIA_APART - 1e-9]
+
+
+def run_ends(xs):
+    """For each slot, the last slot that a horizontal Metal2 run starting there must reach
+    to hold M2.d, or None where no slot lies far enough."""
+    found = []
+    for s, x in enumerate(xs):
+        far = [s2 for s2 in range(s + 1, len(xs)) if xs[s2] - x >= HORIZONTAL_RUN - 1e-9]
+        found.append(far[0] if far else None)
+    return found
+
+
 def _nearest_pads(combs, slots):
     """A pad slot for each comb nearest to the hull of the given slots, and the hull that results."""
     if slots:
@@ -142,8 +218,9 @@ def _nearest_pads(combs, slots):
 class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
-    def __init__(self, schematic, template, width_for, candidates, xs, conflicts=CONFLICTS):
+    def __init__(self, schematic, template, width_for, candidates, xs, conflicts=CONFLICTS, rows=METAL2_ROWS):
         self.cell = schematic.cell
+        self.metal2_rows = rows
         self.schematic = schematic
         self.template = template
         self.conflicts = conflicts
@@ -161,6 +238,7 @@ class CellModel:
         self.pad_tracks = [t for t, y in enumerate(self.tracks) if y in template.pad_tracks]
         self.ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
 
+        self.rows = horizontal_rows(template)
         self.metal2_x, self.pin_x = column_metal(self.xs, self.metal2)
         self.model = cp_model.CpModel()
         self._build()
@@ -174,7 +252,8 @@ class CellModel:
     def _build(self):
         self.diffusion = [s for s in range(self.slots)
                           if any(c.columns[s][0] == "diffusion" for c in self.candidates)]
-        for part in (self._placement, self._trunks, self._grids, self._pieces, self._pads, self._pins, self._objective):
+        for part in (self._placement, self._trunks, self._grids, self._pieces, self._pads, self._pins, self._landings,
+                     self._objective):
             part(self.model, self.slots, range(len(self.tracks)), self.diffusion)
 
     def _placement(self, model, slots, tracks, diffusion):
@@ -248,10 +327,20 @@ class CellModel:
         # Metal1 grid: one net a cell, and M1.b between neighbouring columns
         self.metal1 = {(n, s, t): model.NewBoolVar(f"m1_{n}_{s}_{t}")
                        for n in self.nets for s in range(slots) for t in tracks}
+
+        # a covered slot of the trunk row holds Metal1, horizontal Metal2 or both
+        self.m2h = {(n, s, t): model.NewBoolVar(f"m2h_{n}_{s}_{t}")
+                    for n in self.nets for s in range(slots) for t in tracks}
         for net in self.nets:
             for s in range(slots):
                 for t in tracks:
-                    model.AddBoolOr([self.cover[net, s].Not(), self.trunk[net, t].Not(), self.metal1[net, s, t]])
+                    m1, m2 = self.metal1[net, s, t], self.m2h[net, s, t]
+                    model.AddBoolOr([self.cover[net, s].Not(), self.trunk[net, t].Not(), m1, m2])
+                    model.AddImplication(m2, self.cover[net, s])
+                    model.AddImplication(m2, self.trunk[net, t])
+                    if t not in self.rows:
+                        model.Add(m2 == 0)
+        self._horizontal_rules(model, slots, tracks)
         for s in range(slots):
             for t in tracks:
                 model.AddAtMostOne(self.metal1[n, s, t] for n in self.nets)
@@ -289,6 +378,86 @@ class CellModel:
                                     model.AddBoolOr([self.metal2_band[net, s, t].Not(),
                                                      self.metal2_band[other, s2, t2].Not()])
 
+        # M2.b between a column's Metal2 and another net's horizontal Metal2
+        for s2 in diffusion:
+            cells, links = horizontal_near(self.xs, self.metal2_x[s2])
+            for t2 in tracks:
+                for t in rows_near(self.tracks, t2):
+                    for net in self.nets:
+                        for other in self.nets:
+                            if other == net:
+                                continue
+                            band = self.metal2_band[other, s2, t2].Not()
+                            for s in cells:
+                                model.AddBoolOr([band, self.m2h[net, s, t].Not()])
+                            for s in links:
+                                model.AddBoolOr([band, self.m2h[net, s, t].Not(), self.m2h[net, s + 1, t].Not()])
+
+            # a net's own column Metal2 meets its run or keeps M2.b from it
+            touch = HORIZONTAL_END + METAL2_WIDTH / 2
+            for s in cells:
+                offset = self.metal2_x[s2] - self.xs[s]
+                if abs(offset) < touch - 1e-9:
+                    continue
+                toward = s + (1 if offset > 0 else -1)
+                for net in self.nets:
+                    for t in tracks:
+                        ways = [self.m2h[net, toward, t]] if 0 <= toward < slots else []
+                        model.AddBoolOr([self.metal2_band[net, s2, t].Not(), self.m2h[net, s, t].Not()] + ways)
+
+    def _horizontal_rules(self, model, slots, tracks):
+        """Runs of horizontal Metal2 over a trunk row, joined to its Metal1 by Via1."""
+        m1, m2 = self.metal1, self.m2h
+        ends = run_ends(self.xs)
+        for net in self.nets:
+            for t in tracks:
+                for s in range(slots - 1):
+                    # two covered slots side by side share a layer
+                    model.AddBoolOr([m1[net, s, t].Not(), m2[net, s, t], m2[net, s + 1, t].Not(), m1[net, s + 1, t]])
+                    model.AddBoolOr([m2[net, s, t].Not(), m1[net, s, t], m1[net, s + 1, t].Not(), m2[net, s + 1, t]])
+
+                # a Via1 where both layers lie, keeping V1.b to the next
+                for s, s2 in via_pairs(self.xs):
+                    model.AddBoolOr([m1[net, s, t].Not(), m2[net, s, t].Not(), m1[net, s2, t].Not(), m2[net, s2, t].Not()])
+
+                # a run long enough for M2.d
+                for s in range(slots):
+                    before = [m2[net, s - 1, t]] if s > 0 else []
+                    if ends[s] is None:
+                        model.AddBoolOr([m2[net, s, t].Not()] + before)
+                    for s2 in range(s + 1, (ends[s] or s) + 1):
+                        model.AddBoolOr([m2[net, s, t].Not(), m2[net, s2, t]] + before)
+
+                # each run passes another net's Metal1 on its row at a slot of Metal2 alone: the
+                # run so far without one carries on, and a run ends only past one
+                unmet = [model.NewBoolVar(f"unmet_{net}_{s}_{t}") for s in range(slots)]
+                for s in range(slots):
+                    crossed = [m1[other, s2, t] for other in self.nets if other != net
+                               for s2 in (s - 1, s, s + 1) if 0 <= s2 < slots]
+                    passed = model.NewBoolVar(f"passed_{net}_{s}_{t}")
+                    model.AddImplication(passed, m2[net, s, t])
+                    model.AddImplication(passed, m1[net, s, t].Not())
+                    model.AddBoolOr([passed.Not()] + crossed)
+                    before = [m2[net, s - 1, t]] if s > 0 else []
+                    model.AddBoolOr([m2[net, s, t].Not(), passed, unmet[s]] + before)
+                    if s > 0:
+                        model.AddBoolOr([m2[net, s, t].Not(), unmet[s - 1].Not(), passed, unmet[s]])
+                    model.AddBoolOr([unmet[s].Not()] + ([m2[net, s + 1, t]] if s + 1 < slots else []))
+
+                # runs of one net on one row close enough to break M1.b or M2.b are one run
+                for layer, pairs in ((m1, neighbours(self.xs)), (m2, horizontal_neighbours(self.xs))):
+                    for s, s2 in pairs:
+                        for s3 in range(s + 1, s2):
+                            model.AddBoolOr([layer[net, s, t].Not(), layer[net, s2, t].Not(), layer[net, s3, t]])
+
+        # M2.b between the horizontal Metal2 of two nets on one row
+        for s, s2 in horizontal_neighbours(self.xs) + [(s, s) for s in range(slots)]:
+            for t in tracks:
+                for net in self.nets:
+                    for other in self.nets:
+                        if other != net:
+                            model.AddBoolOr([m2[net, s, t].Not(), m2[other, s2, t].Not()])
+
     def _pieces(self, model, slots, tracks, diffusion):
         """Diffusion pieces: Metal1 stub, Metal2 jumper or Metal2 bridge to the other side."""
 
@@ -309,8 +478,18 @@ class CellModel:
                 beside = s + (1 if shifted > 0 else -1)
                 if 0 <= beside < slots:
                     model.AddImplication(jumper, self.cover[net, beside])
+
+                    # a jumper that meets horizontal Metal2 meets it over its own Metal2 track
+                    for t in tracks:
+                        model.AddBoolOr([jumper.Not(), self.m2h[net, s, t].Not(), self.m2h[net, beside, t]])
                 else:
                     model.Add(jumper == 0)
+
+            # a jumper onto Metal1 ends in a Via1, which keeps V1.b from the net's own Via1s
+            for s2, _ in via_pairs(self.xs, [self.metal2_x[s]]):
+                for t in tracks:
+                    model.AddBoolOr([jumper.Not(), self.m2h[net, s, t], self.metal1[net, s2, t].Not(),
+                                     self.m2h[net, s2, t].Not()])
             for t2 in tracks:
                 if side == "n":
                     reach = [self.trunk[net, t] for t in tracks if t >= t2]
@@ -348,6 +527,8 @@ class CellModel:
             for p in range(first, last + 1):
                 literal = model.NewBoolVar(f"pad_{net}_{first}_{p}_{half}")
                 model.AddImplication(literal, self.cover[net, p])
+                for t in tracks:
+                    model.AddBoolOr([literal.Not(), self.trunk[net, t].Not(), self.metal1[net, p, t]])
                 self.pad[net, first, last, half, p] = literal
                 choices.append(literal)
             model.Add(sum(choices) == present)
@@ -371,6 +552,7 @@ class CellModel:
         # vertical pins
         self.vertical, self.access, self.horizontal = {}, {}, {}
         blocks = pin_neighbours(self.xs, self.pin_x)
+        near = [horizontal_near(self.xs, xm, ACCESS_HALF_X) for xm in self.metal2]
         for net in self.ports:
             for s in range(slots):
                 if self.pin_x[s] is None:
@@ -400,6 +582,7 @@ class CellModel:
                         model.AddImplication(horizontal, self.trunk[net, t])
                         for s in reach:
                             model.AddImplication(horizontal, self.cover[net, s])
+                            model.AddImplication(horizontal, self.metal1[net, s, t])
                         ways.append(horizontal)
                         self.horizontal[net, m, t] = (horizontal, reach)
                     for s in range(slots):
@@ -414,11 +597,35 @@ class CellModel:
                             if 0 <= t2 < len(self.tracks):
                                 for other in self.nets:
                                     model.AddBoolOr([literal.Not(), self.metal2_band[other, s, t2].Not()])
+                    for t2 in rows_near(self.tracks, t):
+                        for other in self.nets:
+                            for s in near[m][0]:
+                                model.AddBoolOr([literal.Not(), self.m2h[other, s, t2].Not()])
+                            for s in near[m][1]:
+                                model.AddBoolOr([literal.Not(), self.m2h[other, s, t2].Not(),
+                                                 self.m2h[other, s + 1, t2].Not()])
                     self.access[net, m, t] = literal
             points = [literal for (n, _, _), literal in self.access.items() if n == net]
             if len(points) < 2:
                 raise RoutingError(f"{self.cell}: pin {net} has fewer than two possible access points")
             model.Add(sum(points) >= 2)
+
+    def _landings(self, model, slots, tracks, diffusion):
+        """Metal1 under a trunk's Via1 holds M1.d: two slots of trunk, a stub or a vertical pin."""
+        for net in self.nets:
+            stubs = {}
+            for (other, _, s), literal in self.stub.items():
+                if other == net:
+                    stubs.setdefault(s, []).append(literal)
+            pins = {}
+            for (other, s, t), literal in self.vertical.items():
+                if other == net:
+                    pins.setdefault(s, []).extend([(t, literal), (t + 1, literal)])
+            for s in range(slots):
+                for t in tracks:
+                    beside = [self.metal1[net, s2, t] for s2 in (s - 1, s + 1) if 0 <= s2 < slots]
+                    held = beside + stubs.get(s, []) + [literal for t2, literal in pins.get(s, []) if t2 == t]
+                    model.AddBoolOr([self.metal1[net, s, t].Not(), self.m2h[net, s, t].Not()] + held)
 
     def _objective(self, model, slots, tracks, diffusion):
         """Tracks in use, the cut-density bound, and the objective."""
@@ -431,22 +638,41 @@ class CellModel:
         for (net, s, t), literal in self.vertical.items():
             model.AddImplication(literal, self.in_use[t])
             model.AddImplication(literal, self.in_use[t + 1])
-        self.track_count = sum(self.in_use)
+        # rows of horizontal Metal2 in use count as tracks too, at most METAL2_ROWS of them
+        # and only once every Metal1 track is in use; a track or row is in use only where
+        # a net takes it
+        self.in_use_m2 = [model.NewBoolVar(f"row_{t}") for t in tracks]
+        takers = {t: [self.trunk[net, t] for net in self.nets] for t in tracks}
+        for (net, s, t), literal in self.vertical.items():
+            takers[t].append(literal)
+            takers[t + 1].append(literal)
+        rows = {t: [] for t in tracks}
+        for (net, s, t), literal in self.m2h.items():
+            model.AddImplication(literal, self.in_use_m2[t])
+            rows[t].append(literal)
+        for t in tracks:
+            model.AddBoolOr([self.in_use[t].Not()] + takers[t])
+            model.AddBoolOr([self.in_use_m2[t].Not()] + rows[t])
+            for t2 in tracks:
+                model.AddImplication(self.in_use_m2[t], self.in_use[t2])
+        model.Add(sum(self.in_use_m2) <= self.metal2_rows)
+        self.track_count = sum(self.in_use) + sum(self.in_use_m2)
         for s in range(slots):
             model.Add(self.track_count >= sum(self.cover[net, s] for net in self.nets))
         model.Add(self.track_count >= sum(place.track_bound(c.columns, self.ports) * self.choose[n]
                                           for n, c in enumerate(self.candidates)))
 
-        # Breaks, then tracks, then width, then Metal2 pieces and vertical pins. Wire length
-        # is left out, because proving it least took minutes on wide cells; every trunk is
-        # cut back to the slots that need it when the layout is read out.
+        # Breaks, then tracks, then width, then Metal2 pieces, vertical pins and slots of
+        # horizontal Metal2. Wire length is left out, because proving it least took minutes
+        # on wide cells; every trunk is cut back to the slots that need it when the layout
+        # is read out.
         breaks = sum(c.breaks * self.choose[n] for n, c in enumerate(self.candidates))
         width = sum(round(w / SITE_WIDTH) * self.choose[n] for n, w in enumerate(self.widths))
         metal2 = list(self.jumper.values()) + list(self.bridge.values())
-        rest = 2 * sum(metal2) + sum(self.vertical.values())
-        rest_top = 2 * len(metal2) + len(self.vertical) + 1
+        rest = 2 * sum(metal2) + sum(self.vertical.values()) + sum(self.m2h.values())
+        rest_top = 2 * len(metal2) + len(self.vertical) + len(self.m2h) + 1
         width_top = max(round(w / SITE_WIDTH) for w in self.widths) + 1
-        track_top = len(self.tracks) + 1
+        track_top = routed_tracks(self.template) + 1
         self.model.Minimize(((breaks * track_top + self.track_count) * width_top + width) * rest_top + rest)
         self.parts = (breaks, self.track_count, width, rest)
 
@@ -473,17 +699,27 @@ class CellModel:
         half = TRACK_WIDTH / 2
         trunk = {net: t for (net, t), literal in self.trunk.items() if value(literal)}
 
-        # trunks, over the slots that need them
+        # trunks over the slots that need them: runs of Metal1 and of horizontal Metal2, with a
+        # Via1 at each slot that holds both
         spans, pads, access = self._read_spans(solver)
+        rows = set()
         for net, t in trunk.items():
             span = spans[net]
             if not all(value(self.cover[net, s]) for s in range(span[0], span[1] + 1)):
                 raise RoutingError(f"{self.cell}: net {net} needs its trunk at a slot that it does not cover")
             y = self.tracks[t]
-            box = (xs[span[0]] - WIRE_END, y - half, xs[span[1]] + WIRE_END, y + half)
-            routing.add("Metal1", net, *box)
-            if net in self.ports:
-                routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
+            slots = range(span[0], span[1] + 1)
+            for first, last in _runs([s for s in slots if value(self.metal1[net, s, t])]):
+                routing.add("Metal1", net, xs[first] - WIRE_END, y - half, xs[last] + WIRE_END, y + half)
+                if net in self.ports:
+                    routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
+            for first, last in _runs([s for s in slots if value(self.m2h[net, s, t])]):
+                rows.add(t)
+                routing.add("Metal2", net, xs[first] - HORIZONTAL_END, y - METAL2_WIDTH / 2,
+                            xs[last] + HORIZONTAL_END, y + METAL2_WIDTH / 2)
+            for s in slots:
+                if value(self.metal1[net, s, t]) and value(self.m2h[net, s, t]):
+                    self._via(routing, net, xs[s], y)
 
         # stubs, jumpers and bridges of the diffusion pieces
         nmos_top = template.nmos_inner.top + rule("M1.c1")
@@ -503,7 +739,8 @@ class CellModel:
                 y, x = self.tracks[trunk[net]], self.metal2_x[s]
                 end, box = landing[side]
                 self._via(routing, net, x, end, strap=xs[s], landing=box)
-                self._via(routing, net, x, y)
+                if not value(self.m2h[net, s, trunk[net]]):
+                    self._via(routing, net, x, y)
                 routing.add("Metal2", net, x - METAL2_WIDTH / 2, min(end, y) - ACCESS_HALF_Y,
                             x + METAL2_WIDTH / 2, max(end, y) + ACCESS_HALF_Y)
         for (net, s), literal in self.bridge.items():
@@ -542,7 +779,8 @@ class CellModel:
 
         # access points
         routing.access = {net: points for net, points in access.items() if points}
-        routing.tracks = sum(value(literal) for literal in self.in_use)
+        routing.metal2 = len(rows)
+        routing.tracks = sum(value(literal) for literal in self.in_use) + routing.metal2
         routing.density = max(placement.crossings() + placement.beside_pads(routing.pads))
         return placement, routing
 
@@ -565,6 +803,14 @@ class CellModel:
                     fixed.add(s)
                     if value(self.jumper[net, side, s]) and abs(self.metal2_x[s] - self.xs[s]) > 1e-9:
                         fixed.add(s + (1 if self.metal2_x[s] > self.xs[s] else -1))
+            # every slot of horizontal Metal2, and the Metal1 beside each of its Via1s
+            for s in range(self.slots):
+                for t in range(len(self.tracks)):
+                    if value(self.m2h[net, s, t]):
+                        fixed.add(s)
+                        if value(self.metal1[net, s, t]):
+                            fixed.update(s2 for s2 in (s - 1, s + 1)
+                                         if 0 <= s2 < self.slots and value(self.metal1[net, s2, t]))
             pins = set()
             for (other, s, t), literal in self.vertical.items():
                 if other == net and value(literal):
@@ -657,15 +903,18 @@ def _solve_groups(schematic, template, width_for, conflicts, groups):
                            f"channel tracks, and Wf {template.wf:g} um gives pad tracks at "
                            f"{', '.join(f'{y:g}' for y in template.tracks if y in template.pad_tracks)} um; "
                            f"use a Wf of {widest_split_wf():g} um or less")
-    # Drop the candidates whose nets must cross more tracks than the channel holds. The
-    # bound does not depend on the column positions, so no spread step can route them.
+    # Drop the candidates whose nets must cross more tracks than the channel's Metal1 and
+    # horizontal Metal2 rows hold. The bound does not depend on the column positions, so
+    # no spread step can route them.
     ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
     bounds = {candidate.columns: place.track_bound(candidate.columns, ports) for group in groups for candidate in group}
-    fitting = [[c for c in group if bounds[c.columns] <= len(template.tracks)] for group in groups]
+    room = routed_tracks(template)
+    fitting = [[c for c in group if bounds[c.columns] <= room] for group in groups]
     if not any(fitting):
-        raise RoutingError(f"{schematic.cell}: every placement needs at least {min(bounds.values())} channel tracks "
-                           f"for the nets that cross one slot, and Wf {template.wf:.2f} um gives "
-                           f"{len(template.tracks)}, so no layout is written")
+        raise RoutingError(f"{schematic.cell}: every placement needs at least {min(bounds.values())} routed tracks "
+                           f"for the nets that cross one slot, and Wf {template.wf:.2f} um gives {room} "
+                           f"({len(template.tracks)} Metal1 and {room - len(template.tracks)} Metal2), "
+                           "so no layout is written")
     groups = [group for group in fitting if group]
 
     for steps in range(place.SPREAD_STEPS + 1):
@@ -677,19 +926,36 @@ def _solve_groups(schematic, template, width_for, conflicts, groups):
             for candidate in group:
                 kinds = place.kinds(candidate.columns)
                 layouts.setdefault(tuple(place.positions(kinds, spacings)), []).append(candidate)
-            best = None
-            for xs, members in layouts.items():
-                model = CellModel(schematic, template, width_for, members, xs, conflicts)
-                status, solver = model.solve()
-                if status not in ("OPTIMAL", "INFEASIBLE"):
-                    raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, not "
-                                       f"OPTIMAL, after {solver.NumConflicts()} conflicts, so no layout is written")
-                if status == "OPTIMAL" and (best is None or model.key(solver) < best[0]):
-                    best = (model.key(solver), model._extract(solver, status))
+
+            # Metal1 alone first. Horizontal Metal2 needs every Metal1 track in use and counts
+            # as one track more, so a layout takes it only where Metal1 alone routes it not at
+            # all and no layout of fewer breaks routes with Metal1 alone. A candidate whose
+            # bound passes the Metal1 tracks waits for the Metal2 row.
+            best, refused = None, []
+            for rows in sorted({0, metal2_rows(steps)}):
+                for xs, members in layouts.items():
+                    if rows and (xs not in refused or (best and min(c.breaks for c in members) >= best[0][0])):
+                        continue
+                    members = [c for c in members if bounds[c.columns] <= len(template.tracks) + rows]
+                    if not members:
+                        refused.append(xs)
+                        continue
+                    model = CellModel(schematic, template, width_for, members, xs, conflicts, rows)
+                    status, solver = model.solve()
+                    if status not in ("OPTIMAL", "INFEASIBLE"):
+                        raise RoutingError(f"{schematic.cell}: the placement and routing solve ended {status}, "
+                                           f"not OPTIMAL, after {solver.NumConflicts()} conflicts, so no layout "
+                                           "is written")
+                    if status == "INFEASIBLE":
+                        refused.append(xs)
+                    elif best is None or model.key(solver) < best[0]:
+                        best = (model.key(solver), model._extract(solver, status))
             if best:
                 placement, routing = best[1]
                 routing.spread = steps
                 return placement, routing
     raise RoutingError(f"{schematic.cell}: every placement and routing model ended INFEASIBLE, so no placement "
-                       f"of any break count can be routed in {len(template.tracks)} channel tracks, with the "
-                       f"diffusion columns spread by up to {place.SPREAD_STEPS} steps of {place.SPREAD_STEP:g} um")
+                       f"of any break count can be routed in {len(template.tracks)} channel tracks, with "
+                       f"{routed_tracks(template) - len(template.tracks)} row of horizontal Metal2 at the tightest "
+                       f"columns, or with the diffusion columns spread by up to {place.SPREAD_STEPS} steps of "
+                       f"{place.SPREAD_STEP:g} um in Metal1 alone")

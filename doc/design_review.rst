@@ -18,7 +18,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - At Wf 1.20 the channel holds three Metal1 tracks, and a gate pad blocks vertical Metal1 beside it (0.045 from a strap against M1.b 0.18). AOI21_4 in three mirrored legs needs five nets across one cut (A1, A2, B1, Y and the pull-up node), and NAND4_2 and AOI22_2 need five or six.
      - blocks use cases 1 and 3
      - The default Wf is 1.00, which gives four channel tracks. A second finger pattern groups the fingers of each transistor under a poly comb. Metal2 is used inside cells, vertical on source and drain columns and horizontal where Metal1 runs out, and every piece is OBS in the LEF.
-     - tests/test_template.py checks the four channel tracks at Wf 1.00. For every cell of library/cells.toml, test_nets_fit_the_tracks in tests/test_route.py checks that the nets crossing any cut are no more than the template's tracks at the cell's Wf. The signoff run in CI runs DRC and LVS of all eleven cells, NAND4_2 and AOI22_2 among them, both in four channel tracks at Wf 1.00.
+     - tests/test_template.py checks the four channel tracks at Wf 1.00. For every cell of library/cells.toml, test_nets_fit_the_tracks in tests/test_route.py checks that the nets crossing any cut are no more than the template's tracks at the cell's Wf. Horizontal Metal2 is one row over a channel track, taken only where another net's Metal1 takes the track and every Metal1 track is in use; OAI21_4 routes without a break over it. test_break_free_oai21_needs_its_metal2_row, test_cell_that_fits_in_metal1_takes_no_metal2 and test_metal2_never_takes_an_access_point in tests/test_route.py, and the enumeration cases OAI21_4 and OAI21_3_WF080, cover it. The signoff run in CI runs DRC, LVS and LEF of all eleven cells, OAI21_4 with its Metal2 row among them.
    * - DR-2
      - In the AOI21 pull-up the node between A1, A2 and B1 has odd degree, so every unbroken order ends on it and two mirrored legs share it, while a schematic of one line per leg keeps the legs apart. netgen counted 13 devices against 16 and reported "Netlists do not match", so the A1 and B1 swap fault could not turn a pass into a fail.
      - blocks use case 1
@@ -98,7 +98,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - A gate's own pad takes a channel track at its column. With mirrored legs every order of AOI21_4, OAI21_4, NAND4_2 and AOI22_2 has a column that four nets must pass, and a flip-flop of the kit's topology has at least seven nets across some gap.
      - blocks use cases 1 and 3
      - The model limits the nets that pass each column to the tracks left there. DFRQ_2 takes a narrow Wf (0.60 gives six tracks) with horizontal Metal2 where needed.
-     - test_nets_fit_the_tracks of DR-1 also counts the tracks needed beside each gate pad (the pad's own and one for every other net passing its column) against the tracks at the cell's Wf. The model takes the cut density as a lower bound on its tracks, and the router reports it. DFRQ_2 at its own Wf, with horizontal Metal2, comes in step 8.
+     - test_nets_fit_the_tracks of DR-1 also counts the tracks needed beside each gate pad (the pad's own and one for every other net passing its column) against the tracks at the cell's Wf. The model takes the cut density as a lower bound on its tracks, and the router reports it. The model now has horizontal Metal2 (one row a cell, see DR-1), which takes OAI21_4 from two breaks to none. DFRQ_2 at its own Wf comes in step 8.
    * - DR-18
      - CP-SAT with one worker on a 16-column flip-flop stayed FEASIBLE after 120 to 300 s (breaks alone reached OPTIMAL in 16.9 s, a 9-column latch in 2.3 s), so a build that demands OPTIMAL would fail.
      - blocks use case 3

@@ -81,7 +81,7 @@ The numbers below are those that the generator draws. Rule names are those of th
      - each layer keeps half its spacing rule from the edge: Activ 0.105, GatPoly 0.09, Metal1 0.09, Metal2 0.105
      - Act.b, Gat.b, M1.b, M2.b
    * - Metal2 in a cell
-     - vertical only, as jumpers from a strap to a channel track and as bridges between the NMOS and PMOS straps of one column. A piece lies on a Metal2 track where the strap's Via1 can move there within 0.145 of its column, and over the column otherwise. Every piece is OBS in the LEF.
+     - vertical, as jumpers from a strap to a channel track and as bridges between the NMOS and PMOS straps of one column. A piece lies on a Metal2 track where the strap's Via1 can move there within 0.145 of its column, and over the column otherwise. Horizontal, 0.20 wide over a net's own channel track, on one row in a cell and only where another net's Metal1 takes that track (see Horizontal Metal2). Every piece is OBS in the LEF.
      - M1.b, M2.a, M2.b
    * - Via1 on a strap
      - pitch 0.41 or more, the strap widened to 0.21 where a via lands, the same contact rows with and without Metal2 straps. The landing is 0.29 long (the via and its end caps) at the channel end of the strap. Where strap and landing together would hold less than 0.09 um2, the landing is 0.43 long and starts 0.18 from the rail edge, so it reaches past a short strap toward the channel (Wf 0.40 to 0.735 on the NMOS side).
@@ -286,96 +286,122 @@ The placer and router solve a one-stage cell as one CP-SAT model of OR-Tools, so
      - 0.47
      - twice the 0.145 that a wire reaches past its column, and M1.b, so a stub of one net keeps M1.b from the other net's pad wire beside it
 
-The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. An input that drives one NMOS and one PMOS takes whole gate columns. Transistors left alone on their gates are paired NMOS with PMOS, in schematic order, into split columns, and a cell whose lone NMOS and PMOS do not pair up is refused with a message. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the channel tracks, then the width in sites, then twice the Metal2 pieces plus the vertical pins. Wire length is not in the objective. In one-off runs on an 8-core machine, made while the finger-width grid was brought in, NAND4 drive 2 at Wf 0.40 took 44 s to prove its optimum with wire length and 5.5 s without it. In the grid run of commit 313b548, NAND4 drive 8 at Wf 0.40 had stopped FEASIBLE at the conflict limit after 2,065 s. Every trunk is instead cut back, when the layout is read out, to the slots that its pieces, pads, shifted jumpers, vertical pins and chosen access points need. No rule of the model is broken by a shorter trunk. Candidates of one count whose columns lie at different positions are solved as models of their own, one for each set of positions. Their objective values have different scales, so the best of them is chosen by comparing (breaks, tracks, width in sites, the rest of the objective) as a tuple.
+The generator lists the candidate placements of a cell, and the model picks exactly one of them. A candidate is a finger pattern, an order of the input pairs and a flip of every NMOS and PMOS. An input that drives one NMOS and one PMOS takes whole gate columns. Transistors left alone on their gates are paired NMOS with PMOS, in schematic order, into split columns, and a cell whose lone NMOS and PMOS do not pair up is refused with a message. In the grouped pattern the fingers of each transistor share one poly comb, and in the mirrored pattern each leg holds one finger of every transistor. Candidates are grouped by their number of diffusion breaks and solved from the fewest. If the model of one break count is proved INFEASIBLE, the next count is solved. Within one count the objective minimises the routed tracks (the Metal1 channel tracks in use and the row of horizontal Metal2, if any), then the width in sites, then twice the Metal2 pieces plus the vertical pins plus the slots of horizontal Metal2. Wire length is not in the objective. In one-off runs on an 8-core machine, made while the finger-width grid was brought in, NAND4 drive 2 at Wf 0.40 took 44 s to prove its optimum with wire length and 5.5 s without it. In the grid run of commit 313b548, NAND4 drive 8 at Wf 0.40 had stopped FEASIBLE at the conflict limit after 2,065 s. Every trunk is instead cut back, when the layout is read out, to the slots that its pieces, pads, shifted jumpers, vertical pins and chosen access points need. No rule of the model is broken by a shorter trunk. Candidates of one count whose columns lie at different positions are solved as models of their own, one for each set of positions. Their objective values have different scales, so the best of them is chosen by comparing (breaks, tracks, width in sites, the rest of the objective) as a tuple.
 
 The router first tries the tightest column positions at every break count. If every model at every break count ends INFEASIBLE, the diffusion columns two slots apart are kept one more step of 0.04 further apart (the spread spacing above), up to 8 steps, and all break counts are tried again. A cell therefore takes more breaks before it takes a spread step. ``make library`` prints ``columns spread N steps`` for a cell with N above 0, and if 8 steps do not route the cell, the build stops with a message that names the cell. No cell of the library needs a spread step. The fault drop_gate_contact_spacing of signoff's faults check removes Cnt.f in a copy of the project. NAND2_4 then builds at the tightest columns, INV_8, AOI21_4 and OAI21_4 route only with their columns spread 3 steps, and drc rejects the layout (Design review, DR-4).
 
-Every pin and every net of two or more pieces is routed on one trunk, which lies on one channel track and spans an interval of slots. A diffusion piece reaches its trunk in one of three ways:
+Every pin and every net of two or more pieces is routed on one trunk, which lies on one channel track and spans an interval of slots. At each slot the trunk is Metal1, horizontal Metal2 over the track, or both, joined by a Via1. A diffusion piece reaches its trunk in one of three ways:
 
 * a Metal1 stub from its strap,
-* a Metal2 jumper, with a Via1 on the strap, vertical Metal2 and a Via1 that lands on the trunk,
+* a Metal2 jumper, with a Via1 on the strap, vertical Metal2 and a Via1 that lands on the trunk's Metal1, or no second via where it meets the trunk's horizontal Metal2,
 * a Metal2 bridge that joins the NMOS and PMOS straps of its column.
 
 Each poly comb has one gate pad, on the track of its trunk, at one of its gates or between two of them. Each half of a split column has a pad of its own on its net's trunk track, and the PMOS half's track lies at least 0.84 (two tracks) above the NMOS half's (Design review, DR-3). Two slots less than 0.47 apart (twice the 0.145 that a wire reaches past its last column, and M1.b) must not carry different nets on one track, which at the pitch of 0.255 means neighbouring slots. The Metal2 of two nets in one column is kept one track band apart (M2.b). A jumper or bridge that lies on a Metal2 routing track blocks one track of the block router instead of two. The limit on moving its Via1 keeps the via's 0.21 Metal1 at M1.b from the next strap.
 
 A vertical pin keeps the Metal1 of other nets off the tracks just past its ends, in its own slot and in a slot beside it whose wire ends (0.145 past the column) or pin come within M1.b across. Beside a split column the slots are far enough apart for a pin there, which TIEHL needs for its second access point below Wf 0.74 and above 1.04. A vertical pin lies on the Metal2 track nearest its column within the pin offset (see the Pins row of Template numbers), which is at most 0.185, half the track wire plus half the strap. The pin then touches or overlaps the strap or stub of its own column and leaves no Metal1 notch. Without that cap, the first spread build of INV_1 had a notch of 0.01 (M1.b) between its Y pin and its Y stub. The library cells are unchanged by the cap.
 
+Horizontal Metal2
+~~~~~~~~~~~~~~~~~
+
+Where a net's trunk would cross another net's Metal1 on its track, for example the stub of a PMOS piece on its way to a lower track, the trunk can leave Metal1 and run over it in horizontal Metal2 on the same track's row. The model holds these rules, and the enumerator checks each of them again:
+
+* Two slots side by side that a trunk covers share a layer, so a change of layer is a slot with both, and a Via1 joins them there. Two such vias keep V1.b (0.41 centre to centre, so not on slots side by side), and a jumper's Via1 onto Metal1 keeps V1.b from the trunk vias of its own net.
+* The Metal1 under a trunk via holds M1.d: the trunk's Metal1 runs on to the next slot, or a stub or a vertical pin of the net meets it there.
+* A run of horizontal Metal2 is 0.20 wide and ends 0.145 past the centre of its last slot. It spans 0.43 or more between its end slots, so that it holds M2.d (0.72 x 0.20).
+* Each run passes, at a slot where it has no Metal1 of its own, another net's Metal1 on its track at that slot or beside it. A net takes horizontal Metal2 only where its Metal1 would not route.
+* The horizontal Metal2 of two nets on one row keeps M2.b (slots less than 0.50 apart), and it keeps M2.b from another net's vertical Metal2 within 0.455 in x on its own row and the rows beside it. A net's own jumper or bridge near its run either meets the run or keeps M2.b from it. A jumper that meets a run over a Metal2 track off its column needs the run on over that track.
+* No horizontal Metal2 of any net lies within 0.455 in x of an access point on the access point's row or the rows beside it, so the access point's Metal2 stub and Via2 landing keep M2.b from it.
+* A pad lands on the trunk's Metal1, and an access point along the trunk needs Metal1 over the slots that hold its via.
+* A cell uses one row of horizontal Metal2 at most, and only once every Metal1 channel track is in use. The row counts as a routed track, so a cell takes it only where it saves a break or width, or makes the cell routable at all.
+
+The router solves each set of column positions with Metal1 alone first. Only where a set of positions is INFEASIBLE that way, and no set of fewer breaks routes, is it solved again with the Metal2 row. Because a Metal2 row needs every Metal1 track in use and one more, a layout with it never beats one without at the same break count, so the result is the same as one solve with the row allowed.
+
+tests/test_route.py checks that NAND2_4, which routes in three Metal1 tracks, takes no horizontal Metal2 in a model that allows it; that without the row the break-free OAI21_4 is INFEASIBLE and with it OPTIMAL; that of a break-free candidate that needs the row and a two-break candidate that does not, in either order, the solver takes the break-free one, and with no Metal2 row the other; that no Metal2 of a library cell comes within M2.b of an access point; and that every horizontal run of a library cell passes another net's Metal1. It also checks the geometry helpers just past each limit (M2.d, the 0.455 reach, the rows beside, V1.b).
+
 The model takes the cut density as a lower bound on the tracks, and the router reports it. The cut density is the largest number of nets crossing a cut between two columns, where a gate pad counts the nets passing its column plus its own track.
 
-Before any model is built, each candidate gets a second lower bound that holds at every spread step. A routed net must cover its diffusion pieces and one gate of each of its combs, so it covers at least the span from its outermost pieces, stretched to the nearest gate of any comb outside it. A net of a lone comb covers one gate of its choice, which adds one to the fewest other nets across that comb. A candidate whose bound exceeds the channel tracks is dropped, and if every candidate is dropped the build stops at once with a message that gives the bound, without a spread step. The model also requires the tracks in use to reach the bound of the candidate it picks. At Wf 1.20 this refuses 21 of the 33 grid points that cannot route in two tracks (see Finger-width grid), and every one of the 33 stopped within 1.5 s in the CI run of commit c71e4a7. In the grid run of commit 313b548 such solves had taken up to 185 s to end INFEASIBLE.
+Before any model is built, each candidate gets a second lower bound that holds at every spread step. A routed net must cover its diffusion pieces and one gate of each of its combs, so it covers at least the span from its outermost pieces, stretched to the nearest gate of any comb outside it. A net of a lone comb covers one gate of its choice, which adds one to the fewest other nets across that comb. A candidate whose bound exceeds the routed tracks (the channel tracks and one row of horizontal Metal2) is dropped, and if every candidate is dropped the build stops at once with a message that gives the bound, without a spread step. The model also requires the tracks in use to reach the bound of the candidate it picks. At Wf 1.20 the channel gives two tracks and the Metal2 row a third, and the bound is at most 3 at every grid point, so the bound refuses none of them; they end INFEASIBLE in the model (see Finger-width grid).
 
 The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written. test_small_conflict_limit_leaves_no_layout in tests/test_route.py solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming FEASIBLE or UNKNOWN and writes no GDS or LEF.
 
 .. list-table:: Placements in the library build
    :header-rows: 1
-   :widths: 16 14 18 12 12 14
+   :widths: 14 12 18 10 10 12 12
 
    * - Cell
      - Pattern
      - Inputs, left to right
      - Breaks
      - Tracks
+     - Metal2 rows
      - Build (s)
    * - INV_8
      - grouped
      - A
      - 0
      - 2
-     - 0.04
+     - 0
+     - 0.13
    * - NAND2_4
      - grouped
      - B A
      - 0
      - 3
-     - 0.09
+     - 0
+     - 0.29
    * - AOI21_4
      - grouped
-     - B1 A1 A2
+     - A2 A1 B1
      - 0
      - 4
-     - 0.26
+     - 0
+     - 0.51
    * - OAI21_4
      - grouped
-     - A2 A1 B1
-     - 2
-     - 4
-     - 1.93
+     - A1 A2 B1
+     - 0
+     - 5
+     - 1
+     - 2.81
    * - BUF_8
      - two stages
      - A A_B
      - 0
      - 2
-     - 0.11
+     - 0
+     - 0.19
    * - TIEHL
      - split
      - HI/LO
      - 0
      - 3
+     - 0
      - 0.01
    * - NAND4_2
      - grouped
      - A B C D
      - 1
      - 4
-     - 0.95
+     - 0
+     - 1.41
    * - NOR3_2
      - grouped
      - C B A
      - 1
      - 4
-     - 0.29
+     - 0
+     - 0.46
    * - AOI22_2
      - grouped
-     - B1 B2 A1 A2
+     - B2 B1 A1 A2
      - 2
      - 4
-     - 3.63
+     - 0
+     - 9.22
 
-The build times are of the placement and routing solve alone, from one run of this table on an 8-core machine. TIEHL's input column gives the NMOS and PMOS gate nets of its split column.
+The build times are of the placement and routing solve alone, from one run of this table on an 8-core machine of the code of commit @CODE@. The tracks count the Metal2 row. TIEHL's input column gives the NMOS and PMOS gate nets of its split column.
 
-Every cell of the library routes at spread 0. Since wire length left the objective, AOI21_4 is placed as the mirror image of its earlier order, with the same breaks, tracks and width. OAI21_4 takes two diffusion breaks because no break-free placement gives every pin two access points in four tracks. With the pin rule removed, the break-free model routes it in four tracks.
-
-Horizontal Metal2 is not in the model yet, so the tracks counted are Metal1 channel tracks only.
+Every cell of the library routes at spread 0. OAI21_4 routes without a break over one row of horizontal Metal2: its output Y runs in Metal2 on the top channel track past the PMOS stubs of the pull-up node, and in Metal1 where its access points lie. With Metal1 alone no break-free placement gives every pin two access points in four tracks, and it took two breaks and 6.24 um (31.45 um2). No other cell of the library takes horizontal Metal2.
 
 Stage by stage
 ~~~~~~~~~~~~~~
@@ -389,11 +415,15 @@ Exhaustive enumeration
 
 amplegate/enumerate.py searches the same placement and routing model without CP-SAT, as a check on the least breaks and tracks that the solver reports. It takes the candidates, the column positions and the geometry helpers of the placer and the router, and states the rules of the model again as checks of its own. It refuses a cell of more than six transistors (schematic lines) with a message.
 
-The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts, then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad or a jumper can still use it, because metal there can only block. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
+The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. At each break count it asks every candidate whether it routes in at most N tracks in use, for N from the least cut density up to the routed tracks, and the first N at which one routes is the answer. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts and the layers on the trunk's row (Metal1, horizontal Metal2 or both), then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. The rules that read the whole of a slot (shared layers, vias, runs, landings) are judged once the slot is filled. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad, a jumper or a run of horizontal Metal2 can still use it, because metal there can only block. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
+
+Horizontal Metal2 made the search larger. Three things keep it within CI's budget. The limits are counted up, so a candidate that routes nowhere is searched only up to the least limit at which another routes, never at every larger one. Below the routed tracks no slot is given horizontal Metal2, because the row needs every Metal1 track in use and one more. And the layers of a slot are only those that the slot's own rules can still pass: after Metal1 alone comes Metal1 (with or without Metal2), after Metal2 alone comes Metal2, and a run that has not yet held M2.d runs on. An option left out would fail when the slot is judged, or reach the same state as one kept, where a stub, pad or pin adds the Metal1 later. test_layer_options_left_out_change_no_answer compares the answers with every layer tried, at the routed tracks and one below, on the first two break-free candidates of OAI21_3 at Wf 0.80 (which route only over the Metal2 row) and the four of NAND2_1.
+
+The search walks the M1.b and M2.b rules between one net's runs only between slots side by side, which holds at every column pitch of the placer (0.255 or more). Column positions closer than that stop the enumeration with a message (test_runs_across_a_slot_are_refused).
 
 The search stops after 50,000,000 search steps, a count and not seconds. Reaching that limit is a failure with a message that ends "so it proves nothing", never a result. The enumeration reports the least breaks, the least tracks at those breaks, and the spread steps.
 
-tests/test_enumerate.py compares the solver's (breaks, tracks, spread) with the enumerator's for every logic cell of library/cells.toml of at most six transistors, and for every case of tests/cases/enumeration.toml: NAND3, NOR2 and AOI21 at Nf 1, 2 and 3 (drives 1 to 3 at Wf 1.00). A case that disagrees stays in with a ``miss`` key, as a strict expected failure, and is listed in signoff/pending. The test writes its table to build/enumeration.md, which ``make check`` prints. The same file holds these tests:
+tests/test_enumerate.py compares the solver's (breaks, tracks, spread) with the enumerator's for every logic cell of library/cells.toml of at most six transistors, and for every case of tests/cases/enumeration.toml: NAND3, NOR2 and AOI21 at Nf 1, 2 and 3 (drives 1 to 3 at Wf 1.00), and cells at other finger widths, among them OAI21_3 at Wf 0.80, which routes without a break only over a row of horizontal Metal2, and NAND3_1 at Wf 1.20, which routes in neither. A case that disagrees stays in with a ``miss`` key, as a strict expected failure, and is listed in signoff/pending. The test writes its table to build/enumeration.md, which ``make check`` prints. The same file holds these tests:
 
 * each break-free candidate of NOR2_2 and NAND2_4 solved alone by CP-SAT and by the enumerator,
 * the refusal of 7 and 8 transistors, of an empty network and of a port that reaches no transistor,

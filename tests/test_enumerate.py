@@ -187,7 +187,7 @@ def enumerated_tracks(netlist, candidate, xs, template):
     ports = [port for port in netlist.ports if port not in ("VDD", "VSS")]
     search = enumerator.Search(netlist.cell, candidate, enumerator.Geometry(xs, template, template.width_for),
                                ports, [0])
-    for limit in range(1, len(template.tracks) + 1):
+    for limit in range(1, route.routed_tracks(template) + 1):
         if search.routes(limit):
             return limit
     return None
@@ -308,3 +308,49 @@ def test_whole_cell_solve_of_buf_1_matches_enumeration():
     print(f"BUF_1 whole cell: solver {(routing.breaks, routing.tracks, routing.spread)}, "
           f"enumerator {(result.breaks, result.tracks, result.spread)}")
     assert (routing.breaks, routing.tracks, routing.spread) == (result.breaks, result.tracks, result.spread) == (1, 3, 0)
+
+
+# horizontal Metal2: the search's own pruning against the model
+def break_free(function, drive, wf):
+    netlist = schematic.build(f"{function}_{drive}", parse(function), drive, wf)
+    template = Template(wf)
+    ports = [port for port in netlist.ports if port not in ("VDD", "VSS")]
+    searches = []
+    for candidate in place.candidates(netlist)[0]:
+        xs = place.positions(place.kinds(candidate.columns))
+        searches.append(enumerator.Search(netlist.cell, candidate, enumerator.Geometry(xs, template, template.width_for),
+                                          ports, [0]))
+    return searches, route.routed_tracks(template)
+
+
+def every_layer(self, net, s, t):
+    """Every layer wherever the row may hold horizontal Metal2, as settling the slot alone would judge."""
+    g = self.geometry
+    if t not in g.rows or self.limit <= g.tracks:
+        return self.LAYERS[:1]
+    return self.LAYERS
+
+
+# the first two candidates of OAI21_3 route only with the Metal2 row; its third takes minutes to fail
+@pytest.mark.parametrize("function, drive, wf, count", [("OAI21", 3, 0.80, 2), ("NAND2", 1, 1.00, 4)])
+def test_layer_options_left_out_change_no_answer(monkeypatch, function, drive, wf, count):
+    searches, top = break_free(function, drive, wf)
+    pruned = [[search.routes(limit) for limit in range(top - 1, top + 1)] for search in searches[:count]]
+    monkeypatch.setattr(enumerator.Search, "_layer_options", every_layer)
+    searches, _ = break_free(function, drive, wf)
+    full = [[search.routes(limit) for limit in range(top - 1, top + 1)] for search in searches[:count]]
+    print(f"{function}_{drive} at Wf {wf}, limits {top - 1} and {top}: {pruned}")
+    assert pruned == full
+    assert any(any(found) for found in pruned)
+
+
+@pytest.mark.parametrize("gap, refused", [(0.49, True), (0.50, False)])
+def test_runs_across_a_slot_are_refused(gap, refused):
+    # the search walks M1.b and M2.b between one net's runs only between slots side by side
+    template = Template(1.00)
+    xs = (0.255, 0.255 + gap / 2, 0.255 + gap)
+    if refused:
+        with pytest.raises(enumerator.EnumerationError, match="slots 0 and 2 are close enough"):
+            enumerator.Geometry(xs, template, template.width_for)
+    else:
+        enumerator.Geometry(xs, template, template.width_for)

@@ -20,7 +20,7 @@ def write_grid(write_cells):
 def result(name, seconds, status="built", message=""):
     found = {"name": name, "status": status, "seconds": seconds, "message": message}
     if status == "built":
-        found.update(width=1.92, area=9.6768, breaks=0, tracks=2, spread=0, conflicts=10)
+        found.update(width=1.92, area=9.6768, breaks=0, tracks=2, metal2=0, spread=0, conflicts=10)
     return found
 
 
@@ -158,8 +158,8 @@ def test_tables_count_every_status():
     by_point, by_wf = grid.point_table(points, results), grid.wf_table(points, results)
     print(by_point)
     print(by_wf)
-    assert "| INV_2_W100 | INV | 2 | 1.00 | built | 1.50 | 0 | 2 | 0 | 1.92 |" in by_point
-    assert "| INV_2_W120 | INV | 2 | 1.20 | failed | 3.00 |  |  |  |  |" in by_point
+    assert "| INV_2_W100 | INV | 2 | 1.00 | built | 1.50 | 0 | 2 | 0 | 0 | 1.92 |" in by_point
+    assert "| INV_2_W120 | INV | 2 | 1.20 | failed | 3.00 |  |  |  |  |  |" in by_point
     assert "| 1.00 | 1 | 1 | 0 | 0 |" in by_wf
     assert "| 1.20 | 2 | 0 | 1 | 1 |" in by_wf
 

@@ -151,8 +151,8 @@ def test_drive_past_the_largest_is_refused(tmp_path, logic_entry, function, larg
 
 
 def test_placed_cell_past_the_tied_width_is_refused(tmp_path, logic_entry, monkeypatch):
-    # OAI21_4 fits 5.28 um with no break and is placed 6.24 um wide with two
-    monkeypatch.setattr(library, "TIED_WIDTH", 5.76)
-    with pytest.raises(LibraryError, match=r"OAI21_4: the placed cell is 6.24 um wide with 2 breaks"):
-        library.build(logic_entry("OAI21_4", "OAI21", 4), gds_folder=tmp_path / "gds", views=tmp_path / "views")
-    assert not (tmp_path / "gds" / "OAI21_4.gds").exists()
+    # AOI22_2 fits 4.80 um with no break and is placed 5.76 um wide with two
+    monkeypatch.setattr(library, "TIED_WIDTH", 5.28)
+    with pytest.raises(LibraryError, match=r"AOI22_2: the placed cell is 5.76 um wide with 2 breaks"):
+        library.build(logic_entry("AOI22_2", "AOI22", 2), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+    assert not (tmp_path / "gds" / "AOI22_2.gds").exists()

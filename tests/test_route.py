@@ -49,7 +49,8 @@ def test_nets_fit_the_tracks(cells, layouts):
         print(f"{name}: {cut} nets across the busiest cut, {beside} tracks beside the busiest pad, "
               f"{tracks} tracks at Wf {cells[name].wf:g}")
         assert cut <= tracks and beside <= tracks
-        assert routing.density <= routing.tracks <= tracks
+        assert routing.density <= routing.tracks <= route.routed_tracks(Template(cells[name].wf))
+        assert routing.metal2 == 0 or routing.tracks == tracks + routing.metal2
 
 
 def test_every_cell_solves_to_optimal(cells, layouts):
@@ -259,9 +260,11 @@ def test_garbled_columns_fail_the_bound():
         place.track_bound((("diffusion", "Y"),), ["Y"])
 
 
-@pytest.mark.parametrize("function, bound", [("NAND2", 2), ("NAND3", 3)])
-def test_bound_past_the_tracks_stops_before_any_model(monkeypatch, function, bound):
-    # Wf 1.20 gives two channel tracks: a bound of 2 is still solved, 3 is refused at once
+@pytest.mark.parametrize("function, bound, rows", [("NAND2", 2, 1), ("NAND3", 3, 1), ("NAND3", 3, 0)])
+def test_bound_past_the_tracks_stops_before_any_model(monkeypatch, function, bound, rows):
+    # Wf 1.20 gives two channel tracks and one row of horizontal Metal2: a bound of 3 is
+    # still solved, and refused at once where the model has no Metal2 row
+    monkeypatch.setattr(route, "METAL2_ROWS", rows)
     netlist = schematic.build(f"{function}_2", parse(function), 2, 1.20)
     template = Template(1.20)
     least = min(place.track_bound(c.columns, ["Y", "A", "B", "C"]) for g in place.candidates(netlist) for c in g)
@@ -277,8 +280,9 @@ def test_bound_past_the_tracks_stops_before_any_model(monkeypatch, function, bou
     with pytest.raises(RoutingError) as caught:
         route.solve(netlist, template, template.width_for)
     print(f"{function}_2 at Wf 1.20: {caught.value}")
-    if bound > len(template.tracks):
-        assert "needs at least 3 channel tracks" in str(caught.value) and "Wf 1.20 um gives 2" in str(caught.value)
+    if bound > route.routed_tracks(template):
+        assert "needs at least 3 routed tracks" in str(caught.value)
+        assert "Wf 1.20 um gives 2 (2 Metal1 and 0 Metal2)" in str(caught.value)
         assert not models
     else:
         assert "ended INFEASIBLE" in str(caught.value)
@@ -317,5 +321,140 @@ def test_trunks_end_at_slots_that_need_them(cells, layouts):
             held |= {s for s, x in enumerate(xs) for other in routing.shapes
                      if other.net == shape.net and other.layer in ("Metal1", "Metal2")
                      and other.box[0] - 0.3 <= x <= other.box[2] + 0.3 and other.box[3] - other.box[1] > 0.25}
+            held |= {s for s, x in enumerate(xs) for other in routing.shapes
+                     if other.net == shape.net and other.layer == "Via1" and abs((other.box[0] + other.box[2]) / 2 - x) < 0.01}
             print(f"{name} {shape.net}: trunk from slot {slots[0]} to {slots[1]}")
             assert set(slots) <= held
+
+
+# horizontal Metal2
+def layout_of(function, drive, wf, rows=route.METAL2_ROWS, breaks=0):
+    """The first set of column positions of a break count, solved with the given Metal2 rows."""
+    netlist = schematic.build(f"{function}_{drive}", parse(function), drive, wf)
+    template = Template(wf)
+    group = next(g for g in place.candidates(netlist) if g[0].breaks == breaks)
+    layouts = {}
+    for candidate in group:
+        layouts.setdefault(tuple(place.positions(place.kinds(candidate.columns), place.SPACINGS)), []).append(candidate)
+    found = []
+    for xs, members in layouts.items():
+        model = route.CellModel(netlist, template, template.width_for, members, xs, rows=rows)
+        status, solver = model.solve()
+        found.append((status, model, solver))
+    return found
+
+
+def test_cell_that_fits_in_metal1_takes_no_metal2():
+    # NAND2_4 routes in three Metal1 tracks, so a model that may take a Metal2 row takes none
+    for status, model, solver in layout_of("NAND2", 4, 1.00):
+        print(f"NAND2_4: {status}")
+        if status == "OPTIMAL":
+            assert not any(solver.BooleanValue(literal) for literal in model.m2h.values())
+            assert solver.Value(model.track_count) <= len(model.tracks)
+
+
+def test_break_free_oai21_needs_its_metal2_row():
+    with_row = [status for status, _, _ in layout_of("OAI21", 4, 1.00)]
+    without = [status for status, _, _ in layout_of("OAI21", 4, 1.00, rows=0)]
+    print(f"OAI21_4 without breaks: {with_row} with a Metal2 row, {without} without")
+    assert "OPTIMAL" in with_row
+    assert set(without) == {"INFEASIBLE"}
+
+
+@pytest.fixture(scope="module")
+def oai21_pair():
+    """OAI21_4's break-free candidate that needs the Metal2 row, and its two-break one in Metal1 alone."""
+    netlist = schematic.build("OAI21_4", parse("OAI21"), 4, 1.00)
+    template = Template(1.00)
+    chosen = {}
+    for rows in (1, 0):
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(route, "METAL2_ROWS", rows)
+            placement, routing = route.solve(netlist, template, template.width_for)
+        chosen[rows] = placement.columns()
+        print(f"OAI21_4 with {rows} Metal2 rows: {routing.breaks} breaks, {routing.tracks} tracks")
+    listed = [candidate for group in place.candidates(netlist) for candidate in group]
+    needs = next(c for c in listed if c.columns == chosen[1])
+    fits = next(c for c in listed if c.columns == chosen[0])
+    return netlist, template, needs, fits
+
+
+@pytest.mark.parametrize("turn", ["Metal2 first", "Metal2 last"])
+@pytest.mark.parametrize("rows", [1, 0])
+def test_metal2_row_against_two_breaks_in_either_order(monkeypatch, oai21_pair, turn, rows):
+    # one candidate routes only with a Metal2 row and no break, one in Metal1 with two breaks
+    netlist, template, needs, fits = oai21_pair
+    assert (needs.breaks, fits.breaks) == (0, 2)
+    group = [needs, fits] if turn == "Metal2 first" else [fits, needs]
+    monkeypatch.setattr(route, "METAL2_ROWS", rows)
+    monkeypatch.setattr(place, "candidates", lambda _: [group])
+    placement, routing = route.solve(netlist, template, template.width_for)
+    print(f"{turn}, {rows} Metal2 rows: {routing.breaks} breaks, {routing.tracks} tracks, {routing.metal2} Metal2")
+    if rows:
+        assert (routing.breaks, routing.metal2, placement.columns()) == (0, 1, needs.columns)
+    else:
+        assert (routing.breaks, routing.metal2, placement.columns()) == (2, 0, fits.columns)
+
+
+def horizontal_metal2(routing):
+    return [shape for shape in routing.shapes if shape.layer == "Metal2"
+            and shape.box[2] - shape.box[0] > shape.box[3] - shape.box[1]]
+
+
+def test_metal2_never_takes_an_access_point(cells, layouts):
+    apart = rule("M2.b")
+    used = 0
+    for name, (_, routing) in layouts.items():
+        for shape in [s for s in routing.shapes if s.layer == "Metal2"]:
+            used += shape in horizontal_metal2(routing)
+            x0, y0, x1, y1 = shape.box
+            for net, points in routing.access.items():
+                for xm, y in points:
+                    stub = (xm - route.ACCESS_HALF_X, y - route.ACCESS_HALF_Y, xm + route.ACCESS_HALF_X,
+                            y + route.ACCESS_HALF_Y)
+                    gap = max(stub[0] - x1, x0 - stub[2], stub[1] - y1, y0 - stub[3])
+                    assert gap >= apart - 1e-6, f"{name}: {shape.net} Metal2 {shape.box} is {gap:.3f} from {net} at {xm, y}"
+    assert used, "no library cell has horizontal Metal2, so the test judges none"
+
+
+def test_metal2_runs_pass_another_nets_metal1(cells, layouts):
+    # a run of horizontal Metal2 lies only where another net's Metal1 takes its row
+    for name, (placement, routing) in layouts.items():
+        for run in horizontal_metal2(routing):
+            y = (run.box[1] + run.box[3]) / 2
+            crossing = [other for other in routing.shapes if other.layer == "Metal1" and other.net != run.net
+                        and other.box[1] - 1e-6 <= y <= other.box[3] + 1e-6
+                        and other.box[0] < run.box[2] and other.box[2] > run.box[0]]
+            print(f"{name}: {run.net} Metal2 at y {y:.2f} over {sorted({o.net for o in crossing})}")
+            assert crossing
+
+
+# horizontal Metal2 geometry, each just past its limit
+@pytest.mark.parametrize("last, end", [(0.43, 2), (0.429, None)])
+def test_run_reaches_m2_d(last, end):
+    # 0.72 um of 0.20 um Metal2 holds M2.d, 0.29 of it in the two end caps
+    assert route.HORIZONTAL_RUN == 0.43
+    assert route.run_ends((0.0, 0.2, last))[0] == end
+
+
+@pytest.mark.parametrize("x, near", [(0.4549, [0]), (0.455, [])])
+def test_column_metal2_near_a_run(x, near):
+    # end 0.145, M2.b 0.21 and half a 0.20 um column
+    cells, links = route.horizontal_near((0.0, 2.0), x)
+    assert cells == near and links == ([] if near else [0])
+
+
+def test_run_between_two_slots_passes_a_column():
+    assert route.horizontal_near((0.0, 1.0), 0.5) == ([], [0])
+    assert route.horizontal_near((0.0, 1.0), 1.5) == ([], [])
+
+
+@pytest.mark.parametrize("apart, near", [(0.42, [0, 1]), (0.84, [0])])
+def test_rows_near_a_column_end(apart, near):
+    assert route.rows_near((1.68, 1.68 + apart), 0) == near
+
+
+@pytest.mark.parametrize("apart, pairs", [(0.4099, [(0, 1)]), (0.41, [])])
+def test_trunk_vias_keep_v1_b(apart, pairs):
+    assert route.via_pairs((0.0, apart)) == pairs
+    assert route.via_pairs((0.0,), [apart]) == [(0, 0)] * len(pairs)

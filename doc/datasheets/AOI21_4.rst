@@ -46,22 +46,22 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A1
      - input
-     - 12.30
-     - 11.78
+     - 12.03
+     - 11.51
      - A1
      - 5.81
      - 5.43
    * - A2
      - input
-     - 11.70
-     - 11.18
+     - 11.40
+     - 10.88
      - A2
      - 6.08
      - 5.64
    * - B1
      - input
-     - 12.47
-     - 11.99
+     - 12.63
+     - 12.15
      - B1
      - 5.64
      - 5.32
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 97.29 fF
    * - A1 to Y rise
      - AOI21_4
-     - 68.1 / 39.6
-     - 97.6 / 72.9
-     - 205.9 / 217.4
-     - 114.7 / 92.3
-     - 169.5 / 129.5
-     - 318.9 / 258.4
+     - 68.1 / 39.9
+     - 97.6 / 73.2
+     - 205.9 / 217.7
+     - 115.0 / 92.9
+     - 169.7 / 130.0
+     - 318.9 / 258.8
    * - A1 to Y rise
      - sg13g2_a21oi_2
      - 83.9 / 51.0
@@ -107,12 +107,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 494.8 / 452.7
    * - A1 to Y fall
      - AOI21_4
-     - 63.3 / 38.9
-     - 85.1 / 58.9
-     - 160.0 / 149.2
-     - 129.1 / 97.9
-     - 175.6 / 129.9
-     - 300.8 / 215.0
+     - 63.3 / 39.0
+     - 85.0 / 59.0
+     - 159.9 / 149.1
+     - 129.3 / 98.2
+     - 175.7 / 130.1
+     - 300.7 / 214.9
    * - A1 to Y fall
      - sg13g2_a21oi_2
      - 77.0 / 51.3
@@ -123,12 +123,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 457.9 / 368.4
    * - A2 to Y rise
      - AOI21_4
-     - 75.8 / 44.4
-     - 104.6 / 78.8
-     - 212.8 / 224.6
-     - 132.5 / 96.2
-     - 183.1 / 133.8
-     - 327.6 / 264.1
+     - 75.6 / 44.5
+     - 104.4 / 78.8
+     - 212.5 / 224.6
+     - 132.3 / 96.3
+     - 182.9 / 133.9
+     - 327.3 / 264.0
    * - A2 to Y rise
      - sg13g2_a21oi_2
      - 94.9 / 57.8
@@ -139,12 +139,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 504.4 / 459.5
    * - A2 to Y fall
      - AOI21_4
-     - 66.3 / 34.0
-     - 87.3 / 55.9
-     - 162.1 / 149.0
-     - 132.2 / 83.8
-     - 174.2 / 111.1
-     - 288.8 / 196.2
+     - 66.1 / 34.2
+     - 87.0 / 56.0
+     - 161.7 / 148.9
+     - 132.0 / 83.9
+     - 174.0 / 111.2
+     - 288.5 / 196.1
    * - A2 to Y fall
      - sg13g2_a21oi_2
      - 81.4 / 45.9
@@ -155,11 +155,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 436.8 / 342.6
    * - B1 to Y rise
      - AOI21_4
-     - 69.9 / 48.7
-     - 98.8 / 81.0
-     - 206.8 / 224.7
-     - 132.7 / 108.3
-     - 189.4 / 152.7
+     - 70.0 / 48.7
+     - 98.9 / 81.0
+     - 206.9 / 224.6
+     - 132.8 / 108.5
+     - 189.5 / 152.8
      - 344.6 / 281.0
    * - B1 to Y rise
      - sg13g2_a21oi_2
@@ -171,12 +171,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 530.2 / 481.9
    * - B1 to Y fall
      - AOI21_4
-     - 44.0 / 33.4
-     - 61.4 / 42.1
-     - 106.4 / 84.3
-     - 86.6 / 100.2
-     - 131.2 / 119.1
-     - 238.2 / 169.9
+     - 44.2 / 33.4
+     - 61.6 / 42.1
+     - 106.7 / 84.5
+     - 87.1 / 99.9
+     - 131.6 / 118.9
+     - 238.6 / 169.9
    * - B1 to Y fall
      - sg13g2_a21oi_2
      - 49.0 / 41.3
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 97.29 fF
    * - A1 to Y rise
      - AOI21_4
-     - 95.0 / 52.7
-     - 139.0 / 108.0
-     - 308.0 / 335.8
-     - 172.5 / 109.2
-     - 243.1 / 160.4
-     - 442.6 / 357.9
+     - 95.0 / 53.2
+     - 139.1 / 108.5
+     - 308.1 / 336.3
+     - 172.6 / 110.0
+     - 243.1 / 161.0
+     - 442.6 / 358.5
    * - A1 to Y rise
      - sg13g2_a21oi_2
      - 119.5 / 71.9
@@ -215,12 +215,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 703.7 / 661.0
    * - A1 to Y fall
      - AOI21_4
-     - 83.9 / 50.4
+     - 83.9 / 50.6
      - 116.4 / 86.3
-     - 237.7 / 240.9
-     - 177.2 / 120.6
-     - 237.0 / 160.1
-     - 396.6 / 283.5
+     - 237.5 / 240.8
+     - 177.4 / 121.0
+     - 237.1 / 160.3
+     - 396.5 / 283.4
    * - A1 to Y fall
      - sg13g2_a21oi_2
      - 107.0 / 72.1
@@ -231,12 +231,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 636.1 / 531.6
    * - A2 to Y rise
      - AOI21_4
-     - 105.3 / 60.9
-     - 149.3 / 117.1
-     - 318.4 / 346.2
-     - 193.6 / 114.5
-     - 259.2 / 166.4
-     - 454.3 / 367.0
+     - 105.1 / 61.0
+     - 148.9 / 117.2
+     - 317.9 / 346.2
+     - 193.3 / 114.7
+     - 258.9 / 166.5
+     - 453.9 / 367.0
    * - A2 to Y rise
      - sg13g2_a21oi_2
      - 133.6 / 81.9
@@ -247,12 +247,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 716.8 / 671.6
    * - A2 to Y fall
      - AOI21_4
-     - 91.0 / 47.1
-     - 123.1 / 84.8
-     - 244.1 / 240.8
-     - 188.7 / 99.4
-     - 242.2 / 136.9
-     - 393.4 / 270.0
+     - 90.7 / 47.3
+     - 122.8 / 85.0
+     - 243.7 / 240.8
+     - 188.3 / 99.8
+     - 241.8 / 137.2
+     - 393.0 / 270.1
    * - A2 to Y fall
      - sg13g2_a21oi_2
      - 115.5 / 66.9
@@ -263,12 +263,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 623.6 / 512.1
    * - B1 to Y rise
      - AOI21_4
-     - 92.9 / 63.4
-     - 136.7 / 117.9
-     - 305.7 / 346.2
-     - 183.6 / 135.2
-     - 256.9 / 189.5
-     - 458.7 / 376.8
+     - 93.1 / 63.5
+     - 136.9 / 118.0
+     - 305.8 / 346.2
+     - 183.8 / 135.4
+     - 257.0 / 189.7
+     - 458.8 / 376.8
    * - B1 to Y rise
      - sg13g2_a21oi_2
      - 114.5 / 87.5
@@ -279,12 +279,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 727.8 / 685.7
    * - B1 to Y fall
      - AOI21_4
-     - 58.7 / 37.6
-     - 80.2 / 53.6
-     - 147.3 / 133.6
-     - 123.8 / 122.0
-     - 180.6 / 143.8
-     - 311.8 / 205.2
+     - 59.0 / 37.5
+     - 80.5 / 53.6
+     - 147.7 / 133.7
+     - 124.4 / 121.5
+     - 181.1 / 143.5
+     - 312.2 / 205.2
    * - B1 to Y fall
      - sg13g2_a21oi_2
      - 67.1 / 51.9
@@ -310,10 +310,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A1 to Y
      - AOI21_4
-     - 25.01
-     - 0.04
-     - 19.88
-     - 0.69
+     - 25.04
+     - 0.10
+     - 19.91
+     - 0.73
    * - A1 to Y
      - sg13g2_a21oi_2
      - 8.77
@@ -322,9 +322,9 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.53
    * - A2 to Y
      - AOI21_4
-     - 29.52
-     - 0.44
-     - 23.23
+     - 29.46
+     - 0.45
+     - 23.18
      - 1.01
    * - A2 to Y
      - sg13g2_a21oi_2
@@ -334,10 +334,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 7.09
    * - B1 to Y
      - AOI21_4
-     - 23.26
-     - -2.25
-     - 18.47
-     - -1.44
+     - 23.42
+     - -2.37
+     - 18.60
+     - -1.53
    * - B1 to Y
      - sg13g2_a21oi_2
      - 4.59

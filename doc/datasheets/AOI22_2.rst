@@ -46,29 +46,29 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A1
      - input
-     - 8.10
-     - 7.77
+     - 8.23
+     - 7.90
      - A1
      - 3.10
      - 2.92
    * - A2
      - input
-     - 7.87
-     - 7.53
+     - 7.97
+     - 7.63
      - A2
      - 3.10
      - 2.88
    * - B1
      - input
-     - 8.49
-     - 8.16
+     - 8.51
+     - 8.19
      - B1
      - 3.04
      - 2.85
    * - B2
      - input
-     - 8.25
-     - 7.92
+     - 8.30
+     - 7.97
      - B2
      - 3.02
      - 2.86
@@ -98,12 +98,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 49.66 fF
    * - A1 to Y rise
      - AOI22_2
-     - 82.1 / 48.2
-     - 104.7 / 74.5
-     - 188.3 / 186.1
-     - 144.1 / 100.8
-     - 183.4 / 129.1
-     - 297.8 / 229.1
+     - 83.9 / 48.0
+     - 106.5 / 74.2
+     - 190.2 / 186.1
+     - 146.6 / 102.0
+     - 185.9 / 129.3
+     - 300.2 / 228.8
    * - A1 to Y rise
      - sg13g2_a22oi_1
      - 95.7 / 58.3
@@ -114,12 +114,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 509.7 / 464.8
    * - A1 to Y fall
      - AOI22_2
-     - 70.5 / 51.6
-     - 86.6 / 66.6
-     - 144.0 / 134.7
-     - 146.8 / 123.7
-     - 180.9 / 144.0
-     - 278.0 / 205.6
+     - 72.6 / 51.0
+     - 88.5 / 66.3
+     - 146.0 / 134.9
+     - 151.4 / 122.1
+     - 184.9 / 142.8
+     - 280.9 / 204.8
    * - A1 to Y fall
      - sg13g2_a22oi_1
      - 87.0 / 58.4
@@ -130,12 +130,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 470.6 / 378.6
    * - A2 to Y rise
      - AOI22_2
-     - 91.4 / 54.4
-     - 113.7 / 81.5
-     - 197.1 / 194.1
-     - 162.7 / 105.3
-     - 199.0 / 134.1
-     - 309.3 / 235.1
+     - 91.8 / 53.6
+     - 114.2 / 80.7
+     - 197.8 / 193.4
+     - 162.9 / 105.8
+     - 199.5 / 133.9
+     - 310.0 / 234.4
    * - A2 to Y rise
      - sg13g2_a22oi_1
      - 104.9 / 64.7
@@ -146,12 +146,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 518.3 / 470.8
    * - A2 to Y fall
      - AOI22_2
-     - 74.8 / 46.8
-     - 90.4 / 63.6
-     - 147.8 / 134.1
-     - 150.5 / 104.6
-     - 181.2 / 122.7
-     - 269.8 / 185.0
+     - 76.3 / 46.2
+     - 91.9 / 63.2
+     - 149.3 / 134.1
+     - 154.2 / 102.4
+     - 184.3 / 121.0
+     - 272.0 / 184.1
    * - A2 to Y fall
      - sg13g2_a22oi_1
      - 89.1 / 53.1
@@ -162,12 +162,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 447.9 / 353.5
    * - B1 to Y rise
      - AOI22_2
-     - 74.5 / 52.3
-     - 96.7 / 77.0
-     - 179.8 / 186.6
-     - 142.1 / 116.1
-     - 186.1 / 150.3
-     - 310.3 / 249.4
+     - 74.2 / 52.9
+     - 96.5 / 77.7
+     - 179.7 / 187.4
+     - 141.6 / 116.5
+     - 185.7 / 150.7
+     - 310.0 / 250.0
    * - B1 to Y rise
      - sg13g2_a22oi_1
      - 101.5 / 77.6
@@ -178,12 +178,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 551.0 / 501.7
    * - B1 to Y fall
      - AOI22_2
-     - 57.7 / 47.4
-     - 75.9 / 61.1
-     - 133.8 / 127.1
-     - 111.7 / 120.9
-     - 153.1 / 141.0
-     - 261.2 / 202.2
+     - 57.4 / 46.3
+     - 75.6 / 60.0
+     - 133.5 / 126.0
+     - 111.2 / 119.2
+     - 152.6 / 139.5
+     - 260.8 / 201.0
    * - B1 to Y fall
      - sg13g2_a22oi_1
      - 75.7 / 53.1
@@ -194,12 +194,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 434.1 / 351.3
    * - B2 to Y rise
      - AOI22_2
-     - 83.3 / 57.4
-     - 105.4 / 83.1
-     - 188.1 / 194.3
-     - 162.7 / 122.2
-     - 203.3 / 155.4
-     - 321.6 / 254.3
+     - 81.4 / 56.9
+     - 103.5 / 82.5
+     - 186.3 / 193.5
+     - 158.8 / 120.7
+     - 200.0 / 154.3
+     - 319.3 / 253.8
    * - B2 to Y rise
      - sg13g2_a22oi_1
      - 90.7 / 71.0
@@ -210,12 +210,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 540.1 / 493.1
    * - B2 to Y fall
      - AOI22_2
-     - 62.9 / 40.6
-     - 79.4 / 56.9
-     - 137.0 / 126.5
-     - 118.8 / 101.7
-     - 155.9 / 119.2
-     - 253.1 / 180.6
+     - 61.8 / 38.9
+     - 78.5 / 55.3
+     - 136.1 / 124.9
+     - 116.6 / 98.5
+     - 154.0 / 116.8
+     - 251.8 / 178.9
    * - B2 to Y fall
      - sg13g2_a22oi_1
      - 70.9 / 60.3
@@ -238,12 +238,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 49.66 fF
    * - A1 to Y rise
      - AOI22_2
-     - 114.9 / 68.2
-     - 149.2 / 111.3
-     - 280.1 / 286.7
-     - 210.6 / 119.6
-     - 261.3 / 159.3
-     - 414.0 / 311.9
+     - 117.2 / 68.0
+     - 151.7 / 111.1
+     - 282.8 / 286.7
+     - 214.7 / 119.9
+     - 265.2 / 158.7
+     - 417.6 / 311.3
    * - A1 to Y rise
      - sg13g2_a22oi_1
      - 136.2 / 83.9
@@ -254,12 +254,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 727.0 / 682.3
    * - A1 to Y fall
      - AOI22_2
-     - 94.2 / 70.7
-     - 118.9 / 98.7
-     - 211.9 / 216.6
-     - 199.9 / 152.3
-     - 243.7 / 177.7
-     - 367.0 / 267.1
+     - 97.3 / 70.2
+     - 122.1 / 98.7
+     - 215.4 / 217.0
+     - 206.2 / 149.9
+     - 249.0 / 175.7
+     - 370.9 / 266.3
    * - A1 to Y fall
      - sg13g2_a22oi_1
      - 121.2 / 83.1
@@ -270,12 +270,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 655.2 / 549.7
    * - A2 to Y rise
      - AOI22_2
-     - 128.1 / 78.2
-     - 162.5 / 122.2
-     - 293.4 / 298.7
-     - 233.3 / 126.0
-     - 280.7 / 166.1
-     - 429.5 / 321.7
+     - 128.8 / 77.0
+     - 163.3 / 121.0
+     - 294.5 / 297.4
+     - 234.2 / 125.6
+     - 281.7 / 165.1
+     - 430.8 / 320.4
    * - A2 to Y rise
      - sg13g2_a22oi_1
      - 148.5 / 93.1
@@ -286,12 +286,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 738.6 / 691.6
    * - A2 to Y fall
      - AOI22_2
-     - 103.8 / 67.8
-     - 128.3 / 97.6
-     - 221.2 / 216.4
-     - 212.4 / 125.9
-     - 251.5 / 151.7
-     - 367.8 / 250.3
+     - 106.0 / 67.2
+     - 130.6 / 97.2
+     - 223.7 / 216.4
+     - 217.0 / 123.2
+     - 255.4 / 149.7
+     - 370.8 / 249.4
    * - A2 to Y fall
      - sg13g2_a22oi_1
      - 127.0 / 78.7
@@ -302,12 +302,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 641.1 / 531.1
    * - B1 to Y rise
      - AOI22_2
-     - 99.8 / 69.9
-     - 133.5 / 112.3
-     - 263.5 / 287.2
-     - 197.6 / 143.6
-     - 254.1 / 185.3
-     - 412.9 / 326.6
+     - 99.5 / 70.8
+     - 133.2 / 113.3
+     - 263.3 / 288.4
+     - 196.9 / 144.2
+     - 253.5 / 186.0
+     - 412.5 / 327.6
    * - B1 to Y rise
      - sg13g2_a22oi_1
      - 139.2 / 107.4
@@ -318,12 +318,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 758.2 / 718.0
    * - B1 to Y fall
      - AOI22_2
-     - 77.2 / 61.3
-     - 102.3 / 87.4
-     - 194.6 / 203.6
-     - 155.9 / 150.4
-     - 209.3 / 174.9
-     - 345.3 / 260.6
+     - 76.7 / 59.3
+     - 101.8 / 85.5
+     - 194.1 / 201.7
+     - 155.1 / 148.0
+     - 208.6 / 172.9
+     - 344.8 / 258.9
    * - B1 to Y fall
      - sg13g2_a22oi_1
      - 108.0 / 76.9
@@ -334,12 +334,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 620.2 / 526.2
    * - B2 to Y rise
      - AOI22_2
-     - 112.7 / 79.0
-     - 146.3 / 122.7
-     - 276.2 / 298.7
-     - 222.8 / 149.5
-     - 274.7 / 190.3
-     - 427.8 / 334.7
+     - 109.9 / 77.8
+     - 143.5 / 121.4
+     - 273.4 / 297.4
+     - 217.9 / 148.2
+     - 270.5 / 189.5
+     - 424.6 / 333.8
    * - B2 to Y rise
      - sg13g2_a22oi_1
      - 125.2 / 98.1
@@ -350,12 +350,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 743.8 / 705.4
    * - B2 to Y fall
      - AOI22_2
-     - 86.6 / 56.1
-     - 111.1 / 85.3
-     - 203.2 / 203.6
-     - 173.6 / 121.6
-     - 220.2 / 146.7
-     - 345.7 / 242.1
+     - 85.1 / 53.4
+     - 109.6 / 82.6
+     - 201.7 / 201.0
+     - 170.4 / 117.7
+     - 217.5 / 143.7
+     - 343.9 / 239.7
    * - B2 to Y fall
      - sg13g2_a22oi_1
      - 99.1 / 84.0
@@ -381,10 +381,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A1 to Y
      - AOI22_2
-     - 22.85
-     - 2.32
-     - 18.03
-     - 2.46
+     - 23.74
+     - 2.50
+     - 18.75
+     - 2.65
    * - A1 to Y
      - sg13g2_a22oi_1
      - 4.59
@@ -393,10 +393,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.85
    * - A2 to Y
      - AOI22_2
-     - 26.92
-     - 2.37
-     - 21.11
-     - 2.56
+     - 27.04
+     - 2.75
+     - 21.24
+     - 2.88
    * - A2 to Y
      - sg13g2_a22oi_1
      - 4.73
@@ -405,10 +405,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 5.02
    * - B1 to Y
      - AOI22_2
-     - 18.08
-     - 0.51
-     - 14.43
-     - 0.79
+     - 18.95
+     - -0.64
+     - 15.13
+     - -0.15
    * - B1 to Y
      - sg13g2_a22oi_1
      - 2.87
@@ -417,10 +417,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.63
    * - B2 to Y
      - AOI22_2
-     - 21.90
-     - 0.62
-     - 17.35
-     - 0.94
+     - 21.81
+     - -0.53
+     - 17.31
+     - -0.01
    * - B2 to Y
      - sg13g2_a22oi_1
      - 2.69

@@ -46,8 +46,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 8.42
      - 8.10
+     - 7.78
      - A
      - 8.57
      - 8.00
@@ -77,12 +77,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 137.05 fF
    * - A to X rise
      - BUF_8
-     - 85.8 / 19.3
-     - 97.0 / 30.5
-     - 134.6 / 79.7
-     - 174.9 / 37.8
-     - 190.3 / 47.0
-     - 231.4 / 87.9
+     - 85.5 / 19.3
+     - 96.9 / 30.6
+     - 134.6 / 80.1
+     - 174.3 / 37.8
+     - 189.8 / 47.0
+     - 231.0 / 88.2
    * - A to X rise
      - sg13g2_buf_8
      - 97.8 / 22.0
@@ -93,12 +93,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 243.3 / 91.8
    * - A to X fall
      - BUF_8
-     - 92.9 / 20.4
-     - 103.9 / 29.2
-     - 136.0 / 63.8
-     - 180.5 / 38.9
-     - 195.3 / 46.5
-     - 232.5 / 75.5
+     - 92.2 / 20.3
+     - 103.1 / 28.8
+     - 135.1 / 63.4
+     - 179.5 / 38.8
+     - 194.3 / 46.3
+     - 231.3 / 75.2
    * - A to X fall
      - sg13g2_buf_8
      - 104.0 / 21.8
@@ -121,12 +121,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 137.05 fF
    * - A to X rise
      - BUF_8
-     - 115.4 / 27.4
-     - 132.4 / 45.2
-     - 191.1 / 122.8
-     - 238.4 / 47.1
-     - 259.7 / 61.5
-     - 320.8 / 129.5
+     - 114.9 / 27.4
+     - 132.1 / 45.3
+     - 190.9 / 123.0
+     - 237.5 / 47.2
+     - 258.9 / 61.6
+     - 320.1 / 129.8
    * - A to X rise
      - sg13g2_buf_8
      - 133.9 / 31.0
@@ -137,12 +137,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 343.0 / 135.4
    * - A to X fall
      - BUF_8
-     - 125.4 / 29.9
-     - 142.4 / 44.2
-     - 193.9 / 101.9
-     - 248.8 / 49.0
-     - 269.6 / 60.9
-     - 325.2 / 111.3
+     - 124.4 / 29.6
+     - 141.3 / 43.8
+     - 192.7 / 101.5
+     - 247.5 / 48.9
+     - 268.3 / 60.8
+     - 323.7 / 110.8
    * - A to X fall
      - sg13g2_buf_8
      - 140.3 / 31.1
@@ -168,10 +168,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to X
      - BUF_8
-     - 24.83
-     - 37.78
-     - 20.21
-     - 30.17
+     - 24.96
+     - 37.20
+     - 20.30
+     - 29.69
    * - A to X
      - sg13g2_buf_8
      - 36.71

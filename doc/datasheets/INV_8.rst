@@ -46,8 +46,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 23.71
-     - 22.80
+     - 24.00
+     - 23.09
      - A
      - 22.45
      - 21.12
@@ -77,12 +77,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 359.21 fF
    * - A to Y rise
      - INV_8
-     - 48.1 / 35.4
-     - 80.1 / 61.5
-     - 176.4 / 189.0
-     - 92.0 / 91.3
-     - 167.0 / 139.5
-     - 326.3 / 253.2
+     - 48.3 / 35.5
+     - 80.3 / 61.6
+     - 176.7 / 189.6
+     - 92.4 / 91.5
+     - 167.2 / 139.7
+     - 326.6 / 253.7
    * - A to Y rise
      - sg13g2_inv_8
      - 41.6 / 33.1
@@ -93,12 +93,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 352.7 / 283.9
    * - A to Y fall
      - INV_8
-     - 45.6 / 30.1
-     - 72.8 / 48.1
-     - 148.2 / 136.3
-     - 93.1 / 84.0
-     - 160.9 / 122.5
-     - 300.3 / 204.8
+     - 45.7 / 30.2
+     - 72.9 / 48.0
+     - 148.2 / 136.0
+     - 93.3 / 84.1
+     - 161.1 / 122.5
+     - 300.4 / 204.5
    * - A to Y fall
      - sg13g2_inv_8
      - 41.6 / 28.1
@@ -121,12 +121,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 359.21 fF
    * - A to Y rise
      - INV_8
-     - 64.5 / 40.8
-     - 106.0 / 84.4
-     - 254.2 / 290.2
-     - 133.5 / 112.7
-     - 228.1 / 167.5
-     - 427.3 / 332.3
+     - 64.7 / 40.9
+     - 106.2 / 84.6
+     - 254.6 / 290.8
+     - 134.0 / 112.9
+     - 228.5 / 167.7
+     - 427.6 / 332.8
    * - A to Y rise
      - sg13g2_inv_8
      - 58.5 / 42.7
@@ -137,12 +137,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 468.3 / 368.4
    * - A to Y fall
      - INV_8
-     - 60.4 / 35.1
-     - 95.9 / 66.5
-     - 216.5 / 220.6
-     - 130.4 / 103.9
-     - 216.4 / 148.6
-     - 391.4 / 268.5
+     - 60.6 / 35.0
+     - 96.0 / 66.5
+     - 216.5 / 220.4
+     - 130.8 / 104.1
+     - 216.6 / 148.6
+     - 391.5 / 268.2
    * - A to Y fall
      - sg13g2_inv_8
      - 57.4 / 37.3
@@ -168,10 +168,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - INV_8
-     - 27.34
-     - -5.54
-     - 21.70
-     - -3.75
+     - 27.79
+     - -5.75
+     - 22.07
+     - -3.90
    * - A to Y
      - sg13g2_inv_8
      - 11.90

@@ -46,15 +46,15 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 12.63
-     - 12.14
+     - 13.06
+     - 12.57
      - A
      - 5.59
      - 5.27
    * - B
      - input
-     - 11.69
-     - 11.19
+     - 11.67
+     - 11.17
      - B
      - 5.71
      - 5.34
@@ -84,12 +84,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 91.41 fF
    * - A to Y rise
      - NAND2_4
-     - 45.3 / 33.4
-     - 64.7 / 46.2
-     - 117.7 / 104.7
-     - 83.4 / 88.3
-     - 130.2 / 117.9
-     - 245.4 / 188.9
+     - 45.6 / 33.4
+     - 65.0 / 46.2
+     - 117.9 / 104.8
+     - 83.9 / 88.5
+     - 130.6 / 118.0
+     - 245.7 / 188.9
    * - A to Y rise
      - sg13g2_nand2_2
      - 48.8 / 37.9
@@ -100,12 +100,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 358.5 / 288.9
    * - A to Y fall
      - NAND2_4
-     - 52.6 / 35.4
-     - 75.1 / 52.5
-     - 145.9 / 134.5
-     - 103.1 / 89.1
-     - 153.0 / 121.7
-     - 280.0 / 204.3
+     - 53.0 / 35.4
+     - 75.5 / 52.5
+     - 146.2 / 134.7
+     - 103.6 / 89.4
+     - 153.4 / 121.9
+     - 280.4 / 204.4
    * - A to Y fall
      - sg13g2_nand2_2
      - 61.8 / 44.3
@@ -116,12 +116,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 439.5 / 356.3
    * - B to Y rise
      - NAND2_4
-     - 51.3 / 35.1
-     - 68.9 / 48.0
-     - 120.6 / 107.7
-     - 100.2 / 90.5
-     - 142.6 / 119.8
-     - 251.8 / 190.2
+     - 51.5 / 35.2
+     - 69.1 / 48.1
+     - 120.7 / 107.9
+     - 101.0 / 90.9
+     - 143.1 / 120.0
+     - 252.1 / 190.3
    * - B to Y rise
      - sg13g2_nand2_2
      - 58.1 / 40.7
@@ -132,12 +132,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 365.1 / 291.9
    * - B to Y fall
      - NAND2_4
-     - 57.1 / 28.6
-     - 77.7 / 48.4
-     - 147.8 / 134.0
-     - 108.1 / 77.5
-     - 153.5 / 104.2
-     - 269.1 / 184.6
+     - 57.5 / 28.6
+     - 78.0 / 48.4
+     - 148.1 / 134.2
+     - 108.8 / 77.6
+     - 154.0 / 104.3
+     - 269.5 / 184.7
    * - B to Y fall
      - sg13g2_nand2_2
      - 69.6 / 38.1
@@ -160,12 +160,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 91.41 fF
    * - A to Y rise
      - NAND2_4
-     - 61.6 / 38.3
-     - 85.2 / 58.6
-     - 162.4 / 158.2
-     - 124.4 / 108.4
-     - 184.2 / 142.2
-     - 323.7 / 226.5
+     - 62.0 / 38.3
+     - 85.5 / 58.6
+     - 162.8 / 158.4
+     - 125.1 / 108.5
+     - 184.8 / 142.2
+     - 324.1 / 226.5
    * - A to Y rise
      - sg13g2_nand2_2
      - 67.5 / 48.0
@@ -176,12 +176,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 476.5 / 375.8
    * - A to Y fall
      - NAND2_4
-     - 71.1 / 43.5
-     - 101.7 / 74.2
-     - 214.6 / 216.5
-     - 142.9 / 112.6
-     - 208.0 / 152.3
-     - 369.3 / 266.7
+     - 71.6 / 43.5
+     - 102.2 / 74.4
+     - 215.2 / 216.8
+     - 143.8 / 112.9
+     - 208.7 / 152.5
+     - 369.8 / 266.9
    * - A to Y fall
      - sg13g2_nand2_2
      - 87.0 / 61.6
@@ -192,12 +192,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.6 / 510.4
    * - B to Y rise
      - NAND2_4
-     - 67.9 / 39.8
-     - 89.9 / 61.6
-     - 166.7 / 162.7
-     - 144.7 / 110.3
-     - 198.4 / 143.6
-     - 330.6 / 228.6
+     - 68.2 / 39.9
+     - 90.2 / 61.9
+     - 167.0 / 163.0
+     - 145.6 / 110.7
+     - 199.1 / 143.8
+     - 331.0 / 228.8
    * - B to Y rise
      - sg13g2_nand2_2
      - 78.4 / 51.2
@@ -208,12 +208,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 484.6 / 380.4
    * - B to Y fall
      - NAND2_4
-     - 78.8 / 37.6
-     - 108.5 / 71.6
-     - 221.0 / 216.4
-     - 158.2 / 92.0
-     - 215.9 / 128.5
-     - 366.6 / 251.0
+     - 79.3 / 37.7
+     - 109.0 / 71.7
+     - 221.4 / 216.7
+     - 159.3 / 92.1
+     - 216.8 / 128.5
+     - 367.1 / 251.1
    * - B to Y fall
      - sg13g2_nand2_2
      - 99.6 / 54.9
@@ -239,10 +239,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NAND2_4
-     - 17.17
-     - -1.30
-     - 13.66
-     - -0.51
+     - 17.44
+     - -1.38
+     - 13.90
+     - -0.56
    * - A to Y
      - sg13g2_nand2_2
      - 3.13
@@ -251,10 +251,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.74
    * - B to Y
      - NAND2_4
-     - 21.89
-     - -1.01
-     - 17.25
-     - -0.20
+     - 22.16
+     - -0.95
+     - 17.47
+     - -0.16
    * - B to Y
      - sg13g2_nand2_2
      - 3.72

@@ -46,15 +46,15 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 8.10
-     - 7.78
+     - 8.41
+     - 8.09
      - A
      - 2.87
      - 2.71
    * - B
      - input
-     - 8.86
-     - 8.53
+     - 8.32
+     - 7.99
      - B
      - 3.01
      - 2.82
@@ -98,12 +98,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 48.47 fF
    * - A to Y rise
      - NAND4_2
-     - 51.7 / 37.3
-     - 66.5 / 46.6
-     - 108.4 / 92.5
-     - 95.7 / 100.6
-     - 132.5 / 122.5
-     - 227.2 / 178.6
+     - 51.9 / 37.1
+     - 66.7 / 46.5
+     - 108.6 / 92.4
+     - 95.9 / 100.5
+     - 132.6 / 122.4
+     - 227.4 / 178.5
    * - A to Y rise
      - sg13g2_nand4_1
      - 60.5 / 44.9
@@ -114,12 +114,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 375.4 / 302.8
    * - A to Y fall
      - NAND4_2
-     - 77.7 / 60.6
-     - 105.4 / 91.6
-     - 211.9 / 228.3
-     - 151.0 / 120.9
-     - 199.9 / 158.5
-     - 339.6 / 277.4
+     - 78.2 / 60.5
+     - 106.0 / 91.5
+     - 212.5 / 228.1
+     - 151.2 / 120.8
+     - 200.2 / 158.4
+     - 340.0 / 277.4
    * - A to Y fall
      - sg13g2_nand4_1
      - 101.0 / 83.4
@@ -130,12 +130,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 634.3 / 593.7
    * - B to Y rise
      - NAND4_2
-     - 58.8 / 38.1
-     - 72.2 / 48.4
-     - 113.2 / 95.8
-     - 114.4 / 103.0
-     - 147.4 / 124.5
-     - 236.6 / 180.0
+     - 58.4 / 38.2
+     - 71.8 / 48.5
+     - 112.8 / 95.8
+     - 114.0 / 103.1
+     - 147.0 / 124.6
+     - 236.2 / 180.2
    * - B to Y rise
      - sg13g2_nand4_1
      - 67.8 / 47.5
@@ -146,12 +146,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 381.5 / 305.7
    * - B to Y fall
      - NAND4_2
-     - 93.8 / 57.3
-     - 121.6 / 90.3
-     - 228.4 / 228.2
-     - 165.0 / 112.3
-     - 211.7 / 146.3
-     - 347.7 / 265.9
+     - 93.0 / 57.2
+     - 120.7 / 90.2
+     - 227.3 / 228.1
+     - 164.3 / 112.2
+     - 211.0 / 146.2
+     - 346.8 / 265.7
    * - B to Y fall
      - sg13g2_nand4_1
      - 114.6 / 80.0
@@ -162,12 +162,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 632.4 / 579.5
    * - C to Y rise
      - NAND4_2
-     - 61.8 / 39.6
-     - 74.6 / 50.3
-     - 115.5 / 98.8
-     - 125.6 / 105.2
-     - 156.6 / 126.2
-     - 242.3 / 181.5
+     - 61.7 / 39.6
+     - 74.5 / 50.2
+     - 115.4 / 98.7
+     - 125.3 / 105.0
+     - 156.3 / 126.1
+     - 242.2 / 181.4
    * - C to Y rise
      - sg13g2_nand4_1
      - 72.5 / 49.8
@@ -178,12 +178,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 386.9 / 308.3
    * - C to Y fall
      - NAND4_2
-     - 99.8 / 55.6
-     - 127.2 / 89.7
-     - 233.7 / 228.2
-     - 166.4 / 98.7
-     - 208.0 / 132.3
-     - 336.3 / 256.9
+     - 99.5 / 55.5
+     - 126.9 / 89.6
+     - 233.4 / 228.0
+     - 166.0 / 98.6
+     - 207.5 / 132.2
+     - 336.0 / 256.8
    * - C to Y fall
      - sg13g2_nand4_1
      - 122.2 / 77.3
@@ -194,12 +194,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 614.6 / 571.0
    * - D to Y rise
      - NAND4_2
-     - 64.1 / 41.0
-     - 76.5 / 52.4
-     - 117.7 / 101.5
-     - 134.9 / 107.4
-     - 164.4 / 128.0
-     - 247.7 / 182.7
+     - 64.0 / 41.0
+     - 76.4 / 52.3
+     - 117.6 / 101.4
+     - 134.6 / 107.3
+     - 164.2 / 127.9
+     - 247.6 / 182.7
    * - D to Y rise
      - sg13g2_nand4_1
      - 75.4 / 52.0
@@ -210,12 +210,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 391.4 / 310.5
    * - D to Y fall
      - NAND4_2
-     - 104.1 / 54.8
-     - 131.3 / 89.3
-     - 237.6 / 228.1
-     - 169.3 / 86.0
-     - 206.4 / 120.3
-     - 329.0 / 250.2
+     - 103.8 / 54.7
+     - 131.0 / 89.1
+     - 237.3 / 228.0
+     - 168.9 / 85.9
+     - 206.0 / 120.2
+     - 328.6 / 250.1
    * - D to Y fall
      - sg13g2_nand4_1
      - 126.0 / 75.5
@@ -238,12 +238,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 48.47 fF
    * - A to Y rise
      - NAND4_2
-     - 69.3 / 43.3
-     - 87.1 / 59.6
-     - 148.2 / 138.6
-     - 143.4 / 121.6
-     - 189.4 / 146.3
-     - 303.2 / 212.0
+     - 69.6 / 43.1
+     - 87.4 / 59.5
+     - 148.6 / 138.6
+     - 143.7 / 121.4
+     - 189.7 / 146.1
+     - 303.5 / 211.8
    * - A to Y rise
      - sg13g2_nand4_1
      - 82.6 / 57.4
@@ -254,12 +254,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 499.3 / 397.6
    * - A to Y fall
      - NAND4_2
-     - 108.1 / 88.8
-     - 152.0 / 143.9
-     - 325.2 / 367.9
-     - 205.2 / 157.7
-     - 269.6 / 207.2
-     - 461.9 / 395.1
+     - 109.0 / 88.6
+     - 153.0 / 143.7
+     - 326.3 / 367.6
+     - 205.8 / 157.6
+     - 270.3 / 207.0
+     - 462.7 / 394.9
    * - A to Y fall
      - sg13g2_nand4_1
      - 147.3 / 126.7
@@ -270,12 +270,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 925.0 / 921.9
    * - B to Y rise
      - NAND4_2
-     - 77.4 / 45.5
-     - 94.4 / 63.1
-     - 155.6 / 144.1
-     - 166.3 / 123.0
-     - 207.2 / 147.4
-     - 314.0 / 213.8
+     - 76.8 / 45.6
+     - 93.8 / 63.2
+     - 155.0 / 144.1
+     - 165.5 / 123.2
+     - 206.5 / 147.5
+     - 313.4 / 214.0
    * - B to Y rise
      - sg13g2_nand4_1
      - 91.1 / 60.6
@@ -286,12 +286,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 506.9 / 401.9
    * - B to Y fall
      - NAND4_2
-     - 135.8 / 88.1
-     - 179.9 / 143.5
-     - 353.0 / 367.8
-     - 235.1 / 141.0
-     - 296.1 / 189.5
-     - 486.5 / 386.6
+     - 134.4 / 87.9
+     - 178.3 / 143.3
+     - 351.1 / 367.6
+     - 233.9 / 140.7
+     - 294.8 / 189.3
+     - 485.0 / 386.4
    * - B to Y fall
      - sg13g2_nand4_1
      - 170.7 / 124.0
@@ -302,12 +302,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 939.7 / 913.2
    * - C to Y rise
      - NAND4_2
-     - 80.2 / 48.2
-     - 97.2 / 66.4
-     - 158.9 / 148.5
-     - 178.5 / 124.8
-     - 217.0 / 148.7
-     - 319.9 / 215.9
+     - 80.1 / 48.1
+     - 97.1 / 66.3
+     - 158.8 / 148.3
+     - 178.1 / 124.6
+     - 216.7 / 148.7
+     - 319.7 / 215.8
    * - C to Y rise
      - sg13g2_nand4_1
      - 96.3 / 64.0
@@ -318,12 +318,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 513.4 / 405.6
    * - C to Y fall
      - NAND4_2
-     - 146.6 / 87.4
-     - 190.5 / 143.3
-     - 363.3 / 367.9
-     - 243.3 / 125.1
-     - 298.9 / 176.0
-     - 484.3 / 381.8
+     - 146.1 / 87.3
+     - 190.0 / 143.1
+     - 362.8 / 367.6
+     - 242.6 / 124.9
+     - 298.3 / 175.9
+     - 483.8 / 381.7
    * - C to Y fall
      - sg13g2_nand4_1
      - 183.8 / 122.0
@@ -334,12 +334,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 931.4 / 908.5
    * - D to Y rise
      - NAND4_2
-     - 82.3 / 50.7
-     - 99.5 / 70.0
-     - 162.2 / 152.9
-     - 188.6 / 126.6
-     - 225.5 / 150.3
-     - 325.5 / 217.7
+     - 82.2 / 50.5
+     - 99.4 / 69.8
+     - 162.1 / 152.8
+     - 188.3 / 126.5
+     - 225.2 / 150.2
+     - 325.4 / 217.6
    * - D to Y rise
      - sg13g2_nand4_1
      - 99.3 / 67.2
@@ -350,12 +350,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 518.6 / 409.2
    * - D to Y fall
      - NAND4_2
-     - 153.9 / 87.1
-     - 197.6 / 143.3
-     - 370.2 / 367.9
-     - 251.0 / 112.9
-     - 302.6 / 166.1
-     - 484.4 / 378.3
+     - 153.4 / 86.9
+     - 197.2 / 143.1
+     - 369.7 / 367.6
+     - 250.4 / 112.8
+     - 302.1 / 166.0
+     - 483.9 / 378.2
    * - D to Y fall
      - sg13g2_nand4_1
      - 190.8 / 120.8
@@ -381,10 +381,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NAND4_2
-     - 14.96
-     - 1.59
-     - 11.89
-     - 1.85
+     - 15.08
+     - 1.51
+     - 12.00
+     - 1.79
    * - A to Y
      - sg13g2_nand4_1
      - 1.86
@@ -393,10 +393,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.59
    * - B to Y
      - NAND4_2
-     - 19.39
-     - 1.64
-     - 15.39
-     - 1.97
+     - 19.14
+     - 1.74
+     - 15.18
+     - 2.04
    * - B to Y
      - sg13g2_nand4_1
      - 2.01
@@ -405,9 +405,9 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.90
    * - C to Y
      - NAND4_2
-     - 22.22
+     - 22.10
      - 1.73
-     - 17.45
+     - 17.35
      - 2.01
    * - C to Y
      - sg13g2_nand4_1
@@ -417,9 +417,9 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 6.02
    * - D to Y
      - NAND4_2
-     - 25.17
+     - 25.05
      - 1.88
-     - 19.57
+     - 19.48
      - 2.15
    * - D to Y
      - sg13g2_nand4_1

@@ -46,15 +46,15 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 7.97
-     - 7.63
+     - 8.07
+     - 7.72
      - A
      - 5.76
      - 5.36
    * - B
      - input
-     - 8.15
-     - 7.82
+     - 8.43
+     - 8.10
      - B
      - 5.75
      - 5.37
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 92.16 fF
    * - A to Y rise
      - NOR3_2
-     - 99.0 / 68.9
-     - 158.7 / 146.5
-     - 390.6 / 463.2
-     - 153.1 / 113.9
-     - 233.4 / 186.1
-     - 482.0 / 479.6
+     - 99.4 / 69.4
+     - 159.1 / 146.9
+     - 391.0 / 463.7
+     - 153.7 / 114.3
+     - 233.9 / 186.6
+     - 482.4 / 480.0
    * - A to Y rise
      - sg13g2_nor3_2
      - 117.1 / 76.7
@@ -107,12 +107,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.1 / 617.4
    * - A to Y fall
      - NOR3_2
-     - 57.5 / 34.4
-     - 76.6 / 48.3
-     - 134.7 / 116.0
-     - 127.1 / 97.7
-     - 175.3 / 125.6
-     - 285.3 / 189.0
+     - 57.8 / 34.6
+     - 76.9 / 48.5
+     - 135.2 / 116.6
+     - 127.7 / 98.0
+     - 175.9 / 126.0
+     - 286.0 / 189.5
    * - A to Y fall
      - sg13g2_nor3_2
      - 64.9 / 40.2
@@ -123,12 +123,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 354.4 / 256.0
    * - B to Y rise
      - NOR3_2
-     - 97.6 / 70.5
-     - 157.2 / 146.8
-     - 388.8 / 463.2
-     - 162.1 / 127.4
-     - 250.6 / 199.1
-     - 503.5 / 483.4
+     - 98.3 / 70.8
+     - 158.0 / 147.3
+     - 389.7 / 463.7
+     - 163.0 / 128.0
+     - 251.4 / 199.6
+     - 504.3 / 483.9
    * - B to Y rise
      - sg13g2_nor3_2
      - 111.7 / 80.0
@@ -139,12 +139,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 634.4 / 625.6
    * - B to Y fall
      - NOR3_2
-     - 55.5 / 32.8
-     - 75.1 / 46.4
-     - 132.8 / 113.4
-     - 117.0 / 95.0
-     - 168.0 / 123.9
-     - 281.2 / 187.4
+     - 55.9 / 32.9
+     - 75.5 / 46.6
+     - 133.4 / 113.9
+     - 117.7 / 95.3
+     - 168.7 / 124.1
+     - 282.0 / 187.8
    * - B to Y fall
      - sg13g2_nor3_2
      - 61.3 / 37.0
@@ -155,12 +155,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 349.5 / 253.0
    * - C to Y rise
      - NOR3_2
-     - 85.9 / 73.2
-     - 144.9 / 147.3
-     - 376.0 / 463.2
-     - 158.6 / 136.5
-     - 253.0 / 214.3
-     - 507.4 / 490.2
+     - 86.2 / 73.6
+     - 145.2 / 147.7
+     - 376.3 / 463.7
+     - 159.2 / 137.0
+     - 253.4 / 214.6
+     - 507.7 / 490.6
    * - C to Y rise
      - sg13g2_nor3_2
      - 92.4 / 84.7
@@ -172,11 +172,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
    * - C to Y fall
      - NOR3_2
      - 50.1 / 31.2
-     - 71.7 / 44.3
-     - 129.9 / 110.5
-     - 99.2 / 92.4
-     - 156.4 / 122.0
-     - 275.5 / 185.9
+     - 71.6 / 44.3
+     - 129.5 / 110.1
+     - 99.5 / 92.5
+     - 156.4 / 121.9
+     - 275.1 / 185.6
    * - C to Y fall
      - sg13g2_nor3_2
      - 52.1 / 33.2
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 92.16 fF
    * - A to Y rise
      - NOR3_2
-     - 144.3 / 103.4
-     - 237.7 / 225.2
-     - 601.5 / 714.8
-     - 228.8 / 144.2
-     - 339.5 / 253.5
-     - 711.4 / 721.0
+     - 144.9 / 104.0
+     - 238.3 / 225.9
+     - 602.2 / 715.5
+     - 229.6 / 144.8
+     - 340.1 / 254.1
+     - 712.0 / 721.6
    * - A to Y rise
      - sg13g2_nor3_2
      - 170.2 / 113.6
@@ -215,12 +215,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 901.2 / 932.2
    * - A to Y fall
      - NOR3_2
-     - 74.5 / 41.8
-     - 100.7 / 67.8
-     - 194.7 / 187.8
-     - 175.4 / 116.4
-     - 235.2 / 149.6
-     - 370.5 / 239.5
+     - 74.8 / 42.0
+     - 101.0 / 68.2
+     - 195.4 / 188.5
+     - 176.0 / 116.8
+     - 235.8 / 149.9
+     - 371.2 / 240.0
    * - A to Y fall
      - sg13g2_nor3_2
      - 86.9 / 53.1
@@ -231,12 +231,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 478.6 / 344.7
    * - B to Y rise
      - NOR3_2
-     - 140.3 / 103.9
-     - 233.0 / 225.3
-     - 596.3 / 714.8
-     - 232.8 / 159.9
-     - 350.2 / 263.8
-     - 723.4 / 722.3
+     - 141.4 / 104.6
+     - 234.3 / 225.9
+     - 597.6 / 715.5
+     - 234.1 / 160.5
+     - 351.3 / 264.4
+     - 724.6 / 722.9
    * - B to Y rise
      - sg13g2_nor3_2
      - 161.7 / 115.7
@@ -247,12 +247,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 917.0 / 936.0
    * - B to Y fall
      - NOR3_2
-     - 72.5 / 39.1
-     - 98.6 / 64.4
-     - 191.5 / 183.5
-     - 164.0 / 114.0
-     - 227.2 / 147.8
-     - 365.7 / 237.0
+     - 73.0 / 39.3
+     - 99.1 / 64.6
+     - 192.3 / 184.2
+     - 164.9 / 114.2
+     - 228.0 / 148.0
+     - 366.6 / 237.4
    * - B to Y fall
      - sg13g2_nor3_2
      - 82.9 / 48.6
@@ -263,12 +263,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 471.9 / 340.4
    * - C to Y rise
      - NOR3_2
-     - 119.3 / 104.3
-     - 211.3 / 225.2
-     - 574.0 / 714.8
-     - 217.7 / 176.1
-     - 340.0 / 278.9
-     - 711.1 / 725.1
+     - 119.8 / 105.0
+     - 211.7 / 225.9
+     - 574.4 / 715.5
+     - 218.5 / 176.8
+     - 340.5 / 279.5
+     - 711.5 / 725.8
    * - C to Y rise
      - sg13g2_nor3_2
      - 131.4 / 119.9
@@ -279,12 +279,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 908.4 / 942.7
    * - C to Y fall
      - NOR3_2
-     - 66.4 / 36.6
+     - 66.5 / 36.7
      - 93.6 / 60.3
-     - 186.4 / 178.5
-     - 142.9 / 112.0
+     - 186.0 / 178.2
+     - 143.2 / 112.1
      - 213.7 / 146.3
-     - 358.6 / 234.3
+     - 358.3 / 234.0
    * - C to Y fall
      - sg13g2_nor3_2
      - 71.5 / 43.9
@@ -310,9 +310,9 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NOR3_2
-     - 21.46
+     - 21.62
      - 0.96
-     - 17.07
+     - 17.20
      - 1.25
    * - A to Y
      - sg13g2_nor3_2
@@ -322,10 +322,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.08
    * - B to Y
      - NOR3_2
-     - 18.50
-     - 0.17
-     - 14.90
-     - 0.52
+     - 18.75
+     - 0.15
+     - 15.10
+     - 0.51
    * - B to Y
      - sg13g2_nor3_2
      - 10.35
@@ -334,10 +334,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.62
    * - C to Y
      - NOR3_2
-     - 15.25
-     - -1.46
-     - 12.42
-     - -0.93
+     - 15.39
+     - -1.48
+     - 12.54
+     - -0.95
    * - C to Y
      - sg13g2_nor3_2
      - 6.22

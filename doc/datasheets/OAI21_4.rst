@@ -19,10 +19,10 @@ Sites are those of AmplegateSite, 0.48 um wide. The kit's area is that of its ty
      - Area (um2)
      - Sites
    * - OAI21_4
-     - 6.24
+     - 5.28
      - 5.04
-     - 31.45
-     - 13
+     - 26.61
+     - 11
    * - sg13g2_o21ai_1
      - —
      - —
@@ -46,22 +46,22 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A1
      - input
-     - 12.51
-     - 12.01
+     - 12.14
+     - 11.63
      - A1
      - 3.37
      - 3.13
    * - A2
      - input
-     - 12.63
-     - 12.15
+     - 12.49
+     - 12.00
      - A2
      - 3.34
      - 3.14
    * - B1
      - input
-     - 12.16
-     - 11.66
+     - 12.21
+     - 11.71
      - B1
      - 3.21
      - 3.03
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 53.94 fF
    * - A1 to Y rise
      - OAI21_4
-     - 67.1 / 42.7
-     - 84.1 / 60.7
-     - 145.3 / 138.9
-     - 114.6 / 95.3
-     - 147.6 / 117.2
-     - 240.5 / 191.7
+     - 63.3 / 39.2
+     - 80.6 / 57.0
+     - 141.9 / 134.9
+     - 107.3 / 90.9
+     - 141.6 / 113.2
+     - 236.2 / 188.0
    * - A1 to Y rise
      - sg13g2_o21ai_1
      - 113.2 / 76.2
@@ -107,12 +107,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.9 / 583.2
    * - A1 to Y fall
      - OAI21_4
-     - 63.0 / 39.3
-     - 75.7 / 49.9
-     - 118.5 / 97.9
-     - 127.2 / 99.2
-     - 155.6 / 118.6
-     - 235.6 / 172.0
+     - 59.9 / 37.5
+     - 73.2 / 48.1
+     - 116.3 / 95.6
+     - 120.6 / 94.7
+     - 150.2 / 115.2
+     - 231.9 / 169.7
    * - A1 to Y fall
      - sg13g2_o21ai_1
      - 84.9 / 48.2
@@ -123,12 +123,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 450.9 / 373.1
    * - A2 to Y rise
      - OAI21_4
-     - 64.4 / 47.7
-     - 81.9 / 64.0
-     - 143.0 / 139.5
-     - 117.5 / 109.0
-     - 154.4 / 135.7
-     - 256.5 / 212.6
+     - 59.7 / 44.9
+     - 78.0 / 61.0
+     - 139.4 / 135.6
+     - 108.3 / 102.8
+     - 146.8 / 130.7
+     - 251.3 / 209.0
    * - A2 to Y rise
      - sg13g2_o21ai_1
      - 106.2 / 81.4
@@ -139,12 +139,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 643.8 / 599.7
    * - A2 to Y fall
      - OAI21_4
-     - 56.2 / 36.9
-     - 70.2 / 47.0
-     - 113.6 / 93.7
-     - 108.3 / 95.9
-     - 140.1 / 115.7
-     - 225.4 / 169.4
+     - 52.2 / 35.1
+     - 67.0 / 44.8
+     - 110.7 / 90.9
+     - 99.8 / 90.8
+     - 133.2 / 111.7
+     - 220.6 / 166.6
    * - A2 to Y fall
      - sg13g2_o21ai_1
      - 74.4 / 40.7
@@ -155,12 +155,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 440.7 / 363.8
    * - B1 to Y rise
      - OAI21_4
-     - 58.7 / 40.7
-     - 68.9 / 48.5
-     - 100.3 / 83.7
-     - 118.5 / 109.1
-     - 142.9 / 124.9
-     - 212.1 / 168.5
+     - 55.8 / 39.6
+     - 66.4 / 47.4
+     - 98.3 / 81.9
+     - 111.7 / 106.0
+     - 137.3 / 122.3
+     - 208.2 / 166.7
    * - B1 to Y rise
      - sg13g2_o21ai_1
      - 60.9 / 44.4
@@ -171,12 +171,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 437.9 / 352.9
    * - B1 to Y fall
      - OAI21_4
-     - 70.4 / 33.0
-     - 82.0 / 45.3
-     - 124.3 / 96.3
-     - 137.6 / 82.5
-     - 162.5 / 98.3
-     - 233.7 / 149.0
+     - 67.1 / 30.9
+     - 79.2 / 43.1
+     - 121.7 / 94.0
+     - 130.7 / 79.8
+     - 156.7 / 96.0
+     - 229.5 / 147.3
    * - B1 to Y fall
      - sg13g2_o21ai_1
      - 63.9 / 47.0
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 53.94 fF
    * - A1 to Y rise
      - OAI21_4
-     - 94.4 / 58.1
-     - 119.3 / 88.1
-     - 213.9 / 213.5
-     - 171.1 / 115.6
-     - 213.8 / 145.3
-     - 336.3 / 253.4
+     - 88.8 / 52.3
+     - 113.8 / 81.8
+     - 208.2 / 206.9
+     - 160.9 / 109.3
+     - 205.5 / 139.4
+     - 329.9 / 247.7
    * - A1 to Y rise
      - sg13g2_o21ai_1
      - 157.6 / 108.5
@@ -215,12 +215,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 858.0 / 855.4
    * - A1 to Y fall
      - OAI21_4
-     - 84.0 / 51.2
-     - 102.3 / 70.2
-     - 169.9 / 154.7
-     - 175.7 / 123.1
-     - 212.3 / 146.8
-     - 313.8 / 217.5
+     - 79.7 / 47.5
+     - 98.2 / 66.3
+     - 166.0 / 150.3
+     - 166.3 / 117.4
+     - 204.7 / 142.4
+     - 308.5 / 214.3
    * - A1 to Y fall
      - sg13g2_o21ai_1
      - 122.8 / 71.7
@@ -231,12 +231,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 657.0 / 570.2
    * - A2 to Y rise
      - OAI21_4
-     - 87.1 / 61.7
-     - 112.0 / 89.5
-     - 206.1 / 213.7
-     - 167.3 / 137.4
-     - 215.2 / 169.5
-     - 345.5 / 271.5
+     - 80.9 / 56.6
+     - 106.1 / 83.6
+     - 200.2 / 207.1
+     - 154.3 / 129.6
+     - 204.8 / 163.3
+     - 338.3 / 266.4
    * - A2 to Y rise
      - sg13g2_o21ai_1
      - 144.5 / 112.4
@@ -247,12 +247,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 879.2 / 863.9
    * - A2 to Y fall
      - OAI21_4
-     - 75.8 / 46.5
-     - 94.3 / 64.5
-     - 161.9 / 147.5
-     - 152.7 / 119.8
-     - 193.6 / 143.9
-     - 301.3 / 214.1
+     - 70.6 / 43.0
+     - 89.6 / 60.3
+     - 157.3 / 142.5
+     - 141.0 / 113.4
+     - 184.3 / 139.0
+     - 295.0 / 210.4
    * - A2 to Y fall
      - sg13g2_o21ai_1
      - 108.2 / 60.3
@@ -263,12 +263,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 642.2 / 555.8
    * - B1 to Y rise
      - OAI21_4
-     - 76.6 / 47.9
-     - 89.4 / 61.6
-     - 135.5 / 122.1
-     - 168.0 / 131.2
-     - 198.8 / 149.3
-     - 283.1 / 200.9
+     - 73.1 / 45.8
+     - 86.1 / 59.0
+     - 132.5 / 118.7
+     - 158.8 / 127.7
+     - 191.3 / 146.4
+     - 278.1 / 198.6
    * - B1 to Y rise
      - sg13g2_o21ai_1
      - 81.7 / 56.9
@@ -279,12 +279,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 572.1 / 470.2
    * - B1 to Y fall
      - OAI21_4
-     - 97.1 / 46.6
-     - 114.9 / 67.9
-     - 182.5 / 154.2
-     - 197.8 / 97.0
-     - 229.1 / 119.3
-     - 321.0 / 194.6
+     - 92.1 / 42.4
+     - 110.2 / 63.5
+     - 177.9 / 149.7
+     - 188.0 / 92.9
+     - 220.9 / 115.8
+     - 315.0 / 191.6
    * - B1 to Y fall
      - sg13g2_o21ai_1
      - 91.3 / 67.1
@@ -310,10 +310,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A1 to Y
      - OAI21_4
-     - 26.32
-     - 1.56
-     - 21.05
-     - 2.07
+     - 24.95
+     - 0.14
+     - 19.86
+     - 0.80
    * - A1 to Y
      - sg13g2_o21ai_1
      - 4.98
@@ -322,10 +322,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.73
    * - A2 to Y
      - OAI21_4
-     - 21.68
-     - 0.82
-     - 17.49
-     - 1.32
+     - 19.65
+     - -0.48
+     - 15.74
+     - 0.16
    * - A2 to Y
      - sg13g2_o21ai_1
      - 2.60
@@ -334,10 +334,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.55
    * - B1 to Y
      - OAI21_4
-     - 33.31
-     - 1.87
-     - 26.25
-     - 2.39
+     - 31.52
+     - 0.40
+     - 24.70
+     - 1.10
    * - B1 to Y
      - sg13g2_o21ai_1
      - 1.81

@@ -136,3 +136,20 @@ function = "BUF"
 drive = 4
 wf = 1.20
 fingers = 3
+
+# three fingers at Wf 0.80, which route without a break only over a row of horizontal Metal2
+[[case]]
+name = "OAI21_3_WF080"
+function = "OAI21"
+drive = 3
+wf = 0.80
+fingers = 3
+
+# three inputs in the two channel tracks of Wf 1.20 and one row of horizontal Metal2, where
+# no placement gives every pin two access points
+[[case]]
+name = "NAND3_1_WF120"
+function = "NAND3"
+drive = 1
+wf = 1.20
+fingers = 1

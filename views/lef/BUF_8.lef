@@ -16,15 +16,14 @@ MACRO BUF_8
     ANTENNADIFFAREA 2.8500 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.575 0.860 1.865 1.150 ;
-        RECT 1.705 0.550 1.865 0.860 ;
+        RECT 1.705 3.580 1.865 4.570 ;
+        RECT 1.575 3.290 1.865 3.580 ;
+        RECT 1.705 0.550 1.865 1.995 ;
         RECT 2.725 0.550 2.885 1.995 ;
-        RECT 1.575 3.290 1.705 3.580 ;
-        RECT 1.705 2.205 1.865 4.570 ;
         RECT 2.725 2.205 2.885 4.570 ;
         RECT 3.905 1.995 3.970 2.205 ;
         RECT 3.745 0.550 3.905 4.570 ;
-        RECT 1.640 1.995 3.745 2.205 ;
+        RECT 1.385 1.995 3.745 2.205 ;
     END
   END X
   PIN A
@@ -33,9 +32,9 @@ MACRO BUF_8
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 2.205 0.345 2.245 ;
-        RECT 0.110 1.995 1.420 2.205 ;
-        RECT 0.135 1.535 0.345 1.995 ;
+        RECT 0.135 1.955 0.345 1.995 ;
+        RECT 0.110 1.995 0.655 2.205 ;
+        RECT 0.135 2.205 0.345 2.665 ;
     END
   END A
   PIN VDD
@@ -68,14 +67,14 @@ MACRO BUF_8
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.685 0.550 0.845 1.575 ;
-      RECT 0.620 1.575 1.675 1.785 ;
-      RECT 0.615 0.860 0.685 1.150 ;
-      RECT 0.685 3.580 0.845 4.570 ;
-      RECT 0.615 3.290 0.845 3.580 ;
+      RECT 0.615 0.860 0.845 1.150 ;
+      RECT 0.685 0.550 0.845 0.860 ;
+      RECT 0.620 2.415 1.675 2.625 ;
+      RECT 0.685 2.625 0.845 4.570 ;
+      RECT 0.615 3.290 0.685 3.580 ;
     LAYER Metal2 ;
       RECT 0.620 0.860 0.820 3.580 ;
-      RECT 1.580 0.860 1.780 3.580 ;
+      RECT 1.580 1.955 1.780 3.580 ;
   END
 END BUF_8
 

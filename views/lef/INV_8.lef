@@ -16,15 +16,15 @@ MACRO INV_8
     ANTENNADIFFAREA 2.8500 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 0.860 0.845 1.150 ;
-        RECT 0.685 0.550 0.845 0.860 ;
-        RECT 1.705 0.550 1.865 1.995 ;
-        RECT 0.615 3.290 0.685 3.580 ;
-        RECT 0.685 2.205 0.845 4.570 ;
-        RECT 1.705 2.205 1.865 4.570 ;
-        RECT 2.885 1.995 2.950 2.205 ;
-        RECT 2.725 0.550 2.885 4.570 ;
-        RECT 0.620 1.995 2.725 2.205 ;
+        RECT 0.685 3.580 0.845 4.570 ;
+        RECT 0.615 3.290 0.845 3.580 ;
+        RECT 0.615 0.860 0.685 1.150 ;
+        RECT 0.685 0.550 0.845 1.575 ;
+        RECT 1.705 0.550 1.865 1.575 ;
+        RECT 1.705 1.785 1.865 4.570 ;
+        RECT 2.725 1.785 2.885 4.570 ;
+        RECT 0.620 1.575 2.950 1.785 ;
+        RECT 2.725 0.550 2.885 1.575 ;
     END
   END Y
   PIN A
@@ -33,9 +33,9 @@ MACRO INV_8
     ANTENNAGATEAREA 1.9500 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.535 0.345 1.575 ;
-        RECT 0.110 1.575 0.655 1.785 ;
-        RECT 0.135 1.785 0.345 2.245 ;
+        RECT 0.135 2.205 0.345 2.245 ;
+        RECT 0.110 1.995 1.420 2.205 ;
+        RECT 0.135 1.535 0.345 1.995 ;
     END
   END A
   PIN VDD

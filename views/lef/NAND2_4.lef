@@ -31,7 +31,7 @@ MACRO NAND2_4
     ANTENNAGATEAREA 0.9750 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.875 2.415 2.185 2.625 ;
+        RECT 0.875 2.415 2.950 2.625 ;
     END
   END A
   PIN B
@@ -40,9 +40,9 @@ MACRO NAND2_4
     ANTENNAGATEAREA 0.9750 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 2.375 0.345 2.415 ;
-        RECT 0.110 2.415 0.655 2.625 ;
-        RECT 0.135 2.625 0.345 3.085 ;
+        RECT 0.345 2.415 0.655 2.625 ;
+        RECT 0.110 2.415 0.135 2.625 ;
+        RECT 0.135 1.955 0.345 2.665 ;
     END
   END B
   PIN VDD

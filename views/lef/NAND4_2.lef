@@ -32,9 +32,9 @@ MACRO NAND4_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 2.375 0.345 2.415 ;
-        RECT 0.110 2.415 0.655 2.625 ;
         RECT 0.135 2.625 0.345 3.085 ;
+        RECT 0.110 2.415 1.420 2.625 ;
+        RECT 0.135 2.375 0.345 2.415 ;
     END
   END A
   PIN B
@@ -43,7 +43,7 @@ MACRO NAND4_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.875 2.415 2.950 2.625 ;
+        RECT 1.895 2.415 2.950 2.625 ;
     END
   END B
   PIN C

@@ -16,11 +16,11 @@ MACRO NOR3_2
     ANTENNADIFFAREA 2.0100 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.550 0.335 1.575 ;
-        RECT 1.195 0.550 1.355 1.575 ;
-        RECT 2.215 0.550 2.375 1.575 ;
-        RECT 0.110 1.575 3.460 1.785 ;
-        RECT 3.235 0.550 3.395 1.575 ;
+        RECT 0.685 0.550 0.845 1.575 ;
+        RECT 1.705 0.550 1.865 1.575 ;
+        RECT 2.725 0.550 2.885 1.575 ;
+        RECT 0.365 1.575 3.970 1.785 ;
+        RECT 3.745 0.550 3.905 1.575 ;
         RECT 0.685 3.580 0.845 4.570 ;
         RECT 0.615 3.290 0.845 3.580 ;
     END
@@ -40,7 +40,7 @@ MACRO NOR3_2
     ANTENNAGATEAREA 0.6500 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.405 1.995 3.460 2.205 ;
+        RECT 2.405 1.995 3.970 2.205 ;
     END
   END B
   PIN C
@@ -68,10 +68,10 @@ MACRO NOR3_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 0.240 0.845 1.270 ;
-        RECT 1.705 0.240 1.865 1.270 ;
-        RECT 2.725 0.240 2.885 1.270 ;
-        RECT 3.745 0.240 3.905 1.270 ;
+        RECT 0.175 0.240 0.335 1.270 ;
+        RECT 1.195 0.240 1.355 1.270 ;
+        RECT 2.215 0.240 2.375 1.270 ;
+        RECT 3.235 0.240 3.395 1.270 ;
         RECT 0.000 -0.240 4.320 0.240 ;
     END
   END VSS

@@ -11,8 +11,8 @@ module AOI21_4 (Y, A1, A2, B1);
 
   specify
     (A1 => Y) = (0.102, 0.098);
-    (A2 => Y) = (0.110, 0.099);
-    (B1 => Y) = (0.108, 0.071);
+    (A2 => Y) = (0.110, 0.098);
+    (B1 => Y) = (0.108, 0.072);
   endspecify
 endmodule
 `endcelldefine

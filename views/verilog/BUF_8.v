@@ -8,7 +8,7 @@ module BUF_8 (X, A);
   assign X = A;
 
   specify
-    (A => X) = (0.117, 0.125);
+    (A => X) = (0.117, 0.124);
   endspecify
 endmodule
 `endcelldefine

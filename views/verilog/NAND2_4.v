@@ -10,7 +10,7 @@ module NAND2_4 (Y, A, B);
 
   specify
     (A => Y) = (0.075, 0.086);
-    (B => Y) = (0.082, 0.088);
+    (B => Y) = (0.082, 0.089);
   endspecify
 endmodule
 `endcelldefine

@@ -10,9 +10,9 @@ module NOR3_2 (Y, A, B, C);
   assign Y = ~(A | B | C);
 
   specify
-    (A => Y) = (0.134, 0.086);
-    (B => Y) = (0.136, 0.083);
-    (C => Y) = (0.127, 0.076);
+    (A => Y) = (0.135, 0.087);
+    (B => Y) = (0.137, 0.084);
+    (C => Y) = (0.128, 0.076);
   endspecify
 endmodule
 `endcelldefine

@@ -10,9 +10,9 @@ module OAI21_4 (Y, A1, A2, B1);
   assign Y = ~((A1 | A2) & B1);
 
   specify
-    (A1 => Y) = (0.106, 0.101);
-    (A2 => Y) = (0.107, 0.094);
-    (B1 => Y) = (0.093, 0.106);
+    (A1 => Y) = (0.102, 0.098);
+    (A2 => Y) = (0.103, 0.090);
+    (B1 => Y) = (0.090, 0.103);
   endspecify
 endmodule
 `endcelldefine
