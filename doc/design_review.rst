@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 5 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
-Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 5 runs every check of the eleven cells INV_8, NAND2_4, AOI21_4, OAI21_4, TAP, BUF_8, TIEHL, FILL, NAND4_2, NOR3_2 and AOI22_2, with the faults check and its two planted faults. In the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and the supply-current benches of TAP and FILL stood in for their logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. The finger-width repair changed the layouts of INV_8, NAND2_4, AOI21_4, OAI21_4, BUF_8, NAND4_2 and NOR3_2 with their areas unchanged, and their views were made again. The same run took the finger-width grid through drc, lvs and lef with its Wf 1.20 misses listed.
+Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 5 runs every check of the eleven cells INV_8, NAND2_4, AOI21_4, OAI21_4, TAP, BUF_8, TIEHL, FILL, NAND4_2, NOR3_2 and AOI22_2, with the faults check and its two planted faults. In the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and the supply-current benches of TAP and FILL stood in for their logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. Horizontal Metal2 took OAI21_4 from two breaks and 31.45 um2 to none and 26.61 um2, and the solver laid out INV_8, NAND2_4, AOI21_4, BUF_8, NAND4_2, NOR3_2 and AOI22_2 again with their areas unchanged; their views were made again. The same run took the finger-width grid through drc, lvs and lef with its Wf 1.20 misses listed.
 
 .. list-table::
    :header-rows: 1
@@ -217,5 +217,5 @@ The third review of the architecture and the finger-width grid brought these fin
    * - DR-35
      - The wire length in the objective made wide cells slow to prove. NAND4 drive 2 at Wf 0.40 took 44 s with it and 5.5 s without it, and NAND4 drive 8 at Wf 0.40 stopped FEASIBLE at the conflict limit after 2,065 s. At Wf 1.20 solves took up to 185 s to end INFEASIBLE where no placement fits two tracks.
      - degrades the 60-minute CI
-     - The objective keeps breaks, tracks, width and Metal2 pieces with vertical pins, and each trunk is cut back to the slots it needs when the layout is read out. A track bound drops every candidate whose nets must cross more tracks than the channel holds, before any model is built.
-     - The wf grid stage prints every build time, the five slowest and every build over 20 s, which are listed in signoff/pending. test_solver_matches_enumeration in tests/test_enumerate.py still compares breaks, tracks and spread with the exhaustive enumeration, and tests/test_route.py checks the bound on hand rows and on NAND2 and NAND3 at Wf 1.20.
+     - The objective keeps breaks, tracks, width and Metal2 pieces with vertical pins, and each trunk is cut back to the slots it needs when the layout is read out. A track bound drops every candidate whose nets must cross more tracks than the channel and the Metal2 row hold, before any model is built. The Metal2 row is tried only at the tightest column positions, so that spread steps stay in Metal1 alone (listed in signoff/pending).
+     - The wf grid stage prints every build time, the five slowest and every build over 20 s, which are listed in signoff/pending. test_solver_matches_enumeration in tests/test_enumerate.py still compares breaks, tracks and spread with the exhaustive enumeration, and tests/test_route.py checks the bound on hand rows and on NAND2 and NAND3 at Wf 1.20, with and without the Metal2 row. In the CI run of commit d5598d9 the wf grid stage took 570 s, and eleven builds took over 20 s, the slowest 121 s.

@@ -313,8 +313,9 @@ Where a net's trunk would cross another net's Metal1 on its track, for example t
 * No horizontal Metal2 of any net lies within 0.455 in x of an access point on the access point's row or the rows beside it, so the access point's Metal2 stub and Via2 landing keep M2.b from it.
 * A pad lands on the trunk's Metal1, and an access point along the trunk needs Metal1 over the slots that hold its via.
 * A cell uses one row of horizontal Metal2 at most, and only once every Metal1 channel track is in use. The row counts as a routed track, so a cell takes it only where it saves a break or width, or makes the cell routable at all.
+* The row is tried at the tightest column positions only. A cell whose columns spread routes in Metal1 alone. With the row at every spread step, AOI22_1 at Wf 0.80, which routes only with its columns spread 2 steps, took 180.6 s to build in a one-off grid run of the working tree after commit 9b7f934, against 90.9 s with the row at the tightest positions only (one-off run on an 8-core machine), and the faults check, whose Cnt.f fault spreads INV_8, AOI21_4 and OAI21_4 by 3 steps, took 746 s in a one-off signoff run of the same tree. Metal2 rows at spread steps are listed in signoff/pending.
 
-The router solves each set of column positions with Metal1 alone first. Only where a set of positions is INFEASIBLE that way, and no set of fewer breaks routes, is it solved again with the Metal2 row. Because a Metal2 row needs every Metal1 track in use and one more, a layout with it never beats one without at the same break count, so the result is the same as one solve with the row allowed.
+The router solves each set of column positions with Metal1 alone first, where a candidate whose track bound passes the Metal1 tracks is left out. Only where a set of positions is INFEASIBLE that way, and no set of fewer breaks routes, is it solved again with the Metal2 row. Because a Metal2 row needs every Metal1 track in use and one more, a layout with it never beats one without at the same break count, so the result is the same as one solve with the row allowed.
 
 tests/test_route.py checks that NAND2_4, which routes in three Metal1 tracks, takes no horizontal Metal2 in a model that allows it; that without the row the break-free OAI21_4 is INFEASIBLE and with it OPTIMAL; that of a break-free candidate that needs the row and a two-break candidate that does not, in either order, the solver takes the break-free one, and with no Metal2 row the other; that no Metal2 of a library cell comes within M2.b of an access point; and that every horizontal run of a library cell passes another net's Metal1. It also checks the geometry helpers just past each limit (M2.d, the 0.455 reach, the rows beside, V1.b).
 
@@ -341,35 +342,35 @@ The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts.
      - 0
      - 2
      - 0
-     - 0.13
+     - 0.06
    * - NAND2_4
      - grouped
      - B A
      - 0
      - 3
      - 0
-     - 0.29
+     - 0.16
    * - AOI21_4
      - grouped
      - A2 A1 B1
      - 0
      - 4
      - 0
-     - 0.51
+     - 0.42
    * - OAI21_4
      - grouped
      - A1 A2 B1
      - 0
      - 5
      - 1
-     - 2.81
+     - 2.51
    * - BUF_8
      - two stages
      - A A_B
      - 0
      - 2
      - 0
-     - 0.19
+     - 0.18
    * - TIEHL
      - split
      - HI/LO
@@ -383,23 +384,23 @@ The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts.
      - 1
      - 4
      - 0
-     - 1.41
+     - 1.28
    * - NOR3_2
      - grouped
      - C B A
      - 1
      - 4
      - 0
-     - 0.46
+     - 0.42
    * - AOI22_2
      - grouped
      - B2 B1 A1 A2
      - 2
      - 4
      - 0
-     - 9.22
+     - 8.70
 
-The build times are of the placement and routing solve alone, from one run of this table on an 8-core machine of the code of commit @CODE@. The tracks count the Metal2 row. TIEHL's input column gives the NMOS and PMOS gate nets of its split column.
+The build times are of the placement and routing solve alone, from one run of this table on an 8-core machine of the code of commit d5598d9. The tracks count the Metal2 row. TIEHL's input column gives the NMOS and PMOS gate nets of its split column.
 
 Every cell of the library routes at spread 0. OAI21_4 routes without a break over one row of horizontal Metal2: its output Y runs in Metal2 on the top channel track past the PMOS stubs of the pull-up node, and in Metal1 where its access points lie. With Metal1 alone no break-free placement gives every pin two access points in four tracks, and it took two breaks and 6.24 um (31.45 um2). No other cell of the library takes horizontal Metal2.
 
@@ -415,7 +416,7 @@ Exhaustive enumeration
 
 amplegate/enumerate.py searches the same placement and routing model without CP-SAT, as a check on the least breaks and tracks that the solver reports. It takes the candidates, the column positions and the geometry helpers of the placer and the router, and states the rules of the model again as checks of its own. It refuses a cell of more than six transistors (schematic lines) with a message.
 
-The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. At each break count it asks every candidate whether it routes in at most N tracks in use, for N from the least cut density up to the routed tracks, and the first N at which one routes is the answer. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts and the layers on the trunk's row (Metal1, horizontal Metal2 or both), then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. The rules that read the whole of a slot (shared layers, vias, runs, landings) are judged once the slot is filled. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad, a jumper or a run of horizontal Metal2 can still use it, because metal there can only block. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
+The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. At each break count it asks every candidate whether it routes in at most N tracks in use, for N from the least cut density up to the routed tracks (the Metal1 tracks alone at a spread step), and the first N at which one routes is the answer. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts and the layers on the trunk's row (Metal1, horizontal Metal2 or both), then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. The rules that read the whole of a slot (shared layers, vias, runs, landings) are judged once the slot is filled. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad, a jumper or a run of horizontal Metal2 can still use it, because metal there can only block. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
 
 Horizontal Metal2 made the search larger. Three things keep it within CI's budget. The limits are counted up, so a candidate that routes nowhere is searched only up to the least limit at which another routes, never at every larger one. Below the routed tracks no slot is given horizontal Metal2, because the row needs every Metal1 track in use and one more. And the layers of a slot are only those that the slot's own rules can still pass: after Metal1 alone comes Metal1 (with or without Metal2), after Metal2 alone comes Metal2, and a run that has not yet held M2.d runs on. An option left out would fail when the slot is judged, or reach the same state as one kept, where a stub, pad or pin adds the Metal1 later. test_layer_options_left_out_change_no_answer compares the answers with every layer tried, at the routed tracks and one below, on the first two break-free candidates of OAI21_3 at Wf 0.80 (which route only over the Metal2 row) and the four of NAND2_1.
 
@@ -430,9 +431,9 @@ tests/test_enumerate.py compares the solver's (breaks, tracks, spread) with the 
 * the step limit (test_step_limit_is_a_failure),
 * the least tracks of two candidates, found in either order.
 
-The solver and the enumerator agree on every case, so no case carries a ``miss`` key. Every case routes at spread 0 except INV_1, which both place with its columns spread 7 steps. OAI21_4 takes most of the time, because the enumeration must show that none of its 64 candidates with fewer than two breaks routes.
+The solver and the enumerator agree on every case, so no case carries a ``miss`` key. OAI21_4 and OAI21_3_WF080 route without a break over the Metal2 row, in five tracks in both. Every case routes at spread 0 except INV_1 and BUF_1_WF120, which both place with their columns spread 7 and 2 steps. NOR3_2 takes most of the time, because the enumeration must show that none of its break-free candidates routes, with the Metal2 row too. NAND3_1_WF120 routes in neither, and the enumeration of it took 22 s (1.9 million search steps) to show that in a one-off run of commit d5598d9 on an 8-core machine. The enumeration stage took 656 s of the CI run of commit d5598d9, against 404 s in the CI run of commit c71e4a7 before horizontal Metal2.
 
-.. list-table:: Solver and enumeration in the CI run of commit 3f61e74 (build/enumeration.md)
+.. list-table:: Solver and enumeration in the CI run of commit d5598d9 (build/enumeration.md)
    :header-rows: 1
 
    * - Case
@@ -449,71 +450,95 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (0, 2, 0)
      - (0, 2, 0)
      - 4
-     - 1798
-     - 0.0
+     - 2432
+     - 0.1
    * - NAND2_4
      - library
      - 3
      - (0, 3, 0)
      - (0, 3, 0)
      - 8
-     - 73509
-     - 1.1
+     - 90757
+     - 1.9
    * - AOI21_4
      - library
      - 3
      - (0, 4, 0)
      - (0, 4, 0)
      - 8
-     - 302181
-     - 4.5
+     - 521782
+     - 10.4
    * - OAI21_4
      - library
      - 3
-     - (2, 4, 0)
-     - (2, 4, 0)
-     - 388
-     - 14408005
-     - 229.3
+     - (0, 5, 0)
+     - (0, 5, 0)
+     - 8
+     - 2089767
+     - 49.0
+   * - BUF_8
+     - library
+     - 2 + 6
+     - (0, 2, 0)
+     - (0, 2, 0)
+     - 1
+     - 8299
+     - 0.1
+   * - TIEHL
+     - library
+     - 1
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 4
+     - 1512
+     - 0.0
+   * - NOR3_2
+     - library
+     - 2
+     - (1, 4, 0)
+     - (1, 4, 0)
+     - 68
+     - 9342927
+     - 194.8
    * - NAND3_1
      - tests/cases
      - 1
      - (0, 4, 0)
      - (0, 4, 0)
      - 4
-     - 100242
-     - 1.1
+     - 217896
+     - 3.1
    * - NAND3_2
      - tests/cases
      - 2
      - (1, 4, 0)
      - (1, 4, 0)
      - 68
-     - 838748
-     - 11.7
+     - 1451902
+     - 28.5
    * - NAND3_3
      - tests/cases
      - 3
      - (0, 4, 0)
      - (0, 4, 0)
      - 8
-     - 374586
-     - 5.4
+     - 685621
+     - 14.6
    * - NOR2_1
      - tests/cases
      - 1
      - (0, 3, 0)
      - (0, 3, 0)
      - 4
-     - 25340
-     - 0.3
+     - 57411
+     - 0.7
    * - NOR2_2
      - tests/cases
      - 2
      - (0, 3, 0)
      - (0, 3, 0)
      - 8
-     - 16476
+     - 13473
      - 0.2
    * - NOR2_3
      - tests/cases
@@ -521,48 +546,120 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (0, 3, 0)
      - (0, 3, 0)
      - 8
-     - 42414
-     - 0.6
+     - 47781
+     - 1.1
    * - AOI21_1
      - tests/cases
      - 1
      - (1, 4, 0)
      - (1, 4, 0)
      - 60
-     - 848113
-     - 7.3
+     - 4613334
+     - 56.3
    * - AOI21_2
      - tests/cases
      - 2
      - (1, 4, 0)
      - (1, 4, 0)
      - 68
-     - 1115133
-     - 15.9
+     - 2013866
+     - 44.0
    * - AOI21_3
      - tests/cases
      - 3
      - (0, 4, 0)
      - (0, 4, 0)
      - 8
-     - 302181
-     - 4.4
+     - 521782
+     - 11.1
    * - INV_1
      - tests/cases
      - 1
      - (0, 2, 7)
      - (0, 2, 7)
      - 32
-     - 19653
-     - 0.2
+     - 109425
+     - 1.6
    * - NAND2_1
      - tests/cases
      - 1
      - (0, 3, 0)
      - (0, 3, 0)
      - 4
-     - 18029
+     - 22740
+     - 0.3
+   * - TIEHL_WF060
+     - tests/cases
+     - 2
+     - (0, 4, 0)
+     - (0, 4, 0)
+     - 4
+     - 16866
+     - 0.3
+   * - TIEHL_WF110
+     - tests/cases
+     - 1
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 4
+     - 617
+     - 0.0
+   * - BUF_4_WF080
+     - tests/cases
+     - 1 + 4
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 1
+     - 14210
+     - 0.3
+   * - BUF_8_WF080
+     - tests/cases
+     - 2 + 8
+     - (0, 2, 0)
+     - (0, 2, 0)
+     - 1
+     - 9612
      - 0.2
+   * - BUF_1
+     - tests/cases
+     - 1 + 1
+     - (1, 3, 0)
+     - (1, 3, 0)
+     - 17
+     - 205076
+     - 3.5
+   * - BUF_1_WF120
+     - tests/cases
+     - 1 + 1
+     - (1, 2, 2)
+     - (1, 2, 2)
+     - 51
+     - 113092
+     - 2.1
+   * - BUF_4_WF120
+     - tests/cases
+     - 1 + 3
+     - (1, 2, 0)
+     - (1, 2, 0)
+     - 17
+     - 13477
+     - 0.3
+   * - OAI21_3_WF080
+     - tests/cases
+     - 3
+     - (0, 5, 0)
+     - (0, 5, 0)
+     - 8
+     - 2089767
+     - 62.3
+   * - NAND3_1_WF120
+     - tests/cases
+     - 1
+     - none
+     - none
+     -  
+     -  
+     -  
 
 TAP cell
 --------
@@ -612,7 +709,7 @@ Every value of function, drive and Wf that the generator accepts must give a cle
 
 ``make grid`` writes one make target for each point and runs them with ``make -j`` and the core count. Each target builds its cell with ``amplegate.grid one`` into its own run folder under build/grid/run/ and writes result.json there with the status, the build time and the figures of the build. A point that must be refused passes only if the generator stops with a message that contains the words given in the grid. A failed build is printed with its message and has no layout. ``amplegate.grid collect`` then copies every built cell and a TAP into build/grid/, writes build/grid/builds.md and prints the tables and the build times. ``signoff run signoff/wfgrid.toml --only drc,lvs,lef`` judges every cell that must build, each placed between TAP cells, and a cell without a layout fails all three checks. Every such miss is a row of signoff/pending.
 
-The table below is from the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores). Every built cell passed drc, lvs and lef.
+The table below is from the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores). Every built cell passed drc, lvs and lef.
 
 .. list-table:: Grid by Wf
    :header-rows: 1
@@ -628,9 +725,29 @@ The table below is from the CI run of commit c71e4a7 (a fresh clone with an empt
      - 39
      - 0
      - 0
+   * - 0.475
+     - 2
+     - 2
+     - 0
+     - 0
+   * - 0.48
+     - 2
+     - 2
+     - 0
+     - 0
    * - 0.60
      - 12
      - 12
+     - 0
+     - 0
+   * - 0.735
+     - 2
+     - 2
+     - 0
+     - 0
+   * - 0.74
+     - 2
+     - 2
      - 0
      - 0
    * - 0.80
@@ -654,39 +771,96 @@ The table below is from the CI run of commit c71e4a7 (a fresh clone with an empt
      - 33
      - 1
 
-The eight points at Wf 0.475, 0.48, 0.735 and 0.74 were added after that run. In a ``make grid`` run on an 8-core machine, made while they were added, all eight passed drc, lvs and lef.
+Six points route only over the row of horizontal Metal2, with fewer breaks or less width than with Metal1 alone in the CI run of commit c71e4a7:
 
-At Wf 1.20 only INV and BUF build. The channel there holds two tracks, and every other function either needs three tracks by the track bound or ends INFEASIBLE in two, at every drive of the grid. These 33 points wait for horizontal Metal2 tracks in the model.
+.. list-table:: Grid points with the Metal2 row
+   :header-rows: 1
+   :widths: 25 25 25 25
 
-The build times of that run, on one core each, were under 20 s for all but seven points:
+   * - Cell
+     - Breaks and tracks before
+     - Breaks and tracks now
+     - Width before and now (um)
+   * - NAND4_1_W040
+     - 1, 4
+     - 0, 8
+     - 5.28, 4.80
+   * - NOR4_1_W040
+     - 1, 4
+     - 0, 8
+     - 5.28, 4.80
+   * - AOI211_1_W040
+     - 1, 5
+     - 0, 8
+     - 5.28, 4.80
+   * - AOI211_2_W040
+     - 1, 4
+     - 0, 8
+     - 9.60, 9.12
+   * - AOI211_2_W080
+     - 3, 4, spread 1 step
+     - 2, 5
+     - 6.72, 5.76
+   * - AOI211_2_W100
+     - 3, 4, spread 1 step
+     - 2, 5
+     - 6.72, 5.76
+
+At Wf 1.20 only INV and BUF build. The channel there holds two Metal1 tracks and the Metal2 row a third, and every other function ends INFEASIBLE at every drive of the grid. In a one-off run of commit d5598d9, in a copy whose pin rule asks for no access point, drive 1 of every function and NAND2 and NOR2 at drives 2 and 8 route, so the two access points of every pin are what they lack; the other 18 points end INFEASIBLE even then. signoff/pending lists the 33 points with these reasons.
+
+The build times of that run, on one core each, were under 20 s for all but eleven points:
 
 .. list-table:: Builds over 20 s
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 30 20 25 25
 
    * - Cell
      - Build (s)
      - Breaks, spread
-   * - AOI211_2_W080
-     - 39.71
-     - 3, 1
-   * - AOI211_8_W040
-     - 39.44
-     - 0, 0
-   * - AOI211_2_W100
-     - 39.43
-     - 3, 1
-   * - NOR4_8_W040
-     - 29.41
-     - 0, 0
-   * - OAI22_1_W080
-     - 24.42
-     - 1, 2
-   * - NAND4_8_W040
-     - 24.34
-     - 0, 0
+     - Metal2 rows
    * - AOI22_1_W080
-     - 20.06
+     - 121.19
      - 1, 2
+     - 0
+   * - OAI22_1_W080
+     - 105.28
+     - 1, 2
+     - 0
+   * - AOI211_2_W100
+     - 65.00
+     - 2, 0
+     - 1
+   * - AOI211_2_W080
+     - 62.83
+     - 2, 0
+     - 1
+   * - AOI211_8_W040
+     - 48.80
+     - 0, 0
+     - 0
+   * - NOR4_8_W040
+     - 43.66
+     - 0, 0
+     - 0
+   * - NAND4_8_W040
+     - 39.28
+     - 0, 0
+     - 0
+   * - NAND4_2_W040
+     - 23.75
+     - 1, 0
+     - 0
+   * - AOI22_2_W040
+     - 22.37
+     - 1, 0
+     - 0
+   * - NOR4_2_W040
+     - 22.19
+     - 1, 0
+     - 0
+   * - OAI22_2_W040
+     - 20.11
+     - 1, 0
+     - 0
 
-AOI211 at drive 2 at Wf 0.80 and 1.00 routes only with its columns spread one step, and AOI22 and OAI22 at drive 1 at Wf 0.80 only with two, so the solver first proves every break count INFEASIBLE at the tighter positions. Each point over 20 s is a row of signoff/pending. The wf grid stage took 268 s of that run, signoff's 16 s of DRC included.
+AOI22 and OAI22 at drive 1 at Wf 0.80 route only with their columns spread two steps, so the solver first proves every break count INFEASIBLE at the tighter positions, with Metal1 alone and then with the Metal2 row at the tightest ones. AOI211 at drive 2 at Wf 0.80 and 1.00 proves breaks 0 and 1 INFEASIBLE with the row before it routes at 2. Each point over 20 s is a row of signoff/pending. The wf grid stage took 570 s of that run against 268 s in the CI run of commit c71e4a7, signoff's DRC included.

@@ -11,7 +11,7 @@ Every transistor of a cell keeps one finger width Wf, and drive is set only by t
 | INV_8 | Y = !A | 8 | 1.00 | 6 | 3.84 x 5.04 | 19.35 | sg13g2_inv_8 | 18.14 |
 | NAND2_4 | Y = !(A & B) | 4 | 1.00 | 3 | 3.84 x 5.04 | 19.35 | sg13g2_nand2_2 | 10.89 |
 | AOI21_4 | Y = !((A1 & A2) \| B1) | 4 | 1.00 | 3 | 5.28 x 5.04 | 26.61 | sg13g2_a21oi_2 | 14.52 |
-| OAI21_4 | Y = !((A1 \| A2) & B1) | 4 | 1.00 | 3 | 6.24 x 5.04 | 31.45 | sg13g2_o21ai_1 | 9.07 |
+| OAI21_4 | Y = !((A1 \| A2) & B1) | 4 | 1.00 | 3 | 5.28 x 5.04 | 26.61 | sg13g2_o21ai_1 | 9.07 |
 | TAP | well and substrate ties, row end cap | | 1.00 | | 0.96 x 5.04 | 4.84 | none | |
 | BUF_8 | X = A | 8 | 1.00 | 2 and 6 | 4.80 x 5.04 | 24.19 | sg13g2_buf_8 | 23.59 |
 | TIEHL | HI = 1, LO = 0 | 1 | 1.00 | 1 | 1.92 x 5.04 | 9.68 | sg13g2_tiehi, sg13g2_tielo | 7.26 each |
@@ -48,7 +48,7 @@ Build one cell from a function string:
 
 The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value. The cells are tapless, so a drive whose cell would be wider than a TAP on each side can tie (38.88 um, from LU.a) is refused with a message that names the largest drive of that function and Wf (101 for INV and 33 for AOI21 at Wf 1.00).
 
-The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. A placement whose nets must cross more channel tracks than the Wf gives is dropped before any model is built, and a cell with no placement left stops at once with a message that gives the tracks it needs. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. The model and its settings are described in doc/template.rst.
+The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. A net routes in Metal1 on a channel track, and where another net's Metal1 takes that track it can run over it in horizontal Metal2 on the same row: one row a cell, only once every Metal1 track is in use and only at the tightest column positions, counted as one more track. OAI21_4 uses it and routes without a break. `make library` prints `(1 of horizontal Metal2)` after the tracks of such a cell. A placement whose nets must cross more tracks than the Wf and the Metal2 row give is dropped before any model is built, and a cell with no placement left stops at once with a message that gives the tracks it needs. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. The model and its settings are described in doc/template.rst.
 
 A cell of more than one stage, such as BUF, is placed stage by stage in the order of its topology. Each stage is solved on its own and must end OPTIMAL, and a stage that does not stops the build with a message that names the stage (for example `BUF_8 stage 1 of 2 (A_B from A)`). The stages are then put side by side, sharing a rail column where their ends allow, and the router joins them in one more solve that must also end OPTIMAL. TIE is one NMOS and one PMOS with gates of their own in one split column. Its NMOS gate pad lies at least two Metal1 tracks (0.84 um) below its PMOS gate pad, so TIE is refused above Wf 1.15 um, the widest whose channel tracks hold two such pads. DFRQ has no schematic in this release and stops with a message.
 
@@ -68,7 +68,7 @@ Run the tests:
 
 `make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one build job to a run folder under build/grid/run/. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells. The stage prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
 
-signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In the CI run of commit c71e4a7 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
+signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In the CI run of commit d5598d9 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
 
 The decks in benches/review/ simulate the kit's own cells for the cases of the design review (doc/design_review.rst). Run them with:
 
@@ -111,15 +111,15 @@ In the `make check` run of commit b0e8665 all 52 nets agreed exactly (26 nets of
 
 | Figure | Own RC netlist | signoff, c mode | Ratio |
 |---|---|---|---|
-| Input capacitance, mean of both edges (fF) | 23.73 | 23.74 | 1.000 |
-| Delay A to Y, Y falling (ps) | 57.77 | 56.97 | 1.014 |
-| Delay A to Y, Y rising (ps) | 64.96 | 64.31 | 1.010 |
+| Input capacitance, mean of both edges (fF) | 24.02 | 24.03 | 1.000 |
+| Delay A to Y, Y falling (ps) | 57.83 | 57.07 | 1.013 |
+| Delay A to Y, Y rising (ps) | 65.13 | 64.42 | 1.011 |
 
-The figures are from the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores). In one-off runs of the same bench, the own netlist as the previous release wrote it (no `pre_layout=0`, every net counted twice) read 33.1 fF at the input, and signoff's netlist with `pre_layout=0` taken off read 32.5 fF, so most of that excess came from the models' own layout capacitance.
+The figures are from the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores). In one-off runs of the same bench, the own netlist as the previous release wrote it (no `pre_layout=0`, every net counted twice) read 33.1 fF at the input, and signoff's netlist with `pre_layout=0` taken off read 32.5 fF, so most of that excess came from the models' own layout capacitance.
 
 ## Characterisation
 
-The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the CI run of commit c71e4a7 (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), in which signoff's liberty and arcs checks passed at both corners. Run it with:
+The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), in which signoff's liberty and arcs checks passed at both corners. Run it with:
 
     make liberty
 
@@ -172,12 +172,12 @@ signoff's liberty and arcs checks read both files and simulate again delays, sle
 
 | Figure | View | Second simulation | Limit |
 |---|---|---|---|
-| Verilog specify, Y rising (ps) | 61.00 | 60.96 | 2% |
-| Verilog specify, Y falling (ps) | 59.00 | 58.76 | 2% |
-| Liberty rise_power (fJ) | 28.12 | 28.15 | 5% or 0.5 fJ |
-| Liberty fall_power (fJ) | -5.26 | -5.32 | 5% or 0.5 fJ |
-| Summary delay at 0.1 ns and 89.8 fF, Y rising (ps) | 80.13 | 82.21 | 5% |
-| Summary delay at 0.1 ns and 89.8 fF, Y falling (ps) | 72.79 | 75.06 | 5% |
+| Verilog specify, Y rising (ps) | 61.00 | 61.22 | 2% |
+| Verilog specify, Y falling (ps) | 59.00 | 58.94 | 2% |
+| Liberty rise_power (fJ) | 28.56 | 28.58 | 5% or 0.5 fJ |
+| Liberty fall_power (fJ) | -5.47 | -5.53 | 5% or 0.5 fJ |
+| Summary delay at 0.1 ns and 89.8 fF, Y rising (ps) | 80.32 | 82.38 | 5% |
+| Summary delay at 0.1 ns and 89.8 fF, Y falling (ps) | 72.87 | 75.13 | 5% |
 
 The fall energy is negative because the gate charge that the input delivers flows partly into VDD. The summary rows check the comparison below, which reads the tables between grid points.
 
@@ -186,26 +186,26 @@ The fall energy is negative because the gate charge that the input delivers flow
 `make liberty` also writes build/kit-comparison.md, which reads each logic cell and its kit counterpart from the two typical Liberty files at a 0.1 ns input slew and a load of four times the counterpart's largest input capacitance. The delay is the slowest arc and edge, and the energy is the internal energy per output transition, without the load's.
 
 |---|---|---|---|---|---|---|
-| INV_8 | 19.35 | 89.8 | 80.1 (A rise) | 23.71 | 472 | 10.90 |
+| INV_8 | 19.35 | 89.8 | 80.3 (A rise) | 24.00 | 472 | 11.02 |
 | sg13g2_inv_8 | 18.14 | 89.8 | 77.2 (A rise) | 22.45 | 504 | 11.15 |
-| NAND2_4 | 19.35 | 22.9 | 77.7 (B fall) | 12.63 | 302 | 9.19 |
+| NAND2_4 | 19.35 | 22.9 | 78.0 (B fall) | 13.06 | 302 | 9.32 |
 | sg13g2_nand2_2 | 10.89 | 22.9 | 112.1 (B fall) | 5.71 | 161 | 4.78 |
-| AOI21_4 | 26.61 | 24.3 | 104.6 (A2 rise) | 12.47 | 432 | 12.67 |
+| AOI21_4 | 26.61 | 24.3 | 104.4 (A2 rise) | 12.63 | 432 | 12.68 |
 | sg13g2_a21oi_2 | 14.52 | 24.3 | 151.0 (A2 rise) | 6.08 | 229 | 6.72 |
-| OAI21_4 | 31.45 | 13.5 | 84.1 (A1 rise) | 12.63 | 393 | 14.26 |
+| OAI21_4 | 26.61 | 13.5 | 80.6 (A1 rise) | 12.49 | 393 | 12.70 |
 | sg13g2_o21ai_1 | 9.07 | 13.5 | 186.0 (A1 rise) | 3.37 | 127 | 3.48 |
-| BUF_8 | 24.19 | 34.3 | 103.9 (A fall) | 8.42 | 629 | 31.31 |
+| BUF_8 | 24.19 | 34.3 | 103.1 (A fall) | 8.10 | 629 | 31.08 |
 | sg13g2_buf_8 | 23.59 | 34.3 | 113.2 (A fall) | 8.57 | 693 | 36.17 |
-| NAND4_2 | 26.61 | 12.1 | 131.3 (D fall) | 8.86 | 222 | 11.07 |
+| NAND4_2 | 26.61 | 12.1 | 131.0 (D fall) | 8.41 | 222 | 11.03 |
 | sg13g2_nand4_1 | 10.89 | 12.1 | 199.6 (D fall) | 3.03 | 92 | 4.41 |
-| NOR3_2 | 21.77 | 23.0 | 158.7 (A rise) | 8.49 | 232 | 9.15 |
+| NOR3_2 | 21.77 | 23.0 | 159.1 (A rise) | 8.49 | 232 | 9.23 |
 | sg13g2_nor3_2 | 16.33 | 23.0 | 195.3 (A rise) | 5.76 | 186 | 7.11 |
-| AOI22_2 | 29.03 | 12.4 | 113.7 (A2 rise) | 8.49 | 345 | 11.95 |
+| AOI22_2 | 29.03 | 12.4 | 114.2 (A2 rise) | 8.51 | 345 | 11.95 |
 | sg13g2_a22oi_1 | 10.85 | 12.4 | 161.0 (A2 rise) | 3.10 | 139 | 4.31 |
 
 TIEHL has no input and is left out of the table. Its leakage is 60 pW at typical, against 58 pW for each of sg13g2_tiehi and sg13g2_tielo.
 
-The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 8% faster than sg13g2_buf_8 and spends 13% less energy. Since wire length left the placement objective (Row template, section Placement and routing), the cells spend up to 4.3% more energy than in the run of commit 1691314 (NOR3_2 9.15 fJ against 8.77 fJ, and NAND4_2 11.07 fJ against 10.86 fJ), and the other logic cells within 0.7% of it. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
+The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 9% faster than sg13g2_buf_8 and spends 14% less energy. With horizontal Metal2, OAI21_4 lost its two diffusion breaks and spends 12.70 fJ against 14.26 fJ in the CI run of commit c71e4a7 (11% less), with 80.6 ps against 84.1 ps. The solver laid out INV_8, NAND2_4, AOI21_4, BUF_8, NAND4_2, NOR3_2 and AOI22_2 differently at the same breaks, tracks and width, and their energy moved by 1.4% at most (NAND2_4 9.32 fJ against 9.19 fJ). The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
 
 ### Time
 
@@ -213,42 +213,42 @@ The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are fas
 
 | Cell | Corner | ngspice runs | Time on one core (s) |
 |---|---|---|---|
-| INV_8 | typ_1p20V_25C | 2 | 6.4 |
-| INV_8 | slow_1p08V_125C | 2 | 6.9 |
-| NAND2_4 | typ_1p20V_25C | 3 | 13.3 |
-| NAND2_4 | slow_1p08V_125C | 3 | 14.6 |
-| AOI21_4 | typ_1p20V_25C | 9 | 66.5 |
-| AOI21_4 | slow_1p08V_125C | 9 | 64.3 |
-| OAI21_4 | typ_1p20V_25C | 9 | 73.4 |
-| OAI21_4 | slow_1p08V_125C | 9 | 66.0 |
-| BUF_8 | typ_1p20V_25C | 2 | 8.9 |
-| BUF_8 | slow_1p08V_125C | 2 | 9.1 |
+| INV_8 | typ_1p20V_25C | 2 | 6.3 |
+| INV_8 | slow_1p08V_125C | 2 | 6.1 |
+| NAND2_4 | typ_1p20V_25C | 3 | 14.1 |
+| NAND2_4 | slow_1p08V_125C | 3 | 13.5 |
+| AOI21_4 | typ_1p20V_25C | 9 | 63.7 |
+| AOI21_4 | slow_1p08V_125C | 9 | 61.4 |
+| OAI21_4 | typ_1p20V_25C | 9 | 62.2 |
+| OAI21_4 | slow_1p08V_125C | 9 | 63.8 |
+| BUF_8 | typ_1p20V_25C | 2 | 8.5 |
+| BUF_8 | slow_1p08V_125C | 2 | 9.0 |
 | TIEHL | typ_1p20V_25C | 1 | 0.1 |
 | TIEHL | slow_1p08V_125C | 1 | 0.1 |
-| NAND4_2 | typ_1p20V_25C | 5 | 47.4 |
-| NAND4_2 | slow_1p08V_125C | 5 | 44.6 |
-| NOR3_2 | typ_1p20V_25C | 4 | 24.3 |
-| NOR3_2 | slow_1p08V_125C | 4 | 24.0 |
-| AOI22_2 | typ_1p20V_25C | 25 | 198.2 |
-| AOI22_2 | slow_1p08V_125C | 25 | 171.1 |
+| NAND4_2 | typ_1p20V_25C | 5 | 43.3 |
+| NAND4_2 | slow_1p08V_125C | 5 | 44.7 |
+| NOR3_2 | typ_1p20V_25C | 4 | 22.8 |
+| NOR3_2 | slow_1p08V_125C | 4 | 24.8 |
+| AOI22_2 | typ_1p20V_25C | 25 | 164.2 |
+| AOI22_2 | slow_1p08V_125C | 25 | 169.3 |
 
-Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. On 2 cores the whole stage, Liberty, Verilog, comparison and datasheets included, took 450 s. AOI22_2 takes 44% of the ngspice time (369 of 839 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
+Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. On 2 cores the whole stage, Liberty, Verilog, comparison and datasheets included, took 421 s. AOI22_2 takes 43% of the ngspice time (334 of 778 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
 
 The stages of that CI run took:
 
 | Stage | Time on 2 cores (s) |
 |---|---|
-| unit tests | 52 |
-| enumeration | 404 |
-| library build | 9 |
-| wf grid | 268 |
+| unit tests | 111 |
+| enumeration | 656 |
+| library build | 18 |
+| wf grid | 570 |
 | rc extraction | 3 |
-| calibration | 5 |
-| characterisation | 450 |
-| cross-check | 2 |
-| signoff run | 171 |
+| calibration | 6 |
+| characterisation | 421 |
+| cross-check | 3 |
+| signoff run | 487 |
 
-The whole .ci/run, with the installation of the virtual environment, took 23 min 2 s.
+The whole .ci/run, with the installation of the virtual environment, took 38 min 13 s. Horizontal Metal2 made the enumeration, the wf grid and the faults check of the signoff run longer (Row template, sections Horizontal Metal2 and Exhaustive enumeration).
 
 ## Datasheets
 
