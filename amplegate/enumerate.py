@@ -82,15 +82,9 @@ class Geometry:
         self.links_of_band = {s: [s2 for s2 in range(slots) if s - 1 in self.band_links[s2]] for s in range(slots)}
 
         # a net's own column Metal2 and a run beside it: (column, run slot, next slot toward it)
-        touch = route.HORIZONTAL_END + route.METAL2_WIDTH / 2
         self.meets = {}
-        for s2 in range(slots):
-            for s in self.band_cells[s2]:
-                offset = self.metal2_x[s2] - xs[s]
-                if abs(offset) >= touch - 1e-9:
-                    toward = s + (1 if offset > 0 else -1)
-                    toward = toward if 0 <= toward < slots else None
-                    self.meets.setdefault(max(s2, s, toward if toward is not None else s), []).append((s2, s, toward))
+        for s2, s, toward in route.meeting_runs(xs, self.metal2_x):
+            self.meets.setdefault(max(s2, s, s if toward is None else toward), []).append((s2, s, toward))
 
         # jumper Via1 at a column's Metal2 against trunk Via1s
         self.jumper_vias = {s: [s2 for s2, _ in route.via_pairs(xs, [self.metal2_x[s]])] for s in range(slots)}

@@ -189,6 +189,20 @@ def via_pairs(xs, other=None):
             if (other is not xs or s2 > s) and abs(other[s2] - xs[s]) < VIA_APART - 1e-9]
 
 
+def meeting_runs(xs, metal2_x):
+    """(column, run slot, next slot toward the column or None) wherever a net's own column Metal2
+    lies near a horizontal run slot without meeting it, so that the run must carry on toward it."""
+    touch = HORIZONTAL_END + METAL2_WIDTH / 2
+    found = []
+    for s2, x in enumerate(metal2_x):
+        for s in horizontal_near(xs, x)[0]:
+            offset = x - xs[s]
+            if abs(offset) >= touch - 1e-9:
+                toward = s + (1 if offset > 0 else -1)
+                found.append((s2, s, toward if 0 <= toward < len(xs) else None))
+    return found
+
+
 def run_ends(xs):
     """For each slot, the last slot that a horizontal Metal2 run starting there must reach
     to hold M2.d, or None where no slot lies far enough."""
@@ -393,17 +407,14 @@ class CellModel:
                             for s in links:
                                 model.AddBoolOr([band, self.m2h[net, s, t].Not(), self.m2h[net, s + 1, t].Not()])
 
-            # a net's own column Metal2 meets its run or keeps M2.b from it
-            touch = HORIZONTAL_END + METAL2_WIDTH / 2
-            for s in cells:
-                offset = self.metal2_x[s2] - self.xs[s]
-                if abs(offset) < touch - 1e-9:
-                    continue
-                toward = s + (1 if offset > 0 else -1)
-                for net in self.nets:
-                    for t in tracks:
-                        ways = [self.m2h[net, toward, t]] if 0 <= toward < slots else []
-                        model.AddBoolOr([self.metal2_band[net, s2, t].Not(), self.m2h[net, s, t].Not()] + ways)
+        # a net's own column Metal2 meets its run or keeps M2.b from it
+        for s2, s, toward in meeting_runs(self.xs, self.metal2_x):
+            if s2 not in diffusion:
+                continue
+            for net in self.nets:
+                for t in tracks:
+                    ways = [self.m2h[net, toward, t]] if toward is not None else []
+                    model.AddBoolOr([self.metal2_band[net, s2, t].Not(), self.m2h[net, s, t].Not()] + ways)
 
     def _horizontal_rules(self, model, slots, tracks):
         """Runs of horizontal Metal2 over a trunk row, joined to its Metal1 by Via1."""
