@@ -10,8 +10,15 @@ GRID = build/grid
 WF_GRID = tests/cases/wf_grid.toml
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
+PLATFORM_HOME = build/platform
+BLOCK = build/block
+BLOCK_CONFIG = block/divctl/config.mk
+BLOCK_RESULTS = $(BLOCK)/results/amplegate/divctl_logic/base
+BLOCK_FLOW = $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/$(BLOCK_CONFIG) \
+	PLATFORM_HOME=$(CURDIR)/$(PLATFORM_HOME) WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(CORES)
+BLOCK_STAGE = STAGE_TIMES=$(BLOCK)/stage-times.txt $(STAGE)
 
-.PHONY: library grid views test enumeration extract characterise liberty calibration crosscheck signoff check review clean
+.PHONY: library grid views test enumeration extract characterise liberty calibration crosscheck signoff platform block check review clean
 
 # Virtual environment with the generator and its test packages
 .venv: pyproject.toml
@@ -37,8 +44,8 @@ views: library liberty
 	cp -r build/views/cdl build/views/lef build/views/verilog build/views/lib views/
 	cp -r build/doc/datasheets doc/
 
-# Unit tests
-test: .venv
+# Unit tests; the flow tests need the platform
+test: .venv platform
 	$(PYTHON) -m pytest -v tests
 
 # Solver against exhaustive enumeration, with its table
@@ -90,6 +97,32 @@ crosscheck: .venv calibration liberty
 signoff: extract
 	signoff run signoff/amplegate.toml
 
+# Flow platform of the library from the committed views and the kit's technology LEF
+platform: .venv
+	@test -d "$(FLOW_HOME)/scripts" || { echo "platform: FLOW_HOME ($(FLOW_HOME)) holds no OpenROAD-flow-scripts"; exit 1; }
+	$(PYTHON) -m amplegate.platform --out $(PLATFORM_HOME) --views views
+
+# Divider-control logic: synthesis, cell census, functional test, placement and its checks
+block: platform
+	rm -rf $(BLOCK) && mkdir -p $(BLOCK)
+	@$(BLOCK_STAGE) "synthesis" $(BLOCK_FLOW) synth
+	@$(BLOCK_STAGE) "cell census" $(PYTHON) -m amplegate.block --netlist $(BLOCK_RESULTS)/1_2_yosys.v
+	@$(BLOCK_STAGE) "functional test" $(PYTHON) -m amplegate.divctl check --netlist $(BLOCK_RESULTS)/1_2_yosys.v \
+	    --out $(BLOCK)/functional/synthesis
+	@$(BLOCK_STAGE) "floorplan" $(BLOCK_FLOW) floorplan
+	@$(BLOCK_STAGE) "placement" $(BLOCK_FLOW) place
+	@$(BLOCK_STAGE) "placement report" env PLACED_ODB=$(BLOCK_RESULTS)/3_place.odb PLACED_SDC=$(BLOCK_RESULTS)/3_place.sdc \
+	    SLOW_LIB=$(PLATFORM_HOME)/amplegate/lib/amplegate_slow_1p08V_125C.lib SET_RC=$(PLATFORM_HOME)/amplegate/setRC.tcl \
+	    PLACED_DEF=$(BLOCK)/placed.def PLACED_VERILOG=$(BLOCK)/placed.v \
+	    openroad -no_init -no_splash -log $(BLOCK)/place_report.log -exit block/flow/place_report.tcl
+	@grep -E '^place report: worst' $(BLOCK)/place_report.log
+	@$(BLOCK_STAGE) "placed census" $(PYTHON) -m amplegate.block --netlist $(BLOCK)/placed.v
+	@$(BLOCK_STAGE) "placed functional test" $(PYTHON) -m amplegate.divctl check --netlist $(BLOCK)/placed.v \
+	    --out $(BLOCK)/functional/placed
+	@$(BLOCK_STAGE) "tap test" $(PYTHON) -m amplegate.taps --def $(BLOCK)/placed.def --lef $(PLATFORM_HOME)/amplegate/lef/amplegate.lef
+	@echo "=== block stage times"
+	@cat $(BLOCK)/stage-times.txt
+
 # Kit-cell simulations behind the design review's second cases
 REVIEW = $(patsubst benches/review/%.sp,build/review/%/run.log,$(wildcard benches/review/*.sp))
 
@@ -105,9 +138,11 @@ build/review/%/run.log: benches/review/%.sp .venv
 # Stages of CI; -o keeps make from building the stages before again
 check: .venv
 	@mkdir -p build && rm -f build/stage-times.txt
-	@$(STAGE) "unit tests" $(PYTHON) -m pytest -v tests --ignore=tests/test_enumerate.py
+	@$(STAGE) "unit tests" $(PYTHON) -m pytest -v tests --ignore=tests/test_enumerate.py --ignore=tests/test_block_flow.py
 	@$(STAGE) "enumeration" $(MAKE) --no-print-directory enumeration
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
+	@$(STAGE) "block" $(MAKE) --no-print-directory block
+	@$(STAGE) "block faults" $(PYTHON) -m pytest -v tests/test_block_flow.py
 	@$(STAGE) "wf grid" $(MAKE) --no-print-directory grid
 	@$(STAGE) "rc extraction" $(PYTHON) -m amplegate.pex
 	@$(STAGE) "calibration" $(MAKE) --no-print-directory -o library -o extract calibration
