@@ -44,8 +44,8 @@ views: library liberty
 	cp -r build/views/cdl build/views/lef build/views/verilog build/views/lib views/
 	cp -r build/doc/datasheets doc/
 
-# Unit tests; the flow tests need the platform
-test: .venv platform
+# Unit tests; the flow tests read the placed block
+test: .venv block
 	$(PYTHON) -m pytest -v tests
 
 # Solver against exhaustive enumeration, with its table

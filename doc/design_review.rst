@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 5 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
+The architecture was reviewed before any design work by reviewers who had no part in it and had only the statement of work and the architecture. The table keeps each finding with its failing case, its severity, the fix now in the architecture or the reason for none, and the test or run that fails if the fault comes back. The library is at step 6 of the architecture's twelve steps, so where you see a later step named, the covering test arrives with that step and does not run yet.
 
 Severities are those of the design review. The signoff run in CI is ``signoff run signoff/amplegate.toml``, which at step 5 runs every check of the eleven cells INV_8, NAND2_4, AOI21_4, OAI21_4, TAP, BUF_8, TIEHL, FILL, NAND4_2, NOR3_2 and AOI22_2, with the faults check and its two planted faults. In the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores) the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt and faults checks passed, and the supply-current benches of TAP and FILL stood in for their logic and arcs. The logic cells are signed off on their own RC netlists from ``make extract``, which signoff reads through its ``extracted`` key because signoff's own RC extraction fails on a tapless well, and the Liberty files are characterised on the same netlists. The verdict was ``SIGNOFF OPEN`` with 13 checks passed and the routed check listed in signoff/pending. Horizontal Metal2 took OAI21_4 from two breaks and 31.45 um2 to none and 26.61 um2, and the solver laid out INV_8, NAND2_4, AOI21_4, BUF_8, NAND4_2, NOR3_2 and AOI22_2 again with their areas unchanged; their views were made again. The same run took the finger-width grid through drc, lvs and lef with its Wf 1.20 misses listed.
 
@@ -38,12 +38,12 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - A cell at a row end failed NW.c and pSD.c. Its PMOS Activ lay 0.105 from the side edge where NWell and pSD stopped, against 0.31 and 0.18, and OpenROAD's tapcell put no TAP at the row ends.
      - blocks the routed block's DRC
      - NWell reaches 0.24 and pSD 0.08 past both side edges, as the kit's cells draw them, and TAP also serves as the end cap.
-     - The overhangs are set in amplegate/template.py and drawn by amplegate/draw.py, and TAP is the end cap in the signoff run in CI, whose DRC places every cell between TAPs. The DRC of the routed block in signoff's routed check comes in step 7.
+     - The overhangs are set in amplegate/template.py and drawn by amplegate/draw.py, and TAP is the end cap in the signoff run in CI, whose DRC places every cell between TAPs. ``make block`` puts a TAP at both ends of every row, and its tap test checks it on the placed DEF. The DRC of the routed block in signoff's routed check comes in step 7.
    * - DR-6
      - With tapcell's checkerboard at -distance 20, the first TAP of odd rows stood at 39.36 um and 20.64 um was left after the last one, which breaks the tap rule within a row.
      - degrades a result
      - A TAP is placed at both ends of every row and at a spacing that keeps every point within 20 um of a TAP in its own row, to keep LU.a and LU.b of the SG13G2 layout rules.
-     - A flow test on the tap positions comes with the placement of step 6, and signoff's placement check and DRC of the routed block in step 7.
+     - The platform's tapcell.tcl places the TAPs (doc/block.rst). The tap test of ``make block`` (amplegate/taps.py) reads the placed DEF, and tests/test_taps.py holds a cell 20.01 um from its TAP that fails and one at 20.00 um that passes. test_tapcell_keeps_every_site_within_the_distance in tests/test_block_flow.py runs tapcell.tcl on rows from 4.80 to 200.16 um wide. DRC of the routed block comes in step 7.
    * - DR-7
      - A via-1 on every contact row of a strap breaks V1.b, because contacts at a pitch of 0.34 leave 0.15 between vias of 0.19, against 0.22. A strap 0.16 wide cannot enclose a via (V1.c).
      - degrades use case 5
@@ -78,12 +78,12 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - On a mock library plain abc used neither OAI21_4 nor NAND4_2, and the area script dropped AOI22_2, which fails signoff's routed check.
      - blocks use case 3
      - The RTL instantiates one of every logic cell where its function fits, marked dont_touch, and the flow stops after synthesis if a row cell is missing.
-     - The flow's cell census after synthesis comes in step 6, and signoff's routed check in step 7.
+     - The cell census of ``make block`` (amplegate/block.py) stops the flow after synthesis with the names of any missing row cell, and runs again on the placed netlist. tests/test_block.py leaves out AOI22_2 and TIEHL in turn. signoff's routed check comes in step 7.
    * - DR-14
      - INV_8 on the reset fan-out inverts RESET_B and holds every register in reset. Without registers it has no load and is removed.
      - degrades a result
      - INV_8 drives MOD from its active-low internal signal, and the reset fan-out stays non-inverting.
-     - The block's bench and gate-level simulation come with the clocked block in step 9.
+     - INV_8 drives MOD from the register mod_b and BUF_8 the reset fan-out in block/divctl/divctl_logic.v. The functional test of ``make block`` simulates the synthesised and the placed netlist with reset asserted in every cycle of a period. The clocked block comes in step 9.
    * - DR-15
      - The first step needed ten of fourteen modules before its first clean sign-off run, and the block step held a platform, routing and timing at two corners. DFRQ_2 needs its own layout step before its arcs.
      - degrades the schedule
@@ -149,7 +149,7 @@ A second reading of the architecture and the statement of work found four more c
    * - SR-3
      - The divider-control block has no CLK period, interface delays or TC and MOD loads, so any SDC closes and step 7, with the registers as ports, has nothing to close.
      - Nothing was simulated. The kit's slow_1p08V_125C Liberty gives sg13g2_dfrbpq_1 242 to 344 ps from CLK to Q at 1 to 23 fF (0.0186 ns clock slew). A 77 GHz VCO divided by 32 would give a period of 416 ps, so the period decides whether the block can close at all.
-     - Still open and listed. The statement of work must state the CLK frequency with the division ahead of the block, the interface delays and the loads before the SDC of step 7 and step 9 is written, and step 7's port-to-port limits come from the same period.
+     - Fixed in the architecture, which states the period, the interface delays and the loads (DR-25 and DR-27 of the design review). block/divctl/divctl_logic.sdc holds them for the logic module from step 6, and the row sow:case:divctl_clock of signoff/pending stays until signoff's timing closes on them in step 9.
    * - SR-4
      - The energy sweep takes the Nf of the drive formula and its neighbours, so for OAI21_4 (Nf 3 at Wf 1.00) it never simulates Nf 1, which already holds more width than sg13g2_o21ai_1.
      - Nothing was simulated. The kit's netlists give o21ai_1 0.74 um NMOS and 1.12 um PMOS per input, against 1.00 and 1.50 um at Nf 1. The smallest Nf that reaches the kit counterpart's widths is 1 for OAI21_4, NAND4_2 and AOI22_2, 2 for NAND2_4, AOI21_4 and NOR3_2, and 6 for INV_8 and BUF_8.
@@ -219,3 +219,28 @@ The third review of the architecture and the finger-width grid brought these fin
      - degrades the 60-minute CI
      - The objective keeps breaks, tracks, width and Metal2 pieces with vertical pins, and each trunk is cut back to the slots it needs when the layout is read out. A track bound drops every candidate whose nets must cross more tracks than the channel and the Metal2 row hold, before any model is built. The Metal2 row is tried only at the tightest column positions, so that spread steps stay in Metal1 alone (listed in signoff/pending).
      - The wf grid stage prints every build time, the five slowest and every build over 20 s, which are listed in signoff/pending. test_solver_matches_enumeration in tests/test_enumerate.py still compares breaks, tracks and spread with the exhaustive enumeration, and tests/test_route.py checks the bound on hand rows and on NAND2 and NAND3 at Wf 1.20, with and without the Metal2 row. In the CI run of commit d5598d9 the wf grid stage took 570 s, and eleven builds took over 20 s, the slowest 121 s.
+
+Divider-control block
+---------------------
+
+Two findings of the design review concern the block's logic, which step 6 builds. Its figures are from ``make block`` (doc/block.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-27
+     - The first period, 0.80 ns, could not close with the kit's cells, and a TC decoded from the counter's outputs without a register missed its output budget.
+     - blocks use case 3
+     - The period is 1.60 ns. TC and MOD come from registers of their own, with the terminal count decoded a cycle ahead, and the register stand-ins are 0.45 and 0.25 ns.
+     - block/divctl/divctl_logic.sdc. ``make block`` prints the setup slack estimate at slow after placement (doc/block.rst, Results). It is not a gate until signoff's block kind in step 9.
+   * - DR-29
+     - A counter that reset to 0 and reloaded only at a count of 1 loaded 31 whatever P was, so every N failed its first period.
+     - degrades use case 3
+     - The first CLK edge after reset loads P. The counter runs from N to 1, and MOD falls after the count floor(N/2) + 1, which a register of 5 bits loads with P. A one-off run that matched the decremented count against floor(P/2) instead left -0.058 ns of setup slack at slow after placement.
+     - The functional test of ``make block`` runs the first period after reset for every N from 2 to 31 (cases first_period_n2 to first_period_n31), on the synthesised and the placed netlist. The planted faults divctl_wrong_n, divctl_double_tc and divctl_wrong_mod each fail it after synthesis (tests/test_block_flow.py).

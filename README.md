@@ -33,6 +33,8 @@ Each cell has a one-page datasheet in doc/datasheets/, generated from the Libert
 | Magic 8.3 | the RC extraction of the logic cells (`make extract`) and its calibration |
 | ngspice 45 | the characterisation, the cross-checks and the review decks |
 | the IHP SG13G2 kit under $PDK_ROOT | rules, DRC and LVS decks, device models |
+| OpenROAD-flow-scripts at $FLOW_HOME, with OpenROAD and Yosys | the divider-control block (`make block`) |
+| Icarus Verilog | the block's functional test |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is its verdict, and only `SIGNOFF PASS` means that the library is signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, `SIGNOFF FAIL` and `SIGNOFF ERROR` mean that the run failed.
 
@@ -62,13 +64,19 @@ Run the tests:
 
     make check
 
-`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, extracts the logic cells with their resistance, calibrates that extraction against signoff's, characterises the logic cells at both corners into Liberty, cross-checks INV_8 in ngspice, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
+`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, builds and places the divider-control block with its planted faults, extracts the logic cells with their resistance, calibrates that extraction against signoff's, characterises the logic cells at both corners into Liberty, cross-checks INV_8 in ngspice, and runs `signoff run signoff/amplegate.toml` whole. It prints the time of each stage and, at its end, signoff/pending.
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
 `make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one build job to a run folder under build/grid/run/. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells. The stage prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
 
 signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In the CI run of commit d5598d9 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
+
+Build the divider-control block:
+
+    make block
+
+This writes the flow platform build/platform/amplegate/ from the committed views (`make platform`), then synthesises the block's next-state logic with the library's Liberty alone, checks that every logic row cell is used, runs the functional test, and places the logic in rows of AmplegateSite with TAP cells and a power grid. It prints each stage's time and the setup slack estimate at slow_1p08V_125C after placement. OpenROAD-flow-scripts must be at $FLOW_HOME. The block, its platform and its checks are described in doc/block.rst.
 
 The decks in benches/review/ simulate the kit's own cells for the cases of the design review (doc/design_review.rst). Run them with:
 
@@ -232,23 +240,25 @@ The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are fas
 | AOI22_2 | typ_1p20V_25C | 25 | 164.2 |
 | AOI22_2 | slow_1p08V_125C | 25 | 169.3 |
 
-Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. On 2 cores the whole stage, Liberty, Verilog, comparison and datasheets included, took 421 s. AOI22_2 takes 43% of the ngspice time (334 of 778 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
+Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. In the CI run of commit d5598d9, which gave these times, the whole stage took 421 s on 2 cores, Liberty, Verilog, comparison and datasheets included. AOI22_2 takes 43% of the ngspice time (334 of 778 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
 
-The stages of that CI run took:
+In the CI run of commit e5e29e6 (a fresh clone with an empty HOME, held to 2 cores) the stages took:
 
 | Stage | Time on 2 cores (s) |
 |---|---|
-| unit tests | 111 |
-| enumeration | 656 |
-| library build | 18 |
-| wf grid | 570 |
+| unit tests | 122 |
+| enumeration | 687 |
+| library build | 15 |
+| block | 20 |
+| block faults | 20 |
+| wf grid | 483 |
 | rc extraction | 3 |
-| calibration | 6 |
-| characterisation | 421 |
-| cross-check | 3 |
-| signoff run | 487 |
+| calibration | 5 |
+| characterisation | 408 |
+| cross-check | 2 |
+| signoff run | 461 |
 
-The whole .ci/run, with the installation of the virtual environment, took 38 min 13 s. Horizontal Metal2 made the enumeration, the wf grid and the faults check of the signoff run longer (Row template, sections Horizontal Metal2 and Exhaustive enumeration).
+The whole .ci/run, with the installation of the virtual environment, took 37 min 26 s.
 
 ## Datasheets
 
@@ -276,5 +286,6 @@ A missing, empty or garbled Liberty, a cell missing from it, a missing LEF or a 
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests |
 | tests/cases/ | test inputs that the project writes, such as the cases of the enumeration test |
-| tests/faults/ | the fault patches of signoff's faults check |
-| doc/ | the template, the design review table and the datasheets |
+| block/ | the divider-control block's RTL, SDC and flow configuration, and the flow's report script |
+| tests/faults/ | the fault patches of signoff's faults check and of the block's functional test |
+| doc/ | the template, the block, the design review table and the datasheets |
