@@ -36,16 +36,12 @@ def census(netlist):
     return counts
 
 
-def logic_cells(cells):
-    return [entry.name for entry in load(cells) if entry.role == "logic"]
-
-
 def check(netlist, cells):
     """Counts by master; stops with the names of row cells that are absent or unknown."""
     counts = census(netlist)
-    expected = logic_cells(cells)
-    known = {entry.name for entry in load(cells)}
-    missing = [name for name in expected if counts[name] == 0]
+    entries = load(cells)
+    known = {entry.name for entry in entries}
+    missing = [entry.name for entry in entries if entry.role == "logic" and counts[entry.name] == 0]
     foreign = sorted(name for name in counts if name not in known)
     if foreign:
         raise CensusError(f"{netlist} uses cells outside the library: {', '.join(foreign)}")

@@ -6,12 +6,14 @@ import shutil
 import subprocess
 import sys
 from fractions import Fraction
+from pathlib import Path
 
 import pytest
 
 from amplegate import taps
 
 FAULTS = ["divctl_wrong_n", "divctl_double_tc", "divctl_wrong_mod"]
+RESULTS = Path("results") / "amplegate" / "divctl_logic" / "base"
 
 
 def synthesise(repository, design, work):
@@ -24,7 +26,7 @@ def synthesise(repository, design, work):
     print("flow:", " ".join(command))
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
-    netlist = work / "results" / "amplegate" / "divctl_logic" / "base" / "1_2_yosys.v"
+    netlist = work / RESULTS / "1_2_yosys.v"
     assert netlist.is_file()
     return netlist
 
@@ -94,7 +96,7 @@ write_def {tmp_path / 'rows.def'}
 
 
 def place_report(repository, tmp_path, odb, leave_out=None):
-    base = repository / "build" / "block" / "results" / "amplegate" / "divctl_logic" / "base"
+    base = repository / "build" / "block" / RESULTS
     folder = repository / "build" / "platform" / "amplegate"
     environment = dict(os.environ, PLACED_ODB=str(odb), PLACED_SDC=str(base / "3_place.sdc"),
                        SLOW_LIB=str(folder / "lib" / "amplegate_slow_1p08V_125C.lib"),
@@ -107,7 +109,7 @@ def place_report(repository, tmp_path, odb, leave_out=None):
 
 
 def placed_odb(repository):
-    odb = repository / "build" / "block" / "results" / "amplegate" / "divctl_logic" / "base" / "3_place.odb"
+    odb = repository / "build" / "block" / RESULTS / "3_place.odb"
     assert odb.is_file(), "no placed block: run make block first"
     return odb
 

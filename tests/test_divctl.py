@@ -10,25 +10,9 @@ from amplegate.divctl import CheckError, Divider
 
 FAULTS = ["divctl_wrong_n", "divctl_double_tc", "divctl_wrong_mod"]
 
-PORTS = """\
-module divctl_logic (
-  input  [4:0] P,
-  input        RESET_B,
-  input  [4:0] count_q,
-  input        last_b_q,
-  input  [4:0] half_q,
-  input        tc_q,
-  input        mod_b_q,
-  output [4:0] count_d,
-  output       last_b_d,
-  output [4:0] half_d,
-  output       tc_d,
-  output       mod_b_d,
-  output       reset_b_d,
-  output       TC,
-  output       MOD
-);
-"""
+# module header of the RTL, up to its port list's end
+PORTS = divctl.LOGIC.read_text().split("module divctl_logic", 1)[1].split(");\n", 1)[0]
+PORTS = "module divctl_logic" + PORTS + ");\n"
 
 # behavioural divctl_logic without cells, where TERMINAL is the decode of tc_d
 BEHAVIOUR = PORTS + """\
