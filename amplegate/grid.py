@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import lef, library
+from .template import wf_text
 
 GRID = "tests/cases/wf_grid.toml"
 KEYS = {"name", "function", "drive", "wf", "refused"}
@@ -37,9 +38,7 @@ class Point:
         return {"name": self.name, "function": self.function, "drive": self.drive, "wf": self.wf, "kit": "none"}
 
 
-def width_text(wf):
-    """Wf to 0.01 um, or to 0.001 um where it lies off the 0.01 um grid."""
-    return f"{wf:.3f}" if round(wf * 1000) % 10 else f"{wf:.2f}"
+width_text = wf_text
 
 
 def point_name(function, drive, wf):

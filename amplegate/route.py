@@ -1,13 +1,14 @@
 # Cell routing
 
+import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
 from . import place
 from .rules import GATE_LENGTH, rule, snap, snap_up
-from .template import (CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_LANDING, VIA_STRAP_WIDTH,
-                       WF_MAX, WF_MIN, Template)
+from .template import (CLEARANCES, CONTACT, METAL1_PITCH, PAD, SITE_WIDTH, STRAP_WIDTH, TRACK_WIDTH, VIA_LANDING,
+                       VIA_STRAP_WIDTH, WF_MAX, WF_MIN, Template, clearance, clearance_name, wf_text)
 
 # Solver settings: one worker, a fixed seed and a conflict count, never seconds
 SEED = 1
@@ -114,6 +115,83 @@ def pin_neighbours(xs, pin_x):
             s2 == s or abs(xs[s2] - xm) < TRACK_WIDTH / 2 + WIRE_END + rule("M1.b") - 1e-9
             or (pin_x[s2] is not None and abs(pin_x[s2] - xm) < TRACK_WIDTH + rule("M1.b") - 1e-9))]
     return found
+
+
+def box_gap(first, second):
+    """Euclidean distance between two boxes (x0, y0, x1, y1), as the kit's M1.b check measures it."""
+    across = max(0.0, first[0] - second[2], second[0] - first[2])
+    up = max(0.0, first[1] - second[3], second[1] - first[3])
+    return math.hypot(across, up)
+
+
+def pin_box(tracks, x, t):
+    """Metal1 of a vertical pin on x from track t to track t + 1, enclosing a Via1 with end caps at each."""
+    half = TRACK_WIDTH / 2
+    return (x - half, tracks[t] - VIA_REACH, x + half, tracks[t + 1] + VIA_REACH)
+
+
+def strap_boxes(template, x, metal2_x):
+    """Metal1 of a diffusion column on x by side and strap kind: the rail strap, the strap of
+    another net, and the Via1 landing of a jumper or bridge whose Metal2 lies on metal2_x."""
+    half, via_half = STRAP_WIDTH / 2, VIA_STRAP_WIDTH / 2
+    found = {}
+    for side, ends in template.straps.items():
+        for kind, (low, high) in ends.items():
+            if kind == "landing":
+                found[side, kind] = (min(metal2_x - via_half, x - half), low, max(metal2_x + via_half, x + half), high)
+            else:
+                found[side, kind] = (x - half, low, x + half, high)
+    return found
+
+
+def pin_strap_conflicts(template, xs, metal2_x, pin_x, diffusion, limit):
+    """(s, t, s2, side, kind, gap) wherever a vertical pin at slot s from track t to t + 1 would
+    lie less than limit from the strap of that kind at diffusion slot s2."""
+    tracks = template.tracks
+    straps = {s2: strap_boxes(template, xs[s2], metal2_x[s2]) for s2 in diffusion}
+    found = []
+    for s, x in enumerate(pin_x):
+        if x is None:
+            continue
+        for t in range(len(tracks) - 1):
+            pin = pin_box(tracks, x, t)
+            for s2 in diffusion:
+                for (side, kind), box in straps[s2].items():
+                    gap = box_gap(pin, box)
+                    if gap < limit - 1e-9:
+                        found.append((s, t, s2, side, kind, round(gap, 4)))
+    return found
+
+
+def edge_pin_gaps(template, limit):
+    """(track, side, kind, gap) for each strap kind that a vertical pin ending on the first or last
+    channel track, straight over the strap, would lie less than limit from."""
+    tracks = template.tracks
+    if len(tracks) < 2:
+        return []
+    found = []
+    for side, t, y in (("n", 0, tracks[0]), ("p", len(tracks) - 2, tracks[-1])):
+        pin = pin_box(tracks, 0.0, t)
+        for kind, (low, high) in template.straps[side].items():
+            gap = box_gap(pin, (0.0, low, 0.0, high))
+            if gap < limit - 1e-9:
+                found.append((y, side, kind, round(gap, 4)))
+    return found
+
+
+def clearance_note(template):
+    """A sentence naming the Wf and the pin-to-strap rule where that rule keeps pins off some straps, or ''."""
+    kinds = ("pin", "strap")
+    limit = clearance(kinds, template.clearances)
+    gaps = edge_pin_gaps(template, limit)
+    if not gaps:
+        return ""
+    words = {"rail": "rail straps", "inner": "off-rail straps", "landing": "Via1 landings"}
+    parts = [f"{words[kind]} {'below' if side == 'n' else 'above'} track {y:.2f} um ({gap:.3f} um)"
+             for y, side, kind, gap in gaps]
+    return (f" At Wf {wf_text(template.wf)} um the model keeps {clearance_name(kinds, template.clearances)} "
+            f"({limit:g} um, pin to strap) between a vertical pin's end and the {', '.join(parts)}, "
+            "so pins that end there are kept off those straps.")
 
 
 def access_geometry(xs, metal2, metal2_x):
@@ -232,8 +310,10 @@ def _nearest_pads(combs, slots):
 class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
-    def __init__(self, schematic, template, width_for, candidates, xs, conflicts=CONFLICTS, rows=METAL2_ROWS):
+    def __init__(self, schematic, template, width_for, candidates, xs, conflicts=CONFLICTS, rows=METAL2_ROWS,
+                 clearances=None):
         self.cell = schematic.cell
+        self.clearances = template.clearances if clearances is None else tuple(clearances)
         self.metal2_rows = rows
         self.schematic = schematic
         self.template = template
@@ -266,8 +346,8 @@ class CellModel:
     def _build(self):
         self.diffusion = [s for s in range(self.slots)
                           if any(c.columns[s][0] == "diffusion" for c in self.candidates)]
-        for part in (self._placement, self._trunks, self._grids, self._pieces, self._pads, self._pins, self._landings,
-                     self._objective):
+        for part in (self._placement, self._trunks, self._grids, self._pieces, self._pads, self._pins, self._straps,
+                     self._landings, self._objective):
             part(self.model, self.slots, range(len(self.tracks)), self.diffusion)
 
     def _placement(self, model, slots, tracks, diffusion):
@@ -621,6 +701,34 @@ class CellModel:
                 raise RoutingError(f"{self.cell}: pin {net} has fewer than two possible access points")
             model.Add(sum(points) >= 2)
 
+    def _straps(self, model, slots, tracks, diffusion):
+        """Vertical pins keep the pin-to-strap clearance from every strap that their ends come near."""
+        limit = clearance(("pin", "strap"), self.clearances)
+        rails = {"n": place.RAILS["n"], "p": place.RAILS["p"]}
+        for s, t, s2, side, kind, _ in pin_strap_conflicts(self.template, self.xs, self.metal2_x, self.pin_x,
+                                                           diffusion, limit):
+            for net in self.ports:
+                pin = self.vertical.get((net, s, t))
+                if pin is None:
+                    continue
+                if kind == "rail":
+                    on_rail = 1 if side == "n" else 2
+                    for c, candidate in enumerate(self.candidates):
+                        if candidate.columns[s2][0] == "diffusion" and candidate.columns[s2][on_rail] == rails[side]:
+                            model.AddBoolOr([pin.Not(), self.choose[c].Not()])
+                elif kind == "inner":
+                    # a strap of the pin's own net with a stub up to its trunk merges with that stub
+                    for (other, other_side, s3), present in self.side.items():
+                        if other_side == side and s3 == s2:
+                            merged = [self.stub[net, side, s2]] if other == net else []
+                            model.AddBoolOr([pin.Not(), present.Not(), self.used[other].Not()] + merged)
+                else:
+                    landings = [self.jumper.get((other, side, s2)) for other in self.nets]
+                    landings += [self.bridge.get((other, s2)) for other in self.nets]
+                    for literal in landings:
+                        if literal is not None:
+                            model.AddBoolOr([pin.Not(), literal.Not()])
+
     def _landings(self, model, slots, tracks, diffusion):
         """Metal1 under a trunk's Via1 holds M1.d: two slots of trunk, a stub or a vertical pin."""
         for net in self.nets:
@@ -783,9 +891,7 @@ class CellModel:
         # vertical pins
         for (net, s, t), literal in self.vertical.items():
             if value(literal):
-                xm = self.pin_x[s]
-                routing.add("Metal1", net, xm - half, self.tracks[t] - VIA_REACH,
-                            xm + half, self.tracks[t + 1] + VIA_REACH)
+                routing.add("Metal1", net, *pin_box(self.tracks, self.pin_x[s], t))
                 routing.pins.setdefault(net, []).append(routing.shapes[-1].box)
 
         # access points
@@ -969,4 +1075,4 @@ def _solve_groups(schematic, template, width_for, conflicts, groups):
                        f"of any break count can be routed in {len(template.tracks)} channel tracks, with "
                        f"{routed_tracks(template) - len(template.tracks)} row of horizontal Metal2 at the tightest "
                        f"columns, or with the diffusion columns spread by up to {place.SPREAD_STEPS} steps of "
-                       f"{place.SPREAD_STEP:g} um in Metal1 alone")
+                       f"{place.SPREAD_STEP:g} um in Metal1 alone.{clearance_note(template)}")

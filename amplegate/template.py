@@ -68,6 +68,36 @@ GATE_END = rule("Gat.c")
 PAD_TO_ACTIV = rule("Cnt.a") / 2 + rule("Cnt.e")
 
 
+@dataclass(frozen=True)
+class Clearance:
+    """A named spacing across the channel between the Metal1 of two kinds."""
+    name: str
+    kinds: tuple
+    value: float
+
+
+# Spacings across the channel, each under the rule it keeps. Strap ends follow Wf while the
+# tracks stay on the Metal1 pitch, so these gaps change from one Wf to the next. A vertical
+# pin reaches VIA_LANDING / 2 past its tracks, further than a track wire does, so it keeps
+# its own entry.
+CLEARANCES = (
+    Clearance("M1.b", ("track", "strap"), rule("M1.b")),
+    Clearance("M1.b", ("pin", "strap"), rule("M1.b")),
+)
+
+
+def clearance(kinds, clearances=CLEARANCES):
+    """The spacing of the named entry between two kinds of Metal1."""
+    found = [entry.value for entry in clearances if entry.kinds == tuple(kinds)]
+    if not found:
+        raise KeyError(f"no clearance between {' and '.join(kinds)} in the table")
+    return max(found)
+
+
+def clearance_name(kinds, clearances=CLEARANCES):
+    return next(entry.name for entry in clearances if entry.kinds == tuple(kinds))
+
+
 class TemplateError(ValueError):
     pass
 
@@ -86,6 +116,11 @@ def check_finger_width(wf):
     if not on_grid(wf):
         raise TemplateError(f"finger width {wf:g} um is off the 5 nm grid")
     return round(wf, 3)
+
+
+def wf_text(wf):
+    """Wf to 0.01 um, or to 0.001 um where it lies off the 0.01 um grid."""
+    return f"{wf:.3f}" if round(wf * 1000) % 10 else f"{wf:.2f}"
 
 
 def finger_count(drive, wf):
@@ -142,8 +177,9 @@ def _landing(strap, rail_keep, toward):
 class Template:
     """Every number of the row template at one finger width."""
 
-    def __init__(self, wf=WF_DEFAULT):
+    def __init__(self, wf=WF_DEFAULT, clearances=CLEARANCES):
         self.wf = check_finger_width(wf)
+        self.clearances = tuple(clearances)
         self.wp = pmos_finger_width(self.wf)
         self.height = ROW_HEIGHT
         self.nmos = (NMOS_BOTTOM, snap(NMOS_BOTTOM + self.wf))
@@ -176,12 +212,23 @@ class Template:
         self.pmos_strap_bottom = snap(min(self.pmos_rail.bottom - cap, self.pmos_inner.bottom - cap,
                                           self.pmos_landing[0]))
 
+        # strap ends that face the channel, by kind: (bottom, top) of the NMOS and PMOS straps
+        self.straps = {
+            "n": {"rail": (self.vss_rail[1], snap(self.nmos_rail.top + cap)),
+                  "inner": (snap(self.nmos_inner.bottom - cap), snap(self.nmos_inner.top + cap)),
+                  "landing": self.nmos_landing},
+            "p": {"rail": (snap(self.pmos_rail.bottom - cap), self.vdd_rail[0]),
+                  "inner": (snap(self.pmos_inner.bottom - cap), snap(self.pmos_inner.top + cap)),
+                  "landing": self.pmos_landing},
+        }
+
         # channel between the Activ regions
+        keep = clearance(("track", "strap"), self.clearances)
         self.channel = (self.nmos[1], self.pmos[0])
         self.tracks = tuple(
             y for y in self._track_centres()
-            if y - TRACK_WIDTH / 2 >= self.nmos_strap_top + space - 1e-9
-            and y + TRACK_WIDTH / 2 <= self.pmos_strap_bottom - space + 1e-9)
+            if y - TRACK_WIDTH / 2 >= self.nmos_strap_top + keep - 1e-9
+            and y + TRACK_WIDTH / 2 <= self.pmos_strap_bottom - keep + 1e-9)
         self.pad_tracks = tuple(
             y for y in self._track_centres()
             if y - PAD_TO_ACTIV >= self.nmos[1] - 1e-9 and y + PAD_TO_ACTIV <= self.pmos[0] + 1e-9)

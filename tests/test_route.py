@@ -4,7 +4,10 @@ import dataclasses
 
 import pytest
 
+import klayout.db as db
+
 from amplegate import library, place, route, schematic
+from amplegate import template as template_module
 from amplegate.function import parse
 from amplegate.place import Placement, PlacementError, Slot
 from amplegate.route import RoutingError
@@ -458,3 +461,71 @@ def test_rows_near_a_column_end(apart, near):
 def test_trunk_vias_keep_v1_b(apart, pairs):
     assert route.via_pairs((0.0, apart)) == pairs
     assert route.via_pairs((0.0,), [apart]) == [(0, 0)] * len(pairs)
+
+
+# pin-to-strap clearance
+def _single_model(function, drive, wf, clearances=None):
+    """The model of one built cell's own placement, at its column positions."""
+    template = Template(wf) if clearances is None else Template(wf, clearances)
+    netlist = schematic.build(f"{function}_{drive}", parse(function), drive, wf)
+    placement, routing = route.solve(netlist, template, template.width_for)
+    candidate = next(c for group in place.candidates(netlist) for c in group if c.columns == placement.columns())
+    xs = [slot.x for slot in placement.slots]
+    return netlist, template, candidate, xs, routing
+
+
+def _with_pin_clearance(value):
+    return [entry for entry in template_module.CLEARANCES if entry.kinds != ("pin", "strap")] + [
+        template_module.Clearance("M1.b", ("pin", "strap"), value)]
+
+
+def test_pin_to_strap_entry_binds_the_model():
+    # Without the entry INV_1 at Wf 0.72 puts a pin 0.155 um above a VSS rail strap, as the
+    # generator did before the entry existed
+    loose = _with_pin_clearance(0.0)
+    netlist, template, candidate, xs, _ = _single_model("INV", 1, 0.72, loose)
+    model = route.CellModel(netlist, template, template.width_for, [candidate], xs)
+    status, solver = model.solve()
+    assert status == "OPTIMAL"
+    pins = {key: solver.BooleanValue(literal) for key, literal in model.vertical.items()}
+    chosen = [(s, t) for (_, s, t), on in pins.items() if on]
+    gap = round(min(route.box_gap(route.pin_box(template.tracks, model.pin_x[s], t), boxes["n", "rail"])
+                    for s, t in chosen for s2 in model.diffusion
+                    if candidate.columns[s2][1] == "VSS"
+                    for boxes in [route.strap_boxes(template, xs[s2], model.metal2_x[s2])]), 4)
+    print(f"pins {chosen}, least gap to a VSS rail strap {gap:.3f} um")
+    assert gap < rule("M1.b")
+
+    # The same pins, held fixed: kept with the entry at that gap, refused just past it
+    results = {}
+    for value in (gap, round(gap + 0.005, 3)):
+        fixed = route.CellModel(netlist, Template(0.72, _with_pin_clearance(value)), template.width_for, [candidate], xs)
+        for key, on in pins.items():
+            fixed.model.Add(fixed.vertical[key] == int(on))
+        results[value] = fixed.solve()[0]
+    print(results)
+    assert results == {gap: "OPTIMAL", round(gap + 0.005, 3): "INFEASIBLE"}
+
+
+@pytest.mark.parametrize("wf", [round(0.675 + 0.005 * n, 3) for n in range(13)])
+def test_drawn_pins_keep_m1_b_from_straps(tmp_path, logic_entry, wf):
+    # Wf 0.675 to 0.735, where the first channel track lies closest to the rail straps
+    built = library.build(logic_entry("INV_1", "INV", 1, wf), tmp_path / "gds", tmp_path / "views")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / "INV_1.gds"))
+    metal1 = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(8, 0))).merged()
+    violations = metal1.space_check(round(rule("M1.b") * 1000), False, db.Region.Euclidian)
+    print(f"INV_1 at Wf {wf}: {built.width:.2f} um wide, {violations.count()} M1.b markers")
+    assert violations.count() == 0
+
+
+def test_clearance_note_names_the_width_and_rule():
+    note = route.clearance_note(Template(0.70))
+    print(note)
+    assert "Wf 0.70 um" in note and "M1.b (0.18 um, pin to strap)" in note and "rail straps below track 1.26 um" in note
+    assert route.clearance_note(Template(1.00)) == ""
+
+
+def test_missing_clearance_entry_is_refused():
+    with pytest.raises(KeyError, match="no clearance between pin and strap"):
+        template_module.clearance(("pin", "strap"), [template_module.CLEARANCES[0]])
