@@ -30,13 +30,15 @@ BLOCK_STAGE = STAGE_TIMES=$(BLOCK)/stage-times.txt $(STAGE)
 library: .venv
 	$(PYTHON) -m amplegate.cli library --gds build/gds --views build/views
 
-# Fixed grid of cells over Wf and drive, one build job per run folder, then its sign-off
+# Fixed grid of cells over Wf and drive, and sweeps over every Wf step, one build job per run
+# folder or batch of sweep points, then its sign-off and the tables by Wf
 grid: .venv
 	rm -rf $(GRID)
 	$(PYTHON) -m amplegate.grid jobs --grid $(WF_GRID) --out $(GRID) --python $(PYTHON)
 	$(MAKE) --no-print-directory -j$(CORES) -f $(GRID)/jobs.mk
 	$(PYTHON) -m amplegate.grid collect --grid $(WF_GRID) --out $(GRID)
 	signoff run signoff/wfgrid.toml --only drc,lvs,lef
+	$(PYTHON) -m amplegate.grid report --grid $(WF_GRID) --out $(GRID) --report build/signoff/wfgrid/report.json
 
 # Refresh the committed views from a fresh build
 views: library liberty

@@ -6,6 +6,7 @@ import math
 import shutil
 import sys
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,13 +14,20 @@ from . import lef, library
 from .template import wf_text
 
 GRID = "tests/cases/wf_grid.toml"
+SIGNOFF = "signoff/wfgrid.toml"
 KEYS = {"name", "function", "drive", "wf", "refused"}
 REQUIRED = ("name", "function", "drive", "wf")
+SWEEP_KEYS = ("function", "drive", "from", "to")
+WF_STEP = 0.005
+CHECKS = ("drc", "lvs", "lef")
 STATUSES = ("built", "failed", "refused")
 FIGURES = ("width", "area", "breaks", "tracks", "metal2", "spread", "conflicts")
 VIEWS = {"cdl": "cdl", "lef": "lef", "verilog": "v"}
 SLOWEST = 5
 SLOW_SECONDS = 20.0
+
+# Sweep points are quick builds, so one process builds several of them to save its start-up
+BATCH = 12
 
 
 class GridError(ValueError):
@@ -33,6 +41,7 @@ class Point:
     drive: int
     wf: float
     refused: str = ""
+    sweep: str = ""
 
     def raw(self):
         return {"name": self.name, "function": self.function, "drive": self.drive, "wf": self.wf, "kit": "none"}
@@ -87,8 +96,51 @@ def read_point(raw, number, source):
     return Point(name, function, drive, float(wf), refused)
 
 
+def read_sweep(raw, number, source):
+    """The points of one [[sweep]] table: a function and drive at every 5 nm step of Wf from one width to another."""
+    where = f"{source}, sweep {number}"
+    if not isinstance(raw, dict):
+        raise GridError(f"{where}: a sweep is not a table")
+    unknown = sorted(set(raw) - set(SWEEP_KEYS))
+    if unknown:
+        raise GridError(f"{where}: unknown key {', '.join(unknown)}")
+    missing = [key for key in SWEEP_KEYS if key not in raw]
+    if missing:
+        raise GridError(f"{where}: no {', '.join(missing)}")
+
+    function, drive, first, last = (raw[key] for key in SWEEP_KEYS)
+    if not isinstance(function, str) or not function:
+        raise GridError(f"{where}: function {function!r} is not a function string")
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise GridError(f"{where}: drive {drive!r} must be a whole number of 1 or more")
+    for key, wf in (("from", first), ("to", last)):
+        if not _number(wf) or wf <= 0 or abs(wf / WF_STEP - round(wf / WF_STEP)) > 1e-6:
+            raise GridError(f"{where}: {key} {wf!r} is not a finger width on the 5 nm grid")
+    steps = round((last - first) / WF_STEP)
+    if steps < 0:
+        raise GridError(f"{where}: from {first:g} um lies above to {last:g} um")
+    widths = [round(first + step * WF_STEP, 3) for step in range(steps + 1)]
+    return [Point(point_name(function, drive, wf), function, drive, wf, "", f"{function}_{drive}") for wf in widths]
+
+
+def read_sweeps(path=GRID):
+    """Every point of each [[sweep]] table of the grid, one list a sweep."""
+    sweeps = tomllib.loads(Path(path).read_text()).get("sweep", [])
+    if not isinstance(sweeps, list):
+        raise GridError(f"{path}: sweep is not a list of [[sweep]] tables")
+    return [read_sweep(raw, number, str(path)) for number, raw in enumerate(sweeps, 1)]
+
+
 def read_grid(path=GRID):
-    return library.read_tables(path, read_point, GridError, "grid", "points", "point")
+    """The grid's points, then the points of its sweeps that the grid does not already hold."""
+    points = library.read_tables(path, read_point, GridError, "grid", "points", "point", others=("sweep",))
+    names = {point.name for point in points}
+    for sweep in read_sweeps(path):
+        for point in sweep:
+            if point.name not in names:
+                names.add(point.name)
+                points.append(point)
+    return points
 
 
 def run_folder(out, name):
@@ -97,14 +149,37 @@ def run_folder(out, name):
 
 # Jobs
 
+def batches(points, size=BATCH):
+    """(name, points) of each job of sweep points: a sweep's points in order, size to a job."""
+    sweeps = {}
+    for point in points:
+        if point.sweep:
+            sweeps.setdefault(point.sweep, []).append(point)
+    return [(f"{sweep}_{start // size + 1:02d}", members[start:start + size])
+            for sweep, members in sweeps.items() for start in range(0, len(members), size)]
+
+
+def batch_stamp(out, name):
+    return Path(out) / "run" / "batch" / f"{name}.done"
+
+
 def job_text(grid, out, python):
-    """A makefile with one target for each grid point and an all target over them."""
+    """A makefile with one target for each grid point and each batch of sweep points, and an all target over them."""
     targets, rules = [], []
-    for point in read_grid(grid):
+    points = read_grid(grid)
+    for point in points:
+        if point.sweep:
+            continue
         target = f"{run_folder(out, point.name)}/result.json"
         targets.append(target)
         rules.append(f"{target}: {grid} $(SOURCES)\n\t{python} -m amplegate.grid one --grid {grid} "
                      f"--cell {point.name} --out {run_folder(out, point.name)}\n")
+    for name, members in batches(points):
+        target = str(batch_stamp(out, name))
+        targets.append(target)
+        cells = " ".join(f"--cell {point.name}" for point in members)
+        rules.append(f"{target}: {grid} $(SOURCES)\n\t{python} -m amplegate.grid batch --grid {grid} "
+                     f"--name {name} {cells} --out {out}\n")
     return ("# written by amplegate.grid jobs\n\nSOURCES = $(wildcard amplegate/*.py)\n\n.PHONY: all\n\n"
             "all: " + " ".join(targets) + "\n\n" + "\n".join(rules))
 
@@ -155,6 +230,30 @@ def write_result(folder, result):
     partial.write_text(json.dumps(result, indent=1) + "\n")
     partial.replace(path)
     return path
+
+
+def build_one(point, folder, source):
+    """Build a point into its run folder, write its result and report it."""
+    (Path(folder) / "result.json").unlink(missing_ok=True)
+    result = build_point(point, folder, source)
+    write_result(folder, result)
+    message = f": {result['message']}" if result["message"] else ""
+    print(f"{result['name']} {result['status']} in {result['seconds']:.2f} s{message}", flush=True)
+    return result
+
+
+def build_batch(grid, out, name, cells):
+    """Build sweep points one after another in this process, each into its own run folder, then the stamp."""
+    points = {point.name: point for point in read_grid(grid)}
+    unknown = [cell for cell in cells if cell not in points]
+    if unknown:
+        raise GridError(f"{', '.join(unknown)} is no point of {grid}")
+    stamp = batch_stamp(out, name)
+    stamp.unlink(missing_ok=True)
+    for cell in cells:
+        build_one(points[cell], run_folder(out, cell), grid)
+    stamp.parent.mkdir(parents=True, exist_ok=True)
+    stamp.write_text("\n".join(cells) + "\n")
 
 
 def read_result(path):
@@ -282,6 +381,112 @@ def collect(grid, out):
     return results
 
 
+# Sign-off configuration
+
+def signoff_text(points, grid=GRID):
+    """signoff/wfgrid.toml: every point that must build, and the TAP."""
+    names = [point.name for point in points if not point.refused] + ["TAP"]
+    lines, line = [], "   "
+    for name in names:
+        word = f' "{name}",'
+        if len(line) + len(word) > 118:
+            lines.append(line)
+            line = "   "
+        line += word
+    lines.append(line.rstrip(","))
+    return (f"# amplegate finger-width grid sign-off\n"
+            f"# Written by python -m amplegate.grid config from {grid}, so edit the grid, not this file\n"
+            f'include = "signoff/amplegate.limits.toml"\nname = "wfgrid"\n\n'
+            f"# Every point of the grid and its sweeps that the generator must build, from make grid\n"
+            f"[library]\ncells = [\n" + "\n".join(lines) + "\n]\n"
+            f'layout = "build/grid/gds/{{cell}}.gds"\n'
+            f'schematic = "build/grid/views/cdl/{{cell}}.cdl"\n'
+            f'lef = ["build/grid/views/lef/{{cell}}.lef", "build/grid/views/lef/site.lef"]\n'
+            f'verilog = "build/grid/views/verilog/{{cell}}.v"\n'
+            f'tap = "TAP"\nendcap = "TAP"\n')
+
+
+# Judged tables
+
+def read_verdicts(path):
+    """Each cell of signoff's report with True where every drc, lvs and lef item of it passed."""
+    path = Path(path)
+    if not path.is_file():
+        raise GridError(f"{path}: no signoff report")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise GridError(f"{path}: garbled signoff report ({error})") from None
+    checks = data.get("checks") if isinstance(data, dict) else None
+    if not isinstance(checks, dict):
+        raise GridError(f"{path}: garbled signoff report, without checks")
+    verdicts = {}
+    for check in CHECKS:
+        items = checks.get(check, {}).get("items") if isinstance(checks.get(check), dict) else None
+        if not isinstance(items, list) or not items:
+            raise GridError(f"{path}: the signoff report has no {check} items")
+        for item in items:
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not isinstance(item.get("status"), str):
+                raise GridError(f"{path}: garbled {check} item {item!r}")
+            cell = item["name"].split("/")[0]
+            verdicts[cell] = verdicts.get(cell, True) and item["status"] == "pass"
+    return verdicts
+
+
+def judged_rows(points, results, verdicts):
+    """(Wf, points, clean, dirty, no layout, refused) for every Wf of the points, in order of Wf."""
+    rows = []
+    for wf in sorted({point.wf for point in points}):
+        counts = [0, 0, 0, 0]
+        for point in points:
+            if point.wf != wf:
+                continue
+            status = results[point.name]["status"]
+            if status == "built":
+                if point.name not in verdicts:
+                    raise GridError(f"{point.name}: built, but the signoff report does not judge it")
+                counts[0 if verdicts[point.name] else 1] += 1
+            else:
+                counts[2 if status == "failed" else 3] += 1
+        rows.append((wf, sum(counts), *counts))
+    return rows
+
+
+def judged_table(rows, ranges=False):
+    """Markdown table of judged rows; with ranges, neighbouring Wf steps with equal counts share a row."""
+    lines = ["| Wf (um) | Points | Clean | Dirty | No layout | Refused |", "|---|---|---|---|---|---|"]
+    groups = []
+    for row in rows:
+        if ranges and groups and groups[-1][-1][1:] == row[1:] and round(row[0] - groups[-1][-1][0], 3) == WF_STEP:
+            groups[-1].append(row)
+        else:
+            groups.append([row])
+    for group in groups:
+        first, last = group[0], group[-1]
+        widths = width_text(first[0]) if len(group) == 1 else f"{width_text(first[0])} to {width_text(last[0])}"
+        counts = [sum(row[n] for row in group) for n in range(1, 6)]
+        lines.append(f"| {widths} | " + " | ".join(str(count) for count in counts) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def report(grid, out, path):
+    """The grid's and the sweeps' tables by Wf: clean, dirty, without a layout and refused."""
+    points = read_grid(grid)
+    results = gather(points, out)
+    verdicts = read_verdicts(path)
+    fixed = [point for point in points if not point.sweep]
+    members = {point.name for sweep in read_sweeps(grid) for point in sweep}
+    swept = [point for point in points if point.name in members]
+    text = "Grid by Wf\n\n" + judged_table(judged_rows(fixed, results, verdicts))
+    if swept:
+        names = ", ".join(sorted({f"{point.function}_{point.drive}" for point in swept}))
+        text += f"\nSweeps ({names}) by Wf, equal neighbouring steps together\n\n"
+        text += judged_table(judged_rows(swept, results, verdicts), ranges=True)
+    (Path(out) / "judged.md").write_text(text)
+    print(text)
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="amplegate-grid")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -293,9 +498,21 @@ def main(argv=None):
     one.add_argument("--grid", default=GRID)
     one.add_argument("--cell", required=True)
     one.add_argument("--out", required=True)
+    batch = commands.add_parser("batch", help="build several sweep points in one process")
+    batch.add_argument("--grid", default=GRID)
+    batch.add_argument("--name", required=True)
+    batch.add_argument("--cell", action="append", required=True)
+    batch.add_argument("--out", required=True)
     every = commands.add_parser("collect", help="gather the grid's results for sign-off")
     every.add_argument("--grid", default=GRID)
     every.add_argument("--out", default="build/grid")
+    config = commands.add_parser("config", help="write the sign-off configuration of the grid")
+    config.add_argument("--grid", default=GRID)
+    config.add_argument("--to", default=SIGNOFF)
+    judged = commands.add_parser("report", help="tables by Wf of the built cells as signoff judged them")
+    judged.add_argument("--grid", default=GRID)
+    judged.add_argument("--out", default="build/grid")
+    judged.add_argument("--report", default="build/signoff/wfgrid/report.json")
     arguments = parser.parse_args(argv)
 
     try:
@@ -309,11 +526,19 @@ def main(argv=None):
             points = {point.name: point for point in read_grid(arguments.grid)}
             if arguments.cell not in points:
                 raise GridError(f"{arguments.cell} is no point of {arguments.grid}")
-            (Path(arguments.out) / "result.json").unlink(missing_ok=True)
-            result = build_point(points[arguments.cell], arguments.out, arguments.grid)
-            write_result(arguments.out, result)
-            message = f": {result['message']}" if result["message"] else ""
-            print(f"{result['name']} {result['status']} in {result['seconds']:.2f} s{message}", flush=True)
+            build_one(points[arguments.cell], arguments.out, arguments.grid)
+            return 0
+
+        if arguments.command == "batch":
+            build_batch(arguments.grid, arguments.out, arguments.name, arguments.cell)
+            return 0
+
+        if arguments.command == "config":
+            Path(arguments.to).write_text(signoff_text(read_grid(arguments.grid), arguments.grid))
+            return 0
+
+        if arguments.command == "report":
+            report(arguments.grid, arguments.out, arguments.report)
             return 0
 
         collect(arguments.grid, arguments.out)

@@ -73,8 +73,9 @@ def read_entry(raw, number, source="library/cells.toml"):
     return Entry(name, function, drive, wf, strap, kit, role)
 
 
-def read_tables(path, reader, error=LibraryError, what="cell list", noun="entries", item="cell"):
-    """The [[cell]] tables of a TOML file, each read by reader(raw, number, source), with no name twice."""
+def read_tables(path, reader, error=LibraryError, what="cell list", noun="entries", item="cell", others=()):
+    """The [[cell]] tables of a TOML file, each read by reader(raw, number, source), with no name twice.
+    Tables named in others are left to the caller."""
     path = Path(path)
     if not path.is_file():
         raise error(f"{path}: no such {what}")
@@ -85,7 +86,7 @@ def read_tables(path, reader, error=LibraryError, what="cell list", noun="entrie
     cells = data.get("cell")
     if not isinstance(cells, list) or not cells:
         raise error(f"{path}: no [[cell]] {noun}")
-    unknown = sorted(set(data) - {"cell"})
+    unknown = sorted(set(data) - {"cell"} - set(others))
     if unknown:
         raise error(f"{path}: unknown table {', '.join(unknown)}")
     found = [reader(raw, number + 1, str(path)) for number, raw in enumerate(cells)]

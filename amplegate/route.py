@@ -1075,4 +1075,5 @@ def _solve_groups(schematic, template, width_for, conflicts, groups):
                        f"of any break count can be routed in {len(template.tracks)} channel tracks, with "
                        f"{routed_tracks(template) - len(template.tracks)} row of horizontal Metal2 at the tightest "
                        f"columns, or with the diffusion columns spread by up to {place.SPREAD_STEPS} steps of "
-                       f"{place.SPREAD_STEP:g} um in Metal1 alone.{clearance_note(template)}")
+                       f"{place.SPREAD_STEP:g} um in Metal1 alone, where the nets that cross one slot need at "
+                       f"least {min(bounds.values())} routed tracks.{clearance_note(template)}")

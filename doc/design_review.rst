@@ -53,7 +53,7 @@ Severities are those of the design review. The signoff run in CI is ``signoff ru
      - At Wf 0.30 the only drain contact lies 0.13 from the VSS rail edge, against M1.b 0.18.
      - degrades a result
      - Wf is limited to 0.40 to 1.20. Below 0.74 a Via1 landing on a one-contact strap and a strap with no other piece of its net broke M1.d, and the landing broke M1.b to the VSS rail at 0.40 (DR-33).
-     - tests/test_template.py refuses Wf 0.395 and 1.205. The wf grid stage of ``make check`` takes every function at Wf 0.40 to 1.20 through drc, lvs and lef (see Row template, section Finger-width grid), with its misses at Wf 1.20 listed in signoff/pending.
+     - tests/test_template.py refuses Wf 0.395 and 1.205. The wf grid stage of ``make check`` takes every function at Wf 0.40 to 1.20, and INV_1 and NAND2_2 at every 5 nm step, through drc, lvs and lef (see Row template, section Finger-width grid), with its misses listed in signoff/pending. A pin on the first channel track broke M1.b between the grid's points (DR-39).
    * - DR-9
      - The C V\ :sup:`2` check failed on correct cells. For BUF_8 the planned C left out the gate capacitance of the internal net (ratio 1.64), and for a lightly loaded inverter PSP reads cdd of about 0 for the off device (ratios 1.47 and 1.70).
      - blocks use case 4
@@ -219,6 +219,31 @@ The third review of the architecture and the finger-width grid brought these fin
      - degrades the 60-minute CI
      - The objective keeps breaks, tracks, width and Metal2 pieces with vertical pins, and each trunk is cut back to the slots it needs when the layout is read out. A track bound drops every candidate whose nets must cross more tracks than the channel and the Metal2 row hold, before any model is built. The Metal2 row is tried only at the tightest column positions, so that spread steps stay in Metal1 alone (listed in signoff/pending).
      - The wf grid stage prints every build time, the five slowest and every build over 20 s, which are listed in signoff/pending. test_solver_matches_enumeration in tests/test_enumerate.py still compares breaks, tracks and spread with the exhaustive enumeration, and tests/test_route.py checks the bound on hand rows and on NAND2 and NAND3 at Wf 1.20, with and without the Metal2 row. In the CI run of commit d5598d9 the wf grid stage took 570 s, and eleven builds took over 20 s, the slowest 121 s.
+
+Finger widths between the grid's points
+---------------------------------------
+
+A review of the repair of finger widths between the grid's points brought these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-38
+     - A list of Wf breakpoints checked against drawn cells can neither be computed nor fail. The PMOS width snaps to 5 nm, and four pad-track limits change nothing that is drawn.
+     - would give a check that cannot fail
+     - No breakpoint list. INV_1 and NAND2_2, which carry the geometry every cell shares, are built at every 5 nm step from 0.40 to 1.20.
+     - The sweeps of tests/cases/wf_grid.toml in the wf grid stage, judged by ``signoff run signoff/wfgrid.toml --only drc,lvs,lef``.
+   * - DR-39
+     - A built cell that fails DRC could stand as a listed miss. A vertical pin on track 1.26 starts at 1.115 while the rail strap's top follows Wf, so INV_1 broke M1.b at every step from 0.675 to 0.735.
+     - degrades use case 1
+     - The pin-to-strap spacing is an entry of the channel's clearance table that the model keeps at every Wf. Where no placement keeps it, the build stops with a message that names the Wf and the rule.
+     - test_pin_to_strap_entry_binds_the_model and test_drawn_pins_keep_m1_b_from_straps in tests/test_route.py, the INV_1 sweep, and six cells at Wf 0.70 in the wf grid stage.
 
 Divider-control block
 ---------------------

@@ -39,9 +39,41 @@ def test_grid_is_read(write_grid):
 
 def test_project_grid_is_read(repository):
     points = grid.read_grid(repository / grid.GRID)
-    print(f"{len(points)} points, {sum(bool(point.refused) for point in points)} refused")
-    assert len(points) == 144
+    swept = [point for point in points if point.sweep]
+    print(f"{len(points)} points, {len(swept)} of them from sweeps, {sum(bool(point.refused) for point in points)} refused")
+    assert len(points) - len(swept) == 161
     assert sum(bool(point.refused) for point in points) == 4
+
+    # every 5 nm step of INV_1 and NAND2_2, the grid's own points among them
+    for function, drive in (("INV", 1), ("NAND2", 2)):
+        widths = sorted(point.wf for point in points if (point.function, point.drive) == (function, drive))
+        assert widths == [round(0.40 + step * 0.005, 3) for step in range(161)]
+    assert len(swept) == 322 - 8
+
+
+SWEEP = '[[sweep]]\nfunction = "INV"\ndrive = 2\nfrom = 0.99\nto = 1.01\n'
+
+
+def test_sweep_gives_every_step_once(write_grid):
+    points = grid.read_grid(write_grid(INV + "\n" + SWEEP + "\n" + SWEEP))
+    print(points)
+    assert [point.name for point in points] == ["INV_2_W100", "INV_2_W099", "INV_2_W0995", "INV_2_W1005", "INV_2_W101"]
+    assert points[0].sweep == "" and {point.sweep for point in points[1:]} == {"INV_2"}
+
+
+@pytest.mark.parametrize("text, words", [
+    (SWEEP.replace("to = 1.01", "to = 1.013"), "to 1.013 is not a finger width on the 5 nm grid"),
+    (SWEEP.replace("from = 0.99", "from = 1.02"), "from 1.02 um lies above to 1.01 um"),
+    (SWEEP.replace("drive = 2\n", ""), "no drive"),
+    (SWEEP + 'step = 0.01\n', "unknown key step"),
+    (SWEEP.replace("drive = 2", "drive = 0"), "drive 0 must be a whole number"),
+    ('sweep = 1\n' + INV, "sweep is not a list"),
+])
+def test_bad_sweep_is_refused(write_grid, text, words):
+    with pytest.raises(GridError) as error:
+        grid.read_grid(write_grid(INV + "\n" + text if not text.startswith("sweep") else text))
+    print(error.value)
+    assert words in str(error.value)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -73,6 +105,30 @@ def test_jobs_have_one_target_a_point(write_grid, tmp_path):
     targets = [f"{tmp_path}/out/run/{name}/result.json" for name in ("INV_2_W100", "TIE_1_W120")]
     assert f"all: {' '.join(targets)}\n" in text
     assert f"--cell TIE_1_W120 --out {tmp_path}/out/run/TIE_1_W120\n" in text
+
+
+def test_sweep_points_are_built_in_batches(write_grid, tmp_path):
+    points = [Point(f"INV_1_W{n:03d}", "INV", 1, n / 100, "", "INV_1") for n in range(40, 66)]
+    found = grid.batches(points + [Point("INV_2_W100", "INV", 2, 1.0)], size=12)
+    print([(name, len(members)) for name, members in found])
+    assert [(name, len(members)) for name, members in found] == [("INV_1_01", 12), ("INV_1_02", 12), ("INV_1_03", 2)]
+
+    text = grid.job_text(write_grid(INV + "\n" + SWEEP), tmp_path / "out", ".venv/bin/python")
+    print(text)
+    assert f"all: {tmp_path}/out/run/INV_2_W100/result.json {tmp_path}/out/run/batch/INV_2_01.done\n" in text
+    assert "--name INV_2_01 --cell INV_2_W099 --cell INV_2_W0995 --cell INV_2_W1005 --cell INV_2_W101 " in text
+
+
+def test_batch_builds_each_point_into_its_own_folder(write_grid, tmp_path):
+    path = write_grid(INV + "\n" + SWEEP)
+    out = tmp_path / "out"
+    assert grid.main(["batch", "--grid", str(path), "--name", "INV_2_01", "--cell", "INV_2_W099", "--cell", "INV_2_W101",
+                      "--out", str(out)]) == 0
+    for name in ("INV_2_W099", "INV_2_W101"):
+        assert grid.read_result(grid.run_folder(out, name) / "result.json")["status"] == "built"
+        assert (grid.run_folder(out, name) / "gds" / f"{name}.gds").is_file()
+    assert grid.batch_stamp(out, "INV_2_01").read_text().split() == ["INV_2_W099", "INV_2_W101"]
+    assert grid.main(["batch", "--grid", str(path), "--name", "X", "--cell", "INV_2_W102", "--out", str(out)]) == 1
 
 
 # One point
@@ -201,10 +257,73 @@ def test_collect_fails_for_a_misnamed_result(write_grid, tmp_path):
 # Sign-off configuration
 
 def test_signoff_cells_follow_the_grid(repository):
-    configuration = tomllib.loads((repository / "signoff" / "wfgrid.toml").read_text())
+    committed = (repository / grid.SIGNOFF).read_text()
+    configuration = tomllib.loads(committed)
     expected = [point.name for point in grid.read_grid(repository / grid.GRID) if not point.refused] + ["TAP"]
     print(f"{len(expected)} cells")
     assert configuration["library"]["cells"] == expected
+    assert committed == grid.signoff_text(grid.read_grid(repository / grid.GRID))
+
+
+# Judged tables
+
+def write_report(path, items):
+    checks = {check: {"status": "pass", "items": [{"name": name, "status": status} for name, status in found]}
+              for check, found in items.items()}
+    path.write_text(json.dumps({"verdict": "PARTIAL", "checks": checks}))
+    return path
+
+
+PASSED = {"drc": [("INV_1_W040", "pass"), ("INV_1_W0405", "pass")],
+          "lvs": [("INV_1_W040", "pass"), ("INV_1_W040/port_order", "pass"), ("INV_1_W0405", "pass")],
+          "lef": [("INV_1_W040/size", "pass"), ("INV_1_W0405/size", "pass")]}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_failing_item_makes_a_cell_dirty(tmp_path, order):
+    items = dict(PASSED, lvs=[("INV_1_W040", "pass"), ("INV_1_W040/port_order", "fail"), ("INV_1_W0405", "pass")][::order])
+    verdicts = grid.read_verdicts(write_report(tmp_path / "report.json", items))
+    print(verdicts)
+    assert verdicts == {"INV_1_W040": False, "INV_1_W0405": True}
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "no signoff report"),
+    ("{", "garbled signoff report"),
+    ('{"checks": []}', "without checks"),
+    (json.dumps({"checks": {"drc": {"items": [{"name": "A", "status": "pass"}]},
+                            "lvs": {"items": [{"name": "A", "status": "pass"}]}}}), "has no lef items"),
+    (json.dumps({"checks": {check: {"items": [{"name": "A"}]} for check in ("drc", "lvs", "lef")}}), "garbled drc item"),
+])
+def test_bad_signoff_report_is_refused(tmp_path, text, words):
+    path = tmp_path / "report.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(GridError, match=words) as error:
+        grid.read_verdicts(path)
+    print(error.value)
+
+
+def test_judged_rows_count_each_status():
+    points = [Point("INV_1_W040", "INV", 1, 0.40, "", "INV_1"), Point("INV_1_W0405", "INV", 1, 0.405, "", "INV_1"),
+              Point("NAND2_2_W040", "NAND2", 2, 0.40, "", "NAND2_2"), Point("TIE_1_W040", "TIE", 1, 0.40, "words")]
+    results = {"INV_1_W040": result("INV_1_W040", 0.1), "INV_1_W0405": result("INV_1_W0405", 0.1),
+               "NAND2_2_W040": result("NAND2_2_W040", 0.2, "failed", "no"),
+               "TIE_1_W040": result("TIE_1_W040", 0.1, "refused", "words")}
+    rows = grid.judged_rows(points, results, {"INV_1_W040": False, "INV_1_W0405": True})
+    print(rows)
+    assert rows == [(0.40, 3, 0, 1, 1, 1), (0.405, 1, 1, 0, 0, 0)]
+    with pytest.raises(GridError, match="INV_1_W0405: built, but the signoff report does not judge it"):
+        grid.judged_rows(points, results, {"INV_1_W040": True})
+
+
+def test_equal_neighbouring_steps_share_a_row():
+    rows = [(0.40, 1, 1, 0, 0, 0), (0.405, 1, 1, 0, 0, 0), (0.41, 1, 0, 0, 1, 0), (0.42, 1, 0, 0, 1, 0)]
+    table = grid.judged_table(rows, ranges=True)
+    print(table)
+    assert "| 0.40 to 0.405 | 2 | 2 | 0 | 0 | 0 |" in table
+    assert "| 0.41 | 1 | 0 | 0 | 1 | 0 |" in table
+    assert "| 0.42 | 1 | 0 | 0 | 1 | 0 |" in table
 
 
 @pytest.mark.parametrize("wf, name", [(0.40, "NAND3_2_W040"), (0.475, "NAND3_2_W0475"), (0.48, "NAND3_2_W048"),
@@ -212,3 +331,17 @@ def test_signoff_cells_follow_the_grid(repository):
 def test_point_names_keep_widths_apart(wf, name):
     assert grid.point_name("NAND3", 2, wf) == name
     assert float(grid.width_text(wf)) == wf
+
+
+def test_report_counts_a_sweep_with_the_grid_points_it_holds(write_grid, tmp_path):
+    path = write_grid(INV + "\n" + SWEEP)
+    out = tmp_path / "out"
+    names = ["INV_2_W100", "INV_2_W099", "INV_2_W0995", "INV_2_W1005", "INV_2_W101"]
+    write_results(out, *[result(name, 0.1) for name in names[:-1]], result("INV_2_W101", 0.1, "failed", "no"))
+    items = {check: [(name, "pass") for name in names[:-1]] for check in grid.CHECKS}
+    items["drc"][1] = ("INV_2_W099", "fail")
+    text = grid.report(path, out, write_report(tmp_path / "report.json", items))
+    assert "| 1.00 | 1 | 1 | 0 | 0 | 0 |" in text
+    assert "| 0.99 | 1 | 0 | 1 | 0 | 0 |" in text
+    assert "| 0.995 to 1.005 | 3 | 3 | 0 | 0 | 0 |" in text
+    assert "| 1.01 | 1 | 0 | 0 | 1 | 0 |" in text

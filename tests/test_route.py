@@ -529,3 +529,14 @@ def test_clearance_note_names_the_width_and_rule():
 def test_missing_clearance_entry_is_refused():
     with pytest.raises(KeyError, match="no clearance between pin and strap"):
         template_module.clearance(("pin", "strap"), [template_module.CLEARANCES[0]])
+
+
+def test_width_that_routes_nothing_names_its_tracks_and_rule(tmp_path, logic_entry):
+    # OAI21_2 at Wf 1.10: three Metal1 tracks and one Metal2 row, but no pin reaches two access points
+    with pytest.raises(RoutingError) as error:
+        library.build(logic_entry("OAI21_2", "OAI21", 2, 1.10), tmp_path / "gds", tmp_path / "views")
+    print(error.value)
+    assert "routed in 3 channel tracks, with 1 row of horizontal Metal2" in str(error.value)
+    assert "need at least 3 routed tracks" in str(error.value)
+    assert "At Wf 1.10 um the model keeps M1.b (0.18 um, pin to strap)" in str(error.value)
+    assert not (tmp_path / "gds" / "OAI21_2.gds").exists()

@@ -782,6 +782,115 @@ function = "NOR3"
 drive = 2
 wf = 0.74
 
+# Cells that a sweep between the grid's widths found dirty at Wf 0.70, where a pin on the first
+# channel track came within M1.b of a rail strap
+
+[[cell]]
+name = "NOR2_1_W070"
+function = "NOR2"
+drive = 1
+wf = 0.70
+
+[[cell]]
+name = "OAI21_2_W070"
+function = "OAI21"
+drive = 2
+wf = 0.70
+
+[[cell]]
+name = "AOI22_2_W070"
+function = "AOI22"
+drive = 2
+wf = 0.70
+
+[[cell]]
+name = "BUF_1_W070"
+function = "BUF"
+drive = 1
+wf = 0.70
+
+[[cell]]
+name = "BUF_2_W070"
+function = "BUF"
+drive = 2
+wf = 0.70
+
+[[cell]]
+name = "BUF_4_W070"
+function = "BUF"
+drive = 4
+wf = 0.70
+
+# AOI22 at drive 1 between the grid's widths, where the same sweep had no answer within 120 s
+
+[[cell]]
+name = "AOI22_1_W085"
+function = "AOI22"
+drive = 1
+wf = 0.85
+
+[[cell]]
+name = "AOI22_1_W090"
+function = "AOI22"
+drive = 1
+wf = 0.90
+
+[[cell]]
+name = "AOI22_1_W095"
+function = "AOI22"
+drive = 1
+wf = 0.95
+
+[[cell]]
+name = "AOI22_1_W100"
+function = "AOI22"
+drive = 1
+wf = 1.00
+
+[[cell]]
+name = "AOI22_1_W105"
+function = "AOI22"
+drive = 1
+wf = 1.05
+
+# Three- and four-input cells at the widest Wf with three channel tracks
+
+[[cell]]
+name = "NAND3_2_W110"
+function = "NAND3"
+drive = 2
+wf = 1.10
+
+[[cell]]
+name = "NAND3_2_W115"
+function = "NAND3"
+drive = 2
+wf = 1.15
+
+[[cell]]
+name = "OAI21_2_W110"
+function = "OAI21"
+drive = 2
+wf = 1.10
+
+[[cell]]
+name = "OAI21_2_W115"
+function = "OAI21"
+drive = 2
+wf = 1.15
+
+[[cell]]
+name = "AOI22_2_W110"
+function = "AOI22"
+drive = 2
+wf = 1.10
+
+[[cell]]
+name = "AOI22_2_W115"
+function = "AOI22"
+drive = 2
+wf = 1.15
+
 # TIE, which is refused above Wf 1.15 um
 
 [[cell]]
@@ -883,3 +992,19 @@ function = "DFRQ"
 drive = 2
 wf = 1.00
 refused = "has no schematic in this release"
+
+# Every 5 nm step of Wf for the two cells that carry the geometry every cell shares: rails, straps,
+# contact rows, gate pads and pins on each channel track. A step that is also a point above is
+# built once, as that point.
+
+[[sweep]]
+function = "INV"
+drive = 1
+from = 0.40
+to = 1.20
+
+[[sweep]]
+function = "NAND2"
+drive = 2
+from = 0.40
+to = 1.20
