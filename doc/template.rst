@@ -197,6 +197,27 @@ The upper limit of 1.20 was set where the channel keeps three Metal1 tracks. Tha
      - 2.10, 2.52
      - 2
 
+Three channel tracks do not route every three-input cell, because each pin also needs two access points (see Pins). The table gives what builds in each band of Wf, from the wf grid stage and from two one-off runs of commit f815191 outside CI. The first built INV, BUF, NAND2, NOR2, NAND3, AOI21, OAI21 and AOI22 at drives 1, 2 and 4 and Wf 0.45 to 1.15 between the grid's points, and the second NOR3, NAND4, NOR4, AOI211 and OAI22 at drives 1 and 2 and Wf 1.10 and 1.15.
+
+.. list-table:: Cells that build by Wf
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Wf
+     - Tracks
+     - Cells
+   * - 0.40 to 1.085
+     - 7 to 4
+     - every function and drive that was built, each clean
+   * - 1.09 to 1.15
+     - 3
+     - INV, BUF, TIE, NAND2 and NOR2 at every drive that was built, NAND3 at drives 1 and 4, AOI21 at drives 1, 2 and 4. NAND3 at drive 2, OAI21 and AOI22 at drives 1, 2 and 4 end INFEASIBLE at 1.10 and 1.15 and are refused with a message. @SECOND@
+   * - 1.155 to 1.20
+     - 2
+     - INV and BUF. Every other function ends INFEASIBLE at 1.20, and NAND2 at drive 2 at every step from 1.155.
+
+A cell that ends INFEASIBLE stops with a message that gives the Metal1 tracks and Metal2 rows of its Wf and the tracks that its nets need at one slot. The cells above need three at 1.10 and 1.15, which the channel holds. In a copy whose pin rule asks for no access point each of them routes with one break in three tracks and the Metal2 row, so the two access points of every pin are what they lack.
+
 An inverter needs two tracks, one for its output and one for its gate pin. tests/test_views.py lays out INV_8 at Wf 0.40, 0.74, 1.10 and 1.20 and INV_2 and INV_1 at Wf 1.00. At the tightest column positions the single finger of INV_1 leaves three columns, which are too few for two access points on both pins. With its columns spread (see Placement and routing) its pins reach Metal2 tracks further out, and it builds at 1.44 x 5.04. A signoff run of drc, lvs and lef on INV_1 with TAP, made outside CI, passed. INV_1 is not a cell of the library, and CI only builds it.
 
 Finger count
@@ -403,6 +424,29 @@ The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts.
 The build times are of the placement and routing solve alone, from one run of this table on an 8-core machine of the code of commit d5598d9. The tracks count the Metal2 row. TIEHL's input column gives the NMOS and PMOS gate nets of its split column.
 
 Every cell of the library routes at spread 0. OAI21_4 routes without a break over one row of horizontal Metal2: its output Y runs in Metal2 on the top channel track past the PMOS stubs of the pull-up node, and in Metal1 where its access points lie. With Metal1 alone no break-free placement gives every pin two access points in four tracks, and it took two breaks and 6.24 um (31.45 um2). No other cell of the library takes horizontal Metal2.
+
+Pins and straps
+~~~~~~~~~~~~~~~
+
+The strap ends follow Wf, while the channel tracks stay on the 0.42 pitch, so the gap between a strap and the Metal1 on the nearest track changes from one Wf to the next. Each such spacing is a named entry of the clearance table in amplegate/template.py, which the template and the model read:
+
+.. list-table:: Clearances across the channel
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Kinds
+     - Rule
+     - Kept by
+   * - track wire and strap
+     - M1.b
+     - the template, which takes only tracks whose 0.21 wire keeps 0.18 from every strap end
+   * - vertical pin and strap
+     - M1.b
+     - the model, which keeps a vertical pin off every rail strap, strap and Via1 landing that its end would come within 0.18 of, by the kit's Euclidean measure
+
+A vertical pin reaches 0.145 past its tracks (a Via1 with its end caps), which is 0.04 further than a track wire. From Wf 0.675 to 0.735 the first track is 1.26 and the VSS rail strap ends at 0.94 to 0.965, so a pin that starts at 1.115 lay 0.15 to 0.175 from it, and INV_1, NAND2_2 and six other cells at Wf 0.70 failed M1.b in the kit's DRC before the second entry existed. The model now keeps the pin off the straps that it would come near, or moves it to another track, at every Wf. Where no placement keeps the entry, the build stops with a message that names the Wf and the rule. A strap of the pin's own net that a stub joins to its trunk merges with the stub and is exempt.
+
+The pin entry binds at 50 of the 161 widths on the 5 nm grid: 0.425 to 0.47 and 0.705 to 0.75 on the PMOS side, 0.675 to 0.735 on the NMOS side, 1.035 to 1.085 on the PMOS side and 1.08 to 1.15 on the NMOS side, where a pin straight over a strap would come within 0.18 of it. tests/test_route.py fixes the pins of INV_1 at Wf 0.72 as a model without the entry places them (0.155 from a VSS rail strap) and shows that the model keeps that placement with the entry at 0.155 and refuses it at 0.160. It also builds INV_1 at every step from 0.675 to 0.735 and runs a Euclidean M1.b space check of KLayout on the drawn Metal1.
 
 Stage by stage
 ~~~~~~~~~~~~~~
@@ -706,8 +750,27 @@ Every value of function, drive and Wf that the generator accepts must give a cle
    * - DFRQ
      - 2, which must be refused
      - 1.00
+   * - NOR2 at drive 1, OAI21, AOI22 and BUF at drive 2, BUF at drives 1 and 4
+     - as given
+     - 0.70, where a sweep between the grid's points found them dirty (see Pins and straps under Placement and routing)
+   * - AOI22
+     - 1
+     - 0.85, 0.90, 0.95, 1.00 and 1.05
+   * - NAND3, OAI21 and AOI22
+     - 2
+     - 1.10 and 1.15, the widest Wf with three channel tracks
+   * - INV (sweep)
+     - 1
+     - every 5 nm step from 0.40 to 1.20
+   * - NAND2 (sweep)
+     - 2
+     - every 5 nm step from 0.40 to 1.20
 
-``make grid`` writes one make target for each point and runs them with ``make -j`` and the core count. Each target builds its cell with ``amplegate.grid one`` into its own run folder under build/grid/run/ and writes result.json there with the status, the build time and the figures of the build. A point that must be refused passes only if the generator stops with a message that contains the words given in the grid. A failed build is printed with its message and has no layout. ``amplegate.grid collect`` then copies every built cell and a TAP into build/grid/, writes build/grid/builds.md and prints the tables and the build times. ``signoff run signoff/wfgrid.toml --only drc,lvs,lef`` judges every cell that must build, each placed between TAP cells, and a cell without a layout fails all three checks. Every such miss is a row of signoff/pending.
+INV_1 and NAND2_2 carry the geometry that every cell shares: the rails, the straps of both kinds, the contact rows, the gate pads and pins on each channel track. A spacing that changes with Wf can break between any two steps, so they are built at every step. The grid gives them as ``[[sweep]]`` tables with a function, a drive and the first and last Wf, and a step that is also a point of the grid is built once, as that point.
+
+``make grid`` writes one make target for each grid point and one for each batch of 12 sweep points, and runs them with ``make -j`` and the core count. A grid point is built by ``amplegate.grid one`` into its own run folder under build/grid/run/, and a batch is built by ``amplegate.grid batch``, which builds its points one after another in one process, each into its own run folder, because a sweep point builds in about 0.1 s and a process takes about 1.5 s to start. Each build writes result.json in its run folder with the status, the build time and the figures of the build. A point that must be refused passes only if the generator stops with a message that contains the words given in the grid. A failed build is printed with its message and has no layout. ``amplegate.grid collect`` then copies every built cell and a TAP into build/grid/, writes build/grid/builds.md and prints the tables and the build times. ``signoff run signoff/wfgrid.toml --only drc,lvs,lef`` judges every cell that must build, each placed between TAP cells, and a cell without a layout fails all three checks. Every such miss is a row of signoff/pending. ``amplegate.grid report`` reads signoff's report.json and prints the grid and the sweeps by Wf as clean, dirty, without a layout and refused, into build/grid/judged.md.
+
+signoff/wfgrid.toml is written from the grid by ``python -m amplegate.grid config``, and tests/test_grid.py fails when the committed file differs from what it writes. Edit the grid and run it again rather than editing the configuration.
 
 The table below is from the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores). Every built cell passed drc, lvs and lef.
 

@@ -48,7 +48,7 @@ Build one cell from a function string:
 
     amplegate build INV --drive 8 --wf 1.00
 
-The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid. Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value. The cells are tapless, so a drive whose cell would be wider than a TAP on each side can tie (38.88 um, from LU.a) is refused with a message that names the largest drive of that function and Wf (101 for INV and 33 for AOI21 at Wf 1.00).
+The layout goes to build/one/gds and the views to build/one/views. The function string is INV, BUF, NAND2 to NAND4, NOR2 to NOR4, an AND-OR-INVERT or OR-AND-INVERT term structure such as AOI21 or OAI22, TIE or DFRQ. Wf must lie from 0.40 to 1.20 um on the 5 nm grid, and every spacing between pins and straps that changes with Wf is kept by the model at every step (Row template, section Pins and straps). From Wf 1.10 some three- and four-input cells cannot reach two access points on every pin and stop with a message, and above 1.15 only INV and BUF build (Row template, section Finger width). Outside that range, and for any string that is not one of these forms, the generator stops with a message that names the value. The cells are tapless, so a drive whose cell would be wider than a TAP on each side can tie (38.88 um, from LU.a) is refused with a message that names the largest drive of that function and Wf (101 for INV and 33 for AOI21 at Wf 1.00).
 
 The placer and router solve each one-stage cell as one CP-SAT model, with one worker, a fixed seed and a limit on conflicts, so that a build does not depend on the speed of the machine. A net routes in Metal1 on a channel track, and where another net's Metal1 takes that track it can run over it in horizontal Metal2 on the same row: one row a cell, only once every Metal1 track is in use and only at the tightest column positions, counted as one more track. OAI21_4 uses it and routes without a break. `make library` prints `(1 of horizontal Metal2)` after the tracks of such a cell. A placement whose nets must cross more tracks than the Wf and the Metal2 row give is dropped before any model is built, and a cell with no placement left stops at once with a message that gives the tracks it needs. If the solver ends with any status other than OPTIMAL, the build of that cell stops with a message that names the cell and the status, and no layout is written. If no placement of any break count routes at the tightest column positions, the diffusion columns are spread in steps of 0.04 um, up to 8 steps, and every break count is tried again. `make library` prints `columns spread N steps` for a cell that needs it, and no cell of the library does. The model and its settings are described in doc/template.rst.
 
@@ -68,7 +68,7 @@ Run the tests:
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
-`make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one build job to a run folder under build/grid/run/. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells. The stage prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
+`make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one build job to a run folder under build/grid/run/. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse, and it sweeps INV_1 and NAND2_2 over every 5 nm step of Wf, several cells to a build job. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells, and the stage then prints the grid and the sweeps by Wf as clean, dirty, without a layout and refused. It also prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
 
 signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project that it builds with `make library`: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc must catch. In the CI run of commit d5598d9 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
 
