@@ -16,6 +16,7 @@ from dataclasses import dataclass
 
 from . import place, route
 from .rules import rule, snap
+from .template import clearance
 
 MAX_TRANSISTORS = 6
 
@@ -51,6 +52,16 @@ class Geometry:
         xs, slots = self.xs, self.slots
         self.metal2_x, self.pin_x = route.column_metal(xs, self.metal2)
         self.pin_blocks = route.pin_neighbours(xs, self.pin_x)
+
+        # straps that a vertical pin would come within the pin-to-strap clearance of, by (slot, track)
+        self.pin_straps = {}
+        limit = clearance(("pin", "strap"), template.clearances)
+        for s, t, s2, side, kind, _ in route.pin_strap_conflicts(template, xs, self.metal2_x, self.pin_x,
+                                                                  range(slots), limit):
+            if abs(s2 - s) > 1:
+                raise EnumerationError(f"a pin at slot {s} comes near the strap of slot {s2}, more than one slot "
+                                       "away, which the enumeration does not walk")
+            self.pin_straps.setdefault((s, t), []).append((s2, side, kind))
 
         # Metal1 neighbours (M1.b) and Metal2 columns too close (M2.b)
         self.near = {s: [] for s in range(slots)}
@@ -157,6 +168,7 @@ class Search:
     def __init__(self, cell, candidate, geometry, ports, counter):
         self.cell, self.geometry, self.ports, self.counter = cell, geometry, list(ports), counter
         g = geometry
+        self.columns = candidate.columns
         found = candidate.pieces()
         for port in ports:
             if port not in found:
@@ -219,6 +231,7 @@ class Search:
         self.pins = [frozenset()] * g.slots
         self.vias = [frozenset()] * g.slots
         self.stubs = [frozenset()] * g.slots
+        self.ways = [frozenset()] * g.slots
         self.pad_at = [frozenset()] * g.slots
         self.until = {net: None for net in self.nets}
         self.run = {net: None for net in self.nets}
@@ -361,6 +374,8 @@ class Search:
 
     def _column(self, s, n, p, way):
         way_n, way_p, bridge = way
+        self.ways[s] = frozenset([(n, "n", way_n)] * bool(way_n) + [(p, "p", way_p)] * bool(way_p)
+                                 + [(n, "n", "bridge"), (n, "p", "bridge")] * bool(bridge))
         if way_n:
             self._way(n, "n", s, way_n)
         if way_p:
@@ -381,7 +396,28 @@ class Search:
                         raise Conflict
         self._metal1(net, s, t)
         self._metal1(net, s, t + 1)
+        for s2, side, kind in self.geometry.pin_straps.get((s, t), ()):
+            if self._too_near(net, s2, side, kind, s2 <= s):
+                raise Conflict
         self.pins[s] = self.pins[s] | {(net, t)}
+
+    def _too_near(self, net, s2, side, kind, decided):
+        """Whether a pin of net breaks the pin-to-strap clearance to the strap of this kind at slot s2.
+        While column s2 is not yet decided, only what its candidate column fixes is read."""
+        kind_of, nmos, pmos = self.columns[s2]
+        if kind_of != "diffusion":
+            return False
+        strap = nmos if side == "n" else pmos
+        if kind == "rail":
+            return strap == place.RAILS[side]
+        if kind == "inner":
+            if strap not in self.nets:
+                return False
+            if strap != net:
+                return True
+            return decided and (net, side, "stub") not in self.ways[s2]
+        return decided and any(way == "bridge" or (way == "jumper" and other_side == side)
+                               for _, other_side, way in self.ways[s2])
 
     # state of the search
     def _key(self, s, index, needed):
@@ -396,7 +432,9 @@ class Search:
         window = (tuple(self.metal1[s2] for s2 in metal1), tuple(self.band[s2] for s2 in band),
                   tuple(self.pins[s2] for s2 in pins), tuple(self.m2[s2] for s2 in m2),
                   tuple(self.vias[s2] for s2 in vias), self.stubs[s - 1] if s else frozenset(),
-                  self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s])
+                  self.ways[s - 1] if s else frozenset(),
+                  self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.ways[s],
+                  self.pad_at[s])
         return (s, index, needed, tuple(covers), window, self.pending, self.pending_m2, self.padded)
 
     def _failed_before(self, key):
@@ -406,13 +444,14 @@ class Search:
                    for other, used in self.failed.get(key, ()))
 
     def _save(self, s):
-        return (self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s],
+        return (self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.ways[s],
+                self.pad_at[s],
                 dict(self.trunk), dict(self.cover), dict(self.until), dict(self.run), self.padded, self.pending,
                 self.pending_m2, dict(self.found), self.in_use)
 
     def _restore(self, s, saved):
-        (self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s],
-         trunk, cover, until, run, self.padded, self.pending, self.pending_m2, found, self.in_use) = saved
+        (self.metal1[s], self.band[s], self.pins[s], self.m2[s], self.vias[s], self.stubs[s], self.ways[s],
+         self.pad_at[s], trunk, cover, until, run, self.padded, self.pending, self.pending_m2, found, self.in_use) = saved
         self.trunk, self.cover, self.until, self.found = dict(trunk), dict(cover), dict(until), dict(found)
         self.run = dict(run)
 
@@ -425,6 +464,7 @@ class Search:
                     and all(self.run[net] is not False for net in self.nets) and self._used_up())
         self.metal1[s], self.band[s], self.pins[s] = self.empty, self.empty, frozenset()
         self.m2[s], self.vias[s], self.stubs[s], self.pad_at[s] = self.empty, frozenset(), frozenset(), frozenset()
+        self.ways[s] = frozenset()
         n, p = self.column.get(s, (None, None))
         needed = frozenset(self.pending | {net for net in (n, p) if net}
                            | {net for net, span in self.must.items() if span and span[0] <= s <= span[1]}
@@ -498,6 +538,11 @@ class Search:
     def _settle(self, s):
         """Rules that read the whole of slot s and the slots before it."""
         g = self.geometry
+
+        # pins of the slot before against the straps and landings of this column
+        for net, t in self.pins[s - 1] if s else ():
+            if any(s2 == s and self._too_near(net, s2, side, kind, True) for s2, side, kind in g.pin_straps.get((s - 1, t), ())):
+                return False
         # a jumper at s - 1 that meets horizontal Metal2 over its own Metal2 track
         due = {(net, slot) for net, slot in self.pending_m2 if slot == s}
         if any(not self._layers(net, s)[1] for net, _ in due):

@@ -63,14 +63,13 @@ GATE_PITCH_CONTACT = GATE_LENGTH + 2 * rule("Cnt.f") + rule("Cnt.a")
 GATE_PITCH_SAME_TRACK = PAD + rule("Gat.b")
 GATE_PITCH_OTHER_TRACK = 0.435
 
-# Gate end cap and pad distance to Activ
+# Gate end cap
 GATE_END = rule("Gat.c")
-PAD_TO_ACTIV = rule("Cnt.a") / 2 + rule("Cnt.e")
 
 
 @dataclass(frozen=True)
 class Clearance:
-    """A named spacing across the channel between the Metal1 of two kinds."""
+    """A named spacing across the channel between shapes of two kinds."""
     name: str
     kinds: tuple
     value: float
@@ -81,8 +80,10 @@ class Clearance:
 # pin reaches VIA_LANDING / 2 past its tracks, further than a track wire does, so it keeps
 # its own entry.
 CLEARANCES = (
+    Clearance("M1.b", ("strap", "rail"), rule("M1.b")),
     Clearance("M1.b", ("track", "strap"), rule("M1.b")),
     Clearance("M1.b", ("pin", "strap"), rule("M1.b")),
+    Clearance("Cnt.e", ("pad", "activ"), rule("Cnt.e")),
 )
 
 
@@ -189,7 +190,7 @@ class Template:
         self.well_bottom = WELL_BOTTOM
 
         # contact rows of the four kinds of diffusion column
-        enclose, space, cap = rule("Cnt.c"), rule("M1.b"), rule("M1.c1")
+        enclose, space, cap = rule("Cnt.c"), clearance(("strap", "rail"), self.clearances), rule("M1.c1")
         self.nmos_rail = _contact_rows(self.nmos[0] + enclose, self.nmos[1] - enclose)
         self.nmos_inner = _contact_rows(max(self.nmos[0] + enclose, self.vss_rail[1] + space + cap),
                                         self.nmos[1] - enclose)
@@ -229,9 +230,10 @@ class Template:
             y for y in self._track_centres()
             if y - TRACK_WIDTH / 2 >= self.nmos_strap_top + keep - 1e-9
             and y + TRACK_WIDTH / 2 <= self.pmos_strap_bottom - keep + 1e-9)
+        reach = CONTACT / 2 + clearance(("pad", "activ"), self.clearances)
         self.pad_tracks = tuple(
             y for y in self._track_centres()
-            if y - PAD_TO_ACTIV >= self.nmos[1] - 1e-9 and y + PAD_TO_ACTIV <= self.pmos[0] + 1e-9)
+            if y - reach >= self.nmos[1] - 1e-9 and y + reach <= self.pmos[0] + 1e-9)
 
     def _track_centres(self):
         first = math.ceil(self.channel[0] / METAL1_PITCH)

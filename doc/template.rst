@@ -211,7 +211,7 @@ Three channel tracks do not route every three-input cell, because each pin also 
      - every function and drive that was built, each clean
    * - 1.09 to 1.15
      - 3
-     - INV, BUF, TIE, NAND2 and NOR2 at every drive that was built, NAND3 at drives 1 and 4, AOI21 at drives 1, 2 and 4. NAND3 at drive 2, OAI21 and AOI22 at drives 1, 2 and 4 end INFEASIBLE at 1.10 and 1.15 and are refused with a message. @SECOND@
+     - INV, BUF, TIE, NAND2 and NOR2 at every drive that was built, NAND3 at drives 1 and 4, AOI21 at drives 1, 2 and 4. NAND3 at drive 2, OAI21 and AOI22 at drives 1, 2 and 4 end INFEASIBLE at 1.10 and 1.15 and are refused with a message. NOR3, NAND4 and NOR4 build at drive 1 and end INFEASIBLE at drive 2, and AOI211 and OAI22 end INFEASIBLE at drives 1 and 2.
    * - 1.155 to 1.20
      - 2
      - INV and BUF. Every other function ends INFEASIBLE at 1.20, and NAND2 at drive 2 at every step from 1.155.
@@ -428,7 +428,7 @@ Every cell of the library routes at spread 0. OAI21_4 routes without a break ove
 Pins and straps
 ~~~~~~~~~~~~~~~
 
-The strap ends follow Wf, while the channel tracks stay on the 0.42 pitch, so the gap between a strap and the Metal1 on the nearest track changes from one Wf to the next. Each such spacing is a named entry of the clearance table in amplegate/template.py, which the template and the model read:
+The strap ends follow Wf, while the channel tracks stay on the 0.42 pitch, so the gap between a strap and the Metal1 on the nearest track changes from one Wf to the next. Each such spacing is a named entry of the clearance table in amplegate/template.py, which the template, the model and the exhaustive enumeration read:
 
 .. list-table:: Clearances across the channel
    :header-rows: 1
@@ -437,12 +437,18 @@ The strap ends follow Wf, while the channel tracks stay on the 0.42 pitch, so th
    * - Kinds
      - Rule
      - Kept by
+   * - strap and rail
+     - M1.b
+     - the template, which starts the contact rows and Via1 landings of an off-rail strap 0.18 from the rail edge, with the end cap
    * - track wire and strap
      - M1.b
      - the template, which takes only tracks whose 0.21 wire keeps 0.18 from every strap end
    * - vertical pin and strap
      - M1.b
      - the model, which keeps a vertical pin off every rail strap, strap and Via1 landing that its end would come within 0.18 of, by the kit's Euclidean measure
+   * - gate pad and Activ
+     - Cnt.e
+     - the template, which takes as pad tracks only those whose gate contact lies 0.14 from both Activ regions
 
 A vertical pin reaches 0.145 past its tracks (a Via1 with its end caps), which is 0.04 further than a track wire. From Wf 0.675 to 0.735 the first track is 1.26 and the VSS rail strap ends at 0.94 to 0.965, so a pin that starts at 1.115 lay 0.15 to 0.175 from it, and INV_1, NAND2_2 and six other cells at Wf 0.70 failed M1.b in the kit's DRC before the second entry existed. The model now keeps the pin off the straps that it would come near, or moves it to another track, at every Wf. Where no placement keeps the entry, the build stops with a message that names the Wf and the rule. A strap of the pin's own net that a stub joins to its trunk merges with the stub and is exempt.
 
@@ -463,6 +469,8 @@ amplegate/enumerate.py searches the same placement and routing model without CP-
 The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. At each break count it asks every candidate whether it routes in at most N tracks in use, for N from the least cut density up to the routed tracks (the Metal1 tracks alone at a spread step), and the first N at which one routes is the answer. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts and the layers on the trunk's row (Metal1, horizontal Metal2 or both), then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. The rules that read the whole of a slot (shared layers, vias, runs, landings) are judged once the slot is filled. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad, a jumper or a run of horizontal Metal2 can still use it, because metal there can only block. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
 
 Horizontal Metal2 made the search larger. Three things keep it within CI's budget. The limits are counted up, so a candidate that routes nowhere is searched only up to the least limit at which another routes, never at every larger one. Below the routed tracks no slot is given horizontal Metal2, because the row needs every Metal1 track in use and one more. And the layers of a slot are only those that the slot's own rules can still pass: after Metal1 alone comes Metal1 (with or without Metal2), after Metal2 alone comes Metal2, and a run that has not yet held M2.d runs on. An option left out would fail when the slot is judged, or reach the same state as one kept, where a stub, pad or pin adds the Metal1 later. test_layer_options_left_out_change_no_answer compares the answers with every layer tried, at the routed tracks and one below, on the first two break-free candidates of OAI21_3 at Wf 0.80 (which route only over the Metal2 row) and the four of NAND2_1.
+
+A vertical pin keeps the pin-to-strap clearance as the model does. The rail straps and the straps of other nets are fixed by the candidate and are judged when the pin is placed. A strap of the pin's own net, which a stub exempts, and a Via1 landing are judged once their column is decided, at the pin's slot or at the next slot. A pin can come near a strap only in its own slot or the slot beside it at every column pitch of the placer, and a geometry where it reaches further stops the enumeration with a message.
 
 The search walks the M1.b and M2.b rules between one net's runs only between slots side by side, which holds at every column pitch of the placer (0.255 or more). Column positions closer than that stop the enumeration with a message (test_runs_across_a_slot_are_refused).
 

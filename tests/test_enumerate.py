@@ -11,7 +11,7 @@ from amplegate import enumerate as enumerator
 from amplegate import library, place, route, schematic
 from amplegate.function import parse
 from amplegate.place import PlacementError
-from amplegate.template import METAL1_PITCH, Template
+from amplegate.template import CLEARANCES, METAL1_PITCH, Clearance, Template
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 REPORT = REPOSITORY / "build" / "enumeration.md"
@@ -354,3 +354,21 @@ def test_runs_across_a_slot_are_refused(gap, refused):
             enumerator.Geometry(xs, template, template.width_for)
     else:
         enumerator.Geometry(xs, template, template.width_for)
+
+
+@pytest.mark.parametrize("value, refused", [(0.18, False), (0.30, True)])
+def test_pins_near_straps_past_the_next_slot_are_refused(value, refused):
+    # the search judges a pin against the straps of its own slot and the slots beside it only
+    clearances = [entry for entry in CLEARANCES if entry.kinds != ("pin", "strap")] + [
+        Clearance("M1.b", ("pin", "strap"), value)]
+    template = Template(0.72, clearances)
+    xs = place.positions(["diffusion", "gate", "diffusion", "gate", "diffusion"])
+    if refused:
+        with pytest.raises(enumerator.EnumerationError, match="more than one slot away"):
+            enumerator.Geometry(xs, template, template.width_for)
+    else:
+        geometry = enumerator.Geometry(xs, template, template.width_for)
+        print(geometry.pin_straps)
+        assert geometry.pin_straps and all(abs(s2 - s) <= 1 for (s, _), found in geometry.pin_straps.items()
+                                           for s2, _, _ in found)
+

@@ -5,8 +5,8 @@ import math
 import pytest
 
 from amplegate.rules import rule
-from amplegate.template import (AREA_LANDING, STRAP_WIDTH, TRACK_WIDTH, VIA_LANDING, VIA_STRAP_WIDTH, Template,
-                                TemplateError, finger_count)
+from amplegate.template import (AREA_LANDING, CLEARANCES, STRAP_WIDTH, TRACK_WIDTH, VIA_LANDING, VIA_STRAP_WIDTH,
+                                Clearance, Template, TemplateError, clearance, finger_count)
 
 # Wf: NMOS Activ, PMOS Activ
 ACTIV = {
@@ -132,3 +132,27 @@ def test_landing_at_wf_1_00_is_the_via_and_its_end_caps():
     template = Template(1.00)
     assert template.nmos_landing == (0.86, 1.15) and template.nmos_via == 1.005
     assert template.pmos_landing == (3.29, 3.58) and template.pmos_via == 3.435
+
+
+# clearances across the channel
+def _with(kinds, value):
+    return [entry for entry in CLEARANCES if entry.kinds != kinds] + [Clearance("M1.b", kinds, value)]
+
+
+@pytest.mark.parametrize("kinds, figure", [
+    (("strap", "rail"), lambda template: template.nmos_inner.bottom),
+    (("track", "strap"), lambda template: template.tracks),
+    (("pad", "activ"), lambda template: template.pad_tracks),
+])
+def test_each_clearance_moves_what_it_keeps(kinds, figure):
+    # each entry of the table, set 0.25 um wider, changes what the template draws at Wf 1.00
+    value = clearance(kinds)
+    wider = Template(1.00, _with(kinds, value + 0.25))
+    print(kinds, figure(Template(1.00)), figure(wider))
+    assert figure(wider) != figure(Template(1.00))
+
+
+def test_template_keeps_the_table_values():
+    assert clearance(("strap", "rail")) == rule("M1.b")
+    assert clearance(("pad", "activ")) == rule("Cnt.e")
+    assert clearance(("pin", "strap")) == rule("M1.b")

@@ -153,3 +153,26 @@ function = "NAND3"
 drive = 1
 wf = 1.20
 fingers = 1
+
+# widths where a vertical pin on the first or last channel track keeps the pin-to-strap clearance
+# from the rail straps (Wf 0.72) and from the other straps (Wf 1.10)
+[[case]]
+name = "INV_1_WF072"
+function = "INV"
+drive = 1
+wf = 0.72
+fingers = 2
+
+[[case]]
+name = "NOR2_1_WF072"
+function = "NOR2"
+drive = 1
+wf = 0.72
+fingers = 2
+
+[[case]]
+name = "NAND2_1_WF110"
+function = "NAND2"
+drive = 1
+wf = 1.10
+fingers = 1
