@@ -310,6 +310,8 @@ def _nearest_pads(combs, slots):
 class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
+    settings = {}
+
     def __init__(self, schematic, template, width_for, candidates, xs, conflicts=CONFLICTS, rows=METAL2_ROWS,
                  clearances=None):
         self.cell = schematic.cell
@@ -347,7 +349,7 @@ class CellModel:
         self.diffusion = [s for s in range(self.slots)
                           if any(c.columns[s][0] == "diffusion" for c in self.candidates)]
         for part in (self._placement, self._trunks, self._grids, self._pieces, self._pads, self._pins, self._straps,
-                     self._landings, self._objective):
+                     self._landings, self._tracks, self._objective):
             part(self.model, self.slots, range(len(self.tracks)), self.diffusion)
 
     def _placement(self, model, slots, tracks, diffusion):
@@ -704,7 +706,6 @@ class CellModel:
     def _straps(self, model, slots, tracks, diffusion):
         """Vertical pins keep the pin-to-strap clearance from every strap that their ends come near."""
         limit = clearance(("pin", "strap"), self.clearances)
-        rails = {"n": place.RAILS["n"], "p": place.RAILS["p"]}
         for s, t, s2, side, kind, _ in pin_strap_conflicts(self.template, self.xs, self.metal2_x, self.pin_x,
                                                            diffusion, limit):
             for net in self.ports:
@@ -712,10 +713,7 @@ class CellModel:
                 if pin is None:
                     continue
                 if kind == "rail":
-                    on_rail = 1 if side == "n" else 2
-                    for c, candidate in enumerate(self.candidates):
-                        if candidate.columns[s2][0] == "diffusion" and candidate.columns[s2][on_rail] == rails[side]:
-                            model.AddBoolOr([pin.Not(), self.choose[c].Not()])
+                    self._off_rail(model, pin, s2, side)
                 elif kind == "inner":
                     # a strap of the pin's own net with a stub up to its trunk merges with that stub
                     for (other, other_side, s3), present in self.side.items():
@@ -728,6 +726,13 @@ class CellModel:
                     for literal in landings:
                         if literal is not None:
                             model.AddBoolOr([pin.Not(), literal.Not()])
+
+    def _off_rail(self, model, pin, s2, side):
+        """A vertical pin stays clear of the rail strap of every candidate with a rail piece at slot s2."""
+        on_rail = 1 if side == "n" else 2
+        for c, candidate in enumerate(self.candidates):
+            if candidate.columns[s2][0] == "diffusion" and candidate.columns[s2][on_rail] == place.RAILS[side]:
+                model.AddBoolOr([pin.Not(), self.choose[c].Not()])
 
     def _landings(self, model, slots, tracks, diffusion):
         """Metal1 under a trunk's Via1 holds M1.d: two slots of trunk, a stub or a vertical pin."""
@@ -746,8 +751,8 @@ class CellModel:
                     held = beside + stubs.get(s, []) + [literal for t2, literal in pins.get(s, []) if t2 == t]
                     model.AddBoolOr([self.metal1[net, s, t].Not(), self.m2h[net, s, t].Not()] + held)
 
-    def _objective(self, model, slots, tracks, diffusion):
-        """Tracks in use, the cut-density bound, and the objective."""
+    def _tracks(self, model, slots, tracks, diffusion):
+        """Tracks and rows of horizontal Metal2 in use, with the cut density as a lower bound."""
 
         # tracks in use, with the cut density as a lower bound
         self.in_use = [model.NewBoolVar(f"track_{t}") for t in tracks]
@@ -778,6 +783,9 @@ class CellModel:
         self.track_count = sum(self.in_use) + sum(self.in_use_m2)
         for s in range(slots):
             model.Add(self.track_count >= sum(self.cover[net, s] for net in self.nets))
+
+    def _objective(self, model, slots, tracks, diffusion):
+        """The candidates' track bound, and the objective."""
         model.Add(self.track_count >= sum(place.track_bound(c.columns, self.ports) * self.choose[n]
                                           for n, c in enumerate(self.candidates)))
 
@@ -805,6 +813,8 @@ class CellModel:
         solver.parameters.num_workers = 1
         solver.parameters.random_seed = SEED
         solver.parameters.max_number_of_conflicts = self.conflicts
+        for name, value in self.settings.items():
+            setattr(solver.parameters, name, value)
         status = solver.Solve(self.model)
         return solver.StatusName(status), solver
 
@@ -972,6 +982,143 @@ class CellModel:
                         max(x + half, strap + STRAP_WIDTH / 2), landing[1])
 
 
+def column_automaton(sequences):
+    """Start state, final state and transitions (state, label, next state) of the least
+    acyclic automaton that accepts exactly the given label sequences, all of one length."""
+    trie = [{}]
+    for sequence in sequences:
+        state = 0
+        for label in sequence:
+            if label not in trie[state]:
+                trie.append({})
+                trie[state][label] = len(trie) - 1
+            state = trie[state][label]
+
+    # merge the states whose suffixes are the same, leaves first
+    merged, names = {}, {}
+    for state in reversed(range(len(trie))):
+        key = tuple(sorted((label, merged[child]) for label, child in trie[state].items()))
+        merged[state] = names.setdefault(key, len(names))
+    transitions = sorted({(merged[state], label, merged[child])
+                          for state in range(len(trie)) for label, child in trie[state].items()})
+    return merged[0], names[()], transitions
+
+
+class ProofModel(CellModel):
+    """The model of CellModel with the choice of a candidate replaced by the contents of each
+    column, held to the candidates' column sequences by an automaton, and with no objective.
+
+    Every constraint of the routing is that of CellModel, so a solution of CellModel is one
+    of this model too, and INFEASIBLE here proves CellModel INFEASIBLE. The routing sees
+    a candidate only through its columns, so CP-SAT learns about columns that many
+    candidates share rather than about each candidate."""
+
+    # No objective is left to bound, and the linear relaxation took half the time of the proofs
+    settings = {"linearization_level": 0}
+
+    def _holding(self, s, test):
+        return [literal for column, literal in self.column[s].items() if test(column)]
+
+    def _any(self, name, members):
+        literal = self.model.NewBoolVar(name)
+        self.model.Add(literal == sum(members))
+        return literal
+
+    def _placement(self, model, slots, tracks, diffusion):
+        """Contents of every column, the pieces they hold, and the nets to route."""
+
+        # one content a column, in a sequence of some candidate
+        labels = {column: n for n, column in enumerate(sorted({column for candidate in self.candidates
+                                                                 for column in candidate.columns}, key=repr))}
+        self.column, sequence = [], []
+        for s in range(slots):
+            here = sorted({candidate.columns[s] for candidate in self.candidates}, key=repr)
+            self.column.append({column: model.NewBoolVar(f"column_{s}_{labels[column]}") for column in here})
+            model.AddExactlyOne(self.column[s].values())
+            label = model.NewIntVar(0, len(labels) - 1, f"label_{s}")
+            model.Add(label == sum(labels[column] * literal for column, literal in self.column[s].items()))
+            sequence.append(label)
+        start, final, transitions = column_automaton([[labels[column] for column in candidate.columns]
+                                                      for candidate in self.candidates])
+        model.AddAutomaton(sequence, start, [final], transitions)
+
+        # diffusion pieces
+        sides, combs, counts = set(), set(), set()
+        for candidate in self.candidates:
+            for net, found in candidate.pieces().items():
+                counts.add(net)
+                for piece in found:
+                    if piece[0].startswith("gate"):
+                        combs.add((net, piece[1], piece[2], piece[0]))
+                    else:
+                        sides.add((net, piece[0], piece[1]))
+        self.side = {}
+        for net, side, s in sorted(sides):
+            on = 1 if side == "n" else 2
+            members = self._holding(s, lambda column: column[0] == "diffusion" and column[on] == net)
+            self.side[net, side, s] = self._any(f"d_{net}_{side}{s}", members)
+
+        # Combs, as place.combs finds them: whole gates of the net at every second slot with
+        # diffusion between, and no such gate two slots past either end
+        self.comb = {}
+        for key in sorted(combs):
+            net, first, last, half = key
+            if half == "gate":
+                whole = lambda column: column[0] == "gate" and column[1] == column[2] == net
+                needed = [self._any(f"gate_{net}_{s}", self._holding(s, whole)) for s in range(first, last + 1, 2)]
+                needed += [self._any(f"diffusion_{s}", self._holding(s, lambda column: column[0] == "diffusion"))
+                           for s in range(first + 1, last, 2)]
+                longer = []
+                for beyond, between in ((first - 2, first - 1), (last + 2, last + 1)):
+                    if 0 <= beyond < slots:
+                        gate = self._any(f"gate_{net}_{beyond}", self._holding(beyond, whole))
+                        diffusion = self._any(f"diffusion_{between}",
+                                              self._holding(between, lambda column: column[0] == "diffusion"))
+                        joined = model.NewBoolVar(f"joined_{net}_{beyond}")
+                        model.AddBoolAnd([gate, diffusion]).OnlyEnforceIf(joined)
+                        model.AddBoolOr([gate.Not(), diffusion.Not(), joined])
+                        longer.append(joined)
+            else:
+                on = 1 if half == "gate_n" else 2
+                split = lambda column: column[0] == "gate" and column[1] != column[2] and column[on] == net
+                needed, longer = [self._any(f"split_{net}_{first}", self._holding(first, split))], []
+            literal = model.NewBoolVar(f"comb_{net}_{first}_{last}_{half}")
+            model.AddBoolAnd(needed + [joined.Not() for joined in longer]).OnlyEnforceIf(literal)
+            model.AddBoolOr([present.Not() for present in needed] + longer + [literal])
+            self.comb[key] = literal
+        self.nets = sorted(counts)
+        for port in self.ports:
+            if port not in counts:
+                raise RoutingError(f"{self.cell}: port {port} reaches no transistor")
+
+        # routed nets: ports and nets of other than one piece, as in CellModel
+        self.used = {}
+        for net in self.nets:
+            used = model.NewBoolVar(f"used_{net}")
+            if net in self.ports:
+                model.Add(used == 1)
+            else:
+                pieces = sum(literal for key, literal in list(self.side.items()) + list(self.comb.items())
+                             if key[0] == net)
+                model.Add(pieces != 1).OnlyEnforceIf(used)
+                model.Add(pieces == 1).OnlyEnforceIf(used.Not())
+            self.used[net] = used
+
+    def _off_rail(self, model, pin, s2, side):
+        on_rail = 1 if side == "n" else 2
+        for literal in self._holding(s2, lambda column: column[0] == "diffusion" and column[on_rail] == place.RAILS[side]):
+            model.AddBoolOr([pin.Not(), literal.Not()])
+
+    def _objective(self, model, slots, tracks, diffusion):
+        pass
+
+
+def proved_infeasible(schematic, template, width_for, candidates, xs, conflicts=CONFLICTS, rows=METAL2_ROWS):
+    """True where the ProofModel of the candidates at columns xs ends INFEASIBLE."""
+    status, _ = ProofModel(schematic, template, width_for, candidates, xs, conflicts, rows).solve()
+    return status == "INFEASIBLE"
+
+
 def split_tracks(template):
     """Channel tracks that can hold the two pads of a split column, lowest and highest."""
     usable = [y for y in template.tracks if y in template.pad_tracks]
@@ -1055,6 +1202,12 @@ def _solve_groups(schematic, template, width_for, conflicts, groups):
                         continue
                     members = [c for c in members if bounds[c.columns] <= len(template.tracks) + rows]
                     if not members:
+                        refused.append(xs)
+                        continue
+                    # A proof of infeasibility over the columns comes first, because the model of
+                    # every candidate took minutes to prove it. A layout it does not refuse is
+                    # solved in full as before.
+                    if proved_infeasible(schematic, template, width_for, members, xs, conflicts, rows):
                         refused.append(xs)
                         continue
                     model = CellModel(schematic, template, width_for, members, xs, conflicts, rows)

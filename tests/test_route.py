@@ -529,3 +529,94 @@ def test_clearance_note_names_the_width_and_rule():
 def test_missing_clearance_entry_is_refused():
     with pytest.raises(KeyError, match="no clearance between pin and strap"):
         template_module.clearance(("pin", "strap"), [template_module.CLEARANCES[0]])
+
+
+# proofs of infeasibility over the columns
+def test_column_automaton_accepts_exactly_the_sequences():
+    sequences = [(1, 2, 3), (4, 2, 3), (1, 5, 3)]
+    start, final, transitions = route.column_automaton(sequences)
+    step = {(state, label): head for state, label, head in transitions}
+    accepted, frontier = set(), [(start, ())]
+    while frontier:
+        state, path = frontier.pop()
+        if state == final:
+            accepted.add(path)
+        frontier += [(head, path + (label,)) for (tail, label), head in step.items() if tail == state]
+    states = {state for state, _, _ in transitions} | {head for _, _, head in transitions}
+    print(f"{len(states)} states, {len(transitions)} transitions for {len(sequences)} sequences")
+    assert accepted == set(sequences)
+    # 1 and 4 lead to one state, because the suffix 2 3 follows both
+    assert step[start, 1] != step[start, 4]
+    assert step[step[start, 1], 2] == step[step[start, 4], 2]
+
+
+def aoi22_layout(wf, breaks, steps, rows):
+    netlist = schematic.build("AOI22_1", parse("AOI22"), 1, wf)
+    template = Template(wf)
+    group = next(g for g in place.candidates(netlist) if g[0].breaks == breaks)
+    members = [c for c in group if place.track_bound(c.columns, ["Y", "A1", "A2", "B1", "B2"])
+               <= len(template.tracks) + rows]
+    xs = place.positions(place.kinds(members[0].columns), place.spread(place.SPACINGS, steps))
+    return netlist, template, members, xs
+
+
+@pytest.mark.parametrize("breaks, steps, rows, proved", [(0, 0, 0, True), (0, 0, 1, True), (1, 2, 0, False)])
+def test_proof_refuses_only_what_the_full_model_refuses(breaks, steps, rows, proved):
+    # AOI22_1 at Wf 0.80 routes with one break once the columns spread two steps
+    netlist, template, members, xs = aoi22_layout(0.80, breaks, steps, rows)
+    found = route.proved_infeasible(netlist, template, template.width_for, members, xs, rows=rows)
+    status, _ = route.CellModel(netlist, template, template.width_for, members, xs, rows=rows).solve()
+    print(f"AOI22_1, {breaks} breaks, {steps} steps, {rows} rows: proved {found}, full model {status}")
+    assert found == proved
+    assert status == ("INFEASIBLE" if proved else "OPTIMAL")
+
+
+def test_proof_keeps_the_rail_strap_clearance():
+    # INV_1 at Wf 0.72 with its pins held where they lie 0.155 um above a VSS rail strap:
+    # kept by a clearance of that gap, refused by one just past it, in the proof as in the model
+    loose = _with_pin_clearance(0.0)
+    netlist, template, candidate, xs, _ = _single_model("INV", 1, 0.72, loose)
+    model = route.CellModel(netlist, template, template.width_for, [candidate], xs)
+    status, solver = model.solve()
+    pins = {key: solver.BooleanValue(literal) for key, literal in model.vertical.items()}
+    results = {}
+    for value in (0.155, 0.16):
+        clearances = Template(0.72, _with_pin_clearance(value))
+        for kind in (route.CellModel, route.ProofModel):
+            fixed = kind(netlist, clearances, template.width_for, [candidate], xs)
+            for key, on in pins.items():
+                fixed.model.Add(fixed.vertical[key] == int(on))
+            results[value, kind.__name__] = fixed.solve()[0]
+    print(results)
+    assert results == {(0.155, "CellModel"): "OPTIMAL", (0.155, "ProofModel"): "OPTIMAL",
+                       (0.16, "CellModel"): "INFEASIBLE", (0.16, "ProofModel"): "INFEASIBLE"}
+
+
+@pytest.mark.parametrize("function, drive, wf", [("INV", 1, 0.80), ("NAND2", 2, 0.80), ("NOR2", 2, 1.00),
+                                                 ("AOI21", 1, 0.80)])
+def test_proofs_give_the_answer_of_the_full_search(monkeypatch, function, drive, wf):
+    netlist = schematic.build(f"{function}_{drive}", parse(function), drive, wf)
+    template = Template(wf)
+    solved = {}
+    for proofs in (True, False):
+        models = []
+        original = route.CellModel.solve
+
+        def counted(self):
+            status, solver = original(self)
+            if type(self) is route.CellModel:
+                models.append(status)
+            return status, solver
+
+        with pytest.MonkeyPatch.context() as patch:
+            patch.setattr(route.CellModel, "solve", counted)
+            if not proofs:
+                patch.setattr(route, "proved_infeasible", lambda *arguments, **keywords: False)
+            placement, routing = route.solve(netlist, template, template.width_for)
+        solved[proofs] = (placement.columns(), routing.breaks, routing.tracks, routing.metal2, routing.spread,
+                          template.width_for(placement.extent()), models)
+        print(f"{function}_{drive} at Wf {wf:.2f}, proofs {proofs}: {routing.breaks} breaks, {routing.tracks} tracks, "
+              f"{routing.spread} steps, full models {models}")
+    assert solved[True][:-1] == solved[False][:-1]
+    assert "INFEASIBLE" not in solved[True][-1]
+    assert solved[True][-1] == [status for status in solved[False][-1] if status != "INFEASIBLE"]
