@@ -1204,9 +1204,9 @@ def _solve_groups(schematic, template, width_for, conflicts, groups):
                     if not members:
                         refused.append(xs)
                         continue
-                    # A proof of infeasibility over the columns comes first, because the model of
-                    # every candidate took minutes to prove it. A layout it does not refuse is
-                    # solved in full as before.
+                    # Try a proof of infeasibility over the columns first, because the full model
+                    # took minutes to prove the Metal2-row layouts of AOI22_1 INFEASIBLE. A layout
+                    # that it does not refuse is solved in full, unchanged.
                     if proved_infeasible(schematic, template, width_for, members, xs, conflicts, rows):
                         refused.append(xs)
                         continue
