@@ -782,15 +782,16 @@ INV_1 and NAND2_2 carry the geometry that every cell shares: the rails, the stra
 
 signoff/wfgrid.toml is written from the grid by ``python -m amplegate.grid config``, and tests/test_grid.py fails when the committed file differs from what it writes. Edit the grid and run it again rather than editing the configuration.
 
-The table below is from the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores). Every built cell passed drc, lvs and lef.
+The tables below are from ``make grid`` of commit c406699 on an 8-core machine with 6 jobs, as build/grid/judged.md gives them. The grid's points at Wf 1.00 and 1.20 that are refused are the drives past the tap rule and DFRQ. Every built cell passed drc, lvs and lef, and no cell was dirty.
 
 .. list-table:: Grid by Wf
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 20 16 16 16 16 16
 
    * - Wf
      - Points
      - Clean
+     - Dirty
      - No layout
      - Refused
    * - 0.40
@@ -798,9 +799,11 @@ The table below is from the CI run of commit d5598d9 (a fresh clone with an empt
      - 39
      - 0
      - 0
+     - 0
    * - 0.475
      - 2
      - 2
+     - 0
      - 0
      - 0
    * - 0.48
@@ -808,9 +811,17 @@ The table below is from the CI run of commit d5598d9 (a fresh clone with an empt
      - 2
      - 0
      - 0
+     - 0
    * - 0.60
      - 12
      - 12
+     - 0
+     - 0
+     - 0
+   * - 0.70
+     - 6
+     - 6
+     - 0
      - 0
      - 0
    * - 0.735
@@ -818,9 +829,11 @@ The table below is from the CI run of commit d5598d9 (a fresh clone with an empt
      - 2
      - 0
      - 0
+     - 0
    * - 0.74
      - 2
      - 2
+     - 0
      - 0
      - 0
    * - 0.80
@@ -828,21 +841,82 @@ The table below is from the CI run of commit d5598d9 (a fresh clone with an empt
      - 28
      - 0
      - 0
+     - 0
+   * - 0.85
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 0.90
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
+   * - 0.95
+     - 1
+     - 1
+     - 0
+     - 0
+     - 0
    * - 1.00
-     - 17
-     - 14
+     - 18
+     - 15
+     - 0
      - 0
      - 3
-   * - 1.15
+   * - 1.05
      - 1
      - 1
      - 0
+     - 0
+     - 0
+   * - 1.10
+     - 3
+     - 0
+     - 0
+     - 3
+     - 0
+   * - 1.15
+     - 4
+     - 1
+     - 0
+     - 3
      - 0
    * - 1.20
      - 39
      - 5
+     - 0
      - 33
      - 1
+
+The sweeps of INV_1 and NAND2_2 count the grid's own points of those cells too.
+
+.. list-table:: Sweeps by Wf
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Wf
+     - Points
+     - Clean
+     - Dirty
+     - No layout
+     - Refused
+   * - 0.40 to 1.15
+     - 302
+     - 302
+     - 0
+     - 0
+     - 0
+   * - 1.155 to 1.20
+     - 20
+     - 10
+     - 0
+     - 10
+     - 0
+
+Above Wf 1.15 NAND2_2 ends INFEASIBLE at every step for its pins, as at 1.20, and INV_1 builds. Each point without a layout is a row of signoff/pending.
 
 Six points route only over the row of horizontal Metal2, with fewer breaks or less width than with Metal1 alone in the CI run of commit c71e4a7:
 
@@ -881,7 +955,7 @@ Six points route only over the row of horizontal Metal2, with fewer breaks or le
 
 At Wf 1.20 only INV and BUF build. The channel there holds two Metal1 tracks and the Metal2 row a third, and every other function ends INFEASIBLE at every drive of the grid. In a one-off run of commit d5598d9, in a copy whose pin rule asks for no access point, drive 1 of every function and NAND2 and NOR2 at drives 2 and 8 route, so the two access points of every pin are what they lack; the other 18 points end INFEASIBLE even then. signoff/pending lists the 33 points with these reasons.
 
-The build times of that run, on one core each, were under 20 s for all but eleven points:
+The build times of that run, on one core each, were under 20 s for all but twelve points:
 
 .. list-table:: Builds over 20 s
    :header-rows: 1
@@ -891,49 +965,53 @@ The build times of that run, on one core each, were under 20 s for all but eleve
      - Build (s)
      - Breaks, spread
      - Metal2 rows
-   * - AOI22_1_W080
-     - 121.19
-     - 1, 2
-     - 0
-   * - OAI22_1_W080
-     - 105.28
-     - 1, 2
-     - 0
-   * - AOI211_2_W100
-     - 65.00
-     - 2, 0
-     - 1
-   * - AOI211_2_W080
-     - 62.83
-     - 2, 0
-     - 1
    * - AOI211_8_W040
-     - 48.80
+     - 65.27
+     - 0, 0
+     - 0
+   * - AOI211_2_W080
+     - 60.01
+     - 2, 0
+     - 1
+   * - AOI211_2_W100
+     - 57.34
+     - 2, 0
+     - 1
+   * - NAND4_8_W040
+     - 56.44
      - 0, 0
      - 0
    * - NOR4_8_W040
-     - 43.66
+     - 53.59
      - 0, 0
      - 0
-   * - NAND4_8_W040
-     - 39.28
+   * - AOI22_8_W040
+     - 31.89
+     - 0, 0
+     - 0
+   * - OAI22_8_W040
+     - 29.99
+     - 0, 0
+     - 0
+   * - AOI211_2_W040
+     - 22.53
+     - 0, 0
+     - 1
+   * - AOI21_8_W040
+     - 21.95
+     - 0, 0
+     - 0
+   * - NOR3_8_W040
+     - 20.86
      - 0, 0
      - 0
    * - NAND4_2_W040
-     - 23.75
+     - 20.45
      - 1, 0
      - 0
    * - AOI22_2_W040
-     - 22.37
-     - 1, 0
-     - 0
-   * - NOR4_2_W040
-     - 22.19
-     - 1, 0
-     - 0
-   * - OAI22_2_W040
-     - 20.11
+     - 20.28
      - 1, 0
      - 0
 
-AOI22 and OAI22 at drive 1 at Wf 0.80 route only with their columns spread two steps, so the solver first proves every break count INFEASIBLE at the tighter positions, with Metal1 alone and then with the Metal2 row at the tightest ones. AOI211 at drive 2 at Wf 0.80 and 1.00 proves breaks 0 and 1 INFEASIBLE with the row before it routes at 2. Each point over 20 s is a row of signoff/pending. The wf grid stage took 570 s of that run against 268 s in the CI run of commit c71e4a7, signoff's DRC included.
+AOI22 at drive 1 from Wf 0.80 to 1.05 and OAI22 at drive 1 at Wf 0.80 route only with their columns spread two steps, so every break count is first proved INFEASIBLE at the tighter positions. The proof model (see Placement and routing) brought AOI22_1 from 86 to 138 s to 13 to 15 s at those widths and OAI22_1_W080 from 118 s to 17 s in this run, against the make grid run of commit 033d1d5 with 4 jobs. AOI211 at drive 2 at Wf 0.80 and 1.00 spends its time in the full model of two breaks with the Metal2 row, which routes. Each point over 20 s is a row of signoff/pending. The grid stage took 246 s with 6 jobs, against 553 s with 4 jobs before the proof model.
