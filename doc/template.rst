@@ -782,7 +782,7 @@ INV_1 and NAND2_2 carry the geometry that every cell shares: the rails, the stra
 
 signoff/wfgrid.toml is written from the grid by ``python -m amplegate.grid config``, and tests/test_grid.py fails when the committed file differs from what it writes. Edit the grid and run it again rather than editing the configuration.
 
-The tables below are from ``make grid`` of commit c406699 on an 8-core machine with 6 jobs, as build/grid/judged.md gives them. The grid's points at Wf 1.00 and 1.20 that are refused are the drives past the tap rule and DFRQ. Every built cell passed drc, lvs and lef, and no cell was dirty.
+The tables below are from the wf grid stage of the CI run of commit 21e5939 (a fresh clone with an empty HOME, held to 2 cores), as build/grid/judged.md gives them. The grid's points at Wf 1.00 and 1.20 that are refused are the drives past the tap rule and DFRQ. Every built cell passed drc, lvs and lef, and no cell was dirty.
 
 .. list-table:: Grid by Wf
    :header-rows: 1
@@ -955,7 +955,7 @@ Six points route only over the row of horizontal Metal2, with fewer breaks or le
 
 At Wf 1.20 only INV and BUF build. The channel there holds two Metal1 tracks and the Metal2 row a third, and every other function ends INFEASIBLE at every drive of the grid. In a one-off run of commit d5598d9, in a copy whose pin rule asks for no access point, drive 1 of every function and NAND2 and NOR2 at drives 2 and 8 route, so the two access points of every pin are what they lack; the other 18 points end INFEASIBLE even then. signoff/pending lists the 33 points with these reasons.
 
-The build times of that run, on one core each, were under 20 s for all but twelve points:
+The build times of that run, on one core each, were under 20 s for all but eight points:
 
 .. list-table:: Builds over 20 s
    :header-rows: 1
@@ -966,52 +966,36 @@ The build times of that run, on one core each, were under 20 s for all but twelv
      - Breaks, spread
      - Metal2 rows
    * - AOI211_8_W040
-     - 65.27
+     - 59.86
      - 0, 0
      - 0
    * - AOI211_2_W080
-     - 60.01
+     - 53.78
      - 2, 0
      - 1
    * - AOI211_2_W100
-     - 57.34
+     - 51.11
      - 2, 0
      - 1
    * - NAND4_8_W040
-     - 56.44
+     - 45.96
      - 0, 0
      - 0
    * - NOR4_8_W040
-     - 53.59
+     - 45.23
      - 0, 0
      - 0
    * - AOI22_8_W040
-     - 31.89
+     - 29.24
      - 0, 0
      - 0
    * - OAI22_8_W040
-     - 29.99
+     - 28.23
      - 0, 0
      - 0
    * - AOI211_2_W040
-     - 22.53
+     - 20.07
      - 0, 0
      - 1
-   * - AOI21_8_W040
-     - 21.95
-     - 0, 0
-     - 0
-   * - NOR3_8_W040
-     - 20.86
-     - 0, 0
-     - 0
-   * - NAND4_2_W040
-     - 20.45
-     - 1, 0
-     - 0
-   * - AOI22_2_W040
-     - 20.28
-     - 1, 0
-     - 0
 
-AOI22 at drive 1 from Wf 0.80 to 1.05 and OAI22 at drive 1 at Wf 0.80 route only with their columns spread two steps, so every break count is first proved INFEASIBLE at the tighter positions. The proof model (see Placement and routing) brought AOI22_1 from 86 to 138 s to 13 to 15 s at those widths and OAI22_1_W080 from 118 s to 17 s in this run, against the make grid run of commit 033d1d5 with 4 jobs. AOI211 at drive 2 at Wf 0.80 and 1.00 spends its time in the full model of two breaks with the Metal2 row, which routes. Each point over 20 s is a row of signoff/pending. The grid stage took 246 s with 6 jobs, against 553 s with 4 jobs before the proof model.
+AOI22 at drive 1 from Wf 0.80 to 1.05 and OAI22 at drive 1 at Wf 0.80 route only with their columns spread two steps, so every break count is first proved INFEASIBLE at the tighter positions. The proof model (see Placement and routing) brought AOI22_1 from 86 to 138 s to 13 to 16 s at those widths and OAI22_1_W080 from 118 s to 15 s, against ``make grid`` of commit 033d1d5 with 4 jobs on an 8-core machine. AOI211 at drive 2 at Wf 0.80 and 1.00 spends its time in the full model of two breaks with the Metal2 row, which routes. Each point over 20 s is a row of signoff/pending. The wf grid stage took 679 s of that run, against 505 s in a 2-core run of commit 78d0d2d before the sweeps and the new points, and is over its budget of 540 s on 2 cores (listed in signoff/pending). By their builds (90 s on one core), the start of their 27 batch processes and their share of signoff's drc, lvs and lef (314 of 472 cells), the sweeps take about 140 s of it.

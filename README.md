@@ -242,23 +242,23 @@ The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are fas
 
 Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. In the CI run of commit d5598d9, which gave these times, the whole stage took 421 s on 2 cores, Liberty, Verilog, comparison and datasheets included. AOI22_2 takes 43% of the ngspice time (334 of 778 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
 
-In the CI run of commit e5e29e6 (a fresh clone with an empty HOME, held to 2 cores) the stages took:
+In the CI run of commit 21e5939 (a fresh clone with an empty HOME, held to 2 cores) the stages took:
 
 | Stage | Time on 2 cores (s) |
 |---|---|
-| unit tests | 122 |
-| enumeration | 687 |
-| library build | 15 |
-| block | 20 |
-| block faults | 20 |
-| wf grid | 483 |
-| rc extraction | 3 |
-| calibration | 5 |
-| characterisation | 408 |
-| cross-check | 2 |
-| signoff run | 461 |
+| unit tests | 149 |
+| enumeration | 703 |
+| library build | 19 |
+| block | 22 |
+| block faults | 25 |
+| wf grid | 679 |
+| rc extraction | 4 |
+| calibration | 6 |
+| characterisation | 445 |
+| cross-check | 3 |
+| signoff run | 219 |
 
-The whole .ci/run, with the installation of the virtual environment, took 37 min 26 s.
+The whole .ci/run, with the installation of the virtual environment, took 38 min 10 s. The wf grid stage is over its budget (signoff/pending), and the faults check of the signoff run took 168 s, against about 440 s in a 2-core run of commit 78d0d2d before the proof model of the router (Row template, section Placement and routing).
 
 ## Datasheets
 
