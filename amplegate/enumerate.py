@@ -541,8 +541,10 @@ class Search:
 
         # pins of the slot before against the straps and landings of this column
         for net, t in self.pins[s - 1] if s else ():
-            if any(s2 == s and self._too_near(net, s2, side, kind, True) for s2, side, kind in g.pin_straps.get((s - 1, t), ())):
+            if any(s2 == s and self._too_near(net, s2, side, kind, True)
+                   for s2, side, kind in g.pin_straps.get((s - 1, t), ())):
                 return False
+
         # a jumper at s - 1 that meets horizontal Metal2 over its own Metal2 track
         due = {(net, slot) for net, slot in self.pending_m2 if slot == s}
         if any(not self._layers(net, s)[1] for net, _ in due):

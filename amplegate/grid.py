@@ -426,7 +426,8 @@ def read_verdicts(path):
         if not isinstance(items, list) or not items:
             raise GridError(f"{path}: the signoff report has no {check} items")
         for item in items:
-            if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not isinstance(item.get("status"), str):
+            if (not isinstance(item, dict) or not isinstance(item.get("name"), str)
+                    or not isinstance(item.get("status"), str)):
                 raise GridError(f"{path}: garbled {check} item {item!r}")
             cell = item["name"].split("/")[0]
             verdicts[cell] = verdicts.get(cell, True) and item["status"] == "pass"
