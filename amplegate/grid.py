@@ -256,14 +256,19 @@ def build_batch(grid, out, name, cells):
     stamp.write_text("\n".join(cells) + "\n")
 
 
-def read_result(path):
+def read_json(path, what):
+    """A JSON file, or an error that names it as missing or garbled."""
     path = Path(path)
     if not path.is_file():
-        raise GridError(f"{path}: no result")
+        raise GridError(f"{path}: no {what}")
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise GridError(f"{path}: garbled result ({error})") from None
+        raise GridError(f"{path}: garbled {what} ({error})") from None
+
+
+def read_result(path):
+    data = read_json(path, "result")
     if (not isinstance(data, dict) or not isinstance(data.get("name"), str) or data.get("status") not in STATUSES
             or not _number(data.get("seconds")) or not isinstance(data.get("message"), str)):
         raise GridError(f"{path}: garbled result, without a name, status, seconds or message")
@@ -410,13 +415,7 @@ def signoff_text(points, grid=GRID):
 
 def read_verdicts(path):
     """Each cell of signoff's report with True where every drc, lvs and lef item of it passed."""
-    path = Path(path)
-    if not path.is_file():
-        raise GridError(f"{path}: no signoff report")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise GridError(f"{path}: garbled signoff report ({error})") from None
+    data = read_json(path, "signoff report")
     checks = data.get("checks") if isinstance(data, dict) else None
     if not isinstance(checks, dict):
         raise GridError(f"{path}: garbled signoff report, without checks")

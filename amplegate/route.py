@@ -372,20 +372,26 @@ class CellModel:
         self.side = {key: self._choice(f"d_{key[0]}_{key[1]}{key[2]}", members) for key, members in sides.items()}
         self.comb = {key: self._choice(f"comb_{key[0]}_{key[1]}_{key[2]}_{key[3]}", members)
                      for key, members in comb_members.items()}
-        self.nets = sorted(counts)
-        for port in self.ports:
-            if port not in counts:
-                raise RoutingError(f"{self.cell}: port {port} reaches no transistor")
-
         # routed nets: ports and nets of two or more pieces
+        def routed(net, used):
+            single = [c for size, members in counts[net].items() if size <= 1 for c in members]
+            model.Add(used == 1 - sum(self.choose[c] for c in single))
+
+        self._routed(model, counts, routed)
+
+    def _routed(self, model, nets, routed):
+        """Every port is routed, and each other net as routed(net, used) ties it to the placement."""
+        self.nets = sorted(nets)
+        for port in self.ports:
+            if port not in nets:
+                raise RoutingError(f"{self.cell}: port {port} reaches no transistor")
         self.used = {}
         for net in self.nets:
             used = model.NewBoolVar(f"used_{net}")
             if net in self.ports:
                 model.Add(used == 1)
             else:
-                single = [c for size, members in counts[net].items() if size <= 1 for c in members]
-                model.Add(used == 1 - sum(self.choose[c] for c in single))
+                routed(net, used)
             self.used[net] = used
 
     def _trunks(self, model, slots, tracks, diffusion):
@@ -1086,23 +1092,14 @@ class ProofModel(CellModel):
             model.AddBoolAnd(needed + [joined.Not() for joined in longer]).OnlyEnforceIf(literal)
             model.AddBoolOr([present.Not() for present in needed] + longer + [literal])
             self.comb[key] = literal
-        self.nets = sorted(counts)
-        for port in self.ports:
-            if port not in counts:
-                raise RoutingError(f"{self.cell}: port {port} reaches no transistor")
-
         # routed nets: ports and nets of other than one piece, as in CellModel
-        self.used = {}
-        for net in self.nets:
-            used = model.NewBoolVar(f"used_{net}")
-            if net in self.ports:
-                model.Add(used == 1)
-            else:
-                pieces = sum(literal for key, literal in list(self.side.items()) + list(self.comb.items())
-                             if key[0] == net)
-                model.Add(pieces != 1).OnlyEnforceIf(used)
-                model.Add(pieces == 1).OnlyEnforceIf(used.Not())
-            self.used[net] = used
+        def routed(net, used):
+            pieces = sum(literal for key, literal in list(self.side.items()) + list(self.comb.items())
+                         if key[0] == net)
+            model.Add(pieces != 1).OnlyEnforceIf(used)
+            model.Add(pieces == 1).OnlyEnforceIf(used.Not())
+
+        self._routed(model, counts, routed)
 
     def _off_rail(self, model, pin, s2, side):
         on_rail = 1 if side == "n" else 2
