@@ -26,9 +26,10 @@ BLOCK_STAGE = STAGE_TIMES=$(BLOCK)/stage-times.txt $(STAGE)
 	TMPDIR=/tmp PIP_DISABLE_PIP_VERSION_CHECK=1 .venv/bin/pip install --quiet --no-cache-dir -e '.[test]'
 	touch .venv
 
-# Build every cell of library/cells.toml into build/
+# Build every cell of library/cells.toml into build/, or only the cells that CELLS names
+CELLS ?=
 library: .venv
-	$(PYTHON) -m amplegate.cli library --gds build/gds --views build/views
+	$(PYTHON) -m amplegate.cli library --gds build/gds --views build/views $(if $(strip $(CELLS)),--only $(CELLS))
 
 # Fixed grid of cells over Wf and drive, and sweeps over every Wf step, one build job per run
 # folder or batch of sweep points, then its sign-off and the tables by Wf
@@ -139,7 +140,7 @@ build/review/%/run.log: benches/review/%.sp .venv
 
 # Stages of CI; -o keeps make from building the stages before again
 check: .venv
-	@mkdir -p build && rm -f build/stage-times.txt
+	@mkdir -p build && rm -f build/stage-times.txt && date +%s > build/check-start.txt
 	@$(STAGE) "unit tests" $(PYTHON) -m pytest -v tests --ignore=tests/test_enumerate.py --ignore=tests/test_block_flow.py
 	@$(STAGE) "enumeration" $(MAKE) --no-print-directory enumeration
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
@@ -151,7 +152,8 @@ check: .venv
 	@$(STAGE) "characterisation" $(MAKE) --no-print-directory -o library -o extract liberty
 	@$(STAGE) "cross-check" $(MAKE) --no-print-directory -o library -o extract -o calibration -o liberty crosscheck
 	@$(STAGE) "signoff run" signoff run signoff/amplegate.toml
-	@echo "=== stage times"
+	@echo "total $$(( $$(date +%s) - $$(cat build/check-start.txt) ))" >> build/stage-times.txt
+	@echo "=== stage times (s)"
 	@cat build/stage-times.txt
 	@echo "=== signoff/pending"
 	@cat signoff/pending

@@ -19,7 +19,7 @@ def _build(arguments):
 
 
 def _library(arguments):
-    library.build_all(arguments.cells, arguments.gds, arguments.views)
+    library.build_all(arguments.cells, arguments.gds, arguments.views, arguments.only or ())
 
 
 def main(argv=None):
@@ -39,6 +39,7 @@ def main(argv=None):
     every.add_argument("--cells", default="library/cells.toml")
     every.add_argument("--gds", default="build/gds")
     every.add_argument("--views", default="views")
+    every.add_argument("--only", nargs="+", metavar="CELL", help="build these cells of the list and no other")
     every.set_defaults(run=_library)
 
     arguments = parser.parse_args(argv)

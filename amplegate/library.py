@@ -179,9 +179,15 @@ def build(entry, gds_folder="build/gds", views="views", conflicts=route.CONFLICT
                  metal2=routing.metal2, breaks=routing.breaks, spread=routing.spread, conflicts=routing.conflicts, density=routing.density)
 
 
-def build_all(path="library/cells.toml", gds_folder="build/gds", views="views"):
-    """Every cell of the list; a cell that fails is named and the others still build."""
+def build_all(path="library/cells.toml", gds_folder="build/gds", views="views", only=()):
+    """Every cell of the list, or the ones named in only; a cell that fails is named and the others still build."""
     entries = load(path)
+    if only:
+        names = [entry.name for entry in entries]
+        unknown = [name for name in only if name not in names]
+        if unknown:
+            raise LibraryError(f"{path} holds no cell {', '.join(unknown)}")
+        entries = [entry for entry in entries if entry.name in only]
     (Path(views) / "lef").mkdir(parents=True, exist_ok=True)
     (Path(views) / "lef" / "site.lef").write_text(lef.site_text())
     results, failed = [], []

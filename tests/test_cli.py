@@ -26,3 +26,11 @@ def test_build_refuses_bad_input(tmp_path, capsys):
 def test_library_reports_a_missing_list(tmp_path, capsys):
     assert cli.main(["library", "--cells", str(tmp_path / "none.toml")]) == 2
     assert "no such cell list" in capsys.readouterr().err
+
+
+def test_library_builds_only_the_named_cells(tmp_path, capsys):
+    gds, views = tmp_path / "gds", tmp_path / "views"
+    assert cli.main(["library", "--gds", str(gds), "--views", str(views), "--only", "TAP", "FILL"]) == 0
+    assert sorted(path.name for path in gds.iterdir()) == ["FILL.gds", "TAP.gds"]
+    assert cli.main(["library", "--gds", str(gds), "--views", str(views), "--only", "NOCELL"]) == 2
+    assert "holds no cell NOCELL" in capsys.readouterr().err

@@ -128,6 +128,28 @@ def test_failing_cell_is_named_and_the_others_build(write_cells, tmp_path, capsy
     assert not (gds / "DFRQ_2.gds").exists()
 
 
+# a build of named cells: the others keep their earlier layouts
+SMALL = '[[cell]]\nname = "INV_1"\nfunction = "INV"\ndrive = 1\nkit = "none"\n'
+
+
+def test_only_the_named_cells_are_built(write_cells, tmp_path):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    (gds / "INV_2.gds").write_text("an earlier layout")
+    built = library.build_all(write_cells(BUILDS + "\n" + SMALL), gds, tmp_path / "views", only=("INV_1",))
+    print(f"built {[cell.name for cell in built]}")
+    assert [cell.name for cell in built] == ["INV_1"]
+    assert (gds / "INV_1.gds").is_file()
+    assert (gds / "INV_2.gds").read_text() == "an earlier layout"
+    assert not (tmp_path / "views" / "cdl" / "INV_2.cdl").exists()
+
+
+def test_a_name_not_in_the_list_is_refused(write_cells, tmp_path):
+    with pytest.raises(LibraryError, match="holds no cell INV_3"):
+        library.build_all(write_cells(BUILDS), tmp_path / "gds", tmp_path / "views", only=("INV_2", "INV_3"))
+    assert not (tmp_path / "gds").exists()
+
+
 # largest drive that a TAP on each side ties
 def test_tied_width_comes_from_the_tap_and_lu_a():
     from amplegate.template import DIFFUSION_REACH, TAP_WIDTH, TIED_WIDTH
