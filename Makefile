@@ -4,6 +4,8 @@ PYTHON ?= .venv/bin/python
 BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
 CORES ?= $(shell nproc)
 STAGE = scripts/stage
+# Tests spread over the cores, with each library cell's tests kept in one worker
+PYTEST = $(PYTHON) -m pytest -v -n $(CORES) --dist loadgroup
 CALIBRATION = build/calibration
 CHARACTERISE = build/characterise
 GRID = build/grid
@@ -49,7 +51,7 @@ views: library liberty
 
 # Unit tests; the flow tests read the placed block
 test: .venv block
-	$(PYTHON) -m pytest -v tests
+	$(PYTEST) tests
 
 # Solver against exhaustive enumeration, with its table
 enumeration: .venv
@@ -141,11 +143,11 @@ build/review/%/run.log: benches/review/%.sp .venv
 # Stages of CI; -o keeps make from building the stages before again
 check: .venv
 	@mkdir -p build && rm -f build/stage-times.txt && date +%s > build/check-start.txt
-	@$(STAGE) "unit tests" $(PYTHON) -m pytest -v tests --ignore=tests/test_enumerate.py --ignore=tests/test_block_flow.py
+	@$(STAGE) "unit tests" $(PYTEST) tests --ignore=tests/test_enumerate.py --ignore=tests/test_block_flow.py
 	@$(STAGE) "enumeration" $(MAKE) --no-print-directory enumeration
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
 	@$(STAGE) "block" $(MAKE) --no-print-directory block
-	@$(STAGE) "block faults" $(PYTHON) -m pytest -v tests/test_block_flow.py
+	@$(STAGE) "block faults" $(PYTEST) tests/test_block_flow.py
 	@$(STAGE) "wf grid" $(MAKE) --no-print-directory grid
 	@$(STAGE) "rc extraction" $(PYTHON) -m amplegate.pex
 	@$(STAGE) "calibration" $(MAKE) --no-print-directory -o library -o extract calibration

@@ -1,6 +1,7 @@
 # Placement and routing model
 
 import dataclasses
+from pathlib import Path
 
 import pytest
 
@@ -29,39 +30,49 @@ def solved(entry, netlist=None, conflicts=route.CONFLICTS):
     return route.solve(netlist or netlist_of(entry), template, template.width_for, conflicts)
 
 
-@pytest.fixture(scope="module")
-def cells(repository):
-    return {entry.name: entry for entry in logic_cells(repository)}
+# Library cells, each solved once in the worker that runs its group of tests
+CELLS = {entry.name: entry for entry in logic_cells(Path(__file__).resolve().parent.parent)}
+EACH_CELL = [pytest.param(name, id=name, marks=pytest.mark.xdist_group(name)) for name in CELLS]
 
 
-@pytest.fixture(scope="module")
-def layouts(cells):
-    found = {}
-    for name, entry in cells.items():
+class Solved(dict):
+    def __missing__(self, name):
         print(f"solving {name}")
-        found[name] = solved(entry)
-    return found
+        self[name] = solved(CELLS[name])
+        return self[name]
+
+
+@pytest.fixture(scope="session")
+def cells():
+    return CELLS
+
+
+@pytest.fixture(scope="session")
+def layouts():
+    return Solved()
 
 
 # track count against the template
-def test_nets_fit_the_tracks(cells, layouts):
-    for name, (placement, routing) in layouts.items():
-        tracks = len(Template(cells[name].wf).tracks)
-        cut = max(placement.crossings())
-        beside = max(placement.beside_pads(routing.pads))
-        print(f"{name}: {cut} nets across the busiest cut, {beside} tracks beside the busiest pad, "
-              f"{tracks} tracks at Wf {cells[name].wf:g}")
-        assert cut <= tracks and beside <= tracks
-        assert routing.density <= routing.tracks <= route.routed_tracks(Template(cells[name].wf))
-        assert routing.metal2 == 0 or routing.tracks == tracks + routing.metal2
+@pytest.mark.parametrize("name", EACH_CELL)
+def test_nets_fit_the_tracks(cells, layouts, name):
+    placement, routing = layouts[name]
+    tracks = len(Template(cells[name].wf).tracks)
+    cut = max(placement.crossings())
+    beside = max(placement.beside_pads(routing.pads))
+    print(f"{name}: {cut} nets across the busiest cut, {beside} tracks beside the busiest pad, "
+          f"{tracks} tracks at Wf {cells[name].wf:g}")
+    assert cut <= tracks and beside <= tracks
+    assert routing.density <= routing.tracks <= route.routed_tracks(Template(cells[name].wf))
+    assert routing.metal2 == 0 or routing.tracks == tracks + routing.metal2
 
 
-def test_every_cell_solves_to_optimal(cells, layouts):
-    for name, (_, routing) in layouts.items():
-        print(f"{name}: {routing.status} after {routing.conflicts} conflicts, "
-              f"{routing.breaks} breaks, {routing.tracks} tracks")
-        assert routing.status == "OPTIMAL"
-        assert routing.conflicts < route.CONFLICTS
+@pytest.mark.parametrize("name", EACH_CELL)
+def test_every_cell_solves_to_optimal(layouts, name):
+    _, routing = layouts[name]
+    print(f"{name}: {routing.status} after {routing.conflicts} conflicts, "
+          f"{routing.breaks} breaks, {routing.tracks} tracks")
+    assert routing.status == "OPTIMAL"
+    assert routing.conflicts < route.CONFLICTS
 
 
 # density counts on a hand-made row
@@ -110,21 +121,22 @@ def test_small_conflict_limit_leaves_no_layout(tmp_path, cells):
 
 
 @pytest.mark.parametrize("turn", ["reversed", "rotated", "pairs apart"])
-def test_device_order_keeps_breaks_and_tracks(cells, layouts, turn):
-    for name, entry in cells.items():
-        devices = list(netlist_of(entry).transistors)
-        if turn == "reversed":
-            devices.reverse()
-        elif turn == "rotated":
-            devices = devices[2:] + devices[:2]
-        else:
-            devices = devices[::2] + devices[1::2]
-        netlist = dataclasses.replace(netlist_of(entry), transistors=tuple(devices))
-        placement, routing = solved(entry, netlist)
-        expected = layouts[name][1]
-        print(f"{name} {turn}: {routing.breaks} breaks, {routing.tracks} tracks")
-        assert (routing.breaks, routing.tracks) == (expected.breaks, expected.tracks)
-        assert placement.extent() == layouts[name][0].extent()
+@pytest.mark.parametrize("name", EACH_CELL)
+def test_device_order_keeps_breaks_and_tracks(cells, layouts, name, turn):
+    entry = cells[name]
+    devices = list(netlist_of(entry).transistors)
+    if turn == "reversed":
+        devices.reverse()
+    elif turn == "rotated":
+        devices = devices[2:] + devices[:2]
+    else:
+        devices = devices[::2] + devices[1::2]
+    netlist = dataclasses.replace(netlist_of(entry), transistors=tuple(devices))
+    placement, routing = solved(entry, netlist)
+    expected = layouts[name][1]
+    print(f"{name} {turn}: {routing.breaks} breaks, {routing.tracks} tracks")
+    assert (routing.breaks, routing.tracks) == (expected.breaks, expected.tracks)
+    assert placement.extent() == layouts[name][0].extent()
 
 
 # refused networks
@@ -308,26 +320,27 @@ def test_nearest_pad_of_one_comb():
     assert chosen == [(("A", 1, 3, "gate"), 1)] and span == (1, 1)
 
 
-def test_trunks_end_at_slots_that_need_them(cells, layouts):
-    for name, (placement, routing) in layouts.items():
-        xs = [slot.x for slot in placement.slots]
-        for shape in routing.shapes:
-            if shape.layer != "Metal1" or shape.box[3] - shape.box[1] > 0.25:
-                continue
-            ends = [shape.box[0] + route.WIRE_END, shape.box[2] - route.WIRE_END]
-            slots = [min(range(len(xs)), key=lambda s: abs(xs[s] - end)) for end in ends]
-            pieces = place.pieces(placement.columns()).get(shape.net, [])
-            held = {piece[1] for piece in pieces} | {piece[-1] for piece in pieces}
-            held |= {slot for net, slot in routing.pads if net == shape.net}
-            held |= {s for s, x in enumerate(xs) for xm, _ in routing.access.get(shape.net, [])
-                     if abs(x - xm) < route.WIRE_END + route.VIA_REACH}
-            held |= {s for s, x in enumerate(xs) for other in routing.shapes
-                     if other.net == shape.net and other.layer in ("Metal1", "Metal2")
-                     and other.box[0] - 0.3 <= x <= other.box[2] + 0.3 and other.box[3] - other.box[1] > 0.25}
-            held |= {s for s, x in enumerate(xs) for other in routing.shapes
-                     if other.net == shape.net and other.layer == "Via1" and abs((other.box[0] + other.box[2]) / 2 - x) < 0.01}
-            print(f"{name} {shape.net}: trunk from slot {slots[0]} to {slots[1]}")
-            assert set(slots) <= held
+@pytest.mark.parametrize("name", EACH_CELL)
+def test_trunks_end_at_slots_that_need_them(layouts, name):
+    placement, routing = layouts[name]
+    xs = [slot.x for slot in placement.slots]
+    for shape in routing.shapes:
+        if shape.layer != "Metal1" or shape.box[3] - shape.box[1] > 0.25:
+            continue
+        ends = [shape.box[0] + route.WIRE_END, shape.box[2] - route.WIRE_END]
+        slots = [min(range(len(xs)), key=lambda s: abs(xs[s] - end)) for end in ends]
+        pieces = place.pieces(placement.columns()).get(shape.net, [])
+        held = {piece[1] for piece in pieces} | {piece[-1] for piece in pieces}
+        held |= {slot for net, slot in routing.pads if net == shape.net}
+        held |= {s for s, x in enumerate(xs) for xm, _ in routing.access.get(shape.net, [])
+                 if abs(x - xm) < route.WIRE_END + route.VIA_REACH}
+        held |= {s for s, x in enumerate(xs) for other in routing.shapes
+                 if other.net == shape.net and other.layer in ("Metal1", "Metal2")
+                 and other.box[0] - 0.3 <= x <= other.box[2] + 0.3 and other.box[3] - other.box[1] > 0.25}
+        held |= {s for s, x in enumerate(xs) for other in routing.shapes
+                 if other.net == shape.net and other.layer == "Via1" and abs((other.box[0] + other.box[2]) / 2 - x) < 0.01}
+        print(f"{name} {shape.net}: trunk from slot {slots[0]} to {slots[1]}")
+        assert set(slots) <= held
 
 
 # horizontal Metal2
@@ -382,6 +395,7 @@ def oai21_pair():
     return netlist, template, needs, fits
 
 
+@pytest.mark.xdist_group("OAI21_4")
 @pytest.mark.parametrize("turn", ["Metal2 first", "Metal2 last"])
 @pytest.mark.parametrize("rows", [1, 0])
 def test_metal2_row_against_two_breaks_in_either_order(monkeypatch, oai21_pair, turn, rows):
@@ -404,32 +418,37 @@ def horizontal_metal2(routing):
             and shape.box[2] - shape.box[0] > shape.box[3] - shape.box[1]]
 
 
-def test_metal2_never_takes_an_access_point(cells, layouts):
+@pytest.mark.parametrize("name", EACH_CELL)
+def test_metal2_never_takes_an_access_point(layouts, name):
     apart = rule("M2.b")
-    used = 0
-    for name, (_, routing) in layouts.items():
-        for shape in [s for s in routing.shapes if s.layer == "Metal2"]:
-            used += shape in horizontal_metal2(routing)
-            x0, y0, x1, y1 = shape.box
-            for net, points in routing.access.items():
-                for xm, y in points:
-                    stub = (xm - route.ACCESS_HALF_X, y - route.ACCESS_HALF_Y, xm + route.ACCESS_HALF_X,
-                            y + route.ACCESS_HALF_Y)
-                    gap = max(stub[0] - x1, x0 - stub[2], stub[1] - y1, y0 - stub[3])
-                    assert gap >= apart - 1e-6, f"{name}: {shape.net} Metal2 {shape.box} is {gap:.3f} from {net} at {xm, y}"
-    assert used, "no library cell has horizontal Metal2, so the test judges none"
+    _, routing = layouts[name]
+    for shape in [s for s in routing.shapes if s.layer == "Metal2"]:
+        x0, y0, x1, y1 = shape.box
+        for net, points in routing.access.items():
+            for xm, y in points:
+                stub = (xm - route.ACCESS_HALF_X, y - route.ACCESS_HALF_Y, xm + route.ACCESS_HALF_X,
+                        y + route.ACCESS_HALF_Y)
+                gap = max(stub[0] - x1, x0 - stub[2], stub[1] - y1, y0 - stub[3])
+                assert gap >= apart - 1e-6, f"{name}: {shape.net} Metal2 {shape.box} is {gap:.3f} from {net} at {xm, y}"
 
 
-def test_metal2_runs_pass_another_nets_metal1(cells, layouts):
+@pytest.mark.xdist_group("OAI21_4")
+def test_a_library_cell_takes_horizontal_metal2(layouts):
+    # OAI21_4 routes with the Metal2 row, so the Metal2 tests above judge some
+    assert horizontal_metal2(layouts["OAI21_4"][1])
+
+
+@pytest.mark.parametrize("name", EACH_CELL)
+def test_metal2_runs_pass_another_nets_metal1(layouts, name):
     # a run of horizontal Metal2 lies only where another net's Metal1 takes its row
-    for name, (placement, routing) in layouts.items():
-        for run in horizontal_metal2(routing):
-            y = (run.box[1] + run.box[3]) / 2
-            crossing = [other for other in routing.shapes if other.layer == "Metal1" and other.net != run.net
-                        and other.box[1] - 1e-6 <= y <= other.box[3] + 1e-6
-                        and other.box[0] < run.box[2] and other.box[2] > run.box[0]]
-            print(f"{name}: {run.net} Metal2 at y {y:.2f} over {sorted({o.net for o in crossing})}")
-            assert crossing
+    placement, routing = layouts[name]
+    for run in horizontal_metal2(routing):
+        y = (run.box[1] + run.box[3]) / 2
+        crossing = [other for other in routing.shapes if other.layer == "Metal1" and other.net != run.net
+                    and other.box[1] - 1e-6 <= y <= other.box[3] + 1e-6
+                    and other.box[0] < run.box[2] and other.box[2] > run.box[0]]
+        print(f"{name}: {run.net} Metal2 at y {y:.2f} over {sorted({o.net for o in crossing})}")
+        assert crossing
 
 
 # horizontal Metal2 geometry, each just past its limit

@@ -8,6 +8,9 @@ import pytest
 from amplegate import library, verilog
 from amplegate.function import parse
 
+# Keep the tests of one library build in one worker
+pytestmark = pytest.mark.xdist_group("views")
+
 
 @pytest.fixture(scope="module")
 def project_views(tmp_path_factory, repository):
