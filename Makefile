@@ -7,6 +7,7 @@ STAGE = scripts/stage
 CALIBRATION = build/calibration
 CHARACTERISE = build/characterise
 GRID = build/grid
+ENUMERATION = build/enumeration
 WF_GRID = tests/cases/wf_grid.toml
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
@@ -50,10 +51,14 @@ views: library liberty
 test: .venv block
 	$(PYTHON) -m pytest -v tests
 
-# Solver against exhaustive enumeration, with its table
+# Solver against exhaustive enumeration, one job for each case and one for the enumerator's unit
+# tests, then the table. The cases' results are judged even where a job failed, and a job's
+# failure still fails the target.
 enumeration: .venv
-	$(PYTHON) -m pytest -v tests/test_enumerate.py
-	cat build/enumeration.md
+	rm -rf $(ENUMERATION) build/enumeration.md
+	$(PYTHON) -m amplegate.enumeration jobs --out $(ENUMERATION) --python $(PYTHON)
+	$(MAKE) --no-print-directory -k -Otarget -j$(CORES) -f $(ENUMERATION)/jobs.mk; jobs=$$?; \
+	    $(PYTHON) -m amplegate.enumeration collect --out $(ENUMERATION) --table build/enumeration.md && exit $$jobs
 
 # Own RC netlists of the tapless logic cells, which signoff reads through its extracted key
 extract: .venv library

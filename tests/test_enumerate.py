@@ -1,125 +1,15 @@
-# Solver against exhaustive enumeration
+# Exhaustive enumeration
 
 import dataclasses
-import tomllib
 import types
-from pathlib import Path
 
 import pytest
 
 from amplegate import enumerate as enumerator
-from amplegate import library, place, route, schematic
+from amplegate import place, route, schematic
 from amplegate.function import parse
 from amplegate.place import PlacementError
 from amplegate.template import CLEARANCES, METAL1_PITCH, Clearance, Template
-
-REPOSITORY = Path(__file__).resolve().parent.parent
-REPORT = REPOSITORY / "build" / "enumeration.md"
-
-
-@dataclasses.dataclass(frozen=True)
-class Case:
-    name: str
-    function: str
-    drive: int
-    wf: float
-    fingers: int = 0
-    miss: str = ""
-    solver: tuple = ()
-    enumerator: tuple = ()
-    source: str = "library"
-
-    def netlist(self):
-        return schematic.build(self.name, parse(self.function), self.drive, self.wf)
-
-
-def library_cases():
-    found = []
-    for entry in library.load(REPOSITORY / "library" / "cells.toml"):
-        if entry.role == "logic":
-            case = Case(entry.name, entry.function, entry.drive, entry.wf)
-            if len(case.netlist().transistors) <= enumerator.MAX_TRANSISTORS:
-                found.append(case)
-    return found
-
-
-def figures(value):
-    return tuple(value) if isinstance(value, list) else value
-
-
-def own_cases():
-    data = tomllib.loads((REPOSITORY / "tests" / "cases" / "enumeration.toml").read_text())
-    found = []
-    for raw in data["case"]:
-        raw = dict(raw, solver=figures(raw.get("solver", ())), enumerator=figures(raw.get("enumerator", ())))
-        found.append(Case(source="tests/cases", **raw))
-    return found
-
-
-def params():
-    # A miss with its figures is checked against them in the test, and one without is a strict xfail
-    return [pytest.param(case, id=case.name,
-                         marks=[pytest.mark.xfail(strict=True, reason=case.miss)]
-                         if case.miss and not case.solver else [])
-            for case in library_cases() + own_cases()]
-
-
-def solver_figures(netlist, template):
-    """Breaks, tracks and spread steps, or 'none' where no model routes."""
-    try:
-        _, routing = route.solve(netlist, template, template.width_for)
-    except route.RoutingError as error:
-        if "every placement and routing model ended INFEASIBLE" not in str(error):
-            raise
-        return "none"
-    return (routing.breaks, routing.tracks, routing.spread)
-
-
-def enumerated_figures(netlist, template):
-    try:
-        result = enumerator.least(netlist, template, template.width_for)
-    except enumerator.EnumerationError as error:
-        if "no candidate routes" not in str(error):
-            raise
-        return "none", None
-    return (result.breaks, result.tracks, result.spread), result
-
-
-@pytest.fixture(scope="module")
-def report():
-    rows = []
-    yield rows
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["| Case | From | Nf | Solver breaks, tracks, spread | Enumerator breaks, tracks, spread "
-             "| Candidates walked | Search steps | Enumeration (s) | Agree |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    REPORT.write_text("\n".join(lines) + "\n")
-
-
-@pytest.mark.parametrize("case", params())
-def test_solver_matches_enumeration(case, report):
-    netlist = case.netlist()
-    counts = [part.transistors[0].fingers for part in place.stages(netlist)]
-    fingers = counts[-1]
-    if case.fingers:
-        assert fingers == case.fingers, f"{case.name} has Nf {fingers}, not the {case.fingers} its case names"
-    template = Template(case.wf)
-    solver = solver_figures(netlist, template)
-    enumerated, result = enumerated_figures(netlist, template)
-    agree = solver == enumerated
-    report.append([case.name, case.source, " + ".join(str(count) for count in counts), solver, enumerated,
-                   result.candidates if result else "", result.steps if result else "",
-                   f"{result.seconds:.1f}" if result else "",
-                   "yes" if agree else "no, listed miss" if case.miss else "no"])
-    print(f"{case.name}: solver {solver}, enumerator {enumerated}")
-
-    # a listed miss holds exactly its own figures
-    if case.miss and case.solver:
-        assert (solver, enumerated) == (case.solver, case.enumerator), \
-            f"{case.name} was listed as a miss at solver {case.solver}, enumerator {case.enumerator}"
-        pytest.xfail(case.miss)
-    assert agree
 
 
 # refusals and limits
