@@ -11,6 +11,7 @@ is already broken, so the least breaks and tracks that it finds are the model's 
 """
 
 import itertools
+import threading
 import time
 from dataclasses import dataclass
 
@@ -22,6 +23,9 @@ MAX_TRANSISTORS = 6
 
 # Search steps before the enumeration stops, which is a failure, never a result
 STEPS = 50_000_000
+
+# Search steps of one candidate's turn before the next candidate of its group takes over
+TURN = 20_000
 
 
 class EnumerationError(ValueError):
@@ -148,6 +152,10 @@ class Conflict(Exception):
     pass
 
 
+class Abandoned(Exception):
+    pass
+
+
 class Search:
     # trunk row layers of a covered slot, Metal1 first
     LAYERS = (("m1",), ("m1", "m2"), ("m2",))
@@ -210,6 +218,7 @@ class Search:
                 if n or p:
                     self.column[slot] = (n, p)
         self.empty = (None,) * g.tracks
+        self.turns, self.place, self.spent = None, 0, 0
         if sum(len(ms) for ms in g.counted_after.values()) * g.tracks < 2:
             raise EnumerationError(f"{cell}: pin {self.ports[0]} has fewer than two possible access points")
 
@@ -218,6 +227,11 @@ class Search:
         if self.counter[0] > STEPS:
             raise EnumerationError(f"{self.cell}: the enumeration stopped after {STEPS} search steps, "
                                    "so it proves nothing")
+        if self.turns is not None:
+            self.spent += 1
+            if self.spent == TURN:
+                self.spent = 0
+                self.turns.hand_over(self.place)
 
     def routes(self, limit):
         """True if the candidate routes with at most limit tracks in use."""
@@ -767,6 +781,97 @@ class Search:
         return count
 
 
+class Turns:
+    """Candidates of one group searched at one limit in turns of TURN steps.
+
+    The walk stops at the first candidate that routes, so that the candidates before it
+    need no proof at this limit. Every other turn goes to the first candidate still
+    searching, which finds a candidate early in the list that routes as soon as the plain
+    walk in list order would, and the turns between go round all the candidates, which
+    finds one that routes late in the list without first proving every one before it.
+    Each search runs in a thread of its own, but a thread runs only while it holds its
+    baton and hands it on after a fixed count of steps, so the steps and the answer never
+    depend on timing.
+    """
+
+    def __init__(self, searches, limit):
+        self.searches, self.limit = searches, limit
+        self.batons = [threading.Semaphore(0) for _ in searches]
+        self.ended = threading.Semaphore(0)
+        self.done = [False] * len(searches)
+        self.routed, self.error, self.closing = False, None, False
+        self.turn, self.cursor = 0, 0
+
+    def walk(self):
+        threads = [threading.Thread(target=self._run, args=(place,), daemon=True) for place in range(len(self.searches))]
+        for place, search in enumerate(self.searches):
+            search.turns, search.place, search.spent = self, place, 0
+        for thread in threads:
+            thread.start()
+        self.batons[0].release()
+        self.ended.acquire()
+
+        # wake the threads left waiting one at a time, each to give up its search
+        self.closing = True
+        for place, thread in enumerate(threads):
+            if not self.done[place]:
+                self.batons[place].release()
+            thread.join()
+        for search in self.searches:
+            search.turns = None
+        if self.error is not None:
+            raise self.error
+        return self.routed
+
+    def _run(self, place):
+        self.batons[place].acquire()
+        try:
+            if not self.closing and self.searches[place].routes(self.limit):
+                self.routed = True
+        except Abandoned:
+            pass
+        except BaseException as error:
+            self.error = error
+        self.done[place] = True
+        if self.closing:
+            return
+        following = self._following()
+        if self.routed or self.error is not None or following is None:
+            self.ended.release()
+        else:
+            self.batons[following].release()
+
+    def _following(self):
+        """The next turn's candidate: the first one still searching, or the next one round."""
+        live = [place for place, done in enumerate(self.done) if not done]
+        if not live:
+            return None
+        self.turn += 1
+        if self.turn % 2 == 0:
+            return live[0]
+        self.cursor = next((place for place in live if place > self.cursor), live[0])
+        return self.cursor
+
+    def hand_over(self, place):
+        """Pass the baton on and wait for it to come back."""
+        following = self._following()
+        if following == place:
+            return
+        self.batons[following].release()
+        self.batons[place].acquire()
+        if self.closing:
+            raise Abandoned
+
+
+def any_routes(searches, limit):
+    """Whether any of a group's candidates routes with at most limit tracks in use."""
+    # a candidate denser than the limit fails before its first step
+    live = [search for search in searches if search.density <= limit]
+    if len(live) < 2:
+        return any(search.routes(limit) for search in live)
+    return Turns(live, limit).walk()
+
+
 def refuse(schematic):
     count = len(getattr(schematic, "transistors", ()) or ())
     if count > MAX_TRANSISTORS:
@@ -796,7 +901,7 @@ def least(schematic, template, width_for):
             # the fewest tracks in use at which any candidate routes, counted up from the least density
             low = max(1, min(search.density for search in searches))
             for limit in range(low, route.routed_tracks(template, steps) + 1):
-                if any(search.routes(limit) for search in searches):
+                if any_routes(searches, limit):
                     return Result(schematic.cell, group[0].breaks, limit, steps, walked, counter[0],
                                   time.perf_counter() - start)
     raise EnumerationError(f"{schematic.cell}: no candidate routes at any break count or spread step")

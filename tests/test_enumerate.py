@@ -262,3 +262,59 @@ def test_pins_near_straps_past_the_next_slot_are_refused(value, refused):
         assert geometry.pin_straps and all(abs(s2 - s) <= 1 for (s, _), found in geometry.pin_straps.items()
                                            for s2, _, _ in found)
 
+
+
+# turns: a group's candidates searched in turns at each limit
+def plain_walk(searches, limit):
+    return any(search.routes(limit) for search in searches)
+
+
+def group_searches(name, function, drive, counter):
+    netlist = schematic.build(name, parse(function), drive, 1.00)
+    template = Template(1.00)
+    ports = [port for port in netlist.ports if port not in ("VDD", "VSS")]
+    return [enumerator.Search(name, candidate, enumerator.Geometry(place.positions(place.kinds(candidate.columns)),
+                                                                   template, template.width_for), ports, counter)
+            for candidate in place.candidates(netlist)[0]]
+
+
+# NOR2_1's first three candidates fail at 3 tracks in 49494 steps in all, and its last routes in 87
+@pytest.mark.parametrize("turn", [1, 86, 87, 88, 20_000])
+def test_turns_end_at_the_first_candidate_that_routes(monkeypatch, turn):
+    monkeypatch.setattr(enumerator, "TURN", turn)
+    counter = [0]
+    searches = group_searches("NOR2_1", "NOR2", 1, counter)
+    assert [search.routes(3) for search in searches] == [False, False, False, True]
+    plain = counter[0]
+    counter[0] = 0
+    assert enumerator.any_routes(searches, 3)
+    print(f"turns of {turn}: {counter[0]} steps, against {plain} for every candidate")
+    if turn < 20_000:
+        assert counter[0] < plain - 87
+    assert all(search.turns is None for search in searches)
+    assert not enumerator.any_routes(searches[:3], 3)
+
+
+def test_turns_fail_at_the_step_limit(monkeypatch):
+    monkeypatch.setattr(enumerator, "TURN", 50)
+    monkeypatch.setattr(enumerator, "STEPS", 400)
+    searches = group_searches("NOR2_1", "NOR2", 1, [0])
+    with pytest.raises(enumerator.EnumerationError, match="stopped after 400 search steps"):
+        enumerator.any_routes(searches[:3], 3)
+
+
+# the least breaks, tracks and spread with turns against the plain walk in list order
+@pytest.mark.parametrize("name, function, drive, wf", [
+    ("NOR2_2", "NOR2", 2, 1.00), ("NAND2_4", "NAND2", 4, 1.00), ("BUF_1", "BUF", 1, 1.00),
+    ("TIEHL", "TIE", 1, 0.60), ("INV_1", "INV", 1, 0.72)])
+def test_turns_change_no_answer(monkeypatch, name, function, drive, wf):
+    netlist = schematic.build(name, parse(function), drive, wf)
+    template = Template(wf)
+    monkeypatch.setattr(enumerator, "TURN", 97)
+    turns = enumerator.least(netlist, template, template.width_for)
+    monkeypatch.setattr(enumerator, "any_routes", plain_walk)
+    plain = enumerator.least(netlist, template, template.width_for)
+    print(f"{name}: turns {turns.breaks, turns.tracks, turns.spread} in {turns.steps} steps, "
+          f"plain {plain.breaks, plain.tracks, plain.spread} in {plain.steps}")
+    assert (turns.breaks, turns.tracks, turns.spread, turns.candidates) == \
+        (plain.breaks, plain.tracks, plain.spread, plain.candidates)
