@@ -122,6 +122,12 @@ class Geometry:
                 depends |= set(self.blockers[m]) | set(cells) | {s + 1 for s in links}
                 self.counted_after.setdefault(max(depends), []).append(m)
 
+        # Metal2 tracks counted after slot s, and the band slots and rows that block each access point
+        self.counted_later = [[m for last, ms in self.counted_after.items() if last > s for m in ms]
+                              for s in range(slots)]
+        self.guard = [[[self._guard(m, t, s) for t in range(self.tracks)] for m in range(len(self.metal2))]
+                      for s in range(slots)]
+
         # earlier slots that the rules at slot s and after still read, for the search state
         self.back = []
         for s in range(slots):
@@ -146,6 +152,16 @@ class Geometry:
             low = min([s - 2] + [r for m in later if self.covered[m] for r in self.reach[m]])
             self.back.append(tuple(tuple(sorted(x for x in found if x >= 0)) for found in (metal1, band, pins, m2, vias))
                              + (max(low, 0),))
+
+    def _guard(self, m, t, s):
+        """Band (slot, track) pairs, horizontal Metal2 (slot, row) pairs and runs from (slot, row)
+        to the slot after, up to slot s, whose metal of any net blocks access point (m, t)."""
+        cells, links = self.access_near[m]
+        bands = tuple((b, t2) for b in self.blockers[m] if b <= s
+                      for t2 in (t - 1, t, t + 1) if 0 <= t2 < self.tracks)
+        near = tuple((c, t2) for t2 in self.rows_near[t] for c in cells if c <= s)
+        runs = tuple((c, t2) for t2 in self.rows_near[t] for c in links if c + 1 <= s)
+        return bands, near, runs
 
 
 class Conflict(Exception):
@@ -719,27 +735,56 @@ class Search:
                 for t in range(g.tracks):
                     if self.found[net] < 2 and self._open(net, m, t, s):
                         self.found[net] += 1
-        return all(self.found[net] + self._hope(net, s) >= 2 for net in self.ports)
+
+        # the points after slot s that no metal blocks yet, read once for every pin short of two
+        short = [net for net in self.ports if self.found[net] < 2]
+        if not short:
+            return True
+        points = [(m, t) for m in g.counted_later[s] for t in range(g.tracks) if not self._blocked(m, t, s)]
+        for net in short:
+            need = 2 - self.found[net]
+            for m, t in points:
+                if self._reaches(net, m, t, s):
+                    need -= 1
+                    if not need:
+                        break
+            else:
+                return False
+        return True
 
     def _open(self, net, m, t, s):
         """Whether access point (m, t) of net holds, or after slot s still may."""
-        g = self.geometry
-        if any(b <= s and self.band[b][t2] is not None
-               for b in g.blockers[m] for t2 in (t - 1, t, t + 1) if 0 <= t2 < g.tracks):
-            return False
+        return not self._blocked(m, t, s) and self._reaches(net, m, t, s)
 
-        # horizontal Metal2 of any net near the access point
-        cells, links = g.access_near[m]
-        for t2 in g.rows_near[t]:
-            if any(c <= s and self.m2[c][t2] is not None for c in cells):
-                return False
-            if any(c + 1 <= s and self.m2[c][t2] is not None and self.m2[c][t2] == self.m2[c + 1][t2] for c in links):
-                return False
+    def _blocked(self, m, t, s):
+        """Whether column Metal2 or horizontal Metal2 of any net up to slot s blocks access point (m, t)."""
+        bands, near, runs = self.geometry.guard[s][m][t]
+        band, m2 = self.band, self.m2
+        for b, t2 in bands:
+            if band[b][t2] is not None:
+                return True
+        for c, t2 in near:
+            if m2[c][t2] is not None:
+                return True
+        for c, t2 in runs:
+            if m2[c][t2] is not None and m2[c][t2] == m2[c + 1][t2]:
+                return True
+        return False
+
+    def _reaches(self, net, m, t, s):
+        """Whether net's trunk or a pin of it reaches access point (m, t), or after slot s still may."""
+        g = self.geometry
         start, stop = self.cover[net]
         trunk = self.trunk[net]
         if g.covered[m] and trunk in (t, None):
-            if all(self._covers(net, r) and self.metal1[r][t] == net if r <= s
-                   else stop is None and self._room(net, t, r) for r in g.reach[m]):
+            for r in g.reach[m]:
+                if r <= s:
+                    if not (start is not None and start <= r and (stop is None or r < stop)
+                            and self.metal1[r][t] == net):
+                        break
+                elif not (stop is None and self._room(net, t, r)):
+                    break
+            else:
                 return True
         for p in g.pin_slots[m]:
             if p in g.pinned:
@@ -766,20 +811,6 @@ class Search:
                        and self.cover[other][1] is None and self.must[other] and self.must[other][1] >= r
                        for other in self.nets)
 
-    def _hope(self, net, s):
-        """Access points still open to a pin after slot s, up to two."""
-        g = self.geometry
-        count = 0
-        for last, ms in g.counted_after.items():
-            if last > s:
-                for m in ms:
-                    for t in range(g.tracks):
-                        if self._open(net, m, t, s):
-                            count += 1
-                            if count >= 2:
-                                return count
-        return count
-
 
 class Turns:
     """Candidates of one group searched at one limit in turns of TURN steps.
@@ -803,7 +834,8 @@ class Turns:
         self.turn, self.cursor = 0, 0
 
     def walk(self):
-        threads = [threading.Thread(target=self._run, args=(place,), daemon=True) for place in range(len(self.searches))]
+        threads = [threading.Thread(target=self._run, args=(place,), daemon=True)
+                   for place in range(len(self.searches))]
         for place, search in enumerate(self.searches):
             search.turns, search.place, search.spent = self, place, 0
         for thread in threads:

@@ -318,3 +318,22 @@ def test_turns_change_no_answer(monkeypatch, name, function, drive, wf):
           f"plain {plain.breaks, plain.tracks, plain.spread} in {plain.steps}")
     assert (turns.breaks, turns.tracks, turns.spread, turns.candidates) == \
         (plain.breaks, plain.tracks, plain.spread, plain.candidates)
+
+
+# the access points read through the per-slot tables walk the same search as before them:
+# steps of NOR2_2's candidates at 3, 4 and 5 tracks (5 with the row of horizontal Metal2)
+# as counted before the tables
+@pytest.mark.parametrize("number, steps", [
+    (0, [10607, 13893, 318852]), (1, [6288, 4163, 78363]), (5, [0, 84, 2188]), (7, [0, 120, 1188])])
+def test_access_tables_walk_the_same_steps(number, steps):
+    netlist = schematic.build("NOR2_2", parse("NOR2"), 2, 1.00)
+    template = Template(1.00)
+    candidate = place.candidates(netlist)[0][number]
+    geometry = enumerator.Geometry(place.positions(place.kinds(candidate.columns)), template, template.width_for)
+    found = []
+    for limit in (3, 4, 5):
+        counter = [0]
+        enumerator.Search("NOR2_2", candidate, geometry, ["Y", "A", "B"], counter).routes(limit)
+        found.append(counter[0])
+    print(f"NOR2_2 candidate {number}: {found}")
+    assert found == steps
