@@ -21,8 +21,11 @@ KEYS = {"name", "function", "drive", "wf", "fingers", "miss", "solver", "enumera
 REQUIRED = ("name", "function", "drive", "wf")
 UNIT_TESTS = "unit-tests"
 
+# The enumerator's unit tests run as this many jobs, each with every so-many-th test
+UNIT_SHARES = 2
+
 # Cases whose jobs start first, longest first by their search steps in the last table, so
-# that no long case starts last; the unit tests start before them all
+# that no long case starts last; the unit-test jobs start before them all
 FIRST = ("AOI21_1", "NOR3_2", "OAI21_3_WF080", "OAI21_4", "AOI21_2", "NAND3_2", "NAND3_3", "AOI21_4", "AOI21_3")
 TABLE_HEAD = ("| Case | From | Nf | Solver breaks, tracks, spread | Enumerator breaks, tracks, spread "
               "| Candidates walked | Search steps | Solver (s) | Enumeration (s) | Agree |\n"
@@ -211,13 +214,31 @@ def run_one(case, folder):
     return result
 
 
-def run_unit_tests(folder, paths):
-    """The enumerator's unit tests in this process, with their exit status as the result."""
+class Share:
+    """Keeps every parts-th test from the part-th on, in collection order."""
+
+    def __init__(self, part, parts):
+        if not 1 <= part <= parts:
+            raise CaseError(f"unit-test share {part} of {parts} does not exist")
+        self.part, self.parts = part, parts
+
+    def pytest_collection_modifyitems(self, config, items):
+        kept = items[self.part - 1::self.parts]
+        config.hook.pytest_deselected(items=[item for item in items if item not in kept])
+        items[:] = kept
+
+
+def share_name(part):
+    return f"{UNIT_TESTS}-{part}"
+
+
+def run_unit_tests(folder, paths, part=1, parts=1):
+    """One share of the enumerator's unit tests in this process, with its exit status as the result."""
     import pytest
 
     (Path(folder) / "result.json").unlink(missing_ok=True)
-    status = int(pytest.main(["-v", "-p", "no:cacheprovider", *paths]))
-    write_result(folder, {"name": UNIT_TESTS, "status": status, "cpu_seconds": round(cpu_seconds(), 3)})
+    status = int(pytest.main(["-v", "-p", "no:cacheprovider", *paths], plugins=[Share(part, parts)]))
+    write_result(folder, {"name": share_name(part), "status": status, "cpu_seconds": round(cpu_seconds(), 3)})
     return status
 
 
@@ -307,7 +328,7 @@ def table_row(case, result, entry):
     return "| " + " | ".join(str(cell) for cell in cells) + " |"
 
 
-def collect(out, table, cells=CELLS, cases=CASES, unit_tests=True):
+def collect(out, table, cells=CELLS, cases=CASES, unit_shares=UNIT_SHARES):
     """Judge every case's result, write the table whole and give the failures and CPU seconds."""
     found = every_case(cells, cases)
     rows, failures, cpu = [], [], 0.0
@@ -328,29 +349,31 @@ def collect(out, table, cells=CELLS, cases=CASES, unit_tests=True):
 
     # Unit tests of the enumerator, run beside the cases
     tests_cpu = 0.0
-    if unit_tests:
+    for part in range(1, unit_shares + 1):
+        name = share_name(part)
         try:
-            status, tests_cpu = read_unit_tests(run_folder(out, UNIT_TESTS) / "result.json")
+            status, seconds = read_unit_tests(run_folder(out, name) / "result.json", name)
         except CaseError as error:
             failures.append(str(error))
-        else:
-            if status:
-                failures.append(f"unit tests: pytest ended with status {status}")
+            continue
+        tests_cpu += seconds
+        if status:
+            failures.append(f"{name}: pytest ended with status {status}")
     return failures, cpu, tests_cpu
 
 
-def read_unit_tests(path):
-    """Exit status and CPU seconds of the unit-test job, or an error naming its result as missing or garbled."""
+def read_unit_tests(path, name):
+    """Exit status and CPU seconds of a unit-test job, or an error naming its result as missing or garbled."""
     path = Path(path)
     if not path.is_file():
-        raise CaseError(f"unit tests: no result ({path})")
+        raise CaseError(f"{name}: no result ({path})")
     try:
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CaseError(f"unit tests: garbled result {path} ({error})") from None
-    if (not isinstance(data, dict) or data.get("name") != UNIT_TESTS or not _whole(data.get("status"))
+        raise CaseError(f"{name}: garbled result {path} ({error})") from None
+    if (not isinstance(data, dict) or data.get("name") != name or not _whole(data.get("status"))
             or not _number(data.get("cpu_seconds"))):
-        raise CaseError(f"unit tests: garbled result {path}, without its status or CPU seconds")
+        raise CaseError(f"{name}: garbled result {path}, without its status or CPU seconds")
     return data["status"], data["cpu_seconds"]
 
 
@@ -366,14 +389,15 @@ def wall_seconds(started, now=None):
     return elapsed
 
 
-def job_text(out, python, cells=CELLS, cases=CASES, first=FIRST, unit_tests=("tests/test_enumerate.py",)):
-    """A makefile with one target for each case, heaviest first, and one for the unit tests."""
+def job_text(out, python, cells=CELLS, cases=CASES, first=FIRST, unit_tests=("tests/test_enumerate.py",),
+             unit_shares=UNIT_SHARES):
+    """A makefile with a target for each share of the unit tests, then one for each case, longest first."""
     targets, rules = [], []
-    if unit_tests:
-        target = f"{run_folder(out, UNIT_TESTS)}/result.json"
-        targets.append(target)
-        rules.append(f"{target}: $(SOURCES)\n\t{python} -m amplegate.enumeration tests --out "
-                     f"{run_folder(out, UNIT_TESTS)} {' '.join(unit_tests)}\n")
+    for part in range(1, unit_shares + 1):
+        folder = run_folder(out, share_name(part))
+        targets.append(f"{folder}/result.json")
+        rules.append(f"{folder}/result.json: $(SOURCES)\n\t{python} -m amplegate.enumeration tests --out {folder} "
+                     f"--part {part} --parts {unit_shares} {' '.join(unit_tests)}\n")
     for case in job_order(every_case(cells, cases), first):
         target = f"{run_folder(out, case.name)}/result.json"
         targets.append(target)
@@ -394,6 +418,8 @@ def main(argv=None):
     one.add_argument("--out", required=True)
     tests = commands.add_parser("tests", help="run the enumerator's unit tests into a run folder")
     tests.add_argument("--out", required=True)
+    tests.add_argument("--part", type=int, default=1)
+    tests.add_argument("--parts", type=int, default=1)
     tests.add_argument("paths", nargs="+")
     every = commands.add_parser("collect", help="judge the results and write the table")
     every.add_argument("--out", default="build/enumeration")
@@ -416,7 +442,7 @@ def main(argv=None):
             return 0
 
         if arguments.command == "tests":
-            run_unit_tests(arguments.out, arguments.paths)
+            run_unit_tests(arguments.out, arguments.paths, arguments.part, arguments.parts)
             return 0
 
         failures, cpu, tests_cpu = collect(arguments.out, arguments.table)

@@ -144,7 +144,9 @@ def test_job_file_runs_unit_tests_then_cases(files, tmp_path):
     text = enumeration.job_text(tmp_path / "out", "python", cells, cases, first=("NOR2_1",))
     targets = text.split("all: ")[1].split("\n")[0].split()
     print(targets)
-    assert [target.split("/")[-2] for target in targets] == ["unit-tests", "NOR2_1", "INV_1", "TIEHL_WF110"]
+    assert [target.split("/")[-2] for target in targets] == ["unit-tests-1", "unit-tests-2", "NOR2_1", "INV_1",
+                                                             "TIEHL_WF110"]
+    assert "tests --out " + str(tmp_path / "out" / "run" / "unit-tests-2") + " --part 2 --parts 2" in text
     assert "-m amplegate.enumeration one --case TIEHL_WF110" in text
 
 
@@ -219,8 +221,10 @@ def test_result_without_a_routing_needs_no_steps(tmp_path):
     assert (found["solver"], found["enumerator"]) == ("none", "none")
 
 
-def write_unit_tests(out, status=0, cpu=2.5):
-    write(out, enumeration.UNIT_TESTS, {"name": enumeration.UNIT_TESTS, "status": status, "cpu_seconds": cpu})
+def write_unit_tests(out, status=0, cpu=2.5, parts=(1, 2)):
+    for part in parts:
+        name = enumeration.share_name(part)
+        write(out, name, {"name": name, "status": status, "cpu_seconds": cpu})
 
 
 def test_collect_writes_the_whole_table_in_order(files, tmp_path):
@@ -232,7 +236,7 @@ def test_collect_writes_the_whole_table_in_order(files, tmp_path):
     write_unit_tests(out)
     failures, cpu, tests_cpu = enumeration.collect(out, table, cells, cases)
     print(table.read_text())
-    assert failures == [] and (cpu, tests_cpu) == (4.75, 2.5)
+    assert failures == [] and (cpu, tests_cpu) == (4.75, 5.0)
     rows = table.read_text().splitlines()[2:]
     assert [row.split(" | ")[0] for row in rows] == ["| INV_1", "| TIEHL_WF110", "| NOR2_1"]
     assert rows[0] == "| INV_1 | library | 1 | (0, 2, 0) | (0, 2, 0) | 4 | 100 | 0.1 | 0.2 | yes |"
@@ -251,21 +255,58 @@ def test_collect_fails_a_missing_case_and_still_writes_its_row(files, tmp_path):
 
 
 @pytest.mark.parametrize("status, cpu, message", [
-    (1, 2.0, "pytest ended with status 1"),
-    (None, 2.0, "garbled result"),
-    (0, "2.0", "garbled result"),
-    ("missing", 0.0, "unit tests: no result"),
+    (1, 2.0, "unit-tests-2: pytest ended with status 1"),
+    (5, 2.0, "unit-tests-2: pytest ended with status 5"),
+    (None, 2.0, "unit-tests-2: garbled result"),
+    (0, "2.0", "unit-tests-2: garbled result"),
+    ("missing", 0.0, "unit-tests-2: no result"),
 ])
 def test_collect_fails_unit_tests_that_failed_or_left_no_result(files, tmp_path, status, cpu, message):
     cells, cases = files
     out = tmp_path / "out"
     for name in ("INV_1", "TIEHL_WF110", "NOR2_1"):
         write(out, name, result(name))
+    write_unit_tests(out, parts=(1,))
     if status != "missing":
-        write_unit_tests(out, status, cpu)
+        write_unit_tests(out, status, cpu, parts=(2,))
     failures, _, _ = enumeration.collect(out, tmp_path / "enumeration.md", cells, cases)
     print(failures)
     assert len(failures) == 1 and message in failures[0]
+
+
+def test_result_of_the_other_share_is_refused(tmp_path):
+    path = write(tmp_path, "unit-tests-2", {"name": "unit-tests-1", "status": 0, "cpu_seconds": 1.0})
+    with pytest.raises(CaseError, match="unit-tests-2: garbled result"):
+        enumeration.read_unit_tests(path, "unit-tests-2")
+
+
+# shares of the unit tests
+class Config:
+    def __init__(self):
+        self.deselected = []
+        self.hook = self
+
+    def pytest_deselected(self, items):
+        self.deselected += items
+
+
+@pytest.mark.parametrize("parts", [1, 2, 3])
+def test_shares_hold_every_test_once(parts):
+    tests = [f"test_{number}" for number in range(7)]
+    kept = []
+    for part in range(1, parts + 1):
+        items, config = list(tests), Config()
+        enumeration.Share(part, parts).pytest_collection_modifyitems(config, items)
+        assert sorted(items + config.deselected) == sorted(tests)
+        kept += items
+    print(parts, kept)
+    assert sorted(kept) == sorted(tests)
+
+
+@pytest.mark.parametrize("part, parts", [(0, 2), (3, 2)])
+def test_share_past_the_count_is_refused(part, parts):
+    with pytest.raises(CaseError, match=f"share {part} of {parts} does not exist"):
+        enumeration.Share(part, parts)
 
 
 def test_wall_seconds_need_a_start_time(tmp_path):
