@@ -51,9 +51,9 @@ views: library liberty
 test: .venv block
 	$(PYTHON) -m pytest -v tests
 
-# Solver against exhaustive enumeration, one job for each case and one for the enumerator's unit
-# tests, then the table. The cases' results are judged even where a job failed, and a job's
-# failure still fails the target.
+# Solver against exhaustive enumeration: jobs for the enumerator's unit tests, one for each long
+# case and batches of the others, then the table. The cases' results are judged even where a
+# job failed, and a job's failure still fails the target.
 enumeration: .venv
 	rm -rf $(ENUMERATION) build/enumeration.md
 	$(PYTHON) -m amplegate.enumeration jobs --out $(ENUMERATION) --python $(PYTHON)

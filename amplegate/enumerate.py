@@ -32,6 +32,14 @@ class EnumerationError(ValueError):
     pass
 
 
+class Unroutable(EnumerationError):
+    """No candidate routes, with the candidates walked and the steps and seconds it took to show it."""
+
+    def __init__(self, message, candidates, steps, seconds):
+        super().__init__(message)
+        self.candidates, self.steps, self.seconds = candidates, steps, seconds
+
+
 @dataclass
 class Result:
     cell: str
@@ -936,4 +944,5 @@ def least(schematic, template, width_for):
                 if any_routes(searches, limit):
                     return Result(schematic.cell, group[0].breaks, limit, steps, walked, counter[0],
                                   time.perf_counter() - start)
-    raise EnumerationError(f"{schematic.cell}: no candidate routes at any break count or spread step")
+    raise Unroutable(f"{schematic.cell}: no candidate routes at any break count or spread step", walked, counter[0],
+                     time.perf_counter() - start)

@@ -26,7 +26,11 @@ UNIT_SHARES = 2
 
 # Cases whose jobs start first, longest first by their search steps in the last table, so
 # that no long case starts last; the unit-test jobs start before them all
-FIRST = ("AOI21_1", "NOR3_2", "OAI21_3_WF080", "OAI21_4", "AOI21_2", "NAND3_2", "NAND3_3", "AOI21_4", "AOI21_3")
+FIRST = ("AOI21_1", "NOR3_2", "OAI21_3_WF080", "OAI21_4", "AOI21_2", "NAND3_2", "NAND3_1_WF120", "NAND3_3",
+         "AOI21_4", "AOI21_3")
+
+# The other cases take a few seconds each, so one process runs several of them to save its start-up
+BATCH = 7
 TABLE_HEAD = ("| Case | From | Nf | Solver breaks, tracks, spread | Enumerator breaks, tracks, spread "
               "| Candidates walked | Search steps | Solver (s) | Enumeration (s) | Agree |\n"
               "|---|---|---|---|---|---|---|---|---|---|\n")
@@ -155,10 +159,8 @@ def solver_figures(netlist, template):
 def enumerated_figures(netlist, template):
     try:
         result = enumerator.least(netlist, template, template.width_for)
-    except enumerator.EnumerationError as error:
-        if "no candidate routes" not in str(error):
-            raise
-        return "none", None
+    except enumerator.Unroutable as error:
+        return "none", error
     return (result.breaks, result.tracks, result.spread), result
 
 
@@ -167,8 +169,9 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_case(case):
-    """Both answers of one case as a result, or the error that stopped it."""
+def run_case(case, since=0.0):
+    """Both answers of one case as a result, or the error that stopped it, with the CPU seconds of
+    this process since the given count (so the first case of a job also carries its start-up)."""
     result = {"name": case.name, "error": ""}
     try:
         netlist = case.netlist()
@@ -183,11 +186,10 @@ def run_case(case):
         result["solver_seconds"] = round(time.perf_counter() - start, 3)
 
         result["enumerator"], found = enumerated_figures(netlist, template)
-        if found:
-            result.update(candidates=found.candidates, steps=found.steps, enumeration_seconds=round(found.seconds, 3))
+        result.update(candidates=found.candidates, steps=found.steps, enumeration_seconds=round(found.seconds, 3))
     except Exception as error:  # every failure of a case is its result, never a crash of the stage
         result["error"] = f"{type(error).__name__}: {error}"
-    result["cpu_seconds"] = round(cpu_seconds(), 3)
+    result["cpu_seconds"] = round(cpu_seconds() - since, 3)
     return result
 
 
@@ -201,14 +203,14 @@ def write_result(folder, result):
     return path
 
 
-def run_one(case, folder):
+def run_one(case, folder, since=0.0):
     (Path(folder) / "result.json").unlink(missing_ok=True)
-    result = run_case(case)
+    result = run_case(case, since)
     write_result(folder, result)
     if result["error"]:
         print(f"{case.name}: {result['error']}", flush=True)
     else:
-        steps = f", {result['steps']} steps" if "steps" in result else ""
+        steps = f", {result['steps']} steps"
         print(f"{case.name}: solver {figure_text(result['solver'])}, enumerator {figure_text(result['enumerator'])}"
               f"{steps}, {result['cpu_seconds']:.1f} CPU s", flush=True)
     return result
@@ -230,6 +232,22 @@ class Share:
 
 def share_name(part):
     return f"{UNIT_TESTS}-{part}"
+
+
+def run_job(cases, out, name, names):
+    """Run the named cases one after another, each into its own run folder, then write the job's stamp."""
+    found = {case.name: case for case in cases}
+    unknown = [case for case in names if case not in found]
+    if unknown:
+        raise CaseError(f"{', '.join(unknown)} is no enumeration case")
+    stamp = job_stamp(out, name)
+    stamp.unlink(missing_ok=True)
+    since = 0.0
+    for case in names:
+        run_one(found[case], run_folder(out, case), since)
+        since = cpu_seconds()
+    stamp.parent.mkdir(parents=True, exist_ok=True)
+    stamp.write_text("\n".join(names) + "\n")
 
 
 def run_unit_tests(folder, paths, part=1, parts=1):
@@ -285,7 +303,7 @@ def read_result(path, name):
         raise CaseError(f"{name}: garbled result {path}, {error}") from None
     counted = ("candidates", "steps", "enumeration_seconds")
     if (not isinstance(data.get("nf"), str) or not _number(data.get("solver_seconds"))
-            or (data["enumerator"] != "none" and not all(_number(data.get(key)) for key in counted))):
+            or not all(_number(data.get(key)) for key in counted)):
         raise CaseError(f"{name}: garbled result {path}, without its finger counts, steps or seconds")
     return data
 
@@ -320,11 +338,9 @@ def table_row(case, result, entry):
     if result is None or result["error"]:
         cells = [case.name, case.source, result.get("nf", "") if result else "", "", "", "", "", "", "", entry]
     else:
-        counted = result["enumerator"] != "none"
         cells = [case.name, case.source, result["nf"], figure_text(result["solver"]),
-                 figure_text(result["enumerator"]), result["candidates"] if counted else "",
-                 result["steps"] if counted else "", f"{result['solver_seconds']:.1f}",
-                 f"{result['enumeration_seconds']:.1f}" if counted else "", entry]
+                 figure_text(result["enumerator"]), result["candidates"], result["steps"],
+                 f"{result['solver_seconds']:.1f}", f"{result['enumeration_seconds']:.1f}", entry]
     return "| " + " | ".join(str(cell) for cell in cells) + " |"
 
 
@@ -389,20 +405,34 @@ def wall_seconds(started, now=None):
     return elapsed
 
 
+def jobs(cases, first=FIRST, size=BATCH):
+    """(name, cases) of each case job: one for each case named in first, in that order, then
+    the other cases in list order, size to a job."""
+    order = job_order(cases, first)
+    named = [(case.name, [case]) for case in order[:len(first)]]
+    rest = order[len(first):]
+    return named + [(f"batch_{start // size + 1:02d}", rest[start:start + size]) for start in range(0, len(rest), size)]
+
+
+def job_stamp(out, name):
+    return Path(out) / "run" / "jobs" / f"{name}.done"
+
+
 def job_text(out, python, cells=CELLS, cases=CASES, first=FIRST, unit_tests=("tests/test_enumerate.py",),
              unit_shares=UNIT_SHARES):
-    """A makefile with a target for each share of the unit tests, then one for each case, longest first."""
+    """A makefile with a target for each share of the unit tests, then one for each case job, longest first."""
     targets, rules = [], []
     for part in range(1, unit_shares + 1):
         folder = run_folder(out, share_name(part))
         targets.append(f"{folder}/result.json")
         rules.append(f"{folder}/result.json: $(SOURCES)\n\t{python} -m amplegate.enumeration tests --out {folder} "
                      f"--part {part} --parts {unit_shares} {' '.join(unit_tests)}\n")
-    for case in job_order(every_case(cells, cases), first):
-        target = f"{run_folder(out, case.name)}/result.json"
+    for name, members in jobs(every_case(cells, cases), first):
+        target = str(job_stamp(out, name))
         targets.append(target)
-        rules.append(f"{target}: {cells} {cases} $(SOURCES)\n\t{python} -m amplegate.enumeration one "
-                     f"--case {case.name} --out {run_folder(out, case.name)}\n")
+        names = " ".join(f"--case {case.name}" for case in members)
+        rules.append(f"{target}: {cells} {cases} $(SOURCES)\n\t{python} -m amplegate.enumeration run --out {out} "
+                     f"--job {name} {names}\n")
     return ("# written by amplegate.enumeration jobs\n\nSOURCES = $(wildcard amplegate/*.py)\n\n.PHONY: all\n\n"
             "all: " + " ".join(targets) + "\n\n" + "\n".join(rules))
 
@@ -413,9 +443,10 @@ def main(argv=None):
     jobs = commands.add_parser("jobs", help="write the makefile of the cases, heaviest first")
     jobs.add_argument("--out", default="build/enumeration")
     jobs.add_argument("--python", default=".venv/bin/python")
-    one = commands.add_parser("one", help="solve and enumerate one case into its run folder")
-    one.add_argument("--case", required=True)
-    one.add_argument("--out", required=True)
+    run = commands.add_parser("run", help="solve and enumerate cases, each into its own run folder")
+    run.add_argument("--out", default="build/enumeration")
+    run.add_argument("--job", required=True)
+    run.add_argument("--case", action="append", required=True)
     tests = commands.add_parser("tests", help="run the enumerator's unit tests into a run folder")
     tests.add_argument("--out", required=True)
     tests.add_argument("--part", type=int, default=1)
@@ -434,11 +465,8 @@ def main(argv=None):
             (out / "started").write_text(f"{time.time():.3f}\n")
             return 0
 
-        if arguments.command == "one":
-            cases = {case.name: case for case in every_case()}
-            if arguments.case not in cases:
-                raise CaseError(f"{arguments.case} is no enumeration case")
-            run_one(cases[arguments.case], arguments.out)
+        if arguments.command == "run":
+            run_job(every_case(), arguments.out, arguments.job, arguments.case)
             return 0
 
         if arguments.command == "tests":

@@ -52,9 +52,8 @@ def files(tmp_path):
 def result(name, solver=(0, 3, 0), enumerated=(0, 3, 0), cpu=1.0, error=""):
     found = {"name": name, "error": error, "cpu_seconds": cpu}
     if not error:
-        found.update(nf="1", solver=solver, enumerator=enumerated, solver_seconds=0.1)
-        if enumerated != "none":
-            found.update(candidates=4, steps=100, enumeration_seconds=0.2)
+        found.update(nf="1", solver=solver, enumerator=enumerated, solver_seconds=0.1, candidates=4, steps=100,
+                     enumeration_seconds=0.2)
     return found
 
 
@@ -144,10 +143,21 @@ def test_job_file_runs_unit_tests_then_cases(files, tmp_path):
     text = enumeration.job_text(tmp_path / "out", "python", cells, cases, first=("NOR2_1",))
     targets = text.split("all: ")[1].split("\n")[0].split()
     print(targets)
-    assert [target.split("/")[-2] for target in targets] == ["unit-tests-1", "unit-tests-2", "NOR2_1", "INV_1",
-                                                             "TIEHL_WF110"]
+    assert [target.split("/")[-2] for target in targets] == ["unit-tests-1", "unit-tests-2", "jobs", "jobs"]
+    assert [target.split("/")[-1] for target in targets[2:]] == ["NOR2_1.done", "batch_01.done"]
     assert "tests --out " + str(tmp_path / "out" / "run" / "unit-tests-2") + " --part 2 --parts 2" in text
-    assert "-m amplegate.enumeration one --case TIEHL_WF110" in text
+    assert "--job NOR2_1 --case NOR2_1\n" in text
+    assert "--job batch_01 --case INV_1 --case TIEHL_WF110\n" in text
+
+
+@pytest.mark.parametrize("size, batches", [(1, 3), (2, 2), (3, 1), (4, 1)])
+def test_other_cases_go_in_batches_of_a_size(size, batches):
+    cases = [Case(name, "INV", 1, 1.0) for name in ("A", "B", "C", "D")]
+    found = enumeration.jobs(cases, first=("B",), size=size)
+    print(size, [(name, [case.name for case in members]) for name, members in found])
+    assert found[0][0] == "B" and len(found) == 1 + batches
+    assert [case.name for _, members in found[1:] for case in members] == ["A", "C", "D"]
+    assert all(len(members) <= size for _, members in found[1:])
 
 
 # judging
@@ -216,9 +226,12 @@ def test_missing_or_garbled_result_is_refused(tmp_path, data, message):
         enumeration.read_result(path, "A")
 
 
-def test_result_without_a_routing_needs_no_steps(tmp_path):
+def test_result_without_a_routing_keeps_its_steps(tmp_path):
     found = enumeration.read_result(write(tmp_path, "A", result("A", "none", "none")), "A")
-    assert (found["solver"], found["enumerator"]) == ("none", "none")
+    assert (found["solver"], found["enumerator"], found["steps"]) == ("none", "none", 100)
+    garbled = {key: value for key, value in result("A", "none", "none").items() if key != "candidates"}
+    with pytest.raises(CaseError, match="without its finger counts, steps"):
+        enumeration.read_result(write(tmp_path, "A", garbled), "A")
 
 
 def write_unit_tests(out, status=0, cpu=2.5, parts=(1, 2)):
@@ -347,5 +360,28 @@ def test_enumerator_failure_is_a_failed_result(monkeypatch):
 
 
 def test_unknown_case_fails_the_job(capsys, tmp_path):
-    assert enumeration.main(["one", "--case", "NOPE_1", "--out", str(tmp_path)]) == 1
+    assert enumeration.main(["run", "--out", str(tmp_path), "--job", "x", "--case", "NOPE_1"]) == 1
     assert "NOPE_1 is no enumeration case" in capsys.readouterr().err
+    assert not enumeration.job_stamp(tmp_path, "x").exists()
+
+
+def test_job_writes_each_case_then_its_stamp(tmp_path):
+    cases = [Case("TIEHL_WF110", "TIE", 1, 1.10), Case("INV_1_WF072", "INV", 1, 0.72)]
+    enumeration.run_job(cases, tmp_path, "batch_01", ["TIEHL_WF110", "INV_1_WF072"])
+    for case in cases:
+        found = enumeration.read_result(enumeration.run_folder(tmp_path, case.name) / "result.json", case.name)
+        print(found)
+        assert found["solver"] == found["enumerator"]
+    assert enumeration.job_stamp(tmp_path, "batch_01").read_text().split() == ["TIEHL_WF110", "INV_1_WF072"]
+
+
+def test_unroutable_case_keeps_its_steps(monkeypatch):
+    # TIEHL's two gate pads of a split column cannot be far enough apart on the tracks of Wf 1.20,
+    # which the solver refuses before its search
+    found = enumeration.run_case(Case("TIEHL_WF120", "TIE", 1, 1.20))
+    assert found["error"].startswith("RoutingError: TIEHL_WF120: a split column needs its two gate pads")
+    monkeypatch.setattr(enumeration, "solver_figures", lambda *_: "none")
+    found = enumeration.run_case(Case("TIEHL_WF120", "TIE", 1, 1.20))
+    print(found)
+    assert found["error"] == "" and found["enumerator"] == "none"
+    assert found["steps"] > 0 and found["candidates"] == 36
