@@ -648,19 +648,40 @@ class Search:
         start, stop = self.cover[net]
         if stop is not None:
             return [] if needed else [lambda: None]
+        # leave out the options that must clash, which would each take a step to fail
         on = []
         if start is None:
             tracks = sorted(g.pad_tracks) if net in self.gated else range(g.tracks)
             on = [lambda t=t, layers=layers: self._cover(net, s, True, t, layers)
-                  for t in tracks for layers in self._layer_options(net, s, t)]
+                  for t in tracks for layers in self._layer_options(net, s, t)
+                  if not self._clashes(net, s, t, layers, True)]
         else:
             on = [lambda layers=layers: self._cover(net, s, True, layers=layers)
-                  for layers in self._layer_options(net, s, self.trunk[net])]
+                  for layers in self._layer_options(net, s, self.trunk[net])
+                  if not self._clashes(net, s, self.trunk[net], layers, False)]
         if needed:
             return on
         if not self._useful(net, s):
             return [lambda: self._cover(net, s, False)]
         return on + [lambda: self._cover(net, s, False)]
+
+    def _clashes(self, net, s, t, layers, new):
+        """Whether covering slot s on track t with these layers must raise Conflict: another net's
+        Metal1 on the row at slot s or a slot near it, or more tracks or Metal2 rows in use than allowed."""
+        g = self.geometry
+        if "m1" in layers:
+            if self.metal1[s][t] not in (None, net):
+                return True
+            for s2 in g.near[s]:
+                if s2 < s and self.metal1[s2][t] not in (None, net):
+                    return True
+        added = {t} if new else set()
+        if "m2" in layers:
+            row = ("m2", t)
+            if row not in self.in_use and sum(isinstance(used, tuple) for used in self.in_use) >= route.METAL2_ROWS:
+                return True
+            added.add(row)
+        return len(self.in_use | added) > self.limit
 
     def _layer_options(self, net, s, t):
         """Layers on the trunk row at slot s that the rules of a settled slot can still pass.
@@ -722,8 +743,14 @@ class Search:
         net, first, last = comb
         if not first <= s <= last or (net, first) in self.padded:
             return [lambda: None]
+        if self._pad_clashes(net, s):
+            return [] if s == last else [lambda: None]
         pad = lambda: self._pad(net, first, s)
         return [pad] if s == last else [lambda: None, pad]
+
+    def _pad_clashes(self, net, s):
+        """Whether a pad at slot s must raise Conflict, off the net's cover."""
+        return not self._covers(net, s)
 
     def _pin_options(self, net, s):
         """No pin, or pins on the tracks either side of the trunk, for a pin short of two access points."""
@@ -731,8 +758,21 @@ class Search:
         if self.found[net] == 2 or not self._covers(net, s):
             return [lambda: None]
         tracks = [t for t in (self.trunk[net] - 1, self.trunk[net]) if 0 <= t < g.tracks - 1]
-        subsets = [subset for size in range(len(tracks) + 1) for subset in itertools.combinations(tracks, size)]
+        subsets = [subset for size in range(len(tracks) + 1) for subset in itertools.combinations(tracks, size)
+                   if not self._pins_clash(net, s, subset)]
         return [lambda subset=subset: [self._pin(net, s, t) for t in subset] for subset in subsets]
+
+    def _pins_clash(self, net, s, subset):
+        """Whether pins on these tracks must raise Conflict: another net's Metal1 beside a pin,
+        or more tracks in use than allowed."""
+        g = self.geometry
+        for t in subset:
+            for s2 in g.pin_blocks[s]:
+                if s2 <= s:
+                    for t2 in (t - 1, t + 2):
+                        if 0 <= t2 < g.tracks and self.metal1[s2][t2] not in (None, net):
+                            return True
+        return len(self.in_use | {t + d for t in subset for d in (0, 1)}) > self.limit
 
     # access points
     def _count(self, s):

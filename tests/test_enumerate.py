@@ -322,10 +322,12 @@ def test_turns_change_no_answer(monkeypatch, name, function, drive, wf):
 
 # the access points read through the per-slot tables walk the same search as before them:
 # steps of NOR2_2's candidates at 3, 4 and 5 tracks (5 with the row of horizontal Metal2)
-# as counted before the tables
+# as counted before the tables, with every option tried as then
 @pytest.mark.parametrize("number, steps", [
     (0, [10607, 13893]), (1, [6288, 4163, 78363]), (5, [0, 84, 2188]), (7, [0, 120, 1188])])
-def test_access_tables_walk_the_same_steps(number, steps):
+def test_access_tables_walk_the_same_steps(monkeypatch, number, steps):
+    for clash in ("_clashes", "_pins_clash", "_pad_clashes"):
+        monkeypatch.setattr(enumerator.Search, clash, lambda *_: False)
     netlist = schematic.build("NOR2_2", parse("NOR2"), 2, 1.00)
     template = Template(1.00)
     candidate = place.candidates(netlist)[0][number]
@@ -346,3 +348,32 @@ def test_no_routing_keeps_its_counts():
         enumerator.least(schematic.build("TIEHL", parse("TIE"), 1, 1.20), template, template.width_for)
     print(f"TIEHL at Wf 1.20: {caught.value.candidates} candidates, {caught.value.steps} steps")
     assert caught.value.candidates == 36 and caught.value.steps > 0
+
+
+# options that must clash are left out before their step: every candidate's answer at every
+# limit (5 with the row of horizontal Metal2) against the search that tries them
+@pytest.mark.parametrize("name, function, drive, wf, numbers", [
+    ("NOR2_2", "NOR2", 2, 1.00, (1, 3, 5, 6, 7)), ("NAND2_1", "NAND2", 1, 1.00, (1, 3)),
+    ("TIEHL", "TIE", 1, 0.60, (0, 1, 2, 3))])
+def test_clashing_options_left_out_change_no_answer(monkeypatch, name, function, drive, wf, numbers):
+    netlist = schematic.build(name, parse(function), drive, wf)
+    template = Template(wf)
+    ports = [port for port in netlist.ports if port not in ("VDD", "VSS")]
+    candidates = [place.candidates(netlist)[0][number] for number in numbers]
+
+    def answers():
+        found, counter = [], [0]
+        for candidate in candidates:
+            geometry = enumerator.Geometry(place.positions(place.kinds(candidate.columns)), template,
+                                           template.width_for)
+            search = enumerator.Search(name, candidate, geometry, ports, counter)
+            found.append([search.routes(limit) for limit in range(2, route.routed_tracks(template) + 1)])
+        return found, counter[0]
+
+    left_out, fewer = answers()
+    for clash in ("_clashes", "_pins_clash", "_pad_clashes"):
+        monkeypatch.setattr(enumerator.Search, clash, lambda *_: False)
+    tried, steps = answers()
+    print(f"{name}: {left_out} in {fewer} steps, {steps} with every option tried")
+    assert left_out == tried
+    assert any(any(found) for found in left_out) and fewer < steps
