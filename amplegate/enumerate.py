@@ -25,7 +25,7 @@ MAX_TRANSISTORS = 6
 STEPS = 50_000_000
 
 # Search steps of one candidate's turn before the next candidate of its group takes over
-TURN = 20_000
+TURN = 5_000
 
 
 class EnumerationError(ValueError):
