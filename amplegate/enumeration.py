@@ -26,11 +26,12 @@ UNIT_SHARES = 2
 
 # Cases whose jobs start first, longest first by their search steps in the last table, so
 # that no long case starts last; the unit-test jobs start before them all
-FIRST = ("AOI21_1", "NOR3_2", "OAI21_3_WF080", "OAI21_4", "AOI21_2", "NAND3_2", "NAND3_1_WF120", "NAND3_3",
+FIRST = ("AOI21_1", "NOR3_2", "OAI21_3_WF080", "OAI21_4", "NAND3_1_WF120", "AOI21_2", "NAND3_2", "NAND3_3",
          "AOI21_4", "AOI21_3")
 
 # The other cases take a few seconds each, so one process runs several of them to save its start-up
 BATCH = 7
+
 TABLE_HEAD = ("| Case | From | Nf | Solver breaks, tracks, spread | Enumerator breaks, tracks, spread "
               "| Candidates walked | Search steps | Solver (s) | Enumeration (s) | Agree |\n"
               "|---|---|---|---|---|---|---|---|---|---|\n")
@@ -252,6 +253,7 @@ def run_job(cases, out, name, names):
 
 def run_unit_tests(folder, paths, part=1, parts=1):
     """One share of the enumerator's unit tests in this process, with its exit status as the result."""
+    # pytest comes with the test packages only, which the other commands do without
     import pytest
 
     (Path(folder) / "result.json").unlink(missing_ok=True)
