@@ -863,11 +863,12 @@ class Search:
 class Turns:
     """Candidates of one group searched at one limit in turns of TURN steps.
 
-    The walk stops at the first candidate that routes, so that the candidates before it
-    need no proof at this limit. Every other turn goes to the first candidate still
-    searching, which finds a candidate early in the list that routes as soon as the plain
-    walk in list order would, and the turns between go round all the candidates, which
-    finds one that routes late in the list without first proving every one before it.
+    Whether any candidate routes does not depend on the order of their searches, so the
+    walk stops at the first candidate that routes and the others need no proof at this
+    limit. Every other turn goes to the first candidate still searching, which finds a
+    candidate early in the list in about twice the steps of the plain walk in list order,
+    and the turns between go round all the candidates, which finds one late in the list
+    without first proving every one before it.
     Each search runs in a thread of its own, but a thread runs only while it holds its
     baton and hands it on after a fixed count of steps, so the steps and the answer never
     depend on timing.
