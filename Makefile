@@ -9,6 +9,7 @@ PYTEST = $(PYTHON) -m pytest -v -n $(CORES) --dist loadgroup
 CALIBRATION = build/calibration
 CHARACTERISE = build/characterise
 GRID = build/grid
+ENUMERATION = build/enumeration
 WF_GRID = tests/cases/wf_grid.toml
 CORNERS = typ_1p20V_25C slow_1p08V_125C
 TYPICAL = typ_1p20V_25C
@@ -53,10 +54,14 @@ views: library liberty
 test: .venv block
 	$(PYTEST) tests
 
-# Solver against exhaustive enumeration, with its table
+# Solver against exhaustive enumeration: jobs for the enumerator's unit tests, one for each long
+# case and batches of the others, then the table. The cases' results are judged even where a
+# job failed, and a job's failure still fails the target.
 enumeration: .venv
-	$(PYTHON) -m pytest -v tests/test_enumerate.py
-	cat build/enumeration.md
+	rm -rf $(ENUMERATION) build/enumeration.md
+	$(PYTHON) -m amplegate.enumeration jobs --out $(ENUMERATION) --python $(PYTHON)
+	$(MAKE) --no-print-directory -k -Otarget -j$(CORES) -f $(ENUMERATION)/jobs.mk; jobs=$$?; \
+	    $(PYTHON) -m amplegate.enumeration collect --out $(ENUMERATION) --table build/enumeration.md && exit $$jobs
 
 # Own RC netlists of the tapless logic cells, which signoff reads through its extracted key
 extract: .venv library

@@ -11,6 +11,7 @@ is already broken, so the least breaks and tracks that it finds are the model's 
 """
 
 import itertools
+import threading
 import time
 from dataclasses import dataclass
 
@@ -23,9 +24,20 @@ MAX_TRANSISTORS = 6
 # Search steps before the enumeration stops, which is a failure, never a result
 STEPS = 50_000_000
 
+# Search steps of one candidate's turn before the next candidate of its group takes over
+TURN = 5_000
+
 
 class EnumerationError(ValueError):
     pass
+
+
+class Unroutable(EnumerationError):
+    """No candidate routes, with the candidates walked and the steps and seconds it took to show it."""
+
+    def __init__(self, message, candidates, steps, seconds):
+        super().__init__(message)
+        self.candidates, self.steps, self.seconds = candidates, steps, seconds
 
 
 @dataclass
@@ -118,6 +130,12 @@ class Geometry:
                 depends |= set(self.blockers[m]) | set(cells) | {s + 1 for s in links}
                 self.counted_after.setdefault(max(depends), []).append(m)
 
+        # Metal2 tracks counted after slot s, and the band slots and rows that block each access point
+        self.counted_later = [[m for last, ms in self.counted_after.items() if last > s for m in ms]
+                              for s in range(slots)]
+        self.guard = [[[self._guard(m, t, s) for t in range(self.tracks)] for m in range(len(self.metal2))]
+                      for s in range(slots)]
+
         # earlier slots that the rules at slot s and after still read, for the search state
         self.back = []
         for s in range(slots):
@@ -143,8 +161,22 @@ class Geometry:
             self.back.append(tuple(tuple(sorted(x for x in found if x >= 0)) for found in (metal1, band, pins, m2, vias))
                              + (max(low, 0),))
 
+    def _guard(self, m, t, s):
+        """Band (slot, track) pairs, horizontal Metal2 (slot, row) pairs and runs from (slot, row)
+        to the slot after, up to slot s, whose metal of any net blocks access point (m, t)."""
+        cells, links = self.access_near[m]
+        bands = tuple((b, t2) for b in self.blockers[m] if b <= s
+                      for t2 in (t - 1, t, t + 1) if 0 <= t2 < self.tracks)
+        near = tuple((c, t2) for t2 in self.rows_near[t] for c in cells if c <= s)
+        runs = tuple((c, t2) for t2 in self.rows_near[t] for c in links if c + 1 <= s)
+        return bands, near, runs
+
 
 class Conflict(Exception):
+    pass
+
+
+class Abandoned(Exception):
     pass
 
 
@@ -210,6 +242,7 @@ class Search:
                 if n or p:
                     self.column[slot] = (n, p)
         self.empty = (None,) * g.tracks
+        self.turns, self.place, self.spent = None, 0, 0
         if sum(len(ms) for ms in g.counted_after.values()) * g.tracks < 2:
             raise EnumerationError(f"{cell}: pin {self.ports[0]} has fewer than two possible access points")
 
@@ -218,6 +251,11 @@ class Search:
         if self.counter[0] > STEPS:
             raise EnumerationError(f"{self.cell}: the enumeration stopped after {STEPS} search steps, "
                                    "so it proves nothing")
+        if self.turns is not None:
+            self.spent += 1
+            if self.spent == TURN:
+                self.spent = 0
+                self.turns.hand_over(self.place)
 
     def routes(self, limit):
         """True if the candidate routes with at most limit tracks in use."""
@@ -610,19 +648,40 @@ class Search:
         start, stop = self.cover[net]
         if stop is not None:
             return [] if needed else [lambda: None]
+        # leave out the options that must clash, which would each take a step to fail
         on = []
         if start is None:
             tracks = sorted(g.pad_tracks) if net in self.gated else range(g.tracks)
             on = [lambda t=t, layers=layers: self._cover(net, s, True, t, layers)
-                  for t in tracks for layers in self._layer_options(net, s, t)]
+                  for t in tracks for layers in self._layer_options(net, s, t)
+                  if not self._clashes(net, s, t, layers, True)]
         else:
             on = [lambda layers=layers: self._cover(net, s, True, layers=layers)
-                  for layers in self._layer_options(net, s, self.trunk[net])]
+                  for layers in self._layer_options(net, s, self.trunk[net])
+                  if not self._clashes(net, s, self.trunk[net], layers, False)]
         if needed:
             return on
         if not self._useful(net, s):
             return [lambda: self._cover(net, s, False)]
         return on + [lambda: self._cover(net, s, False)]
+
+    def _clashes(self, net, s, t, layers, new):
+        """Whether covering slot s on track t with these layers must raise Conflict: another net's
+        Metal1 on the row at slot s or a slot near it, or more tracks or Metal2 rows in use than allowed."""
+        g = self.geometry
+        if "m1" in layers:
+            if self.metal1[s][t] not in (None, net):
+                return True
+            for s2 in g.near[s]:
+                if s2 < s and self.metal1[s2][t] not in (None, net):
+                    return True
+        added = {t} if new else set()
+        if "m2" in layers:
+            row = ("m2", t)
+            if row not in self.in_use and sum(isinstance(used, tuple) for used in self.in_use) >= route.METAL2_ROWS:
+                return True
+            added.add(row)
+        return len(self.in_use | added) > self.limit
 
     def _layer_options(self, net, s, t):
         """Layers on the trunk row at slot s that the rules of a settled slot can still pass.
@@ -684,8 +743,14 @@ class Search:
         net, first, last = comb
         if not first <= s <= last or (net, first) in self.padded:
             return [lambda: None]
+        if self._pad_clashes(net, s):
+            return [] if s == last else [lambda: None]
         pad = lambda: self._pad(net, first, s)
         return [pad] if s == last else [lambda: None, pad]
+
+    def _pad_clashes(self, net, s):
+        """Whether a pad at slot s must raise Conflict, off the net's cover."""
+        return not self._covers(net, s)
 
     def _pin_options(self, net, s):
         """No pin, or pins on the tracks either side of the trunk, for a pin short of two access points."""
@@ -693,8 +758,21 @@ class Search:
         if self.found[net] == 2 or not self._covers(net, s):
             return [lambda: None]
         tracks = [t for t in (self.trunk[net] - 1, self.trunk[net]) if 0 <= t < g.tracks - 1]
-        subsets = [subset for size in range(len(tracks) + 1) for subset in itertools.combinations(tracks, size)]
+        subsets = [subset for size in range(len(tracks) + 1) for subset in itertools.combinations(tracks, size)
+                   if not self._pins_clash(net, s, subset)]
         return [lambda subset=subset: [self._pin(net, s, t) for t in subset] for subset in subsets]
+
+    def _pins_clash(self, net, s, subset):
+        """Whether pins on these tracks must raise Conflict: another net's Metal1 beside a pin,
+        or more tracks in use than allowed."""
+        g = self.geometry
+        for t in subset:
+            for s2 in g.pin_blocks[s]:
+                if s2 <= s:
+                    for t2 in (t - 1, t + 2):
+                        if 0 <= t2 < g.tracks and self.metal1[s2][t2] not in (None, net):
+                            return True
+        return len(self.in_use | {t + d for t in subset for d in (0, 1)}) > self.limit
 
     # access points
     def _count(self, s):
@@ -705,27 +783,56 @@ class Search:
                 for t in range(g.tracks):
                     if self.found[net] < 2 and self._open(net, m, t, s):
                         self.found[net] += 1
-        return all(self.found[net] + self._hope(net, s) >= 2 for net in self.ports)
+
+        # the points after slot s that no metal blocks yet, read once for every pin short of two
+        short = [net for net in self.ports if self.found[net] < 2]
+        if not short:
+            return True
+        points = [(m, t) for m in g.counted_later[s] for t in range(g.tracks) if not self._blocked(m, t, s)]
+        for net in short:
+            need = 2 - self.found[net]
+            for m, t in points:
+                if self._reaches(net, m, t, s):
+                    need -= 1
+                    if not need:
+                        break
+            else:
+                return False
+        return True
 
     def _open(self, net, m, t, s):
         """Whether access point (m, t) of net holds, or after slot s still may."""
-        g = self.geometry
-        if any(b <= s and self.band[b][t2] is not None
-               for b in g.blockers[m] for t2 in (t - 1, t, t + 1) if 0 <= t2 < g.tracks):
-            return False
+        return not self._blocked(m, t, s) and self._reaches(net, m, t, s)
 
-        # horizontal Metal2 of any net near the access point
-        cells, links = g.access_near[m]
-        for t2 in g.rows_near[t]:
-            if any(c <= s and self.m2[c][t2] is not None for c in cells):
-                return False
-            if any(c + 1 <= s and self.m2[c][t2] is not None and self.m2[c][t2] == self.m2[c + 1][t2] for c in links):
-                return False
+    def _blocked(self, m, t, s):
+        """Whether column Metal2 or horizontal Metal2 of any net up to slot s blocks access point (m, t)."""
+        bands, near, runs = self.geometry.guard[s][m][t]
+        band, m2 = self.band, self.m2
+        for b, t2 in bands:
+            if band[b][t2] is not None:
+                return True
+        for c, t2 in near:
+            if m2[c][t2] is not None:
+                return True
+        for c, t2 in runs:
+            if m2[c][t2] is not None and m2[c][t2] == m2[c + 1][t2]:
+                return True
+        return False
+
+    def _reaches(self, net, m, t, s):
+        """Whether net's trunk or a pin of it reaches access point (m, t), or after slot s still may."""
+        g = self.geometry
         start, stop = self.cover[net]
         trunk = self.trunk[net]
         if g.covered[m] and trunk in (t, None):
-            if all(self._covers(net, r) and self.metal1[r][t] == net if r <= s
-                   else stop is None and self._room(net, t, r) for r in g.reach[m]):
+            for r in g.reach[m]:
+                if r <= s:
+                    if not (start is not None and start <= r and (stop is None or r < stop)
+                            and self.metal1[r][t] == net):
+                        break
+                elif not (stop is None and self._room(net, t, r)):
+                    break
+            else:
                 return True
         for p in g.pin_slots[m]:
             if p in g.pinned:
@@ -752,19 +859,98 @@ class Search:
                        and self.cover[other][1] is None and self.must[other] and self.must[other][1] >= r
                        for other in self.nets)
 
-    def _hope(self, net, s):
-        """Access points still open to a pin after slot s, up to two."""
-        g = self.geometry
-        count = 0
-        for last, ms in g.counted_after.items():
-            if last > s:
-                for m in ms:
-                    for t in range(g.tracks):
-                        if self._open(net, m, t, s):
-                            count += 1
-                            if count >= 2:
-                                return count
-        return count
+
+class Turns:
+    """Candidates of one group searched at one limit in turns of TURN steps.
+
+    Whether any candidate routes does not depend on the order of their searches, so the
+    walk stops at the first candidate that routes and the others need no proof at this
+    limit. Every other turn goes to the first candidate still searching, which finds a
+    candidate early in the list in about twice the steps of the plain walk in list order,
+    and the turns between go round all the candidates, which finds one late in the list
+    without first proving every one before it.
+    Each search runs in a thread of its own, but a thread runs only while it holds its
+    baton and hands it on after a fixed count of steps, so the steps and the answer never
+    depend on timing.
+    """
+
+    def __init__(self, searches, limit):
+        self.searches, self.limit = searches, limit
+        self.batons = [threading.Semaphore(0) for _ in searches]
+        self.ended = threading.Semaphore(0)
+        self.done = [False] * len(searches)
+        self.routed, self.error, self.closing = False, None, False
+        self.turn, self.cursor = 0, 0
+
+    def walk(self):
+        threads = [threading.Thread(target=self._run, args=(place,), daemon=True)
+                   for place in range(len(self.searches))]
+        for place, search in enumerate(self.searches):
+            search.turns, search.place, search.spent = self, place, 0
+        for thread in threads:
+            thread.start()
+        self.batons[0].release()
+        self.ended.acquire()
+
+        # wake the threads left waiting one at a time, each to give up its search
+        self.closing = True
+        for place, thread in enumerate(threads):
+            if not self.done[place]:
+                self.batons[place].release()
+            thread.join()
+        for search in self.searches:
+            search.turns = None
+        if self.error is not None:
+            raise self.error
+        return self.routed
+
+    def _run(self, place):
+        self.batons[place].acquire()
+        try:
+            if not self.closing and self.searches[place].routes(self.limit):
+                self.routed = True
+        except Abandoned:
+            pass
+        except BaseException as error:
+            self.error = error
+        self.done[place] = True
+        if self.closing:
+            return
+        following = self._following()
+        if self.routed or self.error is not None or following is None:
+            self.ended.release()
+        else:
+            self.batons[following].release()
+
+    def _following(self):
+        """The next turn's candidate: the first one still searching, or the next one round."""
+        live = [place for place, done in enumerate(self.done) if not done]
+        if not live:
+            return None
+        self.turn += 1
+        if self.turn % 2 == 0:
+            return live[0]
+        self.cursor = next((place for place in live if place > self.cursor), live[0])
+        return self.cursor
+
+    def hand_over(self, place):
+        """Pass the baton on and wait for it to come back."""
+        following = self._following()
+        if following == place:
+            return
+        self.batons[following].release()
+        self.batons[place].acquire()
+        if self.closing:
+            raise Abandoned
+
+
+def any_routes(searches, limit):
+    """Whether any of a group's candidates routes with at most limit tracks in use."""
+    # a candidate denser than the limit fails before its first step
+    live = [search for search in searches if search.density <= limit]
+    if len(live) < 2:
+        return any(search.routes(limit) for search in live)
+    return Turns(live, limit).walk()
 
 
 def refuse(schematic):
@@ -796,7 +982,8 @@ def least(schematic, template, width_for):
             # the fewest tracks in use at which any candidate routes, counted up from the least density
             low = max(1, min(search.density for search in searches))
             for limit in range(low, route.routed_tracks(template, steps) + 1):
-                if any(search.routes(limit) for search in searches):
+                if any_routes(searches, limit):
                     return Result(schematic.cell, group[0].breaks, limit, steps, walked, counter[0],
                                   time.perf_counter() - start)
-    raise EnumerationError(f"{schematic.cell}: no candidate routes at any break count or spread step")
+    raise Unroutable(f"{schematic.cell}: no candidate routes at any break count or spread step", walked, counter[0],
+                     time.perf_counter() - start)

@@ -1,125 +1,15 @@
-# Solver against exhaustive enumeration
+# Exhaustive enumeration
 
 import dataclasses
-import tomllib
 import types
-from pathlib import Path
 
 import pytest
 
 from amplegate import enumerate as enumerator
-from amplegate import library, place, route, schematic
+from amplegate import place, route, schematic
 from amplegate.function import parse
 from amplegate.place import PlacementError
 from amplegate.template import CLEARANCES, METAL1_PITCH, Clearance, Template
-
-REPOSITORY = Path(__file__).resolve().parent.parent
-REPORT = REPOSITORY / "build" / "enumeration.md"
-
-
-@dataclasses.dataclass(frozen=True)
-class Case:
-    name: str
-    function: str
-    drive: int
-    wf: float
-    fingers: int = 0
-    miss: str = ""
-    solver: tuple = ()
-    enumerator: tuple = ()
-    source: str = "library"
-
-    def netlist(self):
-        return schematic.build(self.name, parse(self.function), self.drive, self.wf)
-
-
-def library_cases():
-    found = []
-    for entry in library.load(REPOSITORY / "library" / "cells.toml"):
-        if entry.role == "logic":
-            case = Case(entry.name, entry.function, entry.drive, entry.wf)
-            if len(case.netlist().transistors) <= enumerator.MAX_TRANSISTORS:
-                found.append(case)
-    return found
-
-
-def figures(value):
-    return tuple(value) if isinstance(value, list) else value
-
-
-def own_cases():
-    data = tomllib.loads((REPOSITORY / "tests" / "cases" / "enumeration.toml").read_text())
-    found = []
-    for raw in data["case"]:
-        raw = dict(raw, solver=figures(raw.get("solver", ())), enumerator=figures(raw.get("enumerator", ())))
-        found.append(Case(source="tests/cases", **raw))
-    return found
-
-
-def params():
-    # A miss with its figures is checked against them in the test, and one without is a strict xfail
-    return [pytest.param(case, id=case.name,
-                         marks=[pytest.mark.xfail(strict=True, reason=case.miss)]
-                         if case.miss and not case.solver else [])
-            for case in library_cases() + own_cases()]
-
-
-def solver_figures(netlist, template):
-    """Breaks, tracks and spread steps, or 'none' where no model routes."""
-    try:
-        _, routing = route.solve(netlist, template, template.width_for)
-    except route.RoutingError as error:
-        if "every placement and routing model ended INFEASIBLE" not in str(error):
-            raise
-        return "none"
-    return (routing.breaks, routing.tracks, routing.spread)
-
-
-def enumerated_figures(netlist, template):
-    try:
-        result = enumerator.least(netlist, template, template.width_for)
-    except enumerator.EnumerationError as error:
-        if "no candidate routes" not in str(error):
-            raise
-        return "none", None
-    return (result.breaks, result.tracks, result.spread), result
-
-
-@pytest.fixture(scope="module")
-def report():
-    rows = []
-    yield rows
-    REPORT.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["| Case | From | Nf | Solver breaks, tracks, spread | Enumerator breaks, tracks, spread "
-             "| Candidates walked | Search steps | Enumeration (s) | Agree |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    REPORT.write_text("\n".join(lines) + "\n")
-
-
-@pytest.mark.parametrize("case", params())
-def test_solver_matches_enumeration(case, report):
-    netlist = case.netlist()
-    counts = [part.transistors[0].fingers for part in place.stages(netlist)]
-    fingers = counts[-1]
-    if case.fingers:
-        assert fingers == case.fingers, f"{case.name} has Nf {fingers}, not the {case.fingers} its case names"
-    template = Template(case.wf)
-    solver = solver_figures(netlist, template)
-    enumerated, result = enumerated_figures(netlist, template)
-    agree = solver == enumerated
-    report.append([case.name, case.source, " + ".join(str(count) for count in counts), solver, enumerated,
-                   result.candidates if result else "", result.steps if result else "",
-                   f"{result.seconds:.1f}" if result else "",
-                   "yes" if agree else "no, listed miss" if case.miss else "no"])
-    print(f"{case.name}: solver {solver}, enumerator {enumerated}")
-
-    # a listed miss holds exactly its own figures
-    if case.miss and case.solver:
-        assert (solver, enumerated) == (case.solver, case.enumerator), \
-            f"{case.name} was listed as a miss at solver {case.solver}, enumerator {case.enumerator}"
-        pytest.xfail(case.miss)
-    assert agree
 
 
 # refusals and limits
@@ -372,3 +262,118 @@ def test_pins_near_straps_past_the_next_slot_are_refused(value, refused):
         assert geometry.pin_straps and all(abs(s2 - s) <= 1 for (s, _), found in geometry.pin_straps.items()
                                            for s2, _, _ in found)
 
+
+
+# turns: a group's candidates searched in turns at each limit
+def plain_walk(searches, limit):
+    return any(search.routes(limit) for search in searches)
+
+
+def group_searches(name, function, drive, counter):
+    netlist = schematic.build(name, parse(function), drive, 1.00)
+    template = Template(1.00)
+    ports = [port for port in netlist.ports if port not in ("VDD", "VSS")]
+    return [enumerator.Search(name, candidate, enumerator.Geometry(place.positions(place.kinds(candidate.columns)),
+                                                                   template, template.width_for), ports, counter)
+            for candidate in place.candidates(netlist)[0]]
+
+
+# NOR2_1's first three candidates fail at 3 tracks in 49494 steps in all, and its last routes in 87
+@pytest.mark.parametrize("turn", [1, 86, 87, 88, 20_000])
+def test_turns_end_at_the_first_candidate_that_routes(monkeypatch, turn):
+    monkeypatch.setattr(enumerator, "TURN", turn)
+    counter = [0]
+    searches = group_searches("NOR2_1", "NOR2", 1, counter)
+    assert [search.routes(3) for search in searches] == [False, False, False, True]
+    plain = counter[0]
+    counter[0] = 0
+    assert enumerator.any_routes(searches, 3)
+    print(f"turns of {turn}: {counter[0]} steps, against {plain} for every candidate")
+    if turn < 20_000:
+        assert counter[0] < plain - 87
+    assert all(search.turns is None for search in searches)
+    assert not enumerator.any_routes(searches[:3], 3)
+
+
+def test_turns_fail_at_the_step_limit(monkeypatch):
+    monkeypatch.setattr(enumerator, "TURN", 50)
+    monkeypatch.setattr(enumerator, "STEPS", 400)
+    searches = group_searches("NOR2_1", "NOR2", 1, [0])
+    with pytest.raises(enumerator.EnumerationError, match="stopped after 400 search steps"):
+        enumerator.any_routes(searches[:3], 3)
+
+
+# the least breaks, tracks and spread with turns against the plain walk in list order
+@pytest.mark.parametrize("name, function, drive, wf", [
+    ("NOR2_1", "NOR2", 1, 1.00), ("NOR2_2", "NOR2", 2, 1.00), ("BUF_4_WF120", "BUF", 4, 1.20),
+    ("TIEHL", "TIE", 1, 0.60), ("INV_1", "INV", 1, 0.72)])
+def test_turns_change_no_answer(monkeypatch, name, function, drive, wf):
+    netlist = schematic.build(name, parse(function), drive, wf)
+    template = Template(wf)
+    monkeypatch.setattr(enumerator, "TURN", 97)
+    turns = enumerator.least(netlist, template, template.width_for)
+    monkeypatch.setattr(enumerator, "any_routes", plain_walk)
+    plain = enumerator.least(netlist, template, template.width_for)
+    print(f"{name}: turns {turns.breaks, turns.tracks, turns.spread} in {turns.steps} steps, "
+          f"plain {plain.breaks, plain.tracks, plain.spread} in {plain.steps}")
+    assert (turns.breaks, turns.tracks, turns.spread, turns.candidates) == \
+        (plain.breaks, plain.tracks, plain.spread, plain.candidates)
+
+
+# the access points read through the per-slot tables walk the same search as before them:
+# steps of NOR2_2's candidates at 3, 4 and 5 tracks (5 with the row of horizontal Metal2)
+# as counted before the tables, with every option tried as then
+@pytest.mark.parametrize("number, steps", [
+    (0, [10607, 13893]), (1, [6288, 4163, 78363]), (5, [0, 84, 2188]), (7, [0, 120, 1188])])
+def test_access_tables_walk_the_same_steps(monkeypatch, number, steps):
+    for clash in ("_clashes", "_pins_clash", "_pad_clashes"):
+        monkeypatch.setattr(enumerator.Search, clash, lambda *_: False)
+    netlist = schematic.build("NOR2_2", parse("NOR2"), 2, 1.00)
+    template = Template(1.00)
+    candidate = place.candidates(netlist)[0][number]
+    geometry = enumerator.Geometry(place.positions(place.kinds(candidate.columns)), template, template.width_for)
+    found = []
+    for limit in (3, 4, 5)[:len(steps)]:
+        counter = [0]
+        enumerator.Search("NOR2_2", candidate, geometry, ["Y", "A", "B"], counter).routes(limit)
+        found.append(counter[0])
+    print(f"NOR2_2 candidate {number}: {found}")
+    assert found == steps
+
+
+def test_no_routing_keeps_its_counts():
+    # TIEHL's two gate pads of a split column cannot be far enough apart on the tracks of Wf 1.20
+    template = Template(1.20)
+    with pytest.raises(enumerator.Unroutable, match="no candidate routes at any break count") as caught:
+        enumerator.least(schematic.build("TIEHL", parse("TIE"), 1, 1.20), template, template.width_for)
+    print(f"TIEHL at Wf 1.20: {caught.value.candidates} candidates, {caught.value.steps} steps")
+    assert caught.value.candidates == 36 and caught.value.steps > 0
+
+
+# options that must clash are left out before their step: every candidate's answer at every
+# limit (5 with the row of horizontal Metal2) against the search that tries them
+@pytest.mark.parametrize("name, function, drive, wf, numbers", [
+    ("NOR2_2", "NOR2", 2, 1.00, (1, 3, 5, 6, 7)), ("NAND2_1", "NAND2", 1, 1.00, (1, 3)),
+    ("TIEHL", "TIE", 1, 0.60, (0, 1, 2, 3))])
+def test_clashing_options_left_out_change_no_answer(monkeypatch, name, function, drive, wf, numbers):
+    netlist = schematic.build(name, parse(function), drive, wf)
+    template = Template(wf)
+    ports = [port for port in netlist.ports if port not in ("VDD", "VSS")]
+    candidates = [place.candidates(netlist)[0][number] for number in numbers]
+
+    def answers():
+        found, counter = [], [0]
+        for candidate in candidates:
+            geometry = enumerator.Geometry(place.positions(place.kinds(candidate.columns)), template,
+                                           template.width_for)
+            search = enumerator.Search(name, candidate, geometry, ports, counter)
+            found.append([search.routes(limit) for limit in range(2, route.routed_tracks(template) + 1)])
+        return found, counter[0]
+
+    left_out, fewer = answers()
+    for clash in ("_clashes", "_pins_clash", "_pad_clashes"):
+        monkeypatch.setattr(enumerator.Search, clash, lambda *_: False)
+    tried, steps = answers()
+    print(f"{name}: {left_out} in {fewer} steps, {steps} with every option tried")
+    assert left_out == tried
+    assert any(any(found) for found in left_out) and fewer < steps
