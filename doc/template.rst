@@ -468,9 +468,9 @@ Exhaustive enumeration
 
 amplegate/enumerate.py searches the same placement and routing model without CP-SAT, as a check on the least breaks and tracks that the solver reports. It takes the candidates, the column positions and the geometry helpers of the placer and the router, and states the rules of the model again as checks of its own. It refuses a cell of more than six transistors (schematic lines) with a message.
 
-The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. At each break count it asks every candidate whether it routes in at most N tracks in use, for N from the least cut density up to the routed tracks (the Metal1 tracks alone at a spread step), and the first N at which one routes is the answer. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts and the layers on the trunk's row (Metal1, horizontal Metal2 or both), then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. The rules that read the whole of a slot (shared layers, vias, runs, landings) are judged once the slot is filled. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad, a jumper or a run of horizontal Metal2 can still use it, because metal there can only block. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
+The enumeration walks every spread step, break count, finger pattern, order and flip, in the order of the solver. At each break count it asks whether any candidate routes in at most N tracks in use, for N from the least cut density up to the routed tracks (the Metal1 tracks alone at a spread step), and the first N at which one routes is the answer. A candidate denser than N fails at once. The others are searched in turns of 5,000 search steps, every other turn going to the first candidate still searching and the turns between going round all of them, and the walk at N stops as soon as one candidate routes. Whether any candidate routes does not depend on the order of the searches, so the turns change the steps walked and never the answer. They matter because a failing proof can cost a million steps: NOR3_2 walked 9.9 million steps when each candidate was proved to fail before the next began, and 1.5 million in turns. For each candidate it searches the routing slot by slot from the left. At each slot it chooses which routed nets cover the slot, with the trunk track chosen where a net's cover starts and the layers on the trunk's row (Metal1, horizontal Metal2 or both), then the pads, the stub, jumper or bridge of each diffusion column, and the vertical pins. The rules that read the whole of a slot (shared layers, vias, runs, landings) are judged once the slot is filled. An access point is counted once the search has passed every slot that it depends on. A branch is cut only where a rule of the model is already broken, or where a pin can no longer reach two access points. A net covers a slot that nothing needs only where a pin, a pad, a jumper or a run of horizontal Metal2 can still use it, because metal there can only block. A cover, pad or pin option that must clash with metal already placed (another net's Metal1 on its row at the slot or beside it, more tracks or Metal2 rows than the limit, a pad off the net's cover) is left out before it takes a step, because the slot would refuse it. A state after a stage that failed before fails again, if it has as many access points found and no more tracks in use. test_failed_states_change_no_answer checks on NOR2_1 that forgetting the failed states gives the same answers.
 
-Horizontal Metal2 made the search larger. Three things keep it within CI's budget. The limits are counted up, so a candidate that routes nowhere is searched only up to the least limit at which another routes, never at every larger one. Below the routed tracks no slot is given horizontal Metal2, because the row needs every Metal1 track in use and one more. And the layers of a slot are only those that the slot's own rules can still pass: after Metal1 alone comes Metal1 (with or without Metal2), after Metal2 alone comes Metal2, and a run that has not yet held M2.d runs on. An option left out would fail when the slot is judged, or reach the same state as one kept, where a stub, pad or pin adds the Metal1 later. test_layer_options_left_out_change_no_answer compares the answers with every layer tried, at the routed tracks and one below, on the first two break-free candidates of OAI21_3 at Wf 0.80 (which route only over the Metal2 row) and the four of NAND2_1.
+Horizontal Metal2 made the search larger. Three things keep it within CI's budget. The limits are counted up, so a candidate that routes nowhere is searched only up to the least limit at which another routes, never at every larger one. The proofs at the top limit, with the Metal2 row, are the costliest (up to 1.4 million steps a candidate of AOI21_1 against 1,000 to 12,000 at three tracks), so counting down from the top would walk more. Below the routed tracks no slot is given horizontal Metal2, because the row needs every Metal1 track in use and one more. And the layers of a slot are only those that the slot's own rules can still pass: after Metal1 alone comes Metal1 (with or without Metal2), after Metal2 alone comes Metal2, and a run that has not yet held M2.d runs on. An option left out would fail when the slot is judged, or reach the same state as one kept, where a stub, pad or pin adds the Metal1 later. test_layer_options_left_out_change_no_answer compares the answers with every layer tried, at the routed tracks and one below, on the first two break-free candidates of OAI21_3 at Wf 0.80 (which route only over the Metal2 row) and the four of NAND2_1.
 
 A vertical pin keeps the pin-to-strap clearance as the model does. The rail straps and the straps of other nets are fixed by the candidate and are judged when the pin is placed. A strap of the pin's own net, which a stub exempts, and a Via1 landing are judged once their column is decided, at the pin's slot or at the next slot. A pin can come near a strap only in its own slot or the slot beside it at every column pitch of the placer, and a geometry where it reaches further stops the enumeration with a message.
 
@@ -478,14 +478,18 @@ The search walks the M1.b and M2.b rules between one net's runs only between slo
 
 The search stops after 50,000,000 search steps, a count and not seconds. Reaching that limit is a failure with a message that ends "so it proves nothing", never a result. The enumeration reports the least breaks, the least tracks at those breaks, and the spread steps.
 
-tests/test_enumerate.py compares the solver's (breaks, tracks, spread) with the enumerator's for every logic cell of library/cells.toml of at most six transistors, and for every case of tests/cases/enumeration.toml: NAND3, NOR2 and AOI21 at Nf 1, 2 and 3 (drives 1 to 3 at Wf 1.00), and cells at other finger widths, among them OAI21_3 at Wf 0.80, which routes without a break only over a row of horizontal Metal2, and NAND3_1 at Wf 1.20, which routes in neither. A case that disagrees stays in with a ``miss`` key, as a strict expected failure, and is listed in signoff/pending. The test writes its table to build/enumeration.md, which ``make check`` prints. The same file holds these tests:
+``make enumeration`` compares the solver's (breaks, tracks, spread) with the enumerator's for every logic cell of library/cells.toml of at most six transistors, and for every case of tests/cases/enumeration.toml: NAND3, NOR2 and AOI21 at Nf 1, 2 and 3 (drives 1 to 3 at Wf 1.00), and cells at other finger widths, among them OAI21_3 at Wf 0.80, which routes without a break only over a row of horizontal Metal2, and NAND3_1 at Wf 1.20, which routes in neither. A case that disagrees stays in with a ``miss`` key and is listed in signoff/pending. A miss with ``solver`` and ``enumerator`` figures must hold exactly those, and a miss without them must still disagree.
+
+The cases run as parallel jobs with ``make -j`` over the cores, each in its own run folder under build/enumeration/run/. The ten longest cases start first, in a fixed order, and the others follow seven to a process. ``python -m amplegate.enumeration collect`` then judges every result and writes the whole table to build/enumeration.md in the order of the library and the case file. A case with no result, a garbled result or a crash fails the stage and shows as "no result" in the table. The stage prints the CPU seconds of the cases and of the unit tests beside its wall time. tests/test_enumeration.py tests the jobs, the collect step and its judgement. tests/test_enumerate.py holds the enumerator's own tests, which run as two jobs beside the cases:
 
 * each break-free candidate of NOR2_2 and NAND2_4 solved alone by CP-SAT and by the enumerator,
 * the refusal of 7 and 8 transistors, of an empty network and of a port that reaches no transistor,
 * the step limit (test_step_limit_is_a_failure),
-* the least tracks of two candidates, found in either order.
+* the least tracks of two candidates, found in either order,
+* turns of 1, 86, 87, 88 and 20,000 steps around a routing found at step 87, and the answers of the walk in turns against a plain walk on five small cells,
+* the options left out, which change no answer at any limit on NOR2_2, NAND2_1 and TIEHL at Wf 0.60.
 
-The solver and the enumerator agree on every case, so no case carries a ``miss`` key. OAI21_4 and OAI21_3_WF080 route without a break over the Metal2 row, in five tracks in both. Every case routes at spread 0 except INV_1 and BUF_1_WF120, which both place with their columns spread 7 and 2 steps. NOR3_2 takes most of the time, because the enumeration must show that none of its break-free candidates routes, with the Metal2 row too. NAND3_1_WF120 routes in neither, and the enumeration of it took 22 s (1.9 million search steps) to show that in a one-off run of commit d5598d9 on an 8-core machine. The enumeration stage took 656 s of the CI run of commit d5598d9, against 404 s in the CI run of commit c71e4a7 before horizontal Metal2.
+The solver and the enumerator agree on every case, so no case carries a ``miss`` key. OAI21_4 and OAI21_3_WF080 route without a break over the Metal2 row, in five tracks in both. Every case routes at spread 0 except INV_1 and BUF_1_WF120, which both place with their columns spread 7 and 2 steps. The break-free candidates of NOR3_2 are denser than its five routed tracks and fail at once, and its 1-break candidates must be shown to fail at four tracks before one routes. Input swaps, such as A, B and C of NOR3, give no smaller search, because the schematic's series stack fixes the order of the inputs: no two candidates of NOR3_2, NAND3_2, AOI21_1 or OAI21_4 are the same columns under another naming of the inputs. The left-right mirror of a candidate is not used either, because the column positions are packed from the left edge and several rules are read left to right.
 
 .. list-table:: Solver and enumeration in the CI run of commit d5598d9 (build/enumeration.md)
    :header-rows: 1

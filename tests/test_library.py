@@ -172,9 +172,17 @@ def test_drive_past_the_largest_is_refused(tmp_path, logic_entry, function, larg
     assert not (tmp_path / "gds" / f"{entry.name}.gds").exists()
 
 
-def test_placed_cell_past_the_tied_width_is_refused(tmp_path, logic_entry, monkeypatch):
-    # AOI22_2 fits 4.80 um with no break and is placed 5.76 um wide with two
-    monkeypatch.setattr(library, "TIED_WIDTH", 5.28)
-    with pytest.raises(LibraryError, match=r"AOI22_2: the placed cell is 5.76 um wide with 2 breaks"):
-        library.build(logic_entry("AOI22_2", "AOI22", 2), gds_folder=tmp_path / "gds", views=tmp_path / "views")
-    assert not (tmp_path / "gds" / "AOI22_2.gds").exists()
+@pytest.mark.parametrize("tied, refused", [(3.84, True), (4.32, False)])
+def test_placed_cell_past_the_tied_width_is_refused(tmp_path, logic_entry, monkeypatch, tied, refused):
+    # NOR3_2 fits 3.84 um with no break and is placed 4.32 um wide with one
+    monkeypatch.setattr(library, "TIED_WIDTH", tied)
+
+    def build():
+        return library.build(logic_entry("NOR3_2", "NOR3", 2), gds_folder=tmp_path / "gds", views=tmp_path / "views")
+
+    if refused:
+        with pytest.raises(LibraryError, match=r"NOR3_2: the placed cell is 4.32 um wide with 1 breaks"):
+            build()
+        assert not (tmp_path / "gds" / "NOR3_2.gds").exists()
+    else:
+        assert build().width == 4.32
