@@ -10,7 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import lef, library
+from . import lef, library, place, schematic
+from .function import parse
 from .template import wf_text
 
 GRID = "tests/cases/wf_grid.toml"
@@ -28,6 +29,10 @@ SLOW_SECONDS = 20.0
 
 # Sweep points are quick builds, so one process builds several of them to save its start-up
 BATCH = 12
+
+# Grid points of a lower build cost than this share one process, in order of cost, up to this
+# cost or BATCH points together
+SHARED_COST = 2400
 
 
 class GridError(ValueError):
@@ -149,6 +154,21 @@ def run_folder(out, name):
 
 # Jobs
 
+def cost(point):
+    """Build cost of a point from its schematic alone: the columns times the nets of the model,
+    times the input orders that the placement tries. A point the grid expects refused costs 0."""
+    if point.refused:
+        return 0
+    try:
+        netlist = schematic.build(point.name, parse(point.function), point.drive, point.wf)
+        parts = [place.pairs(part) for part in place.stages(netlist)]
+    except ValueError:
+        return 0
+    columns = sum(2 * len(found) * fingers + 1 for found, fingers in parts)
+    nets = {net for device in netlist.transistors for net in (device.drain, device.gate, device.source)}
+    return columns * len(nets) * max(math.factorial(len(found)) for found, _ in parts)
+
+
 def batches(points, size=BATCH):
     """(name, points) of each job of sweep points: a sweep's points in order, size to a job."""
     sweeps = {}
@@ -159,27 +179,49 @@ def batches(points, size=BATCH):
             for sweep, members in sweeps.items() for start in range(0, len(members), size)]
 
 
+def shared(points, costs, size=BATCH, limit=SHARED_COST):
+    """(name, points) of each job of the cheap grid points, taken in order of falling cost."""
+    cheap = sorted((point for point in points if not point.sweep and costs[point.name] < limit),
+                   key=lambda point: -costs[point.name])
+    found, total = [], 0
+    for point in cheap:
+        if not found or len(found[-1][1]) >= size or total + costs[point.name] > limit:
+            found.append((f"grid_{len(found) + 1:02d}", []))
+            total = 0
+        found[-1][1].append(point)
+        total += costs[point.name]
+    return found
+
+
 def batch_stamp(out, name):
     return Path(out) / "run" / "batch" / f"{name}.done"
 
 
+def jobs(points, size=BATCH, limit=SHARED_COST):
+    """(cost, name, points) of every build job, the costliest first, so that the longest
+    builds never start last and leave one core idle."""
+    costs = {point.name: cost(point) for point in points}
+    found = [(costs[point.name], point.name, [point]) for point in points
+             if not point.sweep and costs[point.name] >= limit]
+    found += [(sum(costs[point.name] for point in members), name, members)
+              for name, members in shared(points, costs, size, limit) + batches(points, size)]
+    return sorted(found, key=lambda job: -job[0])
+
+
 def job_text(grid, out, python):
-    """A makefile with one target for each grid point and each batch of sweep points, and an all target over them."""
+    """A makefile with one target for each costly grid point and each batch of points, and
+    an all target over them in order of falling cost."""
     targets, rules = [], []
-    points = read_grid(grid)
-    for point in points:
-        if point.sweep:
-            continue
-        target = f"{run_folder(out, point.name)}/result.json"
+    for _, name, members in jobs(read_grid(grid)):
+        if len(members) == 1 and members[0].name == name:
+            target = f"{run_folder(out, name)}/result.json"
+            command = f"one --grid {grid} --cell {name} --out {run_folder(out, name)}"
+        else:
+            target = str(batch_stamp(out, name))
+            cells = " ".join(f"--cell {point.name}" for point in members)
+            command = f"batch --grid {grid} --name {name} {cells} --out {out}"
         targets.append(target)
-        rules.append(f"{target}: {grid} $(SOURCES)\n\t{python} -m amplegate.grid one --grid {grid} "
-                     f"--cell {point.name} --out {run_folder(out, point.name)}\n")
-    for name, members in batches(points):
-        target = str(batch_stamp(out, name))
-        targets.append(target)
-        cells = " ".join(f"--cell {point.name}" for point in members)
-        rules.append(f"{target}: {grid} $(SOURCES)\n\t{python} -m amplegate.grid batch --grid {grid} "
-                     f"--name {name} {cells} --out {out}\n")
+        rules.append(f"{target}: {grid} $(SOURCES)\n\t{python} -m amplegate.grid {command}\n")
     return ("# written by amplegate.grid jobs\n\nSOURCES = $(wildcard amplegate/*.py)\n\n.PHONY: all\n\n"
             "all: " + " ".join(targets) + "\n\n" + "\n".join(rules))
 

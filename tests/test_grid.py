@@ -98,13 +98,31 @@ def test_missing_grid_is_refused(tmp_path):
 
 # Jobs
 
-def test_jobs_have_one_target_a_point(write_grid, tmp_path):
-    path = write_grid(INV + "\n" + TIE)
+def test_costly_points_have_a_target_each_and_come_first(write_grid, tmp_path):
+    aoi = '[[cell]]\nname = "AOI22_8_W040"\nfunction = "AOI22"\ndrive = 8\nwf = 0.40\n'
+    path = write_grid(INV + "\n" + TIE + "\n" + aoi)
     text = grid.job_text(path, tmp_path / "out", ".venv/bin/python")
     print(text)
-    targets = [f"{tmp_path}/out/run/{name}/result.json" for name in ("INV_2_W100", "TIE_1_W120")]
-    assert f"all: {' '.join(targets)}\n" in text
-    assert f"--cell TIE_1_W120 --out {tmp_path}/out/run/TIE_1_W120\n" in text
+    assert f"all: {tmp_path}/out/run/AOI22_8_W040/result.json {tmp_path}/out/run/batch/grid_01.done\n" in text
+    assert f"--cell AOI22_8_W040 --out {tmp_path}/out/run/AOI22_8_W040\n" in text
+    assert "--name grid_01 --cell INV_2_W100 --cell TIE_1_W120 " in text
+
+
+def test_cost_follows_the_model_size():
+    points = [Point("AOI22_8_W040", "AOI22", 8, 0.40), Point("NAND3_8_W040", "NAND3", 8, 0.40),
+              Point("INV_2_W100", "INV", 2, 1.0), Point("TIE_1_W120", "TIE", 1, 1.2, "use a Wf")]
+    costs = [grid.cost(point) for point in points]
+    print(dict(zip((point.name for point in points), costs)))
+    assert costs[0] > costs[1] > costs[2] > costs[3] == 0
+
+
+def test_cheap_points_share_jobs_up_to_a_cost(write_grid):
+    points = [Point(f"INV_2_W{n:03d}", "INV", 2, n / 100) for n in range(40, 66)]
+    costs = {point.name: 500 for point in points}
+    found = grid.shared(points, costs, size=12, limit=2400)
+    print([(name, len(members)) for name, members in found])
+    assert [len(members) for _, members in found] == [4] * 6 + [2]
+    assert [point for _, members in found for point in members] == points
 
 
 def test_sweep_points_are_built_in_batches(write_grid, tmp_path):
@@ -115,7 +133,7 @@ def test_sweep_points_are_built_in_batches(write_grid, tmp_path):
 
     text = grid.job_text(write_grid(INV + "\n" + SWEEP), tmp_path / "out", ".venv/bin/python")
     print(text)
-    assert f"all: {tmp_path}/out/run/INV_2_W100/result.json {tmp_path}/out/run/batch/INV_2_01.done\n" in text
+    assert f"all: {tmp_path}/out/run/batch/INV_2_01.done {tmp_path}/out/run/batch/grid_01.done\n" in text
     assert "--name INV_2_01 --cell INV_2_W099 --cell INV_2_W0995 --cell INV_2_W1005 --cell INV_2_W101 " in text
 
 
