@@ -311,6 +311,7 @@ class CellModel:
     """Placement and routing of one cell as one CP-SAT model."""
 
     settings = {}
+    drops_unused_metal2 = False
 
     def __init__(self, schematic, template, width_for, candidates, xs, conflicts=CONFLICTS, rows=METAL2_ROWS,
                  clearances=None):
@@ -335,6 +336,7 @@ class CellModel:
         self.ports = [port for port in schematic.ports if port not in ("VDD", "VSS")]
 
         self.rows = horizontal_rows(template)
+        self.horizontal_metal2 = rows > 0 or not self.drops_unused_metal2
         self.metal2_x, self.pin_x = column_metal(self.xs, self.metal2)
         self.model = cp_model.CpModel()
         self._build()
@@ -431,13 +433,21 @@ class CellModel:
                        for n in self.nets for s in range(slots) for t in tracks}
 
         # a covered slot of the trunk row holds Metal1, horizontal Metal2 or both
-        self.m2h = {(n, s, t): model.NewBoolVar(f"m2h_{n}_{s}_{t}")
-                    for n in self.nets for s in range(slots) for t in tracks}
+        if self.horizontal_metal2:
+            self.m2h = {(n, s, t): model.NewBoolVar(f"m2h_{n}_{s}_{t}")
+                        for n in self.nets for s in range(slots) for t in tracks}
+        else:
+            # Hold every slot to Metal1 with one constant, and leave out every clause that a slot of
+            # horizontal Metal2 alone could break, because a model of no Metal2 row has none
+            never = model.NewConstant(0)
+            self.m2h = {(n, s, t): never for n in self.nets for s in range(slots) for t in tracks}
         for net in self.nets:
             for s in range(slots):
                 for t in tracks:
                     m1, m2 = self.metal1[net, s, t], self.m2h[net, s, t]
                     model.AddBoolOr([self.cover[net, s].Not(), self.trunk[net, t].Not(), m1, m2])
+                    if not self.horizontal_metal2:
+                        continue
                     model.AddImplication(m2, self.cover[net, s])
                     model.AddImplication(m2, self.trunk[net, t])
                     if t not in self.rows:
@@ -480,6 +490,9 @@ class CellModel:
                                     model.AddBoolOr([self.metal2_band[net, s, t].Not(),
                                                      self.metal2_band[other, s2, t2].Not()])
 
+        if not self.horizontal_metal2:
+            return
+
         # M2.b between a column's Metal2 and another net's horizontal Metal2
         for s2 in diffusion:
             cells, links = horizontal_near(self.xs, self.metal2_x[s2])
@@ -507,55 +520,67 @@ class CellModel:
     def _horizontal_rules(self, model, slots, tracks):
         """Runs of horizontal Metal2 over a trunk row, joined to its Metal1 by Via1."""
         m1, m2 = self.metal1, self.m2h
-        ends = run_ends(self.xs)
+        ends, vias = run_ends(self.xs), via_pairs(self.xs)
+        layers = [(m1, neighbours(self.xs))]
+        if self.horizontal_metal2:
+            layers.append((m2, horizontal_neighbours(self.xs)))
         for net in self.nets:
             for t in tracks:
-                for s in range(slots - 1):
-                    # two covered slots side by side share a layer
-                    model.AddBoolOr([m1[net, s, t].Not(), m2[net, s, t], m2[net, s + 1, t].Not(), m1[net, s + 1, t]])
-                    model.AddBoolOr([m2[net, s, t].Not(), m1[net, s, t], m1[net, s + 1, t].Not(), m2[net, s + 1, t]])
-
-                # a Via1 where both layers lie, keeping V1.b to the next
-                for s, s2 in via_pairs(self.xs):
-                    model.AddBoolOr([m1[net, s, t].Not(), m2[net, s, t].Not(), m1[net, s2, t].Not(), m2[net, s2, t].Not()])
-
-                # a run long enough for M2.d
-                for s in range(slots):
-                    before = [m2[net, s - 1, t]] if s > 0 else []
-                    if ends[s] is None:
-                        model.AddBoolOr([m2[net, s, t].Not()] + before)
-                    for s2 in range(s + 1, (ends[s] or s) + 1):
-                        model.AddBoolOr([m2[net, s, t].Not(), m2[net, s2, t]] + before)
-
-                # each run passes another net's Metal1 on its row at a slot of Metal2 alone: the
-                # run so far without one carries on, and a run ends only past one
-                unmet = [model.NewBoolVar(f"unmet_{net}_{s}_{t}") for s in range(slots)]
-                for s in range(slots):
-                    crossed = [m1[other, s2, t] for other in self.nets if other != net
-                               for s2 in (s - 1, s, s + 1) if 0 <= s2 < slots]
-                    passed = model.NewBoolVar(f"passed_{net}_{s}_{t}")
-                    model.AddImplication(passed, m2[net, s, t])
-                    model.AddImplication(passed, m1[net, s, t].Not())
-                    model.AddBoolOr([passed.Not()] + crossed)
-                    before = [m2[net, s - 1, t]] if s > 0 else []
-                    model.AddBoolOr([m2[net, s, t].Not(), passed, unmet[s]] + before)
-                    if s > 0:
-                        model.AddBoolOr([m2[net, s, t].Not(), unmet[s - 1].Not(), passed, unmet[s]])
-                    model.AddBoolOr([unmet[s].Not()] + ([m2[net, s + 1, t]] if s + 1 < slots else []))
+                if self.horizontal_metal2:
+                    self._metal2_runs(model, slots, net, t, ends, vias)
 
                 # runs of one net on one row close enough to break M1.b or M2.b are one run
-                for layer, pairs in ((m1, neighbours(self.xs)), (m2, horizontal_neighbours(self.xs))):
+                for layer, pairs in layers:
                     for s, s2 in pairs:
                         for s3 in range(s + 1, s2):
                             model.AddBoolOr([layer[net, s, t].Not(), layer[net, s2, t].Not(), layer[net, s3, t]])
+        if not self.horizontal_metal2:
+            return
 
         # M2.b between the horizontal Metal2 of two nets on one row
-        for s, s2 in horizontal_neighbours(self.xs) + [(s, s) for s in range(slots)]:
+        for s, s2 in layers[1][1] + [(s, s) for s in range(slots)]:
             for t in tracks:
                 for net in self.nets:
                     for other in self.nets:
                         if other != net:
                             model.AddBoolOr([m2[net, s, t].Not(), m2[other, s2, t].Not()])
+
+    def _metal2_runs(self, model, slots, net, t, ends, vias):
+        """One net's runs of horizontal Metal2 on row t: layers of neighbouring slots, Via1s, M2.d
+        and the passing of other nets' Metal1."""
+        m1, m2 = self.metal1, self.m2h
+        for s in range(slots - 1):
+            # two covered slots side by side share a layer
+            model.AddBoolOr([m1[net, s, t].Not(), m2[net, s, t], m2[net, s + 1, t].Not(), m1[net, s + 1, t]])
+            model.AddBoolOr([m2[net, s, t].Not(), m1[net, s, t], m1[net, s + 1, t].Not(), m2[net, s + 1, t]])
+
+        # a Via1 where both layers lie, keeping V1.b to the next
+        for s, s2 in vias:
+            model.AddBoolOr([m1[net, s, t].Not(), m2[net, s, t].Not(), m1[net, s2, t].Not(), m2[net, s2, t].Not()])
+
+        # a run long enough for M2.d
+        for s in range(slots):
+            before = [m2[net, s - 1, t]] if s > 0 else []
+            if ends[s] is None:
+                model.AddBoolOr([m2[net, s, t].Not()] + before)
+            for s2 in range(s + 1, (ends[s] or s) + 1):
+                model.AddBoolOr([m2[net, s, t].Not(), m2[net, s2, t]] + before)
+
+        # each run passes another net's Metal1 on its row at a slot of Metal2 alone: the
+        # run so far without one carries on, and a run ends only past one
+        unmet = [model.NewBoolVar(f"unmet_{net}_{s}_{t}") for s in range(slots)]
+        for s in range(slots):
+            crossed = [m1[other, s2, t] for other in self.nets if other != net
+                       for s2 in (s - 1, s, s + 1) if 0 <= s2 < slots]
+            passed = model.NewBoolVar(f"passed_{net}_{s}_{t}")
+            model.AddImplication(passed, m2[net, s, t])
+            model.AddImplication(passed, m1[net, s, t].Not())
+            model.AddBoolOr([passed.Not()] + crossed)
+            before = [m2[net, s - 1, t]] if s > 0 else []
+            model.AddBoolOr([m2[net, s, t].Not(), passed, unmet[s]] + before)
+            if s > 0:
+                model.AddBoolOr([m2[net, s, t].Not(), unmet[s - 1].Not(), passed, unmet[s]])
+            model.AddBoolOr([unmet[s].Not()] + ([m2[net, s + 1, t]] if s + 1 < slots else []))
 
     def _pieces(self, model, slots, tracks, diffusion):
         """Diffusion pieces: Metal1 stub, Metal2 jumper or Metal2 bridge to the other side."""
@@ -579,13 +604,13 @@ class CellModel:
                     model.AddImplication(jumper, self.cover[net, beside])
 
                     # a jumper that meets horizontal Metal2 meets it over its own Metal2 track
-                    for t in tracks:
+                    for t in tracks if self.horizontal_metal2 else ():
                         model.AddBoolOr([jumper.Not(), self.m2h[net, s, t].Not(), self.m2h[net, beside, t]])
                 else:
                     model.Add(jumper == 0)
 
             # a jumper onto Metal1 ends in a Via1, which keeps V1.b from the net's own Via1s
-            for s2, _ in via_pairs(self.xs, [self.metal2_x[s]]):
+            for s2, _ in via_pairs(self.xs, [self.metal2_x[s]]) if self.horizontal_metal2 else ():
                 for t in tracks:
                     model.AddBoolOr([jumper.Not(), self.m2h[net, s, t], self.metal1[net, s2, t].Not(),
                                      self.m2h[net, s2, t].Not()])
@@ -696,7 +721,7 @@ class CellModel:
                             if 0 <= t2 < len(self.tracks):
                                 for other in self.nets:
                                     model.AddBoolOr([literal.Not(), self.metal2_band[other, s, t2].Not()])
-                    for t2 in rows_near(self.tracks, t):
+                    for t2 in rows_near(self.tracks, t) if self.horizontal_metal2 else ():
                         for other in self.nets:
                             for s in near[m][0]:
                                 model.AddBoolOr([literal.Not(), self.m2h[other, s, t2].Not()])
@@ -742,7 +767,7 @@ class CellModel:
 
     def _landings(self, model, slots, tracks, diffusion):
         """Metal1 under a trunk's Via1 holds M1.d: two slots of trunk, a stub or a vertical pin."""
-        for net in self.nets:
+        for net in self.nets if self.horizontal_metal2 else ():
             stubs = {}
             for (other, _, s), literal in self.stub.items():
                 if other == net:
@@ -777,7 +802,7 @@ class CellModel:
             takers[t].append(literal)
             takers[t + 1].append(literal)
         rows = {t: [] for t in tracks}
-        for (net, s, t), literal in self.m2h.items():
+        for (net, s, t), literal in self.m2h.items() if self.horizontal_metal2 else ():
             model.AddImplication(literal, self.in_use_m2[t])
             rows[t].append(literal)
         for t in tracks:
@@ -1021,6 +1046,7 @@ class ProofModel(CellModel):
 
     # No objective is left to bound, and the linear relaxation took half the time of the proofs
     settings = {"linearization_level": 0}
+    drops_unused_metal2 = True
 
     def _holding(self, s, test):
         return [literal for column, literal in self.column[s].items() if test(column)]

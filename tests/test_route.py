@@ -631,3 +631,26 @@ def test_proofs_give_the_answer_of_the_full_search(monkeypatch, function, drive,
     assert solved[True][:-1] == solved[False][:-1]
     assert "INFEASIBLE" not in solved[True][-1]
     assert solved[True][-1] == [status for status in solved[False][-1] if status != "INFEASIBLE"]
+
+
+@pytest.mark.parametrize("breaks, steps, proved", [(0, 0, True), (1, 1, True), (1, 2, False)])
+def test_proof_without_a_metal2_row_leaves_out_its_rules(monkeypatch, breaks, steps, proved):
+    # AOI22_1 at Wf 0.80 with no Metal2 row, proved with and without the rules of horizontal Metal2
+    netlist, template, members, xs = aoi22_layout(0.80, breaks, steps, 0)
+    found = {}
+    for drops in (True, False):
+        monkeypatch.setattr(route.ProofModel, "drops_unused_metal2", drops)
+        model = route.ProofModel(netlist, template, template.width_for, members, xs, rows=0)
+        found[drops] = (model.solve()[0], len(model.model.Proto().constraints))
+    print(f"AOI22_1, {breaks} breaks, {steps} steps: lean {found[True]}, whole {found[False]}")
+    assert found[True][0] == found[False][0] == ("INFEASIBLE" if proved else "OPTIMAL")
+    assert found[True][1] < found[False][1]
+
+
+def test_full_model_keeps_every_metal2_rule():
+    # the full model of no Metal2 row still holds a variable for every slot of horizontal Metal2
+    netlist, template, members, xs = aoi22_layout(0.80, 1, 2, 0)
+    model = route.CellModel(netlist, template, template.width_for, members, xs, rows=0)
+    literals = {id(literal) for literal in model.m2h.values()}
+    print(f"{len(model.m2h)} slots of horizontal Metal2, {len(literals)} variables")
+    assert model.horizontal_metal2 and len(literals) == len(model.m2h)
