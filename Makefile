@@ -30,8 +30,8 @@ BLOCK_STAGE = STAGE_TIMES=$(BLOCK)/stage-times.txt $(STAGE)
 library: .venv
 	$(PYTHON) -m amplegate.cli library --gds build/gds --views build/views
 
-# Fixed grid of cells over Wf and drive, and sweeps over every Wf step, one build job per run
-# folder or batch of sweep points, then its sign-off and the tables by Wf
+# Fixed grid of cells over Wf and drive, and sweeps over every Wf step: one build job for each
+# costly point and for each batch of cheap points, costliest first, then sign-off and the tables by Wf
 grid: .venv
 	rm -rf $(GRID)
 	$(PYTHON) -m amplegate.grid jobs --grid $(WF_GRID) --out $(GRID) --python $(PYTHON)

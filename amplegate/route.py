@@ -1044,8 +1044,10 @@ class ProofModel(CellModel):
     a candidate only through its columns, so CP-SAT learns about columns that many
     candidates share rather than about each candidate."""
 
-    # No objective is left to bound, and the linear relaxation took half the time of the proofs
-    settings = {"linearization_level": 0}
+    # No objective is left to bound, and the linear relaxation took half the time of the proofs.
+    # Presolve is off as well, because it cost more than the search it saved: ten grid points
+    # whose time goes mostly into proofs took 118 s with it off against 142 s with it on.
+    settings = {"linearization_level": 0, "cp_model_presolve": False}
     drops_unused_metal2 = True
 
     def _holding(self, s, test):
