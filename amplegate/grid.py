@@ -32,7 +32,7 @@ BATCH = 12
 
 # Grid points of a lower build cost than this share one process, in order of cost, up to this
 # cost or BATCH points together
-SHARED_COST = 2400
+SHARED_COST = 6000
 
 
 class GridError(ValueError):
