@@ -346,7 +346,7 @@ Before any model is built, each candidate gets a second lower bound that holds a
 
 The solver runs with one worker, a seed of 1 and a limit of 2,000,000 conflicts. The limit is set in conflicts and not in seconds, so the result does not depend on the speed of the machine. A status other than OPTIMAL stops the build of that cell with a message that names the cell and the status, and no layout is written. test_small_conflict_limit_leaves_no_layout in tests/test_route.py solves AOI21_4 with a limit of one conflict and checks that the build stops with a message naming FEASIBLE or UNKNOWN and writes no GDS or LEF.
 
-Before the model of a set of column positions is built, the router tries to prove it INFEASIBLE with a proof model of the same routing (route.ProofModel). In the proof model the choice of one candidate is replaced by the contents of each column, which an automaton holds to the column sequences of the candidates, and there is no objective. Every solution of the full model is also a solution of the proof model, so a set of positions that the proof model ends INFEASIBLE is refused without its full model. A set that it does not refuse is built and solved in full as before, so the layout that is chosen does not change. The proof model runs with the same worker, seed and conflict limit, and without the linear relaxation, because it has no objective to bound. The proofs reason about columns that many candidates share, rather than about each candidate. On one core AOI22 drive 1 at Wf 0.80 builds in 14 s with them, and took 115 s without them, most of it in proving the Metal2-row models of two and three breaks INFEASIBLE. tests/test_route.py checks the automaton, that the proof model refuses AOI22_1 where its full model is INFEASIBLE and keeps the layout that routes, that it keeps the pin-to-strap clearance of the rail straps, and that INV_1, NAND2_2, NOR2_2 and AOI21_1 get the same layout with the proofs as without them, with no full model left INFEASIBLE.
+Before the model of a set of column positions is built, the router tries to prove it INFEASIBLE with a proof model of the same routing (route.ProofModel). In the proof model the choice of one candidate is replaced by the contents of each column, which an automaton holds to the column sequences of the candidates, and there is no objective. Every solution of the full model is also a solution of the proof model, so a set of positions that the proof model ends INFEASIBLE is refused without its full model. A set that it does not refuse is built and solved in full as before, so the layout that is chosen does not change. The proof model runs with the same worker, seed and conflict limit, without the linear relaxation, because it has no objective to bound, and without presolve, which took most of its time (7 of 9 s on AOI22_8 at Wf 0.40). Where the model has no Metal2 row, every horizontal Metal2 slot of the proof model is the constant 0 and the rules that only such a slot can break are left out, as the full model's row count forces them to 0 too. That took the proof of AOI22_8 at Wf 0.40 from about 830,000 constraints to 206,000 (test_proof_without_a_metal2_row_leaves_out_its_rules). The proofs reason about columns that many candidates share, rather than about each candidate. On one core AOI22 drive 1 at Wf 0.80 builds in 14 s with them, and took 115 s without them, most of it in proving the Metal2-row models of two and three breaks INFEASIBLE. tests/test_route.py checks the automaton, that the proof model refuses AOI22_1 where its full model is INFEASIBLE and keeps the layout that routes, that it keeps the pin-to-strap clearance of the rail straps, and that INV_1, NAND2_2, NOR2_2 and AOI21_1 get the same layout with the proofs as without them, with no full model left INFEASIBLE.
 
 .. list-table:: Placements in the library build
    :header-rows: 1

@@ -68,7 +68,7 @@ Run the tests:
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
-`make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one build job to a run folder under build/grid/run/. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse, and it sweeps INV_1 and NAND2_2 over every 5 nm step of Wf, several cells to a build job. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells, and the stage then prints the grid and the sweeps by Wf as clean, dirty, without a layout and refused. It also prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
+`make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one run folder a cell under build/grid/run/. The costliest points, by an estimate from the schematic, start first with a build job each, and cheap points share a job. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse, and it sweeps INV_1 and NAND2_2 over every 5 nm step of Wf, several cells to a build job. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells, and the stage then prints the grid and the sweeps by Wf as clean, dirty, without a layout and refused. It also prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
 
 signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project. Both are caught on AOI21_4, so each copy remakes only that cell's layout with `make library CELLS=AOI21_4`, and signoff runs only the named item on it: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs:AOI21_4 must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc:AOI21_4 must catch. The schematic and LEF that these items read are the committed ones in views/, which the build leaves alone (tests/test_faults.py). In the CI run of commit d5598d9 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
 
