@@ -198,7 +198,7 @@ Building the characteriser of step 4 brought one more finding. Its figures are f
 Finger-width range
 ------------------
 
-The third review of the architecture and the finger-width grid brought these findings. The figures of DR-35 are from one-off runs on an 8-core machine, made while the grid was brought in, and from the grid run of commit 313b548.
+The third review of the architecture and the finger-width grid brought these findings. The figures of DR-40 are from one-off runs on an 8-core machine, made while the grid was brought in, and from the grid run of commit 313b548. DR-40 was numbered DR-35 in earlier releases of this document, and the number now belongs to the review of CI time.
 
 .. list-table::
    :header-rows: 1
@@ -214,11 +214,11 @@ The third review of the architecture and the finger-width grid brought these fin
      - blocks step 8's drc
      - A landing that would hold less than 0.09 um2 with its strap is 0.43 long and starts 0.18 from the rail. A column whose net has no other piece carries no contacts and no strap.
      - tests/test_template.py checks M1.d, the rail spacing and the track clearance of the landings at every Wf on the 5 nm grid. The wf grid stage runs TIE at Wf 0.40, 0.80 and 1.15 and every function at drive 1 with uncontacted internal nodes.
-   * - DR-35
+   * - DR-40
      - The wire length in the objective made wide cells slow to prove. NAND4 drive 2 at Wf 0.40 took 44 s with it and 5.5 s without it, and NAND4 drive 8 at Wf 0.40 stopped FEASIBLE at the conflict limit after 2,065 s. At Wf 1.20 solves took up to 185 s to end INFEASIBLE where no placement fits two tracks.
      - degrades the 60-minute CI
      - The objective keeps breaks, tracks, width and Metal2 pieces with vertical pins, and each trunk is cut back to the slots it needs when the layout is read out. A track bound drops every candidate whose nets must cross more tracks than the channel and the Metal2 row hold, before any model is built. The Metal2 row is tried only at the tightest column positions, so that spread steps stay in Metal1 alone (listed in signoff/pending).
-     - The wf grid stage prints every build time, the five slowest and every build over 20 s, which are listed in signoff/pending. test_solver_matches_enumeration in tests/test_enumerate.py still compares breaks, tracks and spread with the exhaustive enumeration, and tests/test_route.py checks the bound on hand rows and on NAND2 and NAND3 at Wf 1.20, with and without the Metal2 row. In the CI run of commit d5598d9 the wf grid stage took 570 s, and eleven builds took over 20 s, the slowest 121 s.
+     - The wf grid stage prints every build time, the five slowest and every build over 20 s, which are listed in signoff/pending. The enumeration stage still compares breaks, tracks and spread with the exhaustive enumeration, and tests/test_route.py checks the bound on hand rows and on NAND2 and NAND3 at Wf 1.20, with and without the Metal2 row. In the CI run of commit d5598d9 the wf grid stage took 570 s, and eleven builds took over 20 s, the slowest 121 s.
 
 Finger widths between the grid's points
 ---------------------------------------
@@ -244,6 +244,36 @@ A review of the repair of finger widths between the grid's points brought these 
      - degrades use case 1
      - The pin-to-strap spacing is an entry of the channel's clearance table that the model keeps at every Wf. Where no placement keeps it, the build stops with a message that names the Wf and the rule.
      - test_pin_to_strap_entry_binds_the_model and test_drawn_pins_keep_m1_b_from_straps in tests/test_route.py, the INV_1 sweep, and six cells at Wf 0.70 in the wf grid stage.
+
+CI time
+-------
+
+A review of the repair of CI time brought these findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR-35
+     - Parallel cases alone cannot bring the enumeration under 4 minutes on 2 cores, because NOR3_2 alone took 240 s. The review's cut, one order of interchangeable inputs, gives no smaller search here, because the series stack fixes the order of the inputs and no two candidates are the same columns under another naming.
+     - blocks the CI budget
+     - Cases as parallel jobs, and the candidates of a group searched in turns of 5,000 steps that stop at the first one that routes, with options that must clash left out. NOR3_2 fell from 9.9 to 1.5 million steps (Row template, section Exhaustive enumeration).
+     - The enumeration stage's wall and CPU seconds in ``make check``. tests/test_enumerate.py compares the walk in turns with a plain walk on five small cells.
+   * - DR-36
+     - signoff reads a cell's layout from build/gds and its schematic and LEF from the committed views/. A fault build that removed or rewrote views/cdl/AOI21_4.cdl would make lvs:AOI21_4 fail on a missing file whether the fault was planted or not.
+     - would let a fault pass unplanted
+     - Each fault names drc:AOI21_4 or lvs:AOI21_4 and builds with ``make library CELLS=AOI21_4``, which writes only build/gds/AOI21_4.gds among the files that signoff reads.
+     - test_fault_build_remakes_only_its_items_layout in tests/test_faults.py, and signoff's faults check with its named items.
+   * - DR-37
+     - The two repairs together left no room for step 7 inside 30 minutes.
+     - degrades the 60-minute CI
+     - Stage budgets on 2 cores that add up to 25 minutes with the grid's new points counted, and ``make check`` prints each stage's time and the total.
+     - The stage table of the README, from the 2-core CI run named there.
 
 Divider-control block
 ---------------------

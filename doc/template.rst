@@ -491,7 +491,7 @@ The cases run as parallel jobs with ``make -j`` over the cores, each in its own 
 
 The solver and the enumerator agree on every case, so no case carries a ``miss`` key. OAI21_4 and OAI21_3_WF080 route without a break over the Metal2 row, in five tracks in both. Every case routes at spread 0 except INV_1 and BUF_1_WF120, which both place with their columns spread 7 and 2 steps. The break-free candidates of NOR3_2 are denser than its five routed tracks and fail at once, and its 1-break candidates must be shown to fail at four tracks before one routes. Input swaps, such as A, B and C of NOR3, give no smaller search, because the schematic's series stack fixes the order of the inputs: no two candidates of NOR3_2, NAND3_2, AOI21_1 or OAI21_4 are the same columns under another naming of the inputs. The left-right mirror of a candidate is not used either, because the column positions are packed from the left edge and several rules are read left to right.
 
-.. list-table:: Solver and enumeration in the CI run of commit d5598d9 (build/enumeration.md)
+.. list-table:: Solver and enumeration in the CI run of commit 1b7fdfd (build/enumeration.md)
    :header-rows: 1
 
    * - Case
@@ -501,6 +501,7 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - Enumerator breaks, tracks, spread
      - Candidates walked
      - Search steps
+     - Solver (s)
      - Enumeration (s)
    * - INV_8
      - library
@@ -508,7 +509,8 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (0, 2, 0)
      - (0, 2, 0)
      - 4
-     - 2432
+     - 2020
+     - 0.2
      - 0.1
    * - NAND2_4
      - library
@@ -516,31 +518,35 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (0, 3, 0)
      - (0, 3, 0)
      - 8
-     - 90757
-     - 1.9
+     - 83222
+     - 0.4
+     - 1.8
    * - AOI21_4
      - library
      - 3
      - (0, 4, 0)
      - (0, 4, 0)
      - 8
-     - 521782
-     - 10.4
+     - 417340
+     - 0.7
+     - 10.3
    * - OAI21_4
      - library
      - 3
      - (0, 5, 0)
      - (0, 5, 0)
      - 8
-     - 2089767
-     - 49.0
+     - 1390299
+     - 5.4
+     - 25.6
    * - BUF_8
      - library
      - 2 + 6
      - (0, 2, 0)
      - (0, 2, 0)
      - 1
-     - 8299
+     - 6583
+     - 0.3
      - 0.1
    * - TIEHL
      - library
@@ -548,7 +554,8 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (0, 3, 0)
      - (0, 3, 0)
      - 4
-     - 1512
+     - 1222
+     - 0.0
      - 0.0
    * - NOR3_2
      - library
@@ -556,47 +563,53 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (1, 4, 0)
      - (1, 4, 0)
      - 68
-     - 9342927
-     - 194.8
+     - 1466114
+     - 0.9
+     - 31.1
    * - NAND3_1
      - tests/cases
      - 1
      - (0, 4, 0)
      - (0, 4, 0)
      - 4
-     - 217896
-     - 3.1
+     - 119160
+     - 0.2
+     - 1.7
    * - NAND3_2
      - tests/cases
      - 2
      - (1, 4, 0)
      - (1, 4, 0)
      - 68
-     - 1451902
-     - 28.5
+     - 980595
+     - 0.7
+     - 17.1
    * - NAND3_3
      - tests/cases
      - 3
      - (0, 4, 0)
      - (0, 4, 0)
      - 8
-     - 685621
-     - 14.6
+     - 491372
+     - 0.7
+     - 8.9
    * - NOR2_1
      - tests/cases
      - 1
      - (0, 3, 0)
      - (0, 3, 0)
      - 4
-     - 57411
-     - 0.7
+     - 30597
+     - 0.1
+     - 0.6
    * - NOR2_2
      - tests/cases
      - 2
      - (0, 3, 0)
      - (0, 3, 0)
      - 8
-     - 13473
+     - 12140
+     - 0.2
      - 0.2
    * - NOR2_3
      - tests/cases
@@ -604,63 +617,71 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (0, 3, 0)
      - (0, 3, 0)
      - 8
-     - 47781
-     - 1.1
+     - 37719
+     - 0.3
+     - 0.8
    * - AOI21_1
      - tests/cases
      - 1
      - (1, 4, 0)
      - (1, 4, 0)
      - 60
-     - 4613334
-     - 56.3
+     - 2395801
+     - 1.1
+     - 41.0
    * - AOI21_2
      - tests/cases
      - 2
      - (1, 4, 0)
      - (1, 4, 0)
      - 68
-     - 2013866
-     - 44.0
+     - 1048202
+     - 0.7
+     - 17.9
    * - AOI21_3
      - tests/cases
      - 3
      - (0, 4, 0)
      - (0, 4, 0)
      - 8
-     - 521782
-     - 11.1
+     - 417340
+     - 0.7
+     - 8.2
    * - INV_1
      - tests/cases
      - 1
      - (0, 2, 7)
      - (0, 2, 7)
      - 32
-     - 109425
-     - 1.6
+     - 96082
+     - 0.1
+     - 1.7
    * - NAND2_1
      - tests/cases
      - 1
      - (0, 3, 0)
      - (0, 3, 0)
      - 4
-     - 22740
-     - 0.3
+     - 14616
+     - 0.1
+     - 0.2
    * - TIEHL_WF060
      - tests/cases
      - 2
      - (0, 4, 0)
      - (0, 4, 0)
      - 4
-     - 16866
-     - 0.3
+     - 14022
+     - 0.1
+     - 0.2
    * - TIEHL_WF110
      - tests/cases
      - 1
      - (0, 3, 0)
      - (0, 3, 0)
      - 4
-     - 617
+     - 510
+     - 0.0
      - 0.0
    * - BUF_4_WF080
      - tests/cases
@@ -668,15 +689,17 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (0, 3, 0)
      - (0, 3, 0)
      - 1
-     - 14210
+     - 11757
      - 0.3
+     - 0.2
    * - BUF_8_WF080
      - tests/cases
      - 2 + 8
      - (0, 2, 0)
      - (0, 2, 0)
      - 1
-     - 9612
+     - 8490
+     - 0.5
      - 0.2
    * - BUF_1
      - tests/cases
@@ -684,40 +707,72 @@ The solver and the enumerator agree on every case, so no case carries a ``miss``
      - (1, 3, 0)
      - (1, 3, 0)
      - 17
-     - 205076
-     - 3.5
+     - 154656
+     - 0.3
+     - 2.6
    * - BUF_1_WF120
      - tests/cases
      - 1 + 1
      - (1, 2, 2)
      - (1, 2, 2)
      - 51
-     - 113092
-     - 2.1
+     - 102947
+     - 0.2
+     - 1.9
    * - BUF_4_WF120
      - tests/cases
      - 1 + 3
      - (1, 2, 0)
      - (1, 2, 0)
      - 17
-     - 13477
-     - 0.3
+     - 13595
+     - 0.2
+     - 0.2
    * - OAI21_3_WF080
      - tests/cases
      - 3
      - (0, 5, 0)
      - (0, 5, 0)
      - 8
-     - 2089767
-     - 62.3
+     - 1390299
+     - 4.0
+     - 27.1
    * - NAND3_1_WF120
      - tests/cases
      - 1
      - none
      - none
-     -  
-     -  
-     -  
+     - 3456
+     - 1063811
+     - 0.9
+     - 16.7
+   * - INV_1_WF072
+     - tests/cases
+     - 2
+     - (0, 2, 0)
+     - (0, 2, 0)
+     - 4
+     - 5594
+     - 0.1
+     - 0.1
+   * - NOR2_1_WF072
+     - tests/cases
+     - 2
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 8
+     - 41273
+     - 0.5
+     - 1.1
+   * - NAND2_1_WF110
+     - tests/cases
+     - 1
+     - (0, 3, 0)
+     - (0, 3, 0)
+     - 4
+     - 5461
+     - 0.1
+     - 0.1
 
 TAP cell
 --------
@@ -782,11 +837,11 @@ Every value of function, drive and Wf that the generator accepts must give a cle
 
 INV_1 and NAND2_2 carry the geometry that every cell shares: the rails, the straps of both kinds, the contact rows, the gate pads and pins on each channel track. A spacing that changes with Wf can break between any two steps, so they are built at every step. The grid gives them as ``[[sweep]]`` tables with a function, a drive and the first and last Wf, and a step that is also a point of the grid is built once, as that point.
 
-``make grid`` writes one make target for each grid point and one for each batch of 12 sweep points, and runs them with ``make -j`` and the core count. A grid point is built by ``amplegate.grid one`` into its own run folder under build/grid/run/, and a batch is built by ``amplegate.grid batch``, which builds its points one after another in one process, each into its own run folder, because a sweep point builds in about 0.1 s and a process takes about 1.5 s to start. Each build writes result.json in its run folder with the status, the build time and the figures of the build. A point that must be refused passes only if the generator stops with a message that contains the words given in the grid. A failed build is printed with its message and has no layout. ``amplegate.grid collect`` then copies every built cell and a TAP into build/grid/, writes build/grid/builds.md and prints the tables and the build times. ``signoff run signoff/wfgrid.toml --only drc,lvs,lef`` judges every cell that must build, each placed between TAP cells, and a cell without a layout fails all three checks. Every such miss is a row of signoff/pending. ``amplegate.grid report`` reads signoff's report.json and prints the grid and the sweeps by Wf as clean, dirty, without a layout and refused, into build/grid/judged.md.
+``make grid`` writes one make target for each costly grid point, one for each group of cheap grid points and one for each batch of 12 sweep points, and runs them with ``make -j`` and the core count. The cost of a point is estimated from its schematic alone (columns times nets times the factorial of the inputs), the targets are listed costliest first so that the long builds start first, and grid points of a cost under 6,000 share a process, up to 12 of them. A costly point is built by ``amplegate.grid one`` into its own run folder under build/grid/run/, and a group or batch is built by ``amplegate.grid batch``, which builds its points one after another in one process, each into its own run folder, because a small cell builds in about 0.1 s and a process takes about 0.65 s to start. Each build writes result.json in its run folder with the status, the build time and the figures of the build. A point that must be refused passes only if the generator stops with a message that contains the words given in the grid. A failed build is printed with its message and has no layout. ``amplegate.grid collect`` then copies every built cell and a TAP into build/grid/, writes build/grid/builds.md and prints the tables and the build times. ``signoff run signoff/wfgrid.toml --only drc,lvs,lef`` judges every cell that must build, each placed between TAP cells, and a cell without a layout fails all three checks. Every such miss is a row of signoff/pending. ``amplegate.grid report`` reads signoff's report.json and prints the grid and the sweeps by Wf as clean, dirty, without a layout and refused, into build/grid/judged.md.
 
 signoff/wfgrid.toml is written from the grid by ``python -m amplegate.grid config``, and tests/test_grid.py fails when the committed file differs from what it writes. Edit the grid and run it again rather than editing the configuration.
 
-The tables below are from the wf grid stage of the CI run of commit 21e5939 (a fresh clone with an empty HOME, held to 2 cores), as build/grid/judged.md gives them. The grid's points at Wf 1.00 and 1.20 that are refused are the drives past the tap rule and DFRQ. Every built cell passed drc, lvs and lef, and no cell was dirty.
+The tables below are from the wf grid stage of the CI run of commit 1b7fdfd (a fresh clone with an empty HOME, held to 2 cores), as build/grid/judged.md gives them. The CI run of commit 21e5939 gave the same tables. The grid's points at Wf 1.00 and 1.20 that are refused are the drives past the tap rule and DFRQ. Every built cell passed drc, lvs and lef, and no cell was dirty.
 
 .. list-table:: Grid by Wf
    :header-rows: 1
@@ -959,7 +1014,7 @@ Six points route only over the row of horizontal Metal2, with fewer breaks or le
 
 At Wf 1.20 only INV and BUF build. The channel there holds two Metal1 tracks and the Metal2 row a third, and every other function ends INFEASIBLE at every drive of the grid. In a one-off run of commit d5598d9, in a copy whose pin rule asks for no access point, drive 1 of every function and NAND2 and NOR2 at drives 2 and 8 route, so the two access points of every pin are what they lack; the other 18 points end INFEASIBLE even then. signoff/pending lists the 33 points with these reasons.
 
-The build times of that run, on one core each, were under 20 s for all but eight points:
+The build times of that run, each build a process on one core with two at a time, were under 20 s for all but eight points:
 
 .. list-table:: Builds over 20 s
    :header-rows: 1
@@ -969,37 +1024,37 @@ The build times of that run, on one core each, were under 20 s for all but eight
      - Build (s)
      - Breaks, spread
      - Metal2 rows
-   * - AOI211_8_W040
-     - 59.86
-     - 0, 0
-     - 0
    * - AOI211_2_W080
-     - 53.78
+     - 68.18
      - 2, 0
      - 1
    * - AOI211_2_W100
-     - 51.11
+     - 64.78
      - 2, 0
      - 1
+   * - AOI211_8_W040
+     - 58.98
+     - 0, 0
+     - 0
    * - NAND4_8_W040
-     - 45.96
+     - 50.40
      - 0, 0
      - 0
    * - NOR4_8_W040
-     - 45.23
-     - 0, 0
-     - 0
-   * - AOI22_8_W040
-     - 29.24
+     - 46.68
      - 0, 0
      - 0
    * - OAI22_8_W040
-     - 28.23
+     - 24.77
+     - 0, 0
+     - 0
+   * - AOI22_8_W040
+     - 24.06
      - 0, 0
      - 0
    * - AOI211_2_W040
-     - 20.07
+     - 20.40
      - 0, 0
      - 1
 
-AOI22 at drive 1 from Wf 0.80 to 1.05 and OAI22 at drive 1 at Wf 0.80 route only with their columns spread two steps, so every break count is first proved INFEASIBLE at the tighter positions. The proof model (see Placement and routing) brought AOI22_1 from 86 to 138 s to 13 to 16 s at those widths and OAI22_1_W080 from 118 s to 15 s, against ``make grid`` of commit 033d1d5 with 4 jobs on an 8-core machine. AOI211 at drive 2 at Wf 0.80 and 1.00 spends its time in the full model of two breaks with the Metal2 row, which routes. Each point over 20 s is a row of signoff/pending. The wf grid stage took 679 s of that run, against 505 s in a 2-core run of commit 78d0d2d before the sweeps and the new points, and is over its budget of 540 s on 2 cores (listed in signoff/pending). By their builds (90 s on one core), the start of their 27 batch processes and their share of signoff's drc, lvs and lef (314 of 472 cells), the sweeps take about 140 s of it.
+AOI22 at drive 1 from Wf 0.80 to 1.05 and OAI22 at drive 1 at Wf 0.80 route only with their columns spread two steps, so every break count is first proved INFEASIBLE at the tighter positions. The proof model (see Placement and routing) brought AOI22_1 from 86 to 138 s to 13 to 16 s at those widths and OAI22_1_W080 from 118 s to 15 s, against ``make grid`` of commit 033d1d5 with 4 jobs on an 8-core machine. AOI211 at drive 2 at Wf 0.80 and 1.00 spends its time in the full model of two breaks with the Metal2 row, which routes. Each point over 20 s is a row of signoff/pending. In the CI run of commit 1b7fdfd the wf grid stage took 611 s, against 679 s in that of commit 21e5939, and is over its budget of 540 s on 2 cores (listed in signoff/pending). The builds took about 475 s of it and signoff's drc, lvs and lef 136 s. The eight slowest builds spend most of their time in the full model's search for its optimum, which was left as it is so that no layout changes (AOI211_8_W040 took 46,573 conflicts, AOI211_2_W080 72,050). By their builds (90 s on one core), the start of their 27 batch processes and their share of signoff's drc, lvs and lef (314 of 472 cells), the sweeps take about 140 s of it.

@@ -70,7 +70,7 @@ Run the tests:
 
 `make check` also runs `make grid`, which builds the finger-width grid of tests/cases/wf_grid.toml in parallel, one run folder a cell under build/grid/run/. The costliest points, by an estimate from the schematic, start first with a build job each, and cheap points share a job. The grid holds every logic function at drives 1, 2 and 8 over Wf 0.40 to 1.20, TIE, BUF, the largest drives of INV and AOI21 and the points that the generator must refuse, and it sweeps INV_1 and NAND2_2 over every 5 nm step of Wf, several cells to a build job. The built cells are judged by `signoff run signoff/wfgrid.toml --only drc,lvs,lef`, each placed between TAP cells, and the stage then prints the grid and the sweeps by Wf as clean, dirty, without a layout and refused. It also prints the build time of every cell, the five slowest and every build over 20 s. Row template, section Finger-width grid, gives its results.
 
-signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project. Both are caught on AOI21_4, so each copy remakes only that cell's layout with `make library CELLS=AOI21_4`, and signoff runs only the named item on it: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs:AOI21_4 must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc:AOI21_4 must catch. The schematic and LEF that these items read are the committed ones in views/, which the build leaves alone (tests/test_faults.py). In the CI run of commit d5598d9 both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
+signoff's faults check, part of the whole run, plants two faults from tests/faults/, each in a copy of the project. Both are caught on AOI21_4, so each copy remakes only that cell's layout with `make library CELLS=AOI21_4`, and signoff runs only the named item on it: AOI21_4 laid out with the gates of A1 and B1 swapped, which lvs:AOI21_4 must catch, and the Cnt.f spacing dropped from the placer's column spacings, which drc:AOI21_4 must catch. The schematic and LEF that these items read are the committed ones in views/, which the build leaves alone (tests/test_faults.py). In the CI run of commit 1b7fdfd both were caught, by lvs:AOI21_4 and by drc:AOI21_4/Cnt.f.
 
 Build the divider-control block:
 
@@ -242,23 +242,24 @@ The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are fas
 
 Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. In the CI run of commit d5598d9, which gave these times, the whole stage took 421 s on 2 cores, Liberty, Verilog, comparison and datasheets included. AOI22_2 takes 43% of the ngspice time (334 of 778 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
 
-In the CI run of commit 21e5939 (a fresh clone with an empty HOME, held to 2 cores) the stages took:
+In the CI run of commit 1b7fdfd (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`) the stages took:
 
-| Stage | Time on 2 cores (s) |
-|---|---|
-| unit tests | 149 |
-| enumeration | 703 |
-| library build | 19 |
-| block | 22 |
-| block faults | 25 |
-| wf grid | 679 |
-| rc extraction | 4 |
-| calibration | 6 |
-| characterisation | 445 |
-| cross-check | 3 |
-| signoff run | 219 |
+| Stage | Time on 2 cores (s) | Budget on 2 cores (s) |
+|---|---|---|
+| unit tests | 73 | 80 |
+| enumeration | 188 | 240 |
+| library build | 17 | 20 |
+| block | 26 | 45 with block faults |
+| block faults | 19 | |
+| wf grid | 611 | 540 |
+| rc extraction | 3 | 15 with calibration and cross-check |
+| calibration | 8 | |
+| characterisation | 504 | 440 |
+| cross-check | 3 | |
+| signoff run | 73 | 120 |
+| total | 1525 | |
 
-The whole .ci/run, with the installation of the virtual environment, took 38 min 10 s. The wf grid stage is over its budget (signoff/pending), and the faults check of the signoff run took 168 s, against about 440 s in a 2-core run of commit 78d0d2d before the proof model of the router (Row template, section Placement and routing).
+The whole .ci/run, with the installation of the virtual environment, took 25 min 44 s. The enumeration used 241.5 CPU s over its cases and 114.0 CPU s in the enumerator's unit tests. The wf grid and characterisation stages are over their budgets, and signoff/pending gives the reasons. The faults check of the signoff run took 31 s, against 168 s when each fault rebuilt the whole library.
 
 ## Datasheets
 
