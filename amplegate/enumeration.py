@@ -284,15 +284,19 @@ def as_figures(value):
     raise CaseError(f"figures {value!r} are neither [breaks, tracks, spread] nor \"none\"")
 
 
-def read_result(path, name):
-    """A case's result with its figures as tuples, or an error naming it as missing or garbled."""
+def _read_json(path, name):
     path = Path(path)
     if not path.is_file():
         raise CaseError(f"{name}: no result ({path})")
     try:
-        data = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise CaseError(f"{name}: garbled result {path} ({error})") from None
+
+
+def read_result(path, name):
+    """A case's result with its figures as tuples, or an error naming it as missing or garbled."""
+    data = _read_json(path, name)
     if not isinstance(data, dict) or data.get("name") != name or not isinstance(data.get("error"), str):
         raise CaseError(f"{name}: garbled result {path}, without its name or error")
     if not _number(data.get("cpu_seconds")):
@@ -382,13 +386,7 @@ def collect(out, table, cells=CELLS, cases=CASES, unit_shares=UNIT_SHARES):
 
 def read_unit_tests(path, name):
     """Exit status and CPU seconds of a unit-test job, or an error naming its result as missing or garbled."""
-    path = Path(path)
-    if not path.is_file():
-        raise CaseError(f"{name}: no result ({path})")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CaseError(f"{name}: garbled result {path} ({error})") from None
+    data = _read_json(path, name)
     if (not isinstance(data, dict) or data.get("name") != name or not _whole(data.get("status"))
             or not _number(data.get("cpu_seconds"))):
         raise CaseError(f"{name}: garbled result {path}, without its status or CPU seconds")
