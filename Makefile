@@ -148,7 +148,7 @@ build/review/%/run.log: benches/review/%.sp .venv
 # Stages of CI; -o keeps make from building the stages before again
 check: .venv
 	@mkdir -p build && rm -f build/stage-times.txt && date +%s > build/check-start.txt
-	@$(STAGE) "unit tests" $(PYTEST) tests --ignore=tests/test_enumerate.py --ignore=tests/test_block_flow.py
+	@$(STAGE) "unit tests" $(PYTEST) --durations=10 tests --ignore=tests/test_enumerate.py --ignore=tests/test_block_flow.py
 	@$(STAGE) "enumeration" $(MAKE) --no-print-directory enumeration
 	@$(STAGE) "library build" $(MAKE) --no-print-directory library
 	@$(STAGE) "block" $(MAKE) --no-print-directory block

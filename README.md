@@ -64,7 +64,7 @@ Run the tests:
 
     make check
 
-`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, builds and places the divider-control block with its planted faults, extracts the logic cells with their resistance, calibrates that extraction against signoff's, characterises the logic cells at both corners into Liberty, cross-checks INV_8 in ngspice, and runs `signoff run signoff/amplegate.toml` whole. The unit tests run over every core with pytest-xdist, and each library cell's routing tests stay in one worker so that the cell is solved once. `make check` prints the time of each stage and the total and, at its end, signoff/pending.
+`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, builds and places the divider-control block with its planted faults, extracts the logic cells with their resistance, calibrates that extraction against signoff's, characterises the logic cells at both corners into Liberty, cross-checks INV_8 in ngspice, and runs `signoff run signoff/amplegate.toml` whole. The unit tests run over every core with pytest-xdist, and each library cell's routing tests stay in one worker so that the cell is solved once. The stage ends with pytest's ten slowest tests. `make check` prints the time of each stage and the total and, at its end, signoff/pending.
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
