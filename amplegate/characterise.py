@@ -525,7 +525,6 @@ def job_text(cells, limits, netlists, out, python):
     """A makefile with one target for each cell, corner and arc, and each cell's leakage."""
     sources = " ".join(["amplegate/characterise.py", "benches/arc.sp.j2", "benches/leakage.sp.j2", limits])
     targets, rules = [], []
-    costs = {}
     for corner in corners(limits):
         for entry in logic_entries(cells):
             netlist = netlist_path(netlists, entry.name)
@@ -534,15 +533,11 @@ def job_text(cells, limits, netlists, out, python):
             for arc in arcs(parse(entry.function)):
                 target = f"{out}/{corner}/{entry.name}/{arc.pin}.json"
                 targets.append(target)
-                costs[target] = len(arc.states)
                 rules.append(f"{target}: {netlist} {sources}\n\t{python} -m amplegate.characterise arc {common} "
                              f"--pin {arc.pin}\n")
             target = f"{out}/{corner}/{entry.name}/leakage.json"
             targets.append(target)
             rules.append(f"{target}: {netlist} {sources}\n\t{python} -m amplegate.characterise leakage {common}\n")
-
-    # Start the arcs of most side states first, so that make -j leaves no long arc to run alone at the end
-    targets.sort(key=lambda target: -costs.get(target, 0))
     return ("# written by amplegate.characterise jobs\n\n.PHONY: all\n\nall: " + " ".join(targets) + "\n\n"
             + "\n".join(rules))
 

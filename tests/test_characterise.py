@@ -281,20 +281,3 @@ def test_tie_output_off_its_rail_is_refused(repository, tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "evaluate", lambda function, inputs: {"HI": 0, "LO": 0})
     with pytest.raises(CharacteriseError, match="TIEHL leakage at typ_1p20V_25C: HI rests at 1.2.* V with no input"):
         characterise.characterise_leakage(entry, TYPICAL, repository / CASES / "TIEHL.spice", tmp_path)
-
-
-# job order: the arcs of most side states first, whichever cell the list names first
-NAND2 = '[[cell]]\nname = "NAND2_1"\nfunction = "NAND2"\ndrive = 1\nkit = "none"\n'
-AOI21 = '[[cell]]\nname = "AOI21_1"\nfunction = "AOI21"\ndrive = 1\nkit = "none"\n'
-
-
-@pytest.mark.parametrize("order", ["cheap first", "cheap last"])
-def test_jobs_start_with_the_arcs_of_most_side_states(repository, write_cells, order):
-    cells = write_cells(NAND2 + "\n" + AOI21 if order == "cheap first" else AOI21 + "\n" + NAND2)
-    text = characterise.job_text(cells, str(repository / "signoff" / "amplegate.limits.toml"), "net", "out", "python")
-    targets = next(line for line in text.splitlines() if line.startswith("all: ")).split()[1:]
-    print(order, [target.split("/", 2)[2] for target in targets[:3]])
-    corners = len(characterise.corners(repository / "signoff" / "amplegate.limits.toml"))
-    assert len(targets) == corners * 7
-    assert {target.split("/", 2)[2] for target in targets[:corners]} == {"AOI21_1/B1.json"}
-    assert all(target.endswith("leakage.json") for target in targets[-2 * corners:])
