@@ -86,12 +86,7 @@ def read_case(raw, number, source):
         raise CaseError(f"{where}: a case is not a table")
     if isinstance(raw.get("name"), str):
         where = f"{source}, case {raw['name']}"
-    unknown = sorted(set(raw) - KEYS)
-    if unknown:
-        raise CaseError(f"{where}: unknown key {', '.join(unknown)}")
-    missing = [key for key in REQUIRED if key not in raw]
-    if missing:
-        raise CaseError(f"{where}: no {', '.join(missing)}")
+    library.check_keys(raw, where, KEYS, REQUIRED, CaseError)
     if not isinstance(raw["name"], str) or not raw["name"].isidentifier():
         raise CaseError(f"{where}: name {raw['name']!r} is not a cell name")
     miss = raw.get("miss", "")

@@ -76,12 +76,7 @@ def read_point(raw, number, source):
         raise GridError(f"{where}: a point is not a table")
     if isinstance(raw.get("name"), str):
         where = f"{source}, point {raw['name']}"
-    unknown = sorted(set(raw) - KEYS)
-    if unknown:
-        raise GridError(f"{where}: unknown key {', '.join(unknown)}")
-    missing = [key for key in REQUIRED if key not in raw]
-    if missing:
-        raise GridError(f"{where}: no {', '.join(missing)}")
+    library.check_keys(raw, where, KEYS, REQUIRED, GridError)
 
     name, function, drive, wf = (raw[key] for key in REQUIRED)
     if not isinstance(name, str) or not name.isidentifier():
@@ -106,12 +101,7 @@ def read_sweep(raw, number, source):
     where = f"{source}, sweep {number}"
     if not isinstance(raw, dict):
         raise GridError(f"{where}: a sweep is not a table")
-    unknown = sorted(set(raw) - set(SWEEP_KEYS))
-    if unknown:
-        raise GridError(f"{where}: unknown key {', '.join(unknown)}")
-    missing = [key for key in SWEEP_KEYS if key not in raw]
-    if missing:
-        raise GridError(f"{where}: no {', '.join(missing)}")
+    library.check_keys(raw, where, SWEEP_KEYS, SWEEP_KEYS, GridError)
 
     function, drive, first, last = (raw[key] for key in SWEEP_KEYS)
     if not isinstance(function, str) or not function:

@@ -37,9 +37,7 @@ def read_entry(raw, number, source="library/cells.toml"):
     if not isinstance(name, str) or not name.isidentifier():
         raise LibraryError(f"{where}: name {name!r} is missing or not a cell name")
     where = f"{source}, cell {name}"
-    unknown = sorted(set(raw) - KEYS)
-    if unknown:
-        raise LibraryError(f"{where}: unknown key {', '.join(unknown)}")
+    check_keys(raw, where, KEYS)
     role = raw.get("role", "logic")
     if role not in ROLES:
         raise LibraryError(f"{where}: role {role!r} is not one of {', '.join(ROLES)}")
@@ -71,6 +69,16 @@ def read_entry(raw, number, source="library/cells.toml"):
     if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
         raise LibraryError(f"{where}: drive {drive!r} must be a whole number of 1 or more")
     return Entry(name, function, drive, wf, strap, kit, role)
+
+
+def check_keys(raw, where, known, required=(), error=LibraryError):
+    """Refuse a table with a key outside known or without one of required."""
+    unknown = sorted(set(raw) - set(known))
+    if unknown:
+        raise error(f"{where}: unknown key {', '.join(unknown)}")
+    missing = [key for key in required if key not in raw]
+    if missing:
+        raise error(f"{where}: no {', '.join(missing)}")
 
 
 def read_tables(path, reader, error=LibraryError, what="cell list", noun="entries", item="cell", others=()):
