@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import enumerate as enumerator
 from . import library, place, route, schematic
+from .grid import write_result
 from .function import parse
 from .template import Template
 
@@ -187,16 +188,6 @@ def run_case(case, since=0.0):
         result["error"] = f"{type(error).__name__}: {error}"
     result["cpu_seconds"] = round(cpu_seconds() - since, 3)
     return result
-
-
-def write_result(folder, result):
-    # Write beside the target and rename, so that make never sees half a file
-    path = Path(folder) / "result.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_suffix(".partial")
-    partial.write_text(json.dumps(result, indent=1) + "\n")
-    partial.replace(path)
-    return path
 
 
 def run_one(case, folder, since=0.0):
