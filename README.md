@@ -259,7 +259,7 @@ In the CI run of commit 1b7fdfd (a fresh clone with an empty HOME, held to 2 cor
 | signoff run | 73 | 120 |
 | total | 1525 | |
 
-The whole .ci/run, with the installation of the virtual environment, took 25 min 44 s. The CI run of commit 0d6a603, which also started the characterisation's arcs of most side states first, took 26 min 44 s, and its ngspice runs took 81 s more on one core (549 s for the stage). That order gained nothing and was taken out again. The enumeration used 241.5 CPU s over its cases and 114.0 CPU s in the enumerator's unit tests. The wf grid and characterisation stages are over their budgets, and signoff/pending gives the reasons. The faults check of the signoff run took 31 s, against 168 s when each fault rebuilt the whole library.
+The whole .ci/run, with the installation of the virtual environment, took 25 min 44 s. The CI run of commit 0d6a603, which also started the characterisation's arcs of most side states first, took 26 min 44 s, and its ngspice runs took 81 s more on one core (549 s for the stage). That order gained nothing and was taken out again. The CI run of commit 535d2be took 26 min 58 s, with the wf grid stage at 656 s, so the whole run is not yet held under 26 minutes (signoff/pending). The enumeration used 241.5 CPU s over its cases and 114.0 CPU s in the enumerator's unit tests. The wf grid and characterisation stages are over their budgets, and signoff/pending gives the reasons. The faults check of the signoff run took 31 s, against 168 s when each fault rebuilt the whole library.
 
 ## Datasheets
 
