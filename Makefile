@@ -102,6 +102,8 @@ crosscheck: .venv calibration liberty
 	$(PYTHON) -m amplegate.crosscheck figures --netlist build/extracted/INV_8.spice \
 	    --liberty build/views/lib/amplegate_$(TYPICAL).lib --verilog build/views/verilog/INV_8.v \
 	    --out build/crosscheck/figures --table build/crosscheck-figures.md
+	$(PYTHON) -m amplegate.settled --cases tests/cases/settled_edges.toml --liberty-folder build/views/lib \
+	    --netlists build/extracted --pending signoff/pending --out build/settled --table build/settled-edges.md --jobs $(CORES)
 
 # Whole sign-off run
 signoff: extract

@@ -1,0 +1,380 @@
+# Settled-edge check
+
+import pytest
+
+from amplegate import characterise, library, settled
+from amplegate.settled import Case, Result, SettledError
+
+NOR3 = {"name": "NOR3_2_A_rise_delay_slow", "cell": "NOR3_2", "pin": "A", "edge": "rise", "figure": "delay",
+        "corner": "slow_1p08V_125C", "slew_ns": 0.02, "load_ff": 1, "state": {"B": 0, "C": 0}}
+
+LIBERTY = """library (tiny) {
+  cell (NOR3_2) {
+    area : 10;
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_2x2) {
+          index_1 ("0.02, 0.17");
+          index_2 ("0.001, 0.011");
+          values ("0.0907, 0.15", "0.0955, 0.1948");
+        }
+        rise_transition (delay_2x2) {
+          index_1 ("0.02, 0.17");
+          index_2 ("0.001, 0.011");
+          values ("0.03, 0.1", "0.04, 0.11");
+        }
+      }
+      %(conditioned)s
+    }
+  }
+}
+"""
+
+CONDITIONED = """timing () {
+        related_pin : "A";
+        when : "!B&!C";
+        cell_rise (delay_2x2) {
+          index_1 ("0.02, 0.17");
+          index_2 ("0.001, 0.011");
+          values ("0.08, 0.14", "0.085, 0.18");
+        }
+      }"""
+
+RESULT = "settled 1.01025E-10 6.92673E-11 1.09328E-06 1.07945\ndone\n"
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
+    return repr(value)
+
+
+def write_cases(tmp_path, *rows):
+    # write [[edge]] rows into tmp_path
+    text = "".join("[[edge]]\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in row.items()) + "\n"
+                   for row in rows)
+    path = tmp_path / "cases.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture(scope="module")
+def known(repository):
+    corners = characterise.corners(repository / "signoff" / "amplegate.limits.toml")
+    entries = {entry.name: entry for entry in library.load(repository / "library" / "cells.toml")
+               if entry.role == "logic"}
+    return corners, entries
+
+
+def load(tmp_path, known, *rows):
+    return settled.load_cases(write_cases(tmp_path, *rows), *known)
+
+
+def case(name="NOR3_2_A_rise_delay_slow", **changes):
+    fields = dict(name=name, cell="NOR3_2", pin="A", output="Y", edge="rise", figure="delay",
+                  corner="slow_1p08V_125C", slew_ns=0.02, load_ff=1.0, state=(("B", 0), ("C", 0)))
+    return Case(**(fields | changes))
+
+
+# Limit
+
+@pytest.mark.parametrize("liberty_ps, settled_ps, agrees", [
+    (105.1, 100.0, False), (104.9, 100.0, True), (94.9, 100.0, False), (95.1, 100.0, True),
+    (22.1, 20.0, False), (21.9, 20.0, True), (17.9, 20.0, False), (18.1, 20.0, True),
+])
+def test_five_percent_or_two_ps_whichever_is_larger(liberty_ps, settled_ps, agrees):
+    result = Result(case(), liberty_ps, settled_ps)
+    print(f"Liberty {liberty_ps} ps against {settled_ps} ps: {result.error:+.2%}")
+    assert settled.within(liberty_ps, settled_ps) is agrees
+    assert result.agrees is agrees
+
+
+# Verdict
+
+def test_unlisted_miss_fails():
+    results = [Result(case(), 90.7, 101.0)]
+    failures = settled.verdict(results, {})
+    assert failures == ["NOR3_2_A_rise_delay_slow: Liberty 90.7 ps against 101.0 ps settled (-10.2%), "
+                        "outside 5% or 2 ps"]
+    assert "| 90.7 | 101.0 | -10.2 | MISS |" in settled.table(results, {})
+
+
+def test_listed_miss_passes():
+    results = [Result(case(), 90.7, 101.0), Result(case("INV_8_A_fall_delay_typ", cell="INV_8"), 58.9, 59.2)]
+    misses = {"NOR3_2_A_rise_delay_slow": "listed miss: Liberty 90.7 ps against 101.0 ps settled"}
+    assert settled.verdict(results, misses) == []
+    text = settled.table(results, misses)
+    assert "| -10.2 | listed miss |" in text
+    assert "| -0.5 | agrees |" in text
+
+
+def test_listed_case_that_agrees_fails():
+    failures = settled.verdict([Result(case(), 100.0, 101.0)], {"NOR3_2_A_rise_delay_slow": "listed miss"})
+    assert failures == ["settled:NOR3_2_A_rise_delay_slow is listed but now agrees: remove the row"]
+
+
+def test_listed_key_with_no_case_fails():
+    failures = settled.verdict([Result(case(), 100.0, 101.0)], {"NOR3_2_A_rise_delay_gone": "listed miss"})
+    assert failures == ["settled:NOR3_2_A_rise_delay_gone names no case"]
+
+
+def test_listed_case_that_could_not_run_fails():
+    results = [Result(case(), 90.7, problem="NOR3_2_A_rise_delay_slow: ngspice exited with code 1")]
+    failures = settled.verdict(results, {"NOR3_2_A_rise_delay_slow": "listed miss"})
+    assert failures == ["NOR3_2_A_rise_delay_slow: ngspice exited with code 1"]
+    assert "| 90.7 | - | - | error |" in settled.table(results, {})
+
+
+def test_pending_rows_are_read(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# open items\nsow:cell:NOR4_2   not built yet\n"
+                    "settled:NOR3_2_A_rise_delay_slow     listed miss: Liberty 90.7 ps against 101.0 ps settled\n")
+    assert settled.listed_misses(path) == {"NOR3_2_A_rise_delay_slow":
+                                           "listed miss: Liberty 90.7 ps against 101.0 ps settled"}
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(SettledError, match="no such pending list"):
+        settled.listed_misses(tmp_path / "pending")
+
+
+# Case file
+
+def test_committed_cases_lie_on_the_committed_grid(repository, known):
+    cases = settled.load_cases(repository / "tests" / "cases" / "settled_edges.toml", *known)
+    libraries = {corner: settled.read_liberty(repository / "views" / "lib" / f"amplegate_{corner}.lib")
+                 for corner in {case.corner for case in cases}}
+    for found in cases:
+        value, row, column = settled.liberty_entry(found, libraries[found.corner])
+        print(f"{found.name}: {found.table} [{row}][{column}] = {value * 1000:.1f} ps")
+        assert value > 0
+
+
+def test_case_file_is_read(tmp_path, known):
+    (found,) = load(tmp_path, known, NOR3 | {"state": {"C": 0, "B": 0}})
+    assert found == case(slew_ns=0.02, load_ff=1.0)
+    assert found.when == "!B&!C"
+    assert found.table == "cell_rise"
+
+
+def test_missing_case_file_fails(tmp_path, known):
+    with pytest.raises(SettledError, match="no such case file"):
+        settled.load_cases(tmp_path / "cases.toml", *known)
+
+
+def test_garbled_case_file_fails(tmp_path, known):
+    path = tmp_path / "cases.toml"
+    path.write_text("[[edge]]\nname = \"NOR3_2_A_rise_delay_slow\ncell = 3\n")
+    with pytest.raises(SettledError, match="cases.toml: .*line 2"):
+        settled.load_cases(path, *known)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"slope_ns": 0.02}, "unknown key slope_ns"),
+    ({"output": "Z"}, "output 'Z' is no output of NOR3_2"),
+    ({"pin": "D"}, "D is no input of NOR3_2"),
+    ({"cell": "NOR9_2"}, "NOR9_2 is no logic cell"),
+    ({"edge": "up"}, "edge 'up' is not one of rise, fall"),
+    ({"figure": "power"}, "figure 'power' is not one of delay, transition"),
+    ({"corner": "nokit"}, "corner nokit is not in the limits file"),
+    ({"slew_ns": -0.02}, "slew_ns -0.02 is not a positive number"),
+    ({"load_ff": "1 fF"}, "load_ff '1 fF' is not a positive number"),
+    ({"when": "yes"}, "when 'yes' is not true or false"),
+    ({"name": "NOR3 A"}, "name 'NOR3 A' holds characters other than"),
+    ({"state": {"B": 1, "C": 0}}, "state B&!C holds Y at 0 whatever A does"),
+    ({"state": {"B": 0, "D": 0}}, "state names D, which is no side input of A"),
+    ({"state": {"A": 0, "B": 0, "C": 0}}, "state names A, which is no side input of A"),
+    ({"state": {"B": 0}}, "state gives no level for C"),
+    ({"state": {"B": 0, "C": 2}}, "state level C = 2 is not 0 or 1"),
+    ({"state": {"B": False, "C": 0}}, "state level B = False is not 0 or 1"),
+    ({"state": 0}, "state 0 is not a table"),
+])
+def test_bad_case_fails(tmp_path, known, changes, words):
+    with pytest.raises(SettledError, match=f"edge .*: {words}"):
+        load(tmp_path, known, NOR3 | changes)
+
+
+@pytest.mark.parametrize("key", ["name", "cell", "pin", "edge", "figure", "corner", "slew_ns", "load_ff", "state"])
+def test_missing_key_fails(tmp_path, known, key):
+    row = {name: value for name, value in NOR3.items() if name != key}
+    with pytest.raises(SettledError, match=f": no {key}$"):
+        load(tmp_path, known, row)
+
+
+def test_duplicate_name_fails(tmp_path, known):
+    with pytest.raises(SettledError, match="edge NOR3_2_A_rise_delay_slow is listed twice"):
+        load(tmp_path, known, NOR3, NOR3 | {"corner": "typ_1p20V_25C"})
+
+
+def test_empty_case_file_fails(tmp_path, known):
+    with pytest.raises(SettledError, match=r"no \[\[edge\]\] rows"):
+        load(tmp_path, known)
+
+
+# Liberty entry
+
+@pytest.fixture
+def tiny(tmp_path):
+    # write a small Liberty with or without a conditioned group
+    def write(conditioned=""):
+        path = tmp_path / "tiny.lib"
+        path.write_text(LIBERTY % {"conditioned": conditioned})
+        return settled.read_liberty(path)
+    return write
+
+
+@pytest.mark.parametrize("changes, value, point", [
+    ({}, 0.0907, (0, 0)),
+    ({"slew_ns": 0.17, "load_ff": 11.0}, 0.1948, (1, 1)),
+    ({"load_ff": 11.05}, 0.15, (0, 1)),
+    ({"figure": "transition", "slew_ns": 0.1705}, 0.04, (1, 0)),
+])
+def test_table_entry_is_found(tiny, changes, value, point):
+    assert settled.liberty_entry(case(**changes), tiny()) == (value, *point)
+
+
+def test_conditioned_entry_is_found(tiny):
+    assert settled.liberty_entry(case(conditioned=True), tiny(CONDITIONED)) == (0.08, 0, 0)
+    assert settled.liberty_entry(case(), tiny(CONDITIONED)) == (0.0907, 0, 0)
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"slew_ns": 0.08}, r"slew 0.08 ns is no index point of the table \(0.02, 0.17 ns\)"),
+    ({"slew_ns": 0.0202}, "slew 0.0202 ns is no index point"),
+    ({"load_ff": 11.1}, r"load 11.1 fF is no index point of the table \(1, 11 fF\)"),
+    ({"load_ff": 2.22}, "load 2.22 fF is no index point"),
+    ({"conditioned": True}, r"NOR3_2 has 0 timing group when !B&!C from A to Y, not one \(when groups: none\)"),
+    ({"figure": "transition", "edge": "fall"}, "NOR3_2 A to Y has no fall_transition table"),
+    ({"cell": "NOR2_2"}, "no cell NOR2_2"),
+    ({"output": "Z"}, "NOR3_2 has no pin Z"),
+])
+def test_entry_off_the_table_fails(tiny, changes, words):
+    with pytest.raises(SettledError, match=f"^NOR3_2_A_rise_delay_slow: .*tiny.lib: {words}"):
+        settled.liberty_entry(case(**changes), tiny())
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(SettledError, match="no such Liberty file"):
+        settled.read_liberty(tmp_path / "amplegate_typ_1p20V_25C.lib")
+
+
+# Bench and result line
+
+def test_deck_ramps_the_input_once_from_the_operating_point(repository, known):
+    corners, entries = known
+    netlist = repository / "tests" / "cases" / "characterise" / "INV_2.spice"
+    text = settled.deck(case(cell="INV_8", edge="fall", corner="typ_1p20V_25C", slew_ns=0.17, load_ff=21.9, state=()),
+                        corners["typ_1p20V_25C"], entries["INV_8"], ["Y", "A", "VDD", "VSS"], netlist)
+    print(text)
+    assert "va A 0 pwl(0 0.0 0.05n 0.0 0.333333n 1.2)\n" in text
+    assert "meas tran delay trig v(A) val=0.6 rise=1 targ v(Y) val=0.6 fall=1\n" in text
+    assert "meas tran transition trig v(Y) val=0.96 fall=1 targ v(Y) val=0.24 fall=1\n" in text
+    assert " mos_tt\n" in text and "cload Y 0 21.9f\n" in text
+    assert "\ntran 1p 0.916133n 0 0.25p\n" in text
+
+
+def test_deck_without_the_kit_fails(monkeypatch, known, repository):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    corners, entries = known
+    with pytest.raises(characterise.CharacteriseError, match="holds no ihp-sg13g2 kit"):
+        settled.deck(case(), corners["slow_1p08V_125C"], entries["NOR3_2"], ["Y", "A", "B", "C", "VDD", "VSS"],
+                     repository / "build" / "extracted" / "NOR3_2.spice")
+
+
+def test_result_line_is_read():
+    measures = settled.parse_result(RESULT, "NOR3_2_A_rise_delay_slow")
+    found = settled.figures(measures, 1.08, True, "NOR3_2_A_rise_delay_slow")
+    assert found == pytest.approx({"delay": 101.025, "transition": 69.2673})
+
+
+@pytest.mark.parametrize("text, words", [
+    ("done\n", "ngspice printed no result line"),
+    ("", "ngspice printed no result line"),
+    (RESULT.replace("6.92673E-11", "6.9x673E-11"), "unreadable number"),
+    (RESULT.replace(" 1.07945", ""), "holds 3 fields, not 4"),
+    (RESULT.replace(" 1.07945", " nan"), "not finite"),
+    (RESULT + RESULT, "2 result lines, not one"),
+])
+def test_garbled_result_line_fails(text, words):
+    with pytest.raises(SettledError, match=f"^NOR3_2_A_rise_delay_slow: .*{words}"):
+        settled.parse_result(text, "NOR3_2_A_rise_delay_slow")
+
+
+@pytest.mark.parametrize("output, words", [
+    (None, "ngspice reported 'Error: unknown subckt'"),
+    ("meas tran delay failed!\ndone\n", "ngspice printed no result line"),
+    (RESULT.replace("1.07945", "0.7"), "the output is at 0.700 V, not 1.08 V, at the stop"),
+])
+def test_failed_run_fails(monkeypatch, tmp_path, output, words):
+    def fake(deck, folder, where):
+        # stand in for ngspice with a fixed log or its error
+        if output is None:
+            raise characterise.CharacteriseError(f"{where}: ngspice reported 'Error: unknown subckt'")
+        return output
+    monkeypatch.setattr(characterise, "run_ngspice", fake)
+    job = settled.Job("NOR3_2_A_rise_delay_slow", "* deck\n", str(tmp_path), 1.08, True)
+    with pytest.raises(SettledError, match=f"^NOR3_2_A_rise_delay_slow: {words}"):
+        settled.run(job)
+
+
+@pytest.mark.parametrize("line, words", [
+    ("settled 1e-10 7e-11 0.5 1.08", "at 0.500 V, not 0.00 V, before the edge"),
+    ("settled 1e-10 7e-11 0 1.0", "at 1.000 V, not 1.08 V, at the stop"),
+    ("settled 1e-10 -7e-11 0 1.08", "transition is -7e-11 s"),
+])
+def test_unsettled_or_broken_edge_fails(line, words):
+    measures = settled.parse_result(line, "NOR3_2_A_rise_delay_slow")
+    with pytest.raises(SettledError, match=words):
+        settled.figures(measures, 1.08, True, "NOR3_2_A_rise_delay_slow")
+
+
+# Whole check
+
+def arguments(repository, tmp_path, cases, pending, netlists=None):
+    return ["--cases", str(cases), "--cells", str(repository / "library" / "cells.toml"),
+            "--limits", str(repository / "signoff" / "amplegate.limits.toml"),
+            "--liberty-folder", str(repository / "views" / "lib"),
+            "--netlists", str(netlists or repository / "build" / "extracted"), "--pending", str(pending),
+            "--out", str(tmp_path / "runs"), "--table", str(tmp_path / "settled-edges.md"), "--jobs", "1"]
+
+
+INV_8 = {"name": "INV_8_A_fall_delay_typ", "cell": "INV_8", "pin": "A", "edge": "fall", "figure": "delay",
+         "corner": "typ_1p20V_25C", "slew_ns": 0.17, "load_ff": 21.9, "state": {}}
+
+
+def test_missing_netlist_fails_before_any_run(repository, tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    code = settled.main(arguments(repository, tmp_path, write_cases(tmp_path, INV_8), pending, tmp_path))
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1
+    assert f"no extracted netlist {tmp_path}/INV_8.spice" in error
+    assert not (tmp_path / "runs").exists() and not (tmp_path / "settled-edges.md").exists()
+
+
+@pytest.mark.parametrize("listed", [False, True])
+def test_inv_8_settled_edge_in_ngspice(repository, tmp_path, capsys, listed):
+    netlist = repository / "build" / "extracted" / "INV_8.spice"
+    assert netlist.is_file(), f"{netlist} is missing: make characterise writes it"
+    pending = tmp_path / "pending"
+    pending.write_text("settled:INV_8_A_fall_delay_typ   listed miss\n" if listed else "")
+    code = settled.main(arguments(repository, tmp_path, write_cases(tmp_path, INV_8), pending))
+    output = capsys.readouterr()
+    print(output.out, output.err)
+    table = (tmp_path / "settled-edges.md").read_text()
+    assert "| INV_8_A_fall_delay_typ | typ_1p20V_25C | 0.17 | 21.9 | cell_fall |" in table
+    assert "| agrees |" in table
+    assert (tmp_path / "runs" / "INV_8_A_fall_delay_typ" / "run.log").is_file()
+    if listed:
+        assert code == 1
+        assert "settled:INV_8_A_fall_delay_typ is listed but now agrees: remove the row" in output.err
+    else:
+        assert code == 0 and output.err == ""
