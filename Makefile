@@ -95,8 +95,9 @@ calibration: .venv extract
 	signoff extract $(CALIBRATION)/calibration.toml --to $(CALIBRATION)/signoff --out $(CALIBRATION)/log
 	$(PYTHON) -m amplegate.calibrate check --out $(CALIBRATION)
 
-# INV_8 simulated on the own RC netlist and on signoff's c-mode netlist, then its Liberty
-# and Verilog figures against a second bench
+# INV_8 simulated on the own RC netlist and on signoff's c-mode netlist, its Liberty and Verilog
+# figures against a second bench, and the Liberty entries of tests/cases/settled_edges.toml
+# against the same edges simulated from their operating points
 crosscheck: .venv calibration liberty
 	$(PYTHON) -m amplegate.crosscheck --own build/pex/INV_8/INV_8.spice --signoff $(CALIBRATION)/signoff/INV_8.spice --out build/crosscheck
 	$(PYTHON) -m amplegate.crosscheck figures --netlist build/extracted/INV_8.spice \

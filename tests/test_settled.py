@@ -285,7 +285,7 @@ def test_deck_without_the_kit_fails(monkeypatch, known, repository):
     corners, entries = known
     with pytest.raises(characterise.CharacteriseError, match="holds no ihp-sg13g2 kit"):
         settled.deck(case(), corners["slow_1p08V_125C"], entries["NOR3_2"], ["Y", "A", "B", "C", "VDD", "VSS"],
-                     repository / "build" / "extracted" / "NOR3_2.spice")
+                     repository / "tests" / "cases" / "characterise" / "INV_2.spice")
 
 
 def test_result_line_is_read():
@@ -337,44 +337,74 @@ def test_unsettled_or_broken_edge_fails(line, words):
 
 # Whole check
 
-def arguments(repository, tmp_path, cases, pending, netlists=None):
-    return ["--cases", str(cases), "--cells", str(repository / "library" / "cells.toml"),
-            "--limits", str(repository / "signoff" / "amplegate.limits.toml"),
-            "--liberty-folder", str(repository / "views" / "lib"),
-            "--netlists", str(netlists or repository / "build" / "extracted"), "--pending", str(pending),
+INV_2 = {"name": "INV_2_A_fall_delay_typ", "cell": "INV_2", "pin": "A", "edge": "fall", "figure": "delay",
+         "corner": "typ_1p20V_25C", "slew_ns": 0.17, "load_ff": 11.0, "state": {}}
+
+# INV_2 of the characteriser's cases gave 66.7 ps for this edge in a run of the check
+INV_2_LIBERTY = """library (tiny) {
+  cell (INV_2) {
+    area : 10;
+    pin (Y) {
+      direction : output;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_fall (delay_1x1) {
+          index_1 ("0.17");
+          index_2 ("0.011");
+          values ("%s");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def whole(repository, tmp_path, pending_text, delay_ns=0.0667, netlists=None):
+    """Arguments of a whole check of the INV_2 case against a one-entry Liberty."""
+    folder = tmp_path / "lib"
+    folder.mkdir(exist_ok=True)
+    (folder / "amplegate_typ_1p20V_25C.lib").write_text(INV_2_LIBERTY % delay_ns)
+    pending = tmp_path / "pending"
+    pending.write_text(pending_text)
+    return ["--cases", str(write_cases(tmp_path, INV_2)),
+            "--cells", str(repository / "tests" / "cases" / "characterise" / "inverter.toml"),
+            "--limits", str(repository / "signoff" / "amplegate.limits.toml"), "--liberty-folder", str(folder),
+            "--netlists", str(netlists or repository / "tests" / "cases" / "characterise"), "--pending", str(pending),
             "--out", str(tmp_path / "runs"), "--table", str(tmp_path / "settled-edges.md"), "--jobs", "1"]
 
 
-INV_8 = {"name": "INV_8_A_fall_delay_typ", "cell": "INV_8", "pin": "A", "edge": "fall", "figure": "delay",
-         "corner": "typ_1p20V_25C", "slew_ns": 0.17, "load_ff": 21.9, "state": {}}
-
-
 def test_missing_netlist_fails_before_any_run(repository, tmp_path, capsys):
-    pending = tmp_path / "pending"
-    pending.write_text("")
-    code = settled.main(arguments(repository, tmp_path, write_cases(tmp_path, INV_8), pending, tmp_path))
+    code = settled.main(whole(repository, tmp_path, "", netlists=tmp_path))
     error = capsys.readouterr().err
     print(error)
     assert code == 1
-    assert f"no extracted netlist {tmp_path}/INV_8.spice" in error
+    assert f"no extracted netlist {tmp_path}/INV_2.spice" in error
     assert not (tmp_path / "runs").exists() and not (tmp_path / "settled-edges.md").exists()
 
 
 @pytest.mark.parametrize("listed", [False, True])
-def test_inv_8_settled_edge_in_ngspice(repository, tmp_path, capsys, listed):
-    netlist = repository / "build" / "extracted" / "INV_8.spice"
-    assert netlist.is_file(), f"{netlist} is missing: make characterise writes it"
-    pending = tmp_path / "pending"
-    pending.write_text("settled:INV_8_A_fall_delay_typ   listed miss\n" if listed else "")
-    code = settled.main(arguments(repository, tmp_path, write_cases(tmp_path, INV_8), pending))
+def test_inverter_settled_edge_in_ngspice(repository, tmp_path, capsys, listed):
+    pending = "settled:INV_2_A_fall_delay_typ   listed miss\n" if listed else ""
+    code = settled.main(whole(repository, tmp_path, pending))
     output = capsys.readouterr()
     print(output.out, output.err)
     table = (tmp_path / "settled-edges.md").read_text()
-    assert "| INV_8_A_fall_delay_typ | typ_1p20V_25C | 0.17 | 21.9 | cell_fall |" in table
+    assert "| INV_2_A_fall_delay_typ | typ_1p20V_25C | 0.17 | 11 | cell_fall |" in table
     assert "| agrees |" in table
-    assert (tmp_path / "runs" / "INV_8_A_fall_delay_typ" / "run.log").is_file()
+    assert (tmp_path / "runs" / "INV_2_A_fall_delay_typ" / "run.log").is_file()
     if listed:
         assert code == 1
-        assert "settled:INV_8_A_fall_delay_typ is listed but now agrees: remove the row" in output.err
+        assert "settled:INV_2_A_fall_delay_typ is listed but now agrees: remove the row" in output.err
     else:
         assert code == 0 and output.err == ""
+
+
+def test_inverter_off_by_a_tenth_in_ngspice_fails(repository, tmp_path, capsys):
+    code = settled.main(whole(repository, tmp_path, "", delay_ns=0.0600))
+    output = capsys.readouterr()
+    print(output.out, output.err)
+    assert code == 1
+    assert "| MISS |" in (tmp_path / "settled-edges.md").read_text()
+    assert "INV_2_A_fall_delay_typ: Liberty 60.0 ps against 66.7 ps settled" in output.err
