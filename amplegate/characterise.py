@@ -30,23 +30,39 @@ START_NS = 0.05
 SETTLED = 0.02
 FINISH_NS = 0.02
 
-# Settling window of each half of a run. The drive resistance guess only sizes the window:
-# every point checks that the output has settled on its rail before the next edge.
+# Window of each edge run. The drive resistance guess only sizes the window:
+# every point checks that the output has settled on its rail by its end.
 WINDOW_BASE_NS = 0.3
 DRIVE_OHMS = 16e3
 WINDOW_TAUS = 6
 
-# Step of every transient. Its internal step is held to a tenth of the input slew as well,
-# because with 10 ps alone the fastest output slews read up to 2 ps (17%) off a 1 ps run.
+# Step of every edge run. The internal step starts at a tenth of the input slew (1 to 10 ps),
+# and a point runs again with a finer step where an output transition spans fewer than ten steps.
 STEP_PS = 10
 STEP_FLOOR_PS = 1
 STEP_SHARE = 0.1
+STEPS_PER_TRANSITION = 10
+STEP_MARGIN = 1.25
+FINEST_STEP_PS = 0.25
+STEP_PASSES = 3
+
+# Decay run of each edge. The inner nodes of a series stack settle by sub-threshold current for
+# up to about 100 us at typical, and their charge belongs to the edge. Breakpoints from 10 ps
+# after the input edge double in spacing up to the end. There the supply current must lie so
+# close to the new state's settled current that the difference over the run, times VDD, is
+# under DECAY_REST_FJ. The solver's own noise of about 5e-14 A makes 0.01 fJ of it.
+DECAY_NS = 200_000
+MARK_FIRST_PS = 10
+DECAY_REST_FJ = 0.05
 
 LIMITS = "signoff/amplegate.limits.toml"
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-MEASURES = ("delay1", "delay2", "slew1", "slew2", "supply1", "supply2", "input1", "input2",
-            "current0", "current1", "current2", "level0", "level1", "level2")
-POINT = re.compile(r"^point\s+(.*)$")
+# measures of each run of a point, as the deck prints them after the run's tag, row and column
+MEASURES = {"edge1": ("delay1", "slew1", "supply1", "input1", "current0", "level0", "settle1"),
+            "decay1": ("tail1", "final1"),
+            "edge2": ("delay2", "slew2", "supply2", "input2", "current1", "level1", "settle2"),
+            "decay2": ("tail2", "final2")}
+POINT = re.compile(r"^(edge1|decay1|edge2|decay2)\s+(.*)$")
 STATE = re.compile(r"^state\s+(.*)$")
 
 
@@ -213,39 +229,63 @@ def _render(template, **values):
 
 
 def window_ns(slew_ns, load_ff, drive):
-    """Length of each half of a run: the input ramp and the output's settling."""
+    """Length of an edge run after the input starts: the input ramp and the output's settling."""
     return slew_ns / RAMP_SHARE + WINDOW_BASE_NS + WINDOW_TAUS * load_ff * 1e-15 * DRIVE_OHMS / drive * 1e9
 
 
 def step_limit_ps(slew_ns):
-    """Largest internal time step of a run: a tenth of the input slew, from 1 to 10 ps."""
+    """First internal time step limit of an edge run: a tenth of the input slew, from 1 to 10 ps."""
     return min(STEP_PS, max(STEP_FLOOR_PS, slew_ns * 1e3 * STEP_SHARE))
 
 
-def arc_deck(cell, ports, netlist, corner, arc, side, points, slews, loads, drive):
-    """The deck of one arc and side state over a list of (row, column) grid points."""
+def marks_ps():
+    """Breakpoints of the decay run after the input edge, doubling in spacing up to its end."""
+    marks, mark = [], MARK_FIRST_PS
+    while mark < (DECAY_NS - START_NS) * 1e3:
+        marks.append(mark)
+        mark *= 2
+    return marks
+
+
+def seconds(value):
+    return f"{value:.10g}"
+
+
+def arc_deck(cell, ports, netlist, corner, arc, side, points, slews, loads, drive, steps_ps=None):
+    """The deck of one arc and side state over a list of (row, column) grid points.
+
+    Without steps_ps, every point runs both edges and their decays. With it, a point runs again
+    only the edges that steps_ps names by (point, edge), at their finer step, and no decay.
+    """
     rising = arc.sense == "positive_unate"
     edge1, edge2 = ("rise", "fall") if rising else ("fall", "rise")
     vdd = corner.vdd
     low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
-    seconds, stops, finishes, limits = [], [], [], []
+    start = START_NS * 1e-9
+    ends, stops, finishes, limits1, limits2 = [], [], [], [], []
     for row, column in points:
         if not (0 <= row < len(slews) and 0 <= column < len(loads)):
             raise CharacteriseError(f"{cell}: grid point ({row}, {column}) lies outside the {len(slews)} by "
                                     f"{len(loads)} table")
         check_point(slews[row], loads[column], drive)
-        window = window_ns(slews[row], loads[column], drive)
-        seconds.append(f"{START_NS + window:.4g}n")
-        stops.append(f"{START_NS + 2 * window:.4g}n")
-        finishes.append(f"{START_NS + 2 * window + FINISH_NS:.4g}n")
-        limits.append(f"{step_limit_ps(slews[row]):.3g}p")
+        window = window_ns(slews[row], loads[column], drive) * 1e-9
+        ends.append(seconds(start + slews[row] / RAMP_SHARE * 1e-9))
+        stops.append(seconds(start + window))
+        finishes.append(seconds(start + window + FINISH_NS * 1e-9))
+        for edge, limits in ((1, limits1), (2, limits2)):
+            step = step_limit_ps(slews[row]) if steps_ps is None else steps_ps.get(((row, column), edge), 0)
+            limits.append(seconds(step * 1e-12))
+    decays = ["1" if steps_ps is None else "0"] * len(points)
+    marks = ["0", "0"] + [word for mark in marks_ps() for word in (seconds(start + mark * 1e-12), "0")]
     return _render(
         "arc.sp.j2", cell=cell, pin=arc.pin, output=arc.output, corner=corner.name,
         state=state_name(side) if side else "", models=model_library(corner), section=corner.section,
-        netlist=Path(netlist).resolve(), temp=corner.temp, vdd=vdd, nodes=ports, t1=f"{START_NS}n",
+        netlist=Path(netlist).resolve(), temp=corner.temp, vdd=vdd, nodes=ports, t1=seconds(start),
         side=[(name, vdd if level else 0) for name, level in side.items()],
-        slews=[f"{slews[row]}n" for row, _ in points], loads=[f"{loads[column]}f" for _, column in points],
-        seconds=seconds, stops=stops, finishes=finishes, limits=limits, rows=[row for row, _ in points], columns=[column for _, column in points],
+        loads=[seconds(loads[column] * 1e-15) for _, column in points], ends=ends, stops=stops,
+        finishes=finishes, limits1=limits1, limits2=limits2, decays=decays, rows=[row for row, _ in points],
+        columns=[column for _, column in points],
+        marks=marks, decay=seconds(DECAY_NS * 1e-9), decay_finish=seconds((DECAY_NS + FINISH_NS) * 1e-9),
         half=vdd / 2, edge1=edge1, edge2=edge2,
         first1=low if edge1 == "rise" else high, last1=high if edge1 == "rise" else low,
         first2=low if edge2 == "rise" else high, last2=high if edge2 == "rise" else low)
@@ -290,26 +330,33 @@ def _numbers(words, count, where, line):
     return values
 
 
-def parse_points(output, points, where):
-    """Raw measures of every grid point, or an error for a missing, doubled or unread point."""
+def parse_points(output, expected, where):
+    """Raw measures of the runs that expected names for each grid point, or an error for a
+    missing, doubled, unread or unexpected run."""
     found = {}
     for line in output.splitlines():
         match = POINT.match(line.strip())
         if not match:
             continue
-        values = _numbers(match.group(1).split(), 2 + len(MEASURES), where, line)
+        run = match.group(1)
+        values = _numbers(match.group(2).split(), 2 + len(MEASURES[run]), where, line)
         key = (int(values[0]), int(values[1]))
-        if key in found:
-            raise CharacteriseError(f"{where}: point {key} printed twice")
-        found[key] = dict(zip(MEASURES, values[2:]))
-    missing = [point for point in points if point not in found]
-    if missing:
-        raise CharacteriseError(f"{where}: no result for grid point {missing[0]} "
-                                f"({len(missing)} of {len(points)} missing)")
-    extra = sorted(set(found) - set(points))
-    if extra:
-        raise CharacteriseError(f"{where}: unexpected grid point {extra[0]}")
-    return found
+        runs = found.setdefault(key, {})
+        if run in runs:
+            raise CharacteriseError(f"{where}: point {key} printed its {run} run twice")
+        runs[run] = dict(zip(MEASURES[run], values[2:]))
+    for point, names in expected.items():
+        missing = [run for run in names if run not in found.get(point, {})]
+        if missing:
+            count = sum(1 for other in expected if other not in found)
+            raise CharacteriseError(f"{where}: no result for grid point {point} ({missing[0]} run; "
+                                    f"{count} of {len(expected)} points have none)")
+    for point, runs in sorted(found.items()):
+        extra = sorted(set(runs) - set(expected.get(point, ())))
+        if extra:
+            raise CharacteriseError(f"{where}: unexpected {extra[0]} run of grid point {point}")
+    return {point: {name: value for run in found[point].values() for name, value in run.items()}
+            for point in expected}
 
 
 def figures(raw, arc, vdd, slew_ns, load_ff, window, where):
@@ -317,9 +364,9 @@ def figures(raw, arc, vdd, slew_ns, load_ff, window, where):
     rising = arc.sense == "positive_unate"
     settled = SETTLED * vdd
 
-    # Check the output rests on its rails around both edges
-    before, after = (0.0, vdd) if rising else (vdd, 0.0)
-    for name, expected in (("level0", before), ("level1", after), ("level2", before)):
+    # Check the output rests on its rails in both input states and after both edges
+    low, high = (0.0, vdd) if rising else (vdd, 0.0)
+    for name, expected in (("level0", low), ("level1", high), ("settle1", high), ("settle2", low)):
         if abs(raw[name] - expected) > settled:
             raise CharacteriseError(f"{where}: {arc.output} is at {raw[name]:.3f} V, not {expected:.2f} V, "
                                     f"when it should have settled ({name})")
@@ -332,14 +379,23 @@ def figures(raw, arc, vdd, slew_ns, load_ff, window, where):
         if result[name] <= 0:
             raise CharacteriseError(f"{where}: {name} is {result[name]:.4g} ns, which no working arc gives")
 
-    # Supply energy of each half, less leakage at the settled currents and the load's charge
+    # Check the supply current has settled by the end of each decay run
+    rest = (DECAY_NS - START_NS - window) * 1e-9
+    for name, state in (("final1", "current1"), ("final2", "current0")):
+        left = abs(raw[name] - raw[state]) * rest * vdd * 1e15
+        if left > DECAY_REST_FJ:
+            raise CharacteriseError(f"{where}: VDD current {-raw[name]:.4g} A at {DECAY_NS / 1e3:g} us is not "
+                                    f"the settled {-raw[state]:.4g} A, so about {left:.3g} fJ would be left out "
+                                    f"({name})")
+
+    # Supply energy of each edge to the end of its decay, less the settled leakage before and
+    # after the input's midpoint and the load's charge
     ramp = slew_ns / RAMP_SHARE * 1e-9
-    start, switch = START_NS * 1e-9, START_NS * 1e-9 + ramp / 2
-    half = window * 1e-9
-    leak1 = raw["current0"] * (switch - start) + raw["current1"] * (start + half - switch)
-    leak2 = raw["current1"] * ramp / 2 + raw["current2"] * (half - ramp / 2)
-    energy1 = -vdd * (raw["supply1"] - leak1)
-    energy2 = -vdd * (raw["supply2"] - leak2)
+    span = (DECAY_NS - START_NS) * 1e-9
+    leak1 = raw["current0"] * ramp / 2 + raw["current1"] * (span - ramp / 2)
+    leak2 = raw["current1"] * ramp / 2 + raw["current0"] * (span - ramp / 2)
+    energy1 = -vdd * (raw["supply1"] + raw["tail1"] - leak1)
+    energy2 = -vdd * (raw["supply2"] + raw["tail2"] - leak2)
     load = load_ff * 1e-15 * vdd * vdd
     if rising:
         energy1 -= load
@@ -357,12 +413,50 @@ def figures(raw, arc, vdd, slew_ns, load_ff, window, where):
     return result
 
 
+def finer_steps(raw, points, slews, steps_ps):
+    """Edges whose output transitions span fewer than ten steps, by (point, edge), with the step
+    that they need.
+
+    The new step leaves a quarter more steps than ten, so that a transition that the finer run
+    measures a little shorter needs no third run. It is rounded down to 0.01 ps.
+    """
+    finer = {}
+    for point in points:
+        for edge in (1, 2):
+            step = steps_ps.get((point, edge), step_limit_ps(slews[point[0]]))
+            transition = raw[point][f"slew{edge}"] * 1e12
+            if transition < STEPS_PER_TRANSITION * step:
+                finer[(point, edge)] = math.floor(transition / (STEPS_PER_TRANSITION * STEP_MARGIN) * 100) / 100
+    return finer
+
+
 def simulate_arc(cell, ports, netlist, corner, arc, side, points, slews, loads, drive, folder):
-    """Figures of one arc and side state at the given points from one ngspice run."""
+    """Figures of one arc and side state at the given points, with a finer step where needed."""
     where = f"{cell} {arc.pin} to {arc.output} at {corner.name}, side state {state_name(side)}"
+    folder = Path(folder)
     deck = arc_deck(cell, ports, netlist, corner, arc, side, points, slews, loads, drive)
-    output = run_ngspice(deck, folder, where)
-    raw = parse_points(output, points, where)
+    raw = parse_points(run_ngspice(deck, folder, where), {point: tuple(MEASURES) for point in points}, where)
+
+    # Run again the edges that a finer step must resolve
+    steps_ps, due = {}, list(points)
+    for passes in range(2, STEP_PASSES + 2):
+        finer = finer_steps(raw, due, slews, steps_ps)
+        if not finer:
+            break
+        short = [key for key, step in finer.items() if step < FINEST_STEP_PS]
+        if short or passes > STEP_PASSES:
+            (point, edge) = (short or sorted(finer))[0]
+            raise CharacteriseError(f"{where}, point {point}: the output transition of edge {edge} still spans "
+                                    f"fewer than {STEPS_PER_TRANSITION} steps after {passes - 1} runs, and it "
+                                    f"needs a step of {finer[(point, edge)]:.3g} ps, where the finest is "
+                                    f"{FINEST_STEP_PS} ps")
+        steps_ps.update(finer)
+        due = sorted({point for point, _ in finer})
+        deck = arc_deck(cell, ports, netlist, corner, arc, side, due, slews, loads, drive, steps_ps=finer)
+        expected = {point: tuple(f"edge{edge}" for edge in (1, 2) if (point, edge) in finer) for point in due}
+        for point, values in parse_points(run_ngspice(deck, folder / f"step{passes}", where), expected,
+                                          where).items():
+            raw[point].update(values)
     return {point: figures(raw[point], arc, corner.vdd, slews[point[0]], loads[point[1]],
                            window_ns(slews[point[0]], loads[point[1]], drive), f"{where}, point {point}")
             for point in points}

@@ -46,22 +46,22 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A1
      - input
-     - 12.03
-     - 11.51
+     - 12.19
+     - 11.68
      - A1
      - 5.81
      - 5.43
    * - A2
      - input
-     - 11.40
-     - 10.88
+     - 11.55
+     - 11.02
      - A2
      - 6.08
      - 5.64
    * - B1
      - input
-     - 12.63
-     - 12.15
+     - 12.64
+     - 12.16
      - B1
      - 5.64
      - 5.32
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 97.29 fF
    * - A1 to Y rise
      - AOI21_4
-     - 68.1 / 39.9
-     - 97.6 / 73.2
-     - 205.9 / 217.7
-     - 115.0 / 92.9
-     - 169.7 / 130.0
-     - 318.9 / 258.8
+     - 72.0 / 37.7
+     - 100.6 / 72.3
+     - 208.3 / 217.7
+     - 120.2 / 87.9
+     - 173.8 / 126.5
+     - 321.5 / 257.4
    * - A1 to Y rise
      - sg13g2_a21oi_2
      - 83.9 / 51.0
@@ -107,11 +107,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 494.8 / 452.7
    * - A1 to Y fall
      - AOI21_4
-     - 63.3 / 39.0
-     - 85.0 / 59.0
+     - 63.5 / 38.5
+     - 85.1 / 58.5
      - 159.9 / 149.1
-     - 129.3 / 98.2
-     - 175.7 / 130.1
+     - 129.3 / 98.1
+     - 175.7 / 130.0
      - 300.7 / 214.9
    * - A1 to Y fall
      - sg13g2_a21oi_2
@@ -123,12 +123,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 457.9 / 368.4
    * - A2 to Y rise
      - AOI21_4
-     - 75.6 / 44.5
-     - 104.4 / 78.8
-     - 212.5 / 224.6
-     - 132.3 / 96.3
-     - 182.9 / 133.9
-     - 327.3 / 264.0
+     - 79.2 / 42.7
+     - 107.5 / 78.1
+     - 214.9 / 224.6
+     - 137.1 / 92.2
+     - 186.7 / 130.8
+     - 329.9 / 262.7
    * - A2 to Y rise
      - sg13g2_a21oi_2
      - 94.9 / 57.8
@@ -139,11 +139,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 504.4 / 459.5
    * - A2 to Y fall
      - AOI21_4
-     - 66.1 / 34.2
-     - 87.0 / 56.0
+     - 66.2 / 33.5
+     - 87.1 / 55.6
      - 161.7 / 148.9
-     - 132.0 / 83.9
-     - 174.0 / 111.2
+     - 132.1 / 83.7
+     - 174.0 / 111.1
      - 288.5 / 196.1
    * - A2 to Y fall
      - sg13g2_a21oi_2
@@ -155,10 +155,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 436.8 / 342.6
    * - B1 to Y rise
      - AOI21_4
-     - 70.0 / 48.7
-     - 98.9 / 81.0
+     - 70.0 / 48.5
+     - 99.0 / 81.0
      - 206.9 / 224.6
-     - 132.8 / 108.5
+     - 132.9 / 108.4
      - 189.5 / 152.8
      - 344.6 / 281.0
    * - B1 to Y rise
@@ -171,10 +171,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 530.2 / 481.9
    * - B1 to Y fall
      - AOI21_4
-     - 44.2 / 33.4
-     - 61.6 / 42.1
-     - 106.7 / 84.5
-     - 87.1 / 99.9
+     - 44.2 / 32.9
+     - 61.6 / 41.9
+     - 106.7 / 84.4
+     - 87.0 / 99.6
      - 131.6 / 118.9
      - 238.6 / 169.9
    * - B1 to Y fall
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 97.29 fF
    * - A1 to Y rise
      - AOI21_4
-     - 95.0 / 53.2
-     - 139.1 / 108.5
-     - 308.1 / 336.3
-     - 172.6 / 110.0
-     - 243.1 / 161.0
-     - 442.6 / 358.5
+     - 99.9 / 52.1
+     - 143.1 / 108.1
+     - 311.1 / 336.3
+     - 181.9 / 102.7
+     - 249.6 / 156.5
+     - 446.3 / 357.3
    * - A1 to Y rise
      - sg13g2_a21oi_2
      - 119.5 / 71.9
@@ -215,10 +215,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 703.7 / 661.0
    * - A1 to Y fall
      - AOI21_4
-     - 83.9 / 50.6
-     - 116.4 / 86.3
+     - 84.0 / 50.0
+     - 116.4 / 86.2
      - 237.5 / 240.8
-     - 177.4 / 121.0
+     - 177.5 / 120.9
      - 237.1 / 160.3
      - 396.5 / 283.4
    * - A1 to Y fall
@@ -231,12 +231,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 636.1 / 531.6
    * - A2 to Y rise
      - AOI21_4
-     - 105.1 / 61.0
-     - 148.9 / 117.2
-     - 317.9 / 346.2
-     - 193.3 / 114.7
-     - 258.9 / 166.5
-     - 453.9 / 367.0
+     - 110.0 / 60.1
+     - 153.1 / 116.9
+     - 321.0 / 346.2
+     - 201.7 / 108.6
+     - 265.1 / 162.4
+     - 457.6 / 365.8
    * - A2 to Y rise
      - sg13g2_a21oi_2
      - 133.6 / 81.9
@@ -247,10 +247,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 716.8 / 671.6
    * - A2 to Y fall
      - AOI21_4
-     - 90.7 / 47.3
-     - 122.8 / 85.0
+     - 90.7 / 46.8
+     - 122.8 / 84.9
      - 243.7 / 240.8
-     - 188.3 / 99.8
+     - 188.3 / 99.5
      - 241.8 / 137.2
      - 393.0 / 270.1
    * - A2 to Y fall
@@ -263,8 +263,8 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 623.6 / 512.1
    * - B1 to Y rise
      - AOI21_4
-     - 93.1 / 63.5
-     - 136.9 / 118.0
+     - 93.1 / 63.3
+     - 136.9 / 117.9
      - 305.8 / 346.2
      - 183.8 / 135.4
      - 257.0 / 189.7
@@ -279,10 +279,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 727.8 / 685.7
    * - B1 to Y fall
      - AOI21_4
-     - 59.0 / 37.5
-     - 80.5 / 53.6
+     - 59.1 / 37.0
+     - 80.5 / 53.3
      - 147.7 / 133.7
-     - 124.4 / 121.5
+     - 124.4 / 121.6
      - 181.1 / 143.5
      - 312.2 / 205.2
    * - B1 to Y fall
@@ -310,10 +310,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A1 to Y
      - AOI21_4
-     - 25.04
-     - 0.10
-     - 19.91
-     - 0.73
+     - 26.41
+     - 1.16
+     - 20.95
+     - 1.68
    * - A1 to Y
      - sg13g2_a21oi_2
      - 8.77
@@ -322,10 +322,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.53
    * - A2 to Y
      - AOI21_4
-     - 29.46
-     - 0.45
-     - 23.18
-     - 1.01
+     - 32.31
+     - 1.50
+     - 25.53
+     - 1.97
    * - A2 to Y
      - sg13g2_a21oi_2
      - 9.19
@@ -334,10 +334,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 7.09
    * - B1 to Y
      - AOI21_4
-     - 23.42
-     - -2.37
-     - 18.60
-     - -1.53
+     - 24.92
+     - -2.45
+     - 19.91
+     - -1.55
    * - B1 to Y
      - sg13g2_a21oi_2
      - 4.59

@@ -46,29 +46,29 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A1
      - input
-     - 8.23
-     - 7.90
+     - 8.36
+     - 8.02
      - A1
      - 3.10
      - 2.92
    * - A2
      - input
-     - 7.97
-     - 7.63
+     - 8.07
+     - 7.72
      - A2
      - 3.10
      - 2.88
    * - B1
      - input
-     - 8.51
-     - 8.19
+     - 8.52
+     - 8.20
      - B1
      - 3.04
      - 2.85
    * - B2
      - input
-     - 8.30
-     - 7.97
+     - 8.31
+     - 7.98
      - B2
      - 3.02
      - 2.86
@@ -98,12 +98,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 49.66 fF
    * - A1 to Y rise
      - AOI22_2
-     - 83.9 / 48.0
-     - 106.5 / 74.2
-     - 190.2 / 186.1
-     - 146.6 / 102.0
-     - 185.9 / 129.3
-     - 300.2 / 228.8
+     - 89.3 / 46.1
+     - 111.1 / 73.4
+     - 194.0 / 186.0
+     - 155.8 / 94.1
+     - 193.2 / 123.9
+     - 305.1 / 226.2
    * - A1 to Y rise
      - sg13g2_a22oi_1
      - 95.7 / 58.3
@@ -114,10 +114,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 509.7 / 464.8
    * - A1 to Y fall
      - AOI22_2
-     - 72.6 / 51.0
-     - 88.5 / 66.3
+     - 72.7 / 50.9
+     - 88.6 / 66.2
      - 146.0 / 134.9
-     - 151.4 / 122.1
+     - 151.5 / 122.0
      - 184.9 / 142.8
      - 280.9 / 204.8
    * - A1 to Y fall
@@ -130,12 +130,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 470.6 / 378.6
    * - A2 to Y rise
      - AOI22_2
-     - 91.8 / 53.6
-     - 114.2 / 80.7
-     - 197.8 / 193.4
-     - 162.9 / 105.8
-     - 199.5 / 133.9
-     - 310.0 / 234.4
+     - 97.3 / 52.0
+     - 118.9 / 80.1
+     - 201.6 / 193.2
+     - 171.2 / 99.3
+     - 206.3 / 129.2
+     - 314.8 / 231.9
    * - A2 to Y rise
      - sg13g2_a22oi_1
      - 104.9 / 64.7
@@ -146,11 +146,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 518.3 / 470.8
    * - A2 to Y fall
      - AOI22_2
-     - 76.3 / 46.2
-     - 91.9 / 63.2
-     - 149.3 / 134.1
-     - 154.2 / 102.4
-     - 184.3 / 121.0
+     - 76.3 / 46.1
+     - 91.9 / 63.0
+     - 149.3 / 134.0
+     - 154.2 / 102.2
+     - 184.3 / 120.9
      - 272.0 / 184.1
    * - A2 to Y fall
      - sg13g2_a22oi_1
@@ -162,10 +162,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 447.9 / 353.5
    * - B1 to Y rise
      - AOI22_2
-     - 74.2 / 52.9
-     - 96.5 / 77.7
+     - 74.3 / 52.5
+     - 96.5 / 77.5
      - 179.7 / 187.4
-     - 141.6 / 116.5
+     - 141.6 / 116.4
      - 185.7 / 150.7
      - 310.0 / 250.0
    * - B1 to Y rise
@@ -178,10 +178,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 551.0 / 501.7
    * - B1 to Y fall
      - AOI22_2
-     - 57.4 / 46.3
-     - 75.6 / 60.0
-     - 133.5 / 126.0
-     - 111.2 / 119.2
+     - 57.3 / 46.1
+     - 75.6 / 59.7
+     - 133.5 / 125.9
+     - 111.2 / 119.0
      - 152.6 / 139.5
      - 260.8 / 201.0
    * - B1 to Y fall
@@ -194,10 +194,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 434.1 / 351.3
    * - B2 to Y rise
      - AOI22_2
-     - 81.4 / 56.9
-     - 103.5 / 82.5
+     - 81.5 / 56.5
+     - 103.5 / 82.4
      - 186.3 / 193.5
-     - 158.8 / 120.7
+     - 158.9 / 120.7
      - 200.0 / 154.3
      - 319.3 / 253.8
    * - B2 to Y rise
@@ -210,11 +210,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 540.1 / 493.1
    * - B2 to Y fall
      - AOI22_2
-     - 61.8 / 38.9
-     - 78.5 / 55.3
+     - 61.6 / 38.8
+     - 78.4 / 55.1
      - 136.1 / 124.9
-     - 116.6 / 98.5
-     - 154.0 / 116.8
+     - 116.6 / 98.3
+     - 154.0 / 116.7
      - 251.8 / 178.9
    * - B2 to Y fall
      - sg13g2_a22oi_1
@@ -238,12 +238,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 49.66 fF
    * - A1 to Y rise
      - AOI22_2
-     - 117.2 / 68.0
-     - 151.7 / 111.1
-     - 282.8 / 286.7
-     - 214.7 / 119.9
-     - 265.2 / 158.7
-     - 417.6 / 311.3
+     - 124.7 / 67.1
+     - 158.0 / 110.8
+     - 287.5 / 286.6
+     - 228.3 / 110.7
+     - 275.7 / 152.2
+     - 424.2 / 309.0
    * - A1 to Y rise
      - sg13g2_a22oi_1
      - 136.2 / 83.9
@@ -254,7 +254,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 727.0 / 682.3
    * - A1 to Y fall
      - AOI22_2
-     - 97.3 / 70.2
+     - 97.4 / 70.2
      - 122.1 / 98.7
      - 215.4 / 217.0
      - 206.2 / 149.9
@@ -270,12 +270,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 655.2 / 549.7
    * - A2 to Y rise
      - AOI22_2
-     - 128.8 / 77.0
-     - 163.3 / 121.0
-     - 294.5 / 297.4
-     - 234.2 / 125.6
-     - 281.7 / 165.1
-     - 430.8 / 320.4
+     - 136.3 / 76.4
+     - 169.7 / 120.7
+     - 299.3 / 297.4
+     - 246.8 / 117.8
+     - 291.8 / 159.4
+     - 437.4 / 318.1
    * - A2 to Y rise
      - sg13g2_a22oi_1
      - 148.5 / 93.1
@@ -286,7 +286,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 738.6 / 691.6
    * - A2 to Y fall
      - AOI22_2
-     - 106.0 / 67.2
+     - 106.0 / 67.3
      - 130.6 / 97.2
      - 223.7 / 216.4
      - 217.0 / 123.2
@@ -302,7 +302,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 641.1 / 531.1
    * - B1 to Y rise
      - AOI22_2
-     - 99.5 / 70.8
+     - 99.5 / 70.6
      - 133.2 / 113.3
      - 263.3 / 288.4
      - 196.9 / 144.2
@@ -334,7 +334,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 620.2 / 526.2
    * - B2 to Y rise
      - AOI22_2
-     - 109.9 / 77.8
+     - 110.0 / 77.7
      - 143.5 / 121.4
      - 273.4 / 297.4
      - 217.9 / 148.2
@@ -350,10 +350,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 743.8 / 705.4
    * - B2 to Y fall
      - AOI22_2
-     - 85.1 / 53.4
+     - 85.0 / 53.5
      - 109.6 / 82.6
      - 201.7 / 201.0
-     - 170.4 / 117.7
+     - 170.4 / 117.8
      - 217.5 / 143.7
      - 343.9 / 239.7
    * - B2 to Y fall
@@ -381,10 +381,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A1 to Y
      - AOI22_2
-     - 23.74
-     - 2.50
-     - 18.75
-     - 2.65
+     - 26.23
+     - 3.85
+     - 20.78
+     - 3.88
    * - A1 to Y
      - sg13g2_a22oi_1
      - 4.59
@@ -393,10 +393,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.85
    * - A2 to Y
      - AOI22_2
-     - 27.04
-     - 2.75
-     - 21.24
-     - 2.88
+     - 30.63
+     - 4.11
+     - 24.26
+     - 4.10
    * - A2 to Y
      - sg13g2_a22oi_1
      - 4.73
@@ -405,10 +405,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 5.02
    * - B1 to Y
      - AOI22_2
-     - 18.95
-     - -0.64
-     - 15.13
-     - -0.15
+     - 20.13
+     - -0.60
+     - 16.18
+     - -0.11
    * - B1 to Y
      - sg13g2_a22oi_1
      - 2.87
@@ -417,10 +417,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.63
    * - B2 to Y
      - AOI22_2
-     - 21.81
-     - -0.53
-     - 17.31
-     - -0.01
+     - 24.04
+     - -0.50
+     - 19.28
+     - 0.03
    * - B2 to Y
      - sg13g2_a22oi_1
      - 2.69

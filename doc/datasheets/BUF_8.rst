@@ -46,8 +46,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 8.10
-     - 7.78
+     - 8.11
+     - 7.79
      - A
      - 8.57
      - 8.00
@@ -77,12 +77,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 137.05 fF
    * - A to X rise
      - BUF_8
-     - 85.5 / 19.3
-     - 96.9 / 30.6
-     - 134.6 / 80.1
-     - 174.3 / 37.8
-     - 189.8 / 47.0
-     - 231.0 / 88.2
+     - 85.5 / 18.4
+     - 96.8 / 29.9
+     - 134.5 / 79.9
+     - 174.3 / 36.9
+     - 189.8 / 46.2
+     - 230.9 / 88.1
    * - A to X rise
      - sg13g2_buf_8
      - 97.8 / 22.0
@@ -93,12 +93,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 243.3 / 91.8
    * - A to X fall
      - BUF_8
-     - 92.2 / 20.3
-     - 103.1 / 28.8
-     - 135.1 / 63.4
-     - 179.5 / 38.8
-     - 194.3 / 46.3
-     - 231.3 / 75.2
+     - 92.2 / 19.5
+     - 103.1 / 28.3
+     - 135.1 / 63.1
+     - 179.6 / 38.4
+     - 194.3 / 45.8
+     - 231.3 / 74.8
    * - A to X fall
      - sg13g2_buf_8
      - 104.0 / 21.8
@@ -121,12 +121,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 137.05 fF
    * - A to X rise
      - BUF_8
-     - 114.9 / 27.4
-     - 132.1 / 45.3
+     - 114.8 / 26.8
+     - 132.0 / 45.0
      - 190.9 / 123.0
-     - 237.5 / 47.2
-     - 258.9 / 61.6
-     - 320.1 / 129.8
+     - 237.5 / 46.8
+     - 258.9 / 61.1
+     - 320.1 / 129.7
    * - A to X rise
      - sg13g2_buf_8
      - 133.9 / 31.0
@@ -137,11 +137,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 343.0 / 135.4
    * - A to X fall
      - BUF_8
-     - 124.4 / 29.6
-     - 141.3 / 43.8
-     - 192.7 / 101.5
-     - 247.5 / 48.9
-     - 268.3 / 60.8
+     - 124.4 / 29.0
+     - 141.3 / 43.4
+     - 192.7 / 101.4
+     - 247.5 / 48.6
+     - 268.3 / 60.3
      - 323.7 / 110.8
    * - A to X fall
      - sg13g2_buf_8
@@ -168,10 +168,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to X
      - BUF_8
-     - 24.96
-     - 37.20
-     - 20.30
-     - 29.69
+     - 25.05
+     - 37.23
+     - 20.25
+     - 29.74
    * - A to X
      - sg13g2_buf_8
      - 36.71

@@ -46,8 +46,8 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 24.00
-     - 23.09
+     - 24.05
+     - 23.10
      - A
      - 22.45
      - 21.12
@@ -77,10 +77,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 359.21 fF
    * - A to Y rise
      - INV_8
-     - 48.3 / 35.5
-     - 80.3 / 61.6
+     - 48.4 / 34.8
+     - 80.4 / 61.4
      - 176.7 / 189.6
-     - 92.4 / 91.5
+     - 92.4 / 91.3
      - 167.2 / 139.7
      - 326.6 / 253.7
    * - A to Y rise
@@ -93,11 +93,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 352.7 / 283.9
    * - A to Y fall
      - INV_8
-     - 45.7 / 30.2
-     - 72.9 / 48.0
+     - 45.8 / 29.2
+     - 72.9 / 47.6
      - 148.2 / 136.0
-     - 93.3 / 84.1
-     - 161.1 / 122.5
+     - 93.4 / 83.9
+     - 161.1 / 122.3
      - 300.4 / 204.5
    * - A to Y fall
      - sg13g2_inv_8
@@ -121,11 +121,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 359.21 fF
    * - A to Y rise
      - INV_8
-     - 64.7 / 40.9
-     - 106.2 / 84.6
+     - 64.8 / 40.3
+     - 106.2 / 84.4
      - 254.6 / 290.8
-     - 134.0 / 112.9
-     - 228.5 / 167.7
+     - 134.0 / 112.8
+     - 228.4 / 167.7
      - 427.6 / 332.8
    * - A to Y rise
      - sg13g2_inv_8
@@ -137,10 +137,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 468.3 / 368.4
    * - A to Y fall
      - INV_8
-     - 60.6 / 35.0
-     - 96.0 / 66.5
+     - 60.8 / 34.5
+     - 96.1 / 66.2
      - 216.5 / 220.4
-     - 130.8 / 104.1
+     - 130.8 / 103.9
      - 216.6 / 148.6
      - 391.5 / 268.2
    * - A to Y fall
@@ -168,10 +168,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - INV_8
-     - 27.79
-     - -5.75
-     - 22.07
-     - -3.90
+     - 27.82
+     - -5.84
+     - 22.09
+     - -3.93
    * - A to Y
      - sg13g2_inv_8
      - 11.90

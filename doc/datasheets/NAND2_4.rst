@@ -46,15 +46,15 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 13.06
-     - 12.57
+     - 13.07
+     - 12.59
      - A
      - 5.59
      - 5.27
    * - B
      - input
-     - 11.67
-     - 11.17
+     - 11.68
+     - 11.19
      - B
      - 5.71
      - 5.34
@@ -84,11 +84,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 91.41 fF
    * - A to Y rise
      - NAND2_4
-     - 45.6 / 33.4
-     - 65.0 / 46.2
+     - 45.7 / 32.8
+     - 65.0 / 45.9
      - 117.9 / 104.8
-     - 83.9 / 88.5
-     - 130.6 / 118.0
+     - 83.9 / 88.3
+     - 130.6 / 117.9
      - 245.7 / 188.9
    * - A to Y rise
      - sg13g2_nand2_2
@@ -100,11 +100,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 358.5 / 288.9
    * - A to Y fall
      - NAND2_4
-     - 53.0 / 35.4
-     - 75.5 / 52.5
+     - 53.1 / 34.8
+     - 75.6 / 52.2
      - 146.2 / 134.7
-     - 103.6 / 89.4
-     - 153.4 / 121.9
+     - 103.7 / 89.2
+     - 153.5 / 121.8
      - 280.4 / 204.4
    * - A to Y fall
      - sg13g2_nand2_2
@@ -116,11 +116,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 439.5 / 356.3
    * - B to Y rise
      - NAND2_4
-     - 51.5 / 35.2
-     - 69.1 / 48.1
-     - 120.7 / 107.9
-     - 101.0 / 90.9
-     - 143.1 / 120.0
+     - 51.7 / 34.2
+     - 69.1 / 47.6
+     - 120.7 / 107.8
+     - 101.0 / 90.7
+     - 143.1 / 119.9
      - 252.1 / 190.3
    * - B to Y rise
      - sg13g2_nand2_2
@@ -132,11 +132,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 365.1 / 291.9
    * - B to Y fall
      - NAND2_4
-     - 57.5 / 28.6
-     - 78.0 / 48.4
-     - 148.1 / 134.2
-     - 108.8 / 77.6
-     - 154.0 / 104.3
+     - 57.6 / 28.1
+     - 78.0 / 48.0
+     - 148.1 / 134.1
+     - 108.9 / 77.4
+     - 154.1 / 104.2
      - 269.5 / 184.7
    * - B to Y fall
      - sg13g2_nand2_2
@@ -160,9 +160,9 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 91.41 fF
    * - A to Y rise
      - NAND2_4
-     - 62.0 / 38.3
-     - 85.5 / 58.6
-     - 162.8 / 158.4
+     - 62.0 / 37.8
+     - 85.6 / 58.3
+     - 162.8 / 158.3
      - 125.1 / 108.5
      - 184.8 / 142.2
      - 324.1 / 226.5
@@ -176,10 +176,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 476.5 / 375.8
    * - A to Y fall
      - NAND2_4
-     - 71.6 / 43.5
-     - 102.2 / 74.4
+     - 71.7 / 43.1
+     - 102.3 / 74.2
      - 215.2 / 216.8
-     - 143.8 / 112.9
+     - 143.8 / 112.7
      - 208.7 / 152.5
      - 369.8 / 266.9
    * - A to Y fall
@@ -192,10 +192,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.6 / 510.4
    * - B to Y rise
      - NAND2_4
-     - 68.2 / 39.9
-     - 90.2 / 61.9
+     - 68.3 / 39.5
+     - 90.2 / 61.6
      - 167.0 / 163.0
-     - 145.6 / 110.7
+     - 145.6 / 110.6
      - 199.1 / 143.8
      - 331.0 / 228.8
    * - B to Y rise
@@ -208,11 +208,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 484.6 / 380.4
    * - B to Y fall
      - NAND2_4
-     - 79.3 / 37.7
+     - 79.3 / 37.2
      - 109.0 / 71.7
      - 221.4 / 216.7
-     - 159.3 / 92.1
-     - 216.8 / 128.5
+     - 159.3 / 91.9
+     - 216.8 / 128.4
      - 367.1 / 251.1
    * - B to Y fall
      - sg13g2_nand2_2
@@ -239,10 +239,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NAND2_4
-     - 17.44
+     - 17.47
      - -1.38
-     - 13.90
-     - -0.56
+     - 13.94
+     - -0.57
    * - A to Y
      - sg13g2_nand2_2
      - 3.13
@@ -251,9 +251,9 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.74
    * - B to Y
      - NAND2_4
-     - 22.16
-     - -0.95
-     - 17.47
+     - 23.80
+     - -0.96
+     - 18.87
      - -0.16
    * - B to Y
      - sg13g2_nand2_2

@@ -46,29 +46,29 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 8.41
-     - 8.09
+     - 8.42
+     - 8.10
      - A
      - 2.87
      - 2.71
    * - B
      - input
-     - 8.32
+     - 8.33
      - 7.99
      - B
      - 3.01
      - 2.82
    * - C
      - input
-     - 8.38
-     - 8.04
+     - 8.39
+     - 8.05
      - C
      - 3.03
      - 2.84
    * - D
      - input
-     - 8.34
-     - 7.99
+     - 8.35
+     - 8.00
      - D
      - 3.00
      - 2.81
@@ -98,11 +98,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 48.47 fF
    * - A to Y rise
      - NAND4_2
-     - 51.9 / 37.1
-     - 66.7 / 46.5
+     - 52.0 / 36.4
+     - 66.8 / 46.1
      - 108.6 / 92.4
-     - 95.9 / 100.5
-     - 132.6 / 122.4
+     - 95.9 / 100.3
+     - 132.6 / 122.2
      - 227.4 / 178.5
    * - A to Y rise
      - sg13g2_nand4_1
@@ -114,10 +114,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 375.4 / 302.8
    * - A to Y fall
      - NAND4_2
-     - 78.2 / 60.5
+     - 78.2 / 60.2
      - 106.0 / 91.5
      - 212.5 / 228.1
-     - 151.2 / 120.8
+     - 151.3 / 120.7
      - 200.2 / 158.4
      - 340.0 / 277.4
    * - A to Y fall
@@ -130,11 +130,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 634.3 / 593.7
    * - B to Y rise
      - NAND4_2
-     - 58.4 / 38.2
-     - 71.8 / 48.5
+     - 58.6 / 37.7
+     - 71.9 / 48.1
      - 112.8 / 95.8
-     - 114.0 / 103.1
-     - 147.0 / 124.6
+     - 114.1 / 102.9
+     - 147.0 / 124.5
      - 236.2 / 180.2
    * - B to Y rise
      - sg13g2_nand4_1
@@ -146,10 +146,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 381.5 / 305.7
    * - B to Y fall
      - NAND4_2
-     - 93.0 / 57.2
+     - 92.9 / 57.0
      - 120.7 / 90.2
      - 227.3 / 228.1
-     - 164.3 / 112.2
+     - 164.3 / 112.1
      - 211.0 / 146.2
      - 346.8 / 265.7
    * - B to Y fall
@@ -162,10 +162,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 632.4 / 579.5
    * - C to Y rise
      - NAND4_2
-     - 61.7 / 39.6
-     - 74.5 / 50.2
-     - 115.4 / 98.7
-     - 125.3 / 105.0
+     - 61.8 / 39.0
+     - 74.6 / 49.8
+     - 115.4 / 98.6
+     - 125.4 / 104.9
      - 156.3 / 126.1
      - 242.2 / 181.4
    * - C to Y rise
@@ -178,10 +178,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 386.9 / 308.3
    * - C to Y fall
      - NAND4_2
-     - 99.5 / 55.5
-     - 126.9 / 89.6
+     - 99.4 / 55.3
+     - 126.9 / 89.5
      - 233.4 / 228.0
-     - 166.0 / 98.6
+     - 166.0 / 98.5
      - 207.5 / 132.2
      - 336.0 / 256.8
    * - C to Y fall
@@ -194,10 +194,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 614.6 / 571.0
    * - D to Y rise
      - NAND4_2
-     - 64.0 / 41.0
-     - 76.4 / 52.3
+     - 64.1 / 40.5
+     - 76.5 / 51.8
      - 117.6 / 101.4
-     - 134.6 / 107.3
+     - 134.6 / 107.1
      - 164.2 / 127.9
      - 247.6 / 182.7
    * - D to Y rise
@@ -210,10 +210,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 391.4 / 310.5
    * - D to Y fall
      - NAND4_2
-     - 103.8 / 54.7
+     - 103.7 / 54.5
      - 131.0 / 89.1
      - 237.3 / 228.0
-     - 168.9 / 85.9
+     - 168.8 / 85.7
      - 206.0 / 120.2
      - 328.6 / 250.1
    * - D to Y fall
@@ -238,10 +238,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 48.47 fF
    * - A to Y rise
      - NAND4_2
-     - 69.6 / 43.1
-     - 87.4 / 59.5
+     - 69.7 / 42.7
+     - 87.4 / 59.1
      - 148.6 / 138.6
-     - 143.7 / 121.4
+     - 143.7 / 121.3
      - 189.7 / 146.1
      - 303.5 / 211.8
    * - A to Y rise
@@ -270,10 +270,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 925.0 / 921.9
    * - B to Y rise
      - NAND4_2
-     - 76.8 / 45.6
-     - 93.8 / 63.2
+     - 76.9 / 45.2
+     - 93.8 / 63.0
      - 155.0 / 144.1
-     - 165.5 / 123.2
+     - 165.5 / 123.1
      - 206.5 / 147.5
      - 313.4 / 214.0
    * - B to Y rise
@@ -286,7 +286,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 506.9 / 401.9
    * - B to Y fall
      - NAND4_2
-     - 134.4 / 87.9
+     - 134.4 / 87.8
      - 178.3 / 143.3
      - 351.1 / 367.6
      - 233.9 / 140.7
@@ -302,10 +302,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 939.7 / 913.2
    * - C to Y rise
      - NAND4_2
-     - 80.1 / 48.1
-     - 97.1 / 66.3
+     - 80.1 / 47.6
+     - 97.1 / 66.2
      - 158.8 / 148.3
-     - 178.1 / 124.6
+     - 178.2 / 124.6
      - 216.7 / 148.7
      - 319.7 / 215.8
    * - C to Y rise
@@ -318,7 +318,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 513.4 / 405.6
    * - C to Y fall
      - NAND4_2
-     - 146.1 / 87.3
+     - 146.1 / 87.2
      - 190.0 / 143.1
      - 362.8 / 367.6
      - 242.6 / 124.9
@@ -334,10 +334,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 931.4 / 908.5
    * - D to Y rise
      - NAND4_2
-     - 82.2 / 50.5
-     - 99.4 / 69.8
+     - 82.2 / 50.3
+     - 99.5 / 69.6
      - 162.1 / 152.8
-     - 188.3 / 126.5
+     - 188.3 / 126.4
      - 225.2 / 150.2
      - 325.4 / 217.6
    * - D to Y rise
@@ -353,7 +353,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 153.4 / 86.9
      - 197.2 / 143.1
      - 369.7 / 367.6
-     - 250.4 / 112.8
+     - 250.4 / 112.7
      - 302.1 / 166.0
      - 483.9 / 378.2
    * - D to Y fall
@@ -381,10 +381,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NAND4_2
-     - 15.08
-     - 1.51
-     - 12.00
-     - 1.79
+     - 15.04
+     - 1.55
+     - 11.99
+     - 1.84
    * - A to Y
      - sg13g2_nand4_1
      - 1.86
@@ -393,10 +393,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.59
    * - B to Y
      - NAND4_2
-     - 19.14
-     - 1.74
-     - 15.18
-     - 2.04
+     - 20.35
+     - 1.78
+     - 16.25
+     - 2.08
    * - B to Y
      - sg13g2_nand4_1
      - 2.01
@@ -405,10 +405,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.90
    * - C to Y
      - NAND4_2
-     - 22.10
-     - 1.73
-     - 17.35
-     - 2.01
+     - 24.57
+     - 1.77
+     - 19.56
+     - 2.06
    * - C to Y
      - sg13g2_nand4_1
      - 2.23
@@ -417,10 +417,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 6.02
    * - D to Y
      - NAND4_2
-     - 25.05
-     - 1.88
-     - 19.48
-     - 2.15
+     - 29.03
+     - 1.91
+     - 23.08
+     - 2.18
    * - D to Y
      - sg13g2_nand4_1
      - 2.45

@@ -46,22 +46,22 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A
      - input
-     - 8.07
-     - 7.72
+     - 8.21
+     - 7.85
      - A
      - 5.76
      - 5.36
    * - B
      - input
-     - 8.43
-     - 8.10
+     - 8.54
+     - 8.20
      - B
      - 5.75
      - 5.37
    * - C
      - input
-     - 8.49
-     - 8.17
+     - 8.50
+     - 8.18
      - C
      - 5.57
      - 5.26
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 92.16 fF
    * - A to Y rise
      - NOR3_2
-     - 99.4 / 69.4
-     - 159.1 / 146.9
-     - 391.0 / 463.7
-     - 153.7 / 114.3
-     - 233.9 / 186.6
-     - 482.4 / 480.0
+     - 107.3 / 68.2
+     - 165.8 / 146.7
+     - 396.6 / 463.7
+     - 164.6 / 107.3
+     - 242.4 / 182.3
+     - 488.9 / 478.8
    * - A to Y rise
      - sg13g2_nor3_2
      - 117.1 / 76.7
@@ -107,11 +107,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.1 / 617.4
    * - A to Y fall
      - NOR3_2
-     - 57.8 / 34.6
-     - 76.9 / 48.5
-     - 135.2 / 116.6
-     - 127.7 / 98.0
-     - 175.9 / 126.0
+     - 58.0 / 33.9
+     - 77.0 / 48.0
+     - 135.2 / 116.5
+     - 127.8 / 97.8
+     - 175.9 / 125.9
      - 286.0 / 189.5
    * - A to Y fall
      - sg13g2_nor3_2
@@ -123,12 +123,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 354.4 / 256.0
    * - B to Y rise
      - NOR3_2
-     - 98.3 / 70.8
-     - 158.0 / 147.3
-     - 389.7 / 463.7
-     - 163.0 / 128.0
-     - 251.4 / 199.6
-     - 504.3 / 483.9
+     - 102.8 / 69.5
+     - 161.8 / 147.0
+     - 392.8 / 463.7
+     - 167.6 / 124.4
+     - 255.1 / 197.1
+     - 507.2 / 483.2
    * - B to Y rise
      - sg13g2_nor3_2
      - 111.7 / 80.0
@@ -139,10 +139,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 634.4 / 625.6
    * - B to Y fall
      - NOR3_2
-     - 55.9 / 32.9
-     - 75.5 / 46.6
-     - 133.4 / 113.9
-     - 117.7 / 95.3
+     - 56.0 / 32.2
+     - 75.5 / 46.0
+     - 133.4 / 113.8
+     - 117.8 / 95.1
      - 168.7 / 124.1
      - 282.0 / 187.8
    * - B to Y fall
@@ -155,7 +155,7 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 349.5 / 253.0
    * - C to Y rise
      - NOR3_2
-     - 86.2 / 73.6
+     - 86.2 / 73.4
      - 145.2 / 147.7
      - 376.3 / 463.7
      - 159.2 / 137.0
@@ -171,10 +171,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 643.3 / 639.9
    * - C to Y fall
      - NOR3_2
-     - 50.1 / 31.2
-     - 71.6 / 44.3
+     - 50.3 / 30.5
+     - 71.7 / 43.8
      - 129.5 / 110.1
-     - 99.5 / 92.5
+     - 99.5 / 92.4
      - 156.4 / 121.9
      - 275.1 / 185.6
    * - C to Y fall
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 92.16 fF
    * - A to Y rise
      - NOR3_2
-     - 144.9 / 104.0
-     - 238.3 / 225.9
-     - 602.2 / 715.5
-     - 229.6 / 144.8
-     - 340.1 / 254.1
-     - 712.0 / 721.6
+     - 155.8 / 103.6
+     - 247.1 / 225.9
+     - 608.7 / 715.5
+     - 246.1 / 136.9
+     - 352.1 / 250.2
+     - 720.7 / 720.9
    * - A to Y rise
      - sg13g2_nor3_2
      - 170.2 / 113.6
@@ -215,10 +215,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 901.2 / 932.2
    * - A to Y fall
      - NOR3_2
-     - 74.8 / 42.0
-     - 101.0 / 68.2
+     - 74.9 / 41.4
+     - 101.1 / 67.9
      - 195.4 / 188.5
-     - 176.0 / 116.8
+     - 176.1 / 116.7
      - 235.8 / 149.9
      - 371.2 / 240.0
    * - A to Y fall
@@ -231,12 +231,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 478.6 / 344.7
    * - B to Y rise
      - NOR3_2
-     - 141.4 / 104.6
-     - 234.3 / 225.9
-     - 597.6 / 715.5
-     - 234.1 / 160.5
-     - 351.3 / 264.4
-     - 724.6 / 722.9
+     - 147.7 / 104.1
+     - 239.5 / 225.9
+     - 601.5 / 715.5
+     - 243.0 / 154.6
+     - 357.4 / 261.5
+     - 728.9 / 722.4
    * - B to Y rise
      - sg13g2_nor3_2
      - 161.7 / 115.7
@@ -247,10 +247,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 917.0 / 936.0
    * - B to Y fall
      - NOR3_2
-     - 73.0 / 39.3
-     - 99.1 / 64.6
+     - 73.1 / 38.8
+     - 99.2 / 64.4
      - 192.3 / 184.2
-     - 164.9 / 114.2
+     - 165.0 / 114.2
      - 228.0 / 148.0
      - 366.6 / 237.4
    * - B to Y fall
@@ -279,10 +279,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 908.4 / 942.7
    * - C to Y fall
      - NOR3_2
-     - 66.5 / 36.7
-     - 93.6 / 60.3
+     - 66.6 / 36.3
+     - 93.7 / 60.1
      - 186.0 / 178.2
-     - 143.2 / 112.1
+     - 143.3 / 112.0
      - 213.7 / 146.3
      - 358.3 / 234.0
    * - C to Y fall
@@ -310,10 +310,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A to Y
      - NOR3_2
-     - 21.62
-     - 0.96
-     - 17.20
-     - 1.25
+     - 23.07
+     - 2.06
+     - 18.22
+     - 2.23
    * - A to Y
      - sg13g2_nor3_2
      - 14.14
@@ -322,10 +322,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 4.08
    * - B to Y
      - NOR3_2
-     - 18.75
-     - 0.15
-     - 15.10
-     - 0.51
+     - 19.39
+     - 0.83
+     - 15.57
+     - 1.11
    * - B to Y
      - sg13g2_nor3_2
      - 10.35
@@ -335,9 +335,9 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
    * - C to Y
      - NOR3_2
      - 15.39
-     - -1.48
+     - -1.46
      - 12.54
-     - -0.95
+     - -0.92
    * - C to Y
      - sg13g2_nor3_2
      - 6.22

@@ -46,22 +46,22 @@ Capacitance is the Liberty pin capacitance of each input. The kit's column gives
      - Kit slow_1p08V_125C (fF)
    * - A1
      - input
-     - 12.14
-     - 11.63
+     - 12.31
+     - 11.80
      - A1
      - 3.37
      - 3.13
    * - A2
      - input
-     - 12.49
-     - 12.00
+     - 12.50
+     - 12.02
      - A2
      - 3.34
      - 3.14
    * - B1
      - input
-     - 12.21
-     - 11.71
+     - 12.22
+     - 11.72
      - B1
      - 3.21
      - 3.03
@@ -91,12 +91,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 53.94 fF
    * - A1 to Y rise
      - OAI21_4
-     - 63.3 / 39.2
-     - 80.6 / 57.0
-     - 141.9 / 134.9
-     - 107.3 / 90.9
-     - 141.6 / 113.2
-     - 236.2 / 188.0
+     - 65.9 / 37.4
+     - 82.8 / 56.0
+     - 143.6 / 134.7
+     - 110.2 / 87.8
+     - 144.2 / 110.8
+     - 238.1 / 186.6
    * - A1 to Y rise
      - sg13g2_o21ai_1
      - 113.2 / 76.2
@@ -107,11 +107,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 608.9 / 583.2
    * - A1 to Y fall
      - OAI21_4
-     - 59.9 / 37.5
-     - 73.2 / 48.1
-     - 116.3 / 95.6
-     - 120.6 / 94.7
-     - 150.2 / 115.2
+     - 60.1 / 36.9
+     - 73.3 / 47.5
+     - 116.3 / 95.5
+     - 120.6 / 94.5
+     - 150.2 / 115.1
      - 231.9 / 169.7
    * - A1 to Y fall
      - sg13g2_o21ai_1
@@ -123,11 +123,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 450.9 / 373.1
    * - A2 to Y rise
      - OAI21_4
-     - 59.7 / 44.9
-     - 78.0 / 61.0
+     - 59.7 / 44.5
+     - 78.0 / 60.6
      - 139.4 / 135.6
-     - 108.3 / 102.8
-     - 146.8 / 130.7
+     - 108.3 / 102.7
+     - 146.9 / 130.6
      - 251.3 / 209.0
    * - A2 to Y rise
      - sg13g2_o21ai_1
@@ -139,11 +139,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 643.8 / 599.7
    * - A2 to Y fall
      - OAI21_4
-     - 52.2 / 35.1
-     - 67.0 / 44.8
-     - 110.7 / 90.9
-     - 99.8 / 90.8
-     - 133.2 / 111.7
+     - 52.4 / 34.3
+     - 67.1 / 44.3
+     - 110.8 / 90.7
+     - 99.9 / 90.6
+     - 133.3 / 111.6
      - 220.6 / 166.6
    * - A2 to Y fall
      - sg13g2_o21ai_1
@@ -155,12 +155,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 440.7 / 363.8
    * - B1 to Y rise
      - OAI21_4
-     - 55.8 / 39.6
-     - 66.4 / 47.4
-     - 98.3 / 81.9
-     - 111.7 / 106.0
-     - 137.3 / 122.3
-     - 208.2 / 166.7
+     - 56.0 / 41.2
+     - 66.6 / 48.9
+     - 98.3 / 83.5
+     - 111.8 / 111.0
+     - 137.3 / 126.4
+     - 208.2 / 169.2
    * - B1 to Y rise
      - sg13g2_o21ai_1
      - 60.9 / 44.4
@@ -171,11 +171,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 437.9 / 352.9
    * - B1 to Y fall
      - OAI21_4
-     - 67.1 / 30.9
-     - 79.2 / 43.1
-     - 121.7 / 94.0
-     - 130.7 / 79.8
-     - 156.7 / 96.0
+     - 67.2 / 30.4
+     - 79.2 / 42.6
+     - 121.7 / 93.8
+     - 130.7 / 79.5
+     - 156.7 / 95.7
      - 229.5 / 147.3
    * - B1 to Y fall
      - sg13g2_o21ai_1
@@ -199,12 +199,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 0.5 ns, 53.94 fF
    * - A1 to Y rise
      - OAI21_4
-     - 88.8 / 52.3
-     - 113.8 / 81.8
-     - 208.2 / 206.9
-     - 160.9 / 109.3
-     - 205.5 / 139.4
-     - 329.9 / 247.7
+     - 92.1 / 50.9
+     - 116.7 / 81.3
+     - 210.4 / 206.9
+     - 167.0 / 104.1
+     - 210.2 / 135.7
+     - 332.9 / 246.1
    * - A1 to Y rise
      - sg13g2_o21ai_1
      - 157.6 / 108.5
@@ -215,10 +215,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 858.0 / 855.4
    * - A1 to Y fall
      - OAI21_4
-     - 79.7 / 47.5
-     - 98.2 / 66.3
+     - 79.8 / 47.0
+     - 98.3 / 66.0
      - 166.0 / 150.3
-     - 166.3 / 117.4
+     - 166.3 / 117.3
      - 204.7 / 142.4
      - 308.5 / 214.3
    * - A1 to Y fall
@@ -231,8 +231,8 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 657.0 / 570.2
    * - A2 to Y rise
      - OAI21_4
-     - 80.9 / 56.6
-     - 106.1 / 83.6
+     - 80.9 / 56.3
+     - 106.1 / 83.5
      - 200.2 / 207.1
      - 154.3 / 129.6
      - 204.8 / 163.3
@@ -247,10 +247,10 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 879.2 / 863.9
    * - A2 to Y fall
      - OAI21_4
-     - 70.6 / 43.0
-     - 89.6 / 60.3
+     - 70.7 / 42.5
+     - 89.7 / 60.1
      - 157.3 / 142.5
-     - 141.0 / 113.4
+     - 141.0 / 113.3
      - 184.3 / 139.0
      - 295.0 / 210.4
    * - A2 to Y fall
@@ -263,12 +263,12 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 642.2 / 555.8
    * - B1 to Y rise
      - OAI21_4
-     - 73.1 / 45.8
-     - 86.1 / 59.0
-     - 132.5 / 118.7
-     - 158.8 / 127.7
-     - 191.3 / 146.4
-     - 278.1 / 198.6
+     - 73.1 / 47.1
+     - 86.2 / 61.0
+     - 132.5 / 121.2
+     - 158.8 / 133.3
+     - 191.3 / 150.7
+     - 278.1 / 201.3
    * - B1 to Y rise
      - sg13g2_o21ai_1
      - 81.7 / 56.9
@@ -279,11 +279,11 @@ Each entry gives the delay and then the output transition in ps, for an input sl
      - 572.1 / 470.2
    * - B1 to Y fall
      - OAI21_4
-     - 92.1 / 42.4
-     - 110.2 / 63.5
+     - 92.1 / 42.1
+     - 110.2 / 63.3
      - 177.9 / 149.7
-     - 188.0 / 92.9
-     - 220.9 / 115.8
+     - 188.1 / 92.8
+     - 220.9 / 115.7
      - 315.0 / 191.6
    * - B1 to Y fall
      - sg13g2_o21ai_1
@@ -310,10 +310,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - slow_1p08V_125C fall (fJ)
    * - A1 to Y
      - OAI21_4
-     - 24.95
-     - 0.14
-     - 19.86
-     - 0.80
+     - 25.98
+     - 0.76
+     - 20.63
+     - 1.35
    * - A1 to Y
      - sg13g2_o21ai_1
      - 4.98
@@ -322,10 +322,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.73
    * - A2 to Y
      - OAI21_4
-     - 19.65
-     - -0.48
-     - 15.74
-     - 0.16
+     - 19.68
+     - -0.50
+     - 15.75
+     - 0.13
    * - A2 to Y
      - sg13g2_o21ai_1
      - 2.60
@@ -334,10 +334,10 @@ Energy is the internal energy of one output transition at a 0.1 ns input slew an
      - 3.55
    * - B1 to Y
      - OAI21_4
-     - 31.52
-     - 0.40
-     - 24.70
-     - 1.10
+     - 35.10
+     - 1.07
+     - 27.79
+     - 1.68
    * - B1 to Y
      - sg13g2_o21ai_1
      - 1.81

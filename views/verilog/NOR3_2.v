@@ -10,8 +10,8 @@ module NOR3_2 (Y, A, B, C);
   assign Y = ~(A | B | C);
 
   specify
-    (A => Y) = (0.135, 0.087);
-    (B => Y) = (0.137, 0.084);
+    (A => Y) = (0.143, 0.087);
+    (B => Y) = (0.141, 0.084);
     (C => Y) = (0.128, 0.076);
   endspecify
 endmodule

@@ -142,18 +142,18 @@ The corners are read from signoff/amplegate.limits.toml. Every ngspice process r
 
 ### Benches
 
-benches/arc.sp.j2 drives the input with a straight ramp that rises and then falls, with the side inputs held, and measures both output edges of each grid point in one transient.
+benches/arc.sp.j2 simulates each output edge of a grid point as the first edge after the operating point of its starting input state, so that the inner nodes of a series stack have settled, as they have in a block where an input holds for a clock or longer. The input is one straight ramp and the side inputs are held. Each edge has two transients: an edge run, which ends once the output has settled on its rail, and a decay run to 200 us, in which the inner nodes of the stack reach their new levels by sub-threshold current.
 
 | Figure | Measured as |
 |---|---|
 | Delay | input 50% to output 50% |
 | Slew | output 20% to 80% (slew_derate_from_library 1) |
 | Input slew | 20% to 80% of the ramp, so the ramp lasts slew / 0.6 |
-| Rise and fall energy | VDD supply energy over the edge's window, less the settled leakage current, less C_load V^2 on the rising edge |
+| Rise and fall energy | VDD supply energy from the input edge to the end of the decay run, less the settled leakage of the starting state up to the input's midpoint and of the new state after it, less C_load V^2 on the rising edge |
 | Pin capacitance | input charge over the swing, divided by VDD, at the middle grid point |
 | Leakage | power from VDD and from the inputs in every input state, from an operating point (benches/leakage.sp.j2) |
 
-The transient step is `tran 10p`, with the largest internal step held to a tenth of the input slew (1 to 10 ps). With 10 ps alone the fastest output slews of AOI21_4 read up to 2.05 ps (16.7%) off a run at 1 ps, past the 2 ps that signoff's arcs check allows. With the held step the worst difference over a 7 by 7 grid was 0.98 ps, in the same run time. Each edge's window is sized from the load and the drive, and every point stops the arc with a message if the output has not settled on its rail before the next edge.
+The edge runs use `tran 10p` with the largest internal step at a tenth of the input slew (1 to 10 ps). Where an output transition spans fewer than ten such steps, that edge runs again with a step of its transition divided by 12.5. The arc stops with a message if an edge would need a step under 0.25 ps or still spans fewer than ten steps after its third run, or if the output has not settled on its rail at the end of an edge run. The decay runs have no step limit. Breakpoints that start 10 ps after the input edge and double in spacing hold their steps to the decay. The settled leakage currents are those of the operating points. At the end of each decay run, the difference between the VDD current and the settled current of the new state, taken over the length of the decay run and times VDD, must be under 0.05 fJ, or the arc stops with a message.
 
 The tables are 7 slews by 7 loads:
 
