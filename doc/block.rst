@@ -278,7 +278,7 @@ The figures are from ``make block`` in the CI run of commit e5e29e6 (a fresh clo
    * - TAPs
      - 3 in every row, the worst cell centre 16.32 um from its nearest TAP
    * - Setup slack estimate at slow after placement
-     - +0.248 ns, from count_q[1] through NOR3_2, BUF_8, INV_8, NOR3_2, NOR3_2 and AOI21_4 to count_d[4]
+     - +0.241 ns, from count_q[0] through NOR3_2, BUF_8, INV_8, NOR3_2, NOR3_2 and AOI21_4 to count_d[4], in the CI run of commit 2975b1f, whose Liberty takes every edge from its operating point
    * - Functional test
      - 1,001 cases and 68,930 cycles, passed on the synthesised and on the placed netlist
    * - Planted faults

@@ -178,7 +178,7 @@ After step 3 the own RC extraction was set beside ``signoff extract`` on the sam
 Characterisation
 ----------------
 
-Building the characteriser of step 4 brought one more finding. Its figures are from one-off runs of the arc bench on AOI21_4 at typ_1p20V_25C, on the netlist that signoff checks.
+Building the characteriser of step 4 brought DR-30, whose figures are from one-off runs of the arc bench on AOI21_4 at typ_1p20V_25C, on the netlist that signoff checks. The figures of DR-41 are from the settled-edge check.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +194,11 @@ Building the characteriser of step 4 brought one more finding. Its figures are f
      - degrades use case 3
      - The transient keeps ``tran 10p`` and holds the largest internal step to a tenth of the input slew, from 1 to 10 ps. Over AOI21_4's 7 by 7 grid for that state the worst difference against a 1 ps step fell to 0.98 ps and 2.3%, in 11.4 s against 11.1 s (a 1 ps step took 62 s).
      - tests/test_characterise.py runs a small inverter at the grid's corner points. signoff's arcs check simulates the tables again in every CI run. The comparison with a 1 ps step was a one-off run and is not part of CI.
+   * - DR-41
+     - Rising edges through series PMOS, taken one window after the falling edge, read up to 10% fast (NOR3_2 A at slow, 90.7 against 101.0 ps).
+     - degrades use case 3
+     - Each edge starts from its operating point.
+     - The settled-edge cases of ``make crosscheck``.
 
 Finger-width range
 ------------------

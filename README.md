@@ -64,7 +64,7 @@ Run the tests:
 
     make check
 
-`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, builds and places the divider-control block with its planted faults, extracts the logic cells with their resistance, calibrates that extraction against signoff's, characterises the logic cells at both corners into Liberty, cross-checks INV_8 in ngspice, and runs `signoff run signoff/amplegate.toml` whole. The unit tests run over every core with pytest-xdist, and each library cell's routing tests stay in one worker so that the cell is solved once. The stage ends with pytest's ten slowest tests. `make check` prints the time of each stage and the total and, at its end, signoff/pending.
+`make check` is the test command, and CI runs it through .ci/run, which first checks that the tools are installed. It runs the unit tests, builds the library, builds and places the divider-control block with its planted faults, extracts the logic cells with their resistance, calibrates that extraction against signoff's, characterises the logic cells at both corners into Liberty, cross-checks INV_8 and the settled-edge cases in ngspice, and runs `signoff run signoff/amplegate.toml` whole. The unit tests run over every core with pytest-xdist, and each library cell's routing tests stay in one worker so that the cell is solved once. The stage ends with pytest's ten slowest tests. `make check` prints the time of each stage and the total and, at its end, signoff/pending.
 
 `make check` also compares the solver's least breaks, tracks and spread steps with those of an exhaustive enumeration of the same placement and routing model without CP-SAT, for every logic cell of at most six transistors and the cases of tests/cases/enumeration.toml. It writes a table of both answers to build/enumeration.md and prints it. The enumeration is described in Row template, section Exhaustive enumeration.
 
@@ -127,7 +127,7 @@ The figures are from the CI run of commit d5598d9 (a fresh clone with an empty H
 
 ## Characterisation
 
-The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the CI run of commit d5598d9 (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), in which signoff's liberty and arcs checks passed at both corners. Run it with:
+The logic cells are characterised in ngspice on the netlists that `signoff extract signoff/amplegate.toml` writes to build/extracted/, which are the own RC netlists of `make extract` in the schematic's port order. signoff's logic and arcs checks simulate the same netlists. The figures in this section are from the CI run of commit 2975b1f (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), in which signoff's liberty and arcs checks passed at both corners. Run it with:
 
     make liberty
 
@@ -182,84 +182,87 @@ signoff's liberty and arcs checks read both files and simulate again delays, sle
 |---|---|---|---|
 | Verilog specify, Y rising (ps) | 61.00 | 61.22 | 2% |
 | Verilog specify, Y falling (ps) | 59.00 | 58.94 | 2% |
-| Liberty rise_power (fJ) | 28.56 | 28.58 | 5% or 0.5 fJ |
-| Liberty fall_power (fJ) | -5.47 | -5.53 | 5% or 0.5 fJ |
-| Summary delay at 0.1 ns and 89.8 fF, Y rising (ps) | 80.32 | 82.38 | 5% |
-| Summary delay at 0.1 ns and 89.8 fF, Y falling (ps) | 72.87 | 75.13 | 5% |
+| Liberty rise_power (fJ) | 28.63 | 28.58 | 5% or 0.5 fJ |
+| Liberty fall_power (fJ) | -5.55 | -5.53 | 5% or 0.5 fJ |
+| Summary delay at 0.1 ns and 89.8 fF, Y rising (ps) | 80.36 | 82.38 | 5% |
+| Summary delay at 0.1 ns and 89.8 fF, Y falling (ps) | 72.94 | 75.13 | 5% |
 
 The fall energy is negative because the gate charge that the input delivers flows partly into VDD. The summary rows check the comparison below, which reads the tables between grid points.
+
+`make crosscheck` also runs the settled-edge check (`python -m amplegate.settled`). It simulates each Liberty entry of tests/cases/settled_edges.toml again with benches/settled.sp.j2, a third bench, as the first edge after the operating point of its input state with a 0.25 ps step, and holds the Liberty to 5% or 2 ps of it. The cases are rising outputs through series PMOS of NOR3_2, AOI21_4, AOI22_2 and OAI21_4 at both corners, and INV_8 falling. A case listed in signoff/pending as `settled:NAME` may miss, and a listed case that agrees fails the check. The table goes to build/settled-edges.md. All ten cases agreed, the largest error being 0.3% (AOI21_4 A1 rise transition at typ, 0.17 ns and 1 fF).
 
 ### Beside the kit
 
 `make liberty` also writes build/kit-comparison.md, which reads each logic cell and its kit counterpart from the two typical Liberty files at a 0.1 ns input slew and a load of four times the counterpart's largest input capacitance. The delay is the slowest arc and edge, and the energy is the internal energy per output transition, without the load's.
 
+| Cell | Area (um2) | Load (fF) | Worst delay (ps) | Input capacitance (fF) | Leakage (pW) | Energy per transition (fJ) |
 |---|---|---|---|---|---|---|
-| INV_8 | 19.35 | 89.8 | 80.3 (A rise) | 24.00 | 472 | 11.02 |
+| INV_8 | 19.35 | 89.8 | 80.4 (A rise) | 24.05 | 472 | 10.99 |
 | sg13g2_inv_8 | 18.14 | 89.8 | 77.2 (A rise) | 22.45 | 504 | 11.15 |
-| NAND2_4 | 19.35 | 22.9 | 78.0 (B fall) | 13.06 | 302 | 9.32 |
+| NAND2_4 | 19.35 | 22.9 | 78.0 (B fall) | 13.07 | 302 | 9.73 |
 | sg13g2_nand2_2 | 10.89 | 22.9 | 112.1 (B fall) | 5.71 | 161 | 4.78 |
-| AOI21_4 | 26.61 | 24.3 | 104.4 (A2 rise) | 12.63 | 432 | 12.68 |
+| AOI21_4 | 26.61 | 24.3 | 107.5 (A2 rise) | 12.64 | 432 | 13.98 |
 | sg13g2_a21oi_2 | 14.52 | 24.3 | 151.0 (A2 rise) | 6.08 | 229 | 6.72 |
-| OAI21_4 | 26.61 | 13.5 | 80.6 (A1 rise) | 12.49 | 393 | 12.70 |
+| OAI21_4 | 26.61 | 13.5 | 82.8 (A1 rise) | 12.50 | 393 | 13.68 |
 | sg13g2_o21ai_1 | 9.07 | 13.5 | 186.0 (A1 rise) | 3.37 | 127 | 3.48 |
-| BUF_8 | 24.19 | 34.3 | 103.1 (A fall) | 8.10 | 629 | 31.08 |
+| BUF_8 | 24.19 | 34.3 | 103.1 (A fall) | 8.11 | 629 | 31.14 |
 | sg13g2_buf_8 | 23.59 | 34.3 | 113.2 (A fall) | 8.57 | 693 | 36.17 |
-| NAND4_2 | 26.61 | 12.1 | 131.0 (D fall) | 8.41 | 222 | 11.03 |
+| NAND4_2 | 26.61 | 12.1 | 131.0 (D fall) | 8.42 | 222 | 12.00 |
 | sg13g2_nand4_1 | 10.89 | 12.1 | 199.6 (D fall) | 3.03 | 92 | 4.41 |
-| NOR3_2 | 21.77 | 23.0 | 159.1 (A rise) | 8.49 | 232 | 9.23 |
+| NOR3_2 | 21.77 | 23.0 | 165.8 (A rise) | 8.54 | 232 | 9.88 |
 | sg13g2_nor3_2 | 16.33 | 23.0 | 195.3 (A rise) | 5.76 | 186 | 7.11 |
-| AOI22_2 | 29.03 | 12.4 | 114.2 (A2 rise) | 8.51 | 345 | 11.95 |
+| AOI22_2 | 29.03 | 12.4 | 118.9 (A2 rise) | 8.52 | 345 | 13.49 |
 | sg13g2_a22oi_1 | 10.85 | 12.4 | 161.0 (A2 rise) | 3.10 | 139 | 4.31 |
 
 TIEHL has no input and is left out of the table. Its leakage is 60 pW at typical, against 58 pW for each of sg13g2_tiehi and sg13g2_tielo.
 
-The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend about twice their energy, since the drive formula gives them about twice the width. BUF_8 is 9% faster than sg13g2_buf_8 and spends 14% less energy. With horizontal Metal2, OAI21_4 lost its two diffusion breaks and spends 12.70 fJ against 14.26 fJ in the CI run of commit c71e4a7 (11% less), with 80.6 ps against 84.1 ps. The solver laid out INV_8, NAND2_4, AOI21_4, BUF_8, NAND4_2, NOR3_2 and AOI22_2 differently at the same breaks, tracks and width, and their energy moved by 1.4% at most (NAND2_4 9.32 fJ against 9.19 fJ). The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
+The drive 4 cells, and the drive 2 cells beside counterparts of drive 1, are faster than their counterparts at this load and spend 2.0 to 3.9 times their energy, since the drive formula gives them about twice the width or more. NOR3_2, beside a counterpart of the same drive, is 15% faster and spends 39% more energy. BUF_8 is 9% faster than sg13g2_buf_8 and spends 14% less energy. The energy study of a later step sweeps Nf to find the least energy that still meets the counterpart's delay.
 
 ### Time
 
-`make liberty` prints the characterisation time of each cell and corner, summed over its ngspice runs on one core:
+`make liberty` prints the characterisation time of each cell and corner, summed over its ngspice runs on one core. A run is the survey or the full grid of one side state, and the edges that it runs again at a finer step count in its time.
 
 | Cell | Corner | ngspice runs | Time on one core (s) |
 |---|---|---|---|
-| INV_8 | typ_1p20V_25C | 2 | 6.3 |
-| INV_8 | slow_1p08V_125C | 2 | 6.1 |
-| NAND2_4 | typ_1p20V_25C | 3 | 14.1 |
-| NAND2_4 | slow_1p08V_125C | 3 | 13.5 |
-| AOI21_4 | typ_1p20V_25C | 9 | 63.7 |
-| AOI21_4 | slow_1p08V_125C | 9 | 61.4 |
-| OAI21_4 | typ_1p20V_25C | 9 | 62.2 |
-| OAI21_4 | slow_1p08V_125C | 9 | 63.8 |
-| BUF_8 | typ_1p20V_25C | 2 | 8.5 |
-| BUF_8 | slow_1p08V_125C | 2 | 9.0 |
-| TIEHL | typ_1p20V_25C | 1 | 0.1 |
+| AOI21_4 | slow_1p08V_125C | 9 | 102.2 |
+| AOI21_4 | typ_1p20V_25C | 9 | 129.6 |
+| AOI22_2 | slow_1p08V_125C | 25 | 250.3 |
+| AOI22_2 | typ_1p20V_25C | 25 | 287.2 |
+| BUF_8 | slow_1p08V_125C | 2 | 24.3 |
+| BUF_8 | typ_1p20V_25C | 2 | 18.8 |
+| INV_8 | slow_1p08V_125C | 2 | 14.5 |
+| INV_8 | typ_1p20V_25C | 2 | 12.8 |
+| NAND2_4 | slow_1p08V_125C | 3 | 21.4 |
+| NAND2_4 | typ_1p20V_25C | 3 | 41.9 |
+| NAND4_2 | slow_1p08V_125C | 5 | 80.5 |
+| NAND4_2 | typ_1p20V_25C | 5 | 71.6 |
+| NOR3_2 | slow_1p08V_125C | 4 | 40.4 |
+| NOR3_2 | typ_1p20V_25C | 4 | 37.5 |
+| OAI21_4 | slow_1p08V_125C | 9 | 117.9 |
+| OAI21_4 | typ_1p20V_25C | 9 | 121.3 |
 | TIEHL | slow_1p08V_125C | 1 | 0.1 |
-| NAND4_2 | typ_1p20V_25C | 5 | 43.3 |
-| NAND4_2 | slow_1p08V_125C | 5 | 44.7 |
-| NOR3_2 | typ_1p20V_25C | 4 | 22.8 |
-| NOR3_2 | slow_1p08V_125C | 4 | 24.8 |
-| AOI22_2 | typ_1p20V_25C | 25 | 164.2 |
-| AOI22_2 | slow_1p08V_125C | 25 | 169.3 |
+| TIEHL | typ_1p20V_25C | 1 | 0.1 |
 
-Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. In the CI run of commit d5598d9, which gave these times, the whole stage took 421 s on 2 cores, Liberty, Verilog, comparison and datasheets included. AOI22_2 takes 43% of the ngspice time (334 of 778 s on one core), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
+Each logic cell also has one leakage run a corner, which the count includes, and TIEHL has only that. In the CI run of commit 2975b1f (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`), which gave these times, the ngspice runs took 1,372 s on one core, and the whole stage took 726 s on 2 cores, Liberty, Verilog, comparison and datasheets included. AOI22_2 takes 39% of the ngspice time (538 of 1,372 s), because each of its inputs has three side states and most of them get a full grid, as the slowest, within 5% of it, or the fastest of a conditioned group (see Side states).
 
-In the CI run of commit 1b7fdfd (a fresh clone with an empty HOME, held to 2 cores with `taskset -c 0,1`) the stages took:
+In the same run the stages took:
 
 | Stage | Time on 2 cores (s) | Budget on 2 cores (s) |
 |---|---|---|
-| unit tests | 73 | 80 |
-| enumeration | 188 | 240 |
+| unit tests | 76 | 80 |
+| enumeration | 175 | 240 |
 | library build | 17 | 20 |
-| block | 26 | 45 with block faults |
-| block faults | 19 | |
-| wf grid | 611 | 540 |
-| rc extraction | 3 | 15 with calibration and cross-check |
-| calibration | 8 | |
-| characterisation | 504 | 440 |
-| cross-check | 3 | |
+| block | 24 | 45 with block faults |
+| block faults | 16 | |
+| wf grid | 615 | 540 |
+| rc extraction | 5 | 15 with calibration and cross-check |
+| calibration | 9 | |
+| characterisation | 726 | 440 |
+| cross-check | 8 | |
 | signoff run | 73 | 120 |
-| total | 1525 | |
+| total | 1744 | |
 
-The whole .ci/run, with the installation of the virtual environment, took 25 min 44 s. The CI run of commit 0d6a603, which also started the characterisation's arcs of most side states first, took 26 min 44 s, and its ngspice runs took 81 s more on one core (549 s for the stage). That order gained nothing and was taken out again. The CI run of commit 535d2be took 26 min 58 s, with the wf grid stage at 656 s, so the whole run is not yet held under 26 minutes (signoff/pending). The enumeration used 241.5 CPU s over its cases and 114.0 CPU s in the enumerator's unit tests. The wf grid and characterisation stages are over their budgets, and signoff/pending gives the reasons. The faults check of the signoff run took 31 s, against 168 s when each fault rebuilt the whole library.
+The whole .ci/run, with the installation of the virtual environment, took 29 min 26 s. The wf grid, characterisation, and extraction with calibration and cross-check stages are over their budgets, and signoff/pending gives the reasons. The enumeration used 229.9 CPU s over its cases and 109.9 CPU s in the enumerator's unit tests. The faults check of the signoff run took 32 s.
 
 ## Datasheets
 
