@@ -15,16 +15,27 @@ from .function import FunctionError, parse
 
 RELATIVE = 0.05
 ABSOLUTE_PS = 2.0
+ABSOLUTE_FJ = 0.5
 LIMIT = f"{RELATIVE:.0%} or {ABSOLUTE_PS:g} ps"
+ENERGY_LIMIT = f"{RELATIVE:.0%} or {ABSOLUTE_FJ:g} fJ"
+
+# Energy runs: a fixed 10 ps step for 300 ns from the input edge. The mean VDD current over the
+# second half of the run must lie so close to the new state's settled current that the
+# difference over the whole run, times VDD, is under half the absolute limit.
+ENERGY_STEP_PS = 10
+ENERGY_RUN_NS = 300
+ENERGY_LATE_FJ = 0.25
 ROUNDING = 0.005
 START_NS = 0.05
 FINISH_NS = 0.02
 STEP_LIMIT_PS = 0.25
 SETTLED = 0.02
 KEYS = ("name", "cell", "pin", "output", "edge", "figure", "corner", "slew_ns", "load_ff", "state", "when")
-REQUIRED = ("name", "cell", "pin", "edge", "figure", "corner", "slew_ns", "load_ff", "state")
+REQUIRED = ("name", "cell", "pin", "figure", "corner", "slew_ns", "load_ff", "state")
 EDGES = ("rise", "fall")
-FIGURES = ("delay", "transition")
+FIGURES = ("delay", "transition", "energy")
+ENERGY_MEASURES = ("supply", "current", "late", "level")
+ENERGY_RESULT = re.compile(r"^(energy1|energy2)\s+(.*)$")
 MEASURES = ("delay", "transition", "level_before", "level_after")
 RESULT = re.compile(r"^settled\s+(.*)$")
 PENDING_KEY = re.compile(r"settled:(\S+)")
@@ -51,7 +62,17 @@ class Case:
 
     @property
     def table(self):
+        if self.figure == "energy":
+            return "rise_power + fall_power"
         return f"cell_{self.edge}" if self.figure == "delay" else f"{self.edge}_transition"
+
+    @property
+    def unit(self):
+        return "fJ" if self.figure == "energy" else "ps"
+
+    @property
+    def limit(self):
+        return ENERGY_LIMIT if self.figure == "energy" else LIMIT
 
     @property
     def side(self):
@@ -64,23 +85,25 @@ class Case:
 
 @dataclass(frozen=True)
 class Result:
+    """A case's Liberty value and its simulated value, in ps or fJ."""
     case: Case
-    liberty_ps: float
-    settled_ps: float = None
+    liberty: float
+    settled: float = None
     problem: str = None
 
     @property
     def error(self):
-        return (self.liberty_ps - self.settled_ps) / abs(self.settled_ps)
+        return (self.liberty - self.settled) / abs(self.settled)
 
     @property
     def agrees(self):
-        return self.problem is None and within(self.liberty_ps, self.settled_ps)
+        floor = ABSOLUTE_FJ if self.case.figure == "energy" else ABSOLUTE_PS
+        return self.problem is None and within(self.liberty, self.settled, floor)
 
 
-def within(liberty_ps, settled_ps):
-    """The Liberty value within 5% or 2 ps of the settled edge, whichever is larger."""
-    return abs(liberty_ps - settled_ps) <= max(RELATIVE * abs(settled_ps), ABSOLUTE_PS)
+def within(liberty, settled, floor=ABSOLUTE_PS):
+    """The Liberty value within 5% of the simulated one or within the floor (2 ps), whichever is larger."""
+    return abs(liberty - settled) <= max(RELATIVE * abs(settled), floor)
 
 
 # Case file
@@ -153,8 +176,15 @@ def read_case(raw, number, corners, entries, source):
         raise SettledError(f"{where}: corner {corner} is not in the limits file (corners: {', '.join(corners)})")
 
     # Check the edge, figure and point
-    edge = _text(raw, "edge", where, EDGES)
     figure = _text(raw, "figure", where, FIGURES)
+    if figure == "energy":
+        if "edge" in raw:
+            raise SettledError(f"{where}: an energy case takes both edges, so it names no edge")
+        edge = None
+    elif "edge" not in raw:
+        raise SettledError(f"{where}: a {figure} case lacks the key edge")
+    else:
+        edge = _text(raw, "edge", where, EDGES)
     slew, load = _positive(raw, "slew_ns", where), _positive(raw, "load_ff", where)
     conditioned = raw.get("when", False)
     if not isinstance(conditioned, bool):
@@ -207,7 +237,8 @@ def _index(values, wanted, scale, what, unit, where):
 
 
 def liberty_entry(case, data):
-    """The case's table entry in ns, and its row and column, from a Liberty read by liberty.read()."""
+    """The case's table entry in ns, or its rise plus fall energy in pJ, and its row and column,
+    from a Liberty read by liberty.read()."""
     where = f"{case.name}: {data.get('path', 'Liberty')}"
     cell = data["cells"].get(case.cell)
     if cell is None:
@@ -217,26 +248,31 @@ def liberty_entry(case, data):
         raise SettledError(f"{where}: {case.cell} has no pin {case.output}")
 
     # Pick the unconditioned group, or the one whose when matches the state
-    groups = [group for group in pin["timing"] if group["related_pin"] == case.pin]
+    groups = [group for group in pin["internal_power" if case.figure == "energy" else "timing"]
+              if group["related_pin"] == case.pin]
     if case.conditioned:
         literals = set(case.when.split("&"))
         found = [group for group in groups if group["when"] and set(group["when"].split("&")) == literals]
-        kind = f"timing group when {case.when}"
+        kind = f"{'internal_power' if case.figure == 'energy' else 'timing'} group when {case.when}"
     else:
         found = [group for group in groups if group["when"] is None]
-        kind = "unconditioned timing group"
+        kind = f"unconditioned {'internal_power' if case.figure == 'energy' else 'timing'} group"
     if len(found) != 1:
         known = ", ".join(group["when"] for group in groups if group["when"]) or "none"
         raise SettledError(f"{where}: {case.cell} has {len(found)} {kind} from {case.pin} to {case.output}, "
                            f"not one (when groups: {known})")
 
-    # Find the grid point
-    table = found[0]["tables"].get(case.table)
-    if table is None:
-        raise SettledError(f"{where}: {case.cell} {case.pin} to {case.output} has no {case.table} table")
-    row = _index(table["index_1"], case.slew_ns, 1, "slew", "ns", where)
-    column = _index(table["index_2"], case.load_ff, 1000, "load", "fF", where)
-    return table["values"][row][column], row, column
+    # Find the grid point, in each table that the figure sums
+    names = ("rise_power", "fall_power") if case.figure == "energy" else (case.table,)
+    value = 0.0
+    for name in names:
+        table = found[0]["tables"].get(name)
+        if table is None:
+            raise SettledError(f"{where}: {case.cell} {case.pin} to {case.output} has no {name} table")
+        row = _index(table["index_1"], case.slew_ns, 1, "slew", "ns", where)
+        column = _index(table["index_2"], case.load_ff, 1000, "load", "fF", where)
+        value += table["values"][row][column]
+    return value, row, column
 
 
 # Bench
@@ -248,6 +284,7 @@ class Job:
     folder: str
     vdd: float
     rising: bool
+    energy: tuple = None
 
 
 def deck(case, corner, entry, ports, netlist):
@@ -273,6 +310,68 @@ def deck(case, corner, entry, ports, netlist):
         start=f"{START_NS:g}n", end=f"{START_NS + ramp_ns:.6g}n", stop=f"{stop_ns:.6g}n",
         finish=f"{stop_ns + FINISH_NS:.6g}n", limit=f"{STEP_LIMIT_PS:g}p", half=vdd / 2,
         from_level=f"{low_level if rising else high_level:.6g}", to_level=f"{high_level if rising else low_level:.6g}")
+
+
+def energy_deck(case, corner, entry, ports, netlist):
+    """The bench of an energy case: one long run for each edge from its operating point."""
+    vdd = corner.vdd
+    stop_ns = START_NS + ENERGY_RUN_NS
+    return characterise._render(
+        "settled_energy.sp.j2", cell=case.cell, pin=case.pin, output=case.output, corner=corner.name,
+        state=characterise.state_name(case.side), models=characterise.model_library(corner), section=corner.section,
+        netlist=Path(netlist).resolve(), temp=corner.temp, vdd=vdd, nodes=ports, load=f"{case.load_ff:g}f",
+        side=[(name, vdd if level else 0) for name, level in case.side.items()], start=f"{START_NS:g}n",
+        end=f"{START_NS + case.slew_ns / characterise.RAMP_SHARE:.6g}n", stop=f"{stop_ns:g}n",
+        late=f"{START_NS + ENERGY_RUN_NS / 2:g}n", finish=f"{stop_ns + FINISH_NS:g}n", limit=f"{ENERGY_STEP_PS:g}p")
+
+
+def parse_energy(output, where):
+    """The measures of both runs of an energy case."""
+    found = {}
+    for line in output.splitlines():
+        match = ENERGY_RESULT.match(line.strip())
+        if not match:
+            continue
+        if match.group(1) in found:
+            raise SettledError(f"{where}: ngspice printed the {match.group(1)} run twice")
+        try:
+            values = characterise._numbers(match.group(2).split(), len(ENERGY_MEASURES), where, line)
+        except CharacteriseError as error:
+            raise SettledError(str(error)) from None
+        found[match.group(1)] = dict(zip(ENERGY_MEASURES, values))
+    for run in ("energy1", "energy2"):
+        if run not in found:
+            raise SettledError(f"{where}: ngspice printed no {run} result")
+    return found
+
+
+def energy_figure(runs, vdd, rising, slew_ns, load_ff, where):
+    """Rise plus fall internal energy in fJ, as the characterisation defines it.
+
+    energy1 is the run with the input rising, and rising tells that the output rises with it.
+    """
+    half = slew_ns / characterise.RAMP_SHARE / 2 * 1e-9
+    span = ENERGY_RUN_NS * 1e-9
+    total = 0.0
+    for run, other, output_rises in (("energy1", "energy2", rising), ("energy2", "energy1", not rising)):
+        before, after = runs[run]["current"], runs[other]["current"]
+
+        # Check the output's rail and the settled current at the end
+        level = runs[run]["level"]
+        expected = vdd if output_rises else 0.0
+        if abs(level - expected) > SETTLED * vdd:
+            raise SettledError(f"{where}: the output is at {level:.3f} V, not {expected:.2f} V, at the end of {run}")
+        left = abs(runs[run]["late"] - after) * span * vdd * 1e15
+        if left > ENERGY_LATE_FJ:
+            raise SettledError(f"{where}: the mean VDD current late in {run} is {-runs[run]['late']:.4g} A against "
+                               f"the settled {-after:.4g} A, so about {left:.3g} fJ would be left out")
+
+        # Take out the settled leakage and, on a rising output, the load's charge
+        energy = -vdd * (runs[run]["supply"] - before * half - after * (span - half))
+        if output_rises:
+            energy -= load_ff * 1e-15 * vdd * vdd
+        total += energy
+    return {"energy": total * 1e15}
 
 
 def parse_result(output, where):
@@ -307,6 +406,8 @@ def run(job):
         output = characterise.run_ngspice(job.deck, job.folder, job.name)
     except CharacteriseError as error:
         raise SettledError(str(error)) from None
+    if job.energy:
+        return energy_figure(parse_energy(output, job.name), job.vdd, job.rising, *job.energy, job.name)
     return figures(parse_result(output, job.name), job.vdd, job.rising, job.name)
 
 
@@ -341,8 +442,10 @@ def verdict(results, misses):
         if result.problem is not None:
             failures.append(result.problem)
         elif not result.agrees and name not in misses:
-            failures.append(f"{name}: Liberty {result.liberty_ps:.1f} ps against {result.settled_ps:.1f} ps "
-                            f"settled ({result.error:+.1%}), outside {LIMIT}")
+            case = result.case
+            failures.append(f"{name}: Liberty {shown(result.liberty, case)} {case.unit} against "
+                            f"{shown(result.settled, case)} {case.unit} settled ({result.error:+.1%}), "
+                            f"outside {case.limit}")
         elif result.agrees and name in misses:
             failures.append(f"settled:{name} is listed but now agrees: remove the row")
     names = {result.case.name for result in results}
@@ -350,27 +453,34 @@ def verdict(results, misses):
     return failures
 
 
+def shown(value, case):
+    return f"{value:.2f}" if case.figure == "energy" else f"{value:.1f}"
+
+
 def table(results, misses):
-    lines = ["| Name | Corner | Slew (ns) | Load (fF) | Figure | Liberty (ps) | Settled edge (ps) | Error (%) "
-             "| Result |", "|---|---|---|---|---|---|---|---|---|"]
+    lines = ["| Name | Corner | Slew (ns) | Load (fF) | Figure | Unit | Liberty | Settled | Error (%) | Result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         case = result.case
         figure = case.table + (f" when {case.when}" if case.conditioned else "")
         if result.problem is None:
-            settled, error = f"{result.settled_ps:.1f}", f"{result.error * 100:+.1f}"
+            settled, error = shown(result.settled, case), f"{result.error * 100:+.1f}"
         else:
             settled, error = "-", "-"
-        lines.append(f"| {case.name} | {case.corner} | {case.slew_ns:g} | {case.load_ff:g} | {figure} "
-                     f"| {result.liberty_ps:.1f} | {settled} | {error} | {outcome(result, misses)} |")
+        lines.append(f"| {case.name} | {case.corner} | {case.slew_ns:g} | {case.load_ff:g} | {figure} | {case.unit} "
+                     f"| {shown(result.liberty, case)} | {settled} | {error} | {outcome(result, misses)} |")
     return "\n".join(lines) + "\n"
 
 
 def report(text, liberty_folder, pending):
     return ("# Settled edges\n\n"
             "Each row is one Liberty table entry simulated again as the first edge after the operating point "
-            "of its starting input state, with the side inputs held at the listed state. The Liberty tables "
-            f"are read from {liberty_folder}. A row agrees when the Liberty value lies within {LIMIT} of the "
-            f"settled edge, whichever is larger. A listed miss is a row of {pending}.\n\n" + text)
+            "of its starting input state, with the side inputs held at the listed state. An energy row is the "
+            f"rise plus fall internal energy of one {ENERGY_RUN_NS:g} ns run for each edge with a fixed "
+            f"{ENERGY_STEP_PS:g} ps step, less the settled leakage and the load's charge. The Liberty tables "
+            f"are read from {liberty_folder}. A row agrees when the Liberty value lies within {LIMIT} "
+            f"({ENERGY_LIMIT} for energy) of the simulated one, whichever is larger. A listed miss is a row of "
+            f"{pending}.\n\n" + text)
 
 
 # Command
@@ -394,8 +504,15 @@ def prepare(arguments):
         entry, corner = entries[case.cell], corners[case.corner]
         netlist = characterise.netlist_path(arguments.netlists, case.cell)
         ports = characterise.netlist_ports(netlist, case.cell, parse(entry.function))
-        text = deck(case, corner, entry, ports, netlist)
-        jobs.append(Job(case.name, text, str(Path(arguments.out) / case.name), corner.vdd, case.edge == "rise"))
+        folder = str(Path(arguments.out) / case.name)
+        if case.figure == "energy":
+            function = parse(entry.function)
+            rises = characterise.evaluate(function, {**case.side, case.pin: 1})[case.output] == 1
+            jobs.append(Job(case.name, energy_deck(case, corner, entry, ports, netlist), folder, corner.vdd, rises,
+                            (case.slew_ns, case.load_ff)))
+        else:
+            jobs.append(Job(case.name, deck(case, corner, entry, ports, netlist), folder, corner.vdd,
+                            case.edge == "rise"))
         values.append(value * 1000)
     return cases, values, jobs, misses
 
@@ -411,7 +528,8 @@ def simulate(cases, values, jobs, workers):
             try:
                 settled = future.result()[case.figure]
                 results[number] = Result(case, values[number], settled)
-                note = f"{case.name}: {settled:.1f} ps settled against {values[number]:.1f} ps in the Liberty"
+                note = (f"{case.name}: {shown(settled, case)} {case.unit} settled against "
+                        f"{shown(values[number], case)} {case.unit} in the Liberty")
             except (SettledError, CharacteriseError) as error:
                 results[number] = Result(case, values[number], problem=str(error))
                 note = str(error)

@@ -28,6 +28,19 @@ LIBERTY = """library (tiny) {
         }
       }
       %(conditioned)s
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_2x2) {
+          index_1 ("0.02, 0.17");
+          index_2 ("0.001, 0.011");
+          values ("0.018, 0.019", "0.0179, 0.0185");
+        }
+        fall_power (energy_2x2) {
+          index_1 ("0.02, 0.17");
+          index_2 ("0.001, 0.011");
+          values ("0.002, 0.0021", "0.00197, 0.0022");
+        }
+      }
     }
   }
 }
@@ -97,6 +110,22 @@ def test_five_percent_or_two_ps_whichever_is_larger(liberty_ps, settled_ps, agre
 
 
 # Verdict
+
+@pytest.mark.parametrize("liberty_fj, settled_fj, agrees", [
+    (21.1, 20.0, False), (20.9, 20.0, True), (18.9, 20.0, False), (19.1, 20.0, True),
+    (2.55, 2.0, False), (2.45, 2.0, True), (1.45, 2.0, False), (1.55, 2.0, True),
+])
+def test_energy_within_five_percent_or_half_a_femtojoule(liberty_fj, settled_fj, agrees):
+    result = Result(case(figure="energy", edge=None), liberty_fj, settled_fj)
+    print(f"Liberty {liberty_fj} fJ against {settled_fj} fJ: {result.error:+.2%}")
+    assert result.agrees is agrees
+
+
+def test_energy_miss_names_its_unit_and_limit():
+    failures = settled.verdict([Result(case("NOR3_2_A_energy_slow", figure="energy", edge=None), 17.12, 19.86)], {})
+    assert failures == ["NOR3_2_A_energy_slow: Liberty 17.12 fJ against 19.86 fJ settled (-13.8%), "
+                        "outside 5% or 0.5 fJ"]
+
 
 def test_unlisted_miss_fails():
     results = [Result(case(), 90.7, 101.0)]
@@ -182,7 +211,8 @@ def test_garbled_case_file_fails(tmp_path, known):
     ({"pin": "D"}, "D is no input of NOR3_2"),
     ({"cell": "NOR9_2"}, "NOR9_2 is no logic cell"),
     ({"edge": "up"}, "edge 'up' is not one of rise, fall"),
-    ({"figure": "power"}, "figure 'power' is not one of delay, transition"),
+    ({"figure": "power"}, "figure 'power' is not one of delay, transition, energy"),
+    ({"figure": "energy"}, "an energy case takes both edges, so it names no edge"),
     ({"corner": "nokit"}, "corner nokit is not in the limits file"),
     ({"slew_ns": -0.02}, "slew_ns -0.02 is not a positive number"),
     ({"load_ff": "1 fF"}, "load_ff '1 fF' is not a positive number"),
@@ -201,11 +231,24 @@ def test_bad_case_fails(tmp_path, known, changes, words):
         load(tmp_path, known, NOR3 | changes)
 
 
-@pytest.mark.parametrize("key", ["name", "cell", "pin", "edge", "figure", "corner", "slew_ns", "load_ff", "state"])
+@pytest.mark.parametrize("key", ["name", "cell", "pin", "figure", "corner", "slew_ns", "load_ff", "state"])
 def test_missing_key_fails(tmp_path, known, key):
     row = {name: value for name, value in NOR3.items() if name != key}
     with pytest.raises(SettledError, match=f": no {key}$"):
         load(tmp_path, known, row)
+
+
+@pytest.mark.parametrize("figure", ["delay", "transition"])
+def test_timing_case_without_an_edge_fails(tmp_path, known, figure):
+    row = {name: value for name, value in NOR3.items() if name != "edge"} | {"figure": figure}
+    with pytest.raises(SettledError, match=f"a {figure} case lacks the key edge"):
+        load(tmp_path, known, row)
+
+
+def test_energy_case_is_read(tmp_path, known):
+    row = {name: value for name, value in NOR3.items() if name != "edge"} | {"figure": "energy"}
+    (found,) = load(tmp_path, known, row)
+    assert found.edge is None and found.unit == "fJ" and found.table == "rise_power + fall_power"
 
 
 def test_duplicate_name_fails(tmp_path, known):
@@ -240,6 +283,11 @@ def test_table_entry_is_found(tiny, changes, value, point):
     assert settled.liberty_entry(case(**changes), tiny()) == (value, *point)
 
 
+def test_energy_entry_is_rise_plus_fall(tiny):
+    value, row, column = settled.liberty_entry(case(figure="energy", edge=None, slew_ns=0.17), tiny())
+    assert (value, row, column) == (pytest.approx(0.0179 + 0.00197), 1, 0)
+
+
 def test_conditioned_entry_is_found(tiny):
     assert settled.liberty_entry(case(conditioned=True), tiny(CONDITIONED)) == (0.08, 0, 0)
     assert settled.liberty_entry(case(), tiny(CONDITIONED)) == (0.0907, 0, 0)
@@ -252,6 +300,8 @@ def test_conditioned_entry_is_found(tiny):
     ({"load_ff": 2.22}, "load 2.22 fF is no index point"),
     ({"conditioned": True}, r"NOR3_2 has 0 timing group when !B&!C from A to Y, not one \(when groups: none\)"),
     ({"figure": "transition", "edge": "fall"}, "NOR3_2 A to Y has no fall_transition table"),
+    ({"figure": "energy", "edge": None, "conditioned": True},
+     r"NOR3_2 has 0 internal_power group when !B&!C from A to Y, not one"),
     ({"cell": "NOR2_2"}, "no cell NOR2_2"),
     ({"output": "Z"}, "NOR3_2 has no pin Z"),
 ])
@@ -408,3 +458,70 @@ def test_inverter_off_by_a_tenth_in_ngspice_fails(repository, tmp_path, capsys):
     assert code == 1
     assert "| MISS |" in (tmp_path / "settled-edges.md").read_text()
     assert "INV_2_A_fall_delay_typ: Liberty 60.0 ps against 66.7 ps settled" in output.err
+
+
+# Energy runs
+
+def energy_runs(supply1=-2e-15, supply2=-20e-15, low=-1e-9, high=-3e-9, late1=None, late2=None, level1=0.0,
+                level2=1.2):
+    """Measures of an inverting cell's two runs: energy1 with the input rising, so the output falls."""
+    return {"energy1": {"supply": supply1, "current": low, "late": high if late1 is None else late1, "level": level1},
+            "energy2": {"supply": supply2, "current": high, "late": low if late2 is None else late2,
+                        "level": level2}}
+
+
+def test_energy_takes_out_each_states_leakage_and_the_load():
+    # 0.1 ns slew: the input's midpoint lies 1/12 ns after the start of the 300 ns run
+    half, span = 0.1 / 0.6 / 2 * 1e-9, 300e-9
+    runs = energy_runs(supply1=-2e-15 + -1e-9 * half + -3e-9 * (span - half),
+                       supply2=-20e-15 + -3e-9 * half + -1e-9 * (span - half))
+    found = settled.energy_figure(runs, 1.2, False, 0.1, 10.0, "test")
+    assert found["energy"] == pytest.approx(2.4 + 24.0 - 14.4, abs=1e-6)
+
+    # a cell whose output rises with the input must rest high at the end of the first run
+    with pytest.raises(SettledError, match="not 1.20 V, at the end of energy1"):
+        settled.energy_figure(runs, 1.2, True, 0.1, 10.0, "test")
+
+    # 1 nA more settled leakage in both states takes 1.2 V times 1 nA for 300 ns out of each edge
+    more = dict(runs, energy1=dict(runs["energy1"], current=-2e-9), energy2=dict(runs["energy2"], current=-4e-9))
+    more["energy1"]["late"], more["energy2"]["late"] = -4e-9, -2e-9
+    found = settled.energy_figure(more, 1.2, False, 0.1, 10.0, "test")
+    assert found["energy"] == pytest.approx(2.4 + 24.0 - 14.4 - 2 * 1.2 * 1e-9 * span * 1e15, abs=1e-6)
+
+
+@pytest.mark.parametrize("run", ["late1", "late2"])
+@pytest.mark.parametrize("share, passes", [(0.99, True), (1.01, False)])
+def test_decay_left_late_in_the_run_fails(run, share, passes):
+    # 0.25 fJ over 300 ns at 1.2 V is 0.694 nA above the settled current
+    step = settled.ENERGY_LATE_FJ * 1e-15 / (300e-9 * 1.2) * share
+    settled_current = -3e-9 if run == "late1" else -1e-9
+    runs = energy_runs(**{run: settled_current - step})
+    if passes:
+        settled.energy_figure(runs, 1.2, False, 0.1, 10.0, "test")
+    else:
+        with pytest.raises(SettledError, match="would be left out"):
+            settled.energy_figure(runs, 1.2, False, 0.1, 10.0, "test")
+
+
+@pytest.mark.parametrize("output, words", [
+    ("energy1 1e-15 1e-9 1e-9 0\ndone\n", "no energy2 result"),
+    ("energy1 1e-15 1e-9 1e-9 0\nenergy1 1e-15 1e-9 1e-9 0\n", "printed the energy1 run twice"),
+    ("energy1 1e-15 1e-9 0\nenergy2 1e-15 1e-9 1e-9 0\n", "holds 3 fields, not 4"),
+    ("energy1 1e-15 x 1e-9 0\nenergy2 1e-15 1e-9 1e-9 0\n", "unreadable number"),
+    ("done\n", "no energy1 result"),
+])
+def test_garbled_energy_result_fails(output, words):
+    with pytest.raises(SettledError, match=words):
+        settled.parse_energy(output, "NOR3_2_A_energy_slow")
+
+
+def test_energy_deck_runs_each_edge_from_its_operating_point(repository, known):
+    corners, entries = known
+    netlist = repository / "tests" / "cases" / "characterise" / "INV_2.spice"
+    text = settled.energy_deck(case(cell="INV_8", figure="energy", edge=None, corner="typ_1p20V_25C", slew_ns=0.17,
+                                    load_ff=21.9, state=()), corners["typ_1p20V_25C"], entries["INV_8"],
+                               ["Y", "A", "VDD", "VSS"], netlist)
+    print(text)
+    assert text.count("tran 10p 300.07n 0 10p\n") == 2 and "uic" not in text
+    assert "alter @va[pwl] = [ 0 0 0.05n 0 0.333333n 1.2 ]" in text
+    assert "meas tran late avg i(vvdd) from=150.05n to=300.05n" in text

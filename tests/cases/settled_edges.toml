@@ -114,3 +114,15 @@ corner = "typ_1p20V_25C"
 slew_ns = 0.17
 load_ff = 21.9
 state = {}
+
+# Rise plus fall internal energy of a stack output, from one long fixed-step run an edge. The
+# decay of NOR3_2's inner nodes ends within 300 ns at slow.
+[[edge]]
+name = "NOR3_2_A_energy_slow"
+cell = "NOR3_2"
+pin = "A"
+figure = "energy"
+corner = "slow_1p08V_125C"
+slew_ns = 0.17
+load_ff = 1
+state = { B = 0, C = 0 }

@@ -189,7 +189,7 @@ signoff's liberty and arcs checks read both files and simulate again delays, sle
 
 The fall energy is negative because the gate charge that the input delivers flows partly into VDD. The summary rows check the comparison below, which reads the tables between grid points.
 
-`make crosscheck` also runs the settled-edge check (`python -m amplegate.settled`). It simulates each Liberty entry of tests/cases/settled_edges.toml again with benches/settled.sp.j2, a third bench, as the first edge after the operating point of its input state with a 0.25 ps step, and holds the Liberty to 5% or 2 ps of it. The cases are rising outputs through series PMOS of NOR3_2, AOI21_4, AOI22_2 and OAI21_4 at both corners, and INV_8 falling. A case listed in signoff/pending as `settled:NAME` may miss, and a listed case that agrees fails the check. The table goes to build/settled-edges.md. All ten cases agreed, the largest error being 0.3% (AOI21_4 A1 rise transition at typ, 0.17 ns and 1 fF).
+`make crosscheck` also runs the settled-edge check (`python -m amplegate.settled`). It simulates each Liberty entry of tests/cases/settled_edges.toml again with benches/settled.sp.j2, a third bench, as the first edge after the operating point of its input state with a 0.25 ps step, and holds the Liberty to 5% or 2 ps of it. The cases are rising outputs through series PMOS of NOR3_2, AOI21_4, AOI22_2 and OAI21_4 at both corners, and INV_8 falling. One more case takes the rise plus fall internal energy of NOR3_2 A at slow_1p08V_125C, 0.17 ns and 1 fF from benches/settled_energy.sp.j2, with one 300 ns run for each edge at a fixed 10 ps step and no breakpoints, less the same leakage and load terms, and holds the Liberty to 5% or 0.5 fJ of it. A case listed in signoff/pending as `settled:NAME` may miss, and a listed case that agrees fails the check. The table goes to build/settled-edges.md. In the CI run of commit 2975b1f the ten timing cases agreed, the largest error being 0.3% (AOI21_4 A1 rise transition at typ, 0.17 ns and 1 fF). The energy case was added after it, and a run of the check on the Liberty of that commit gave 19.86 fJ against 19.89 fJ in the Liberty. On the Liberty of the earlier bench it gives 19.86 fJ against 17.12 fJ, a miss of 13.8%.
 
 ### Beside the kit
 
