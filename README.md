@@ -262,7 +262,7 @@ In the same run the stages took:
 | signoff run | 73 | 120 |
 | total | 1744 | |
 
-The whole .ci/run, with the installation of the virtual environment, took 29 min 26 s. The wf grid, characterisation, and extraction with calibration and cross-check stages are over their budgets, and signoff/pending gives the reasons. The enumeration used 229.9 CPU s over its cases and 109.9 CPU s in the enumerator's unit tests. The faults check of the signoff run took 32 s.
+The whole .ci/run, with the installation of the virtual environment, took 29 min 26 s. In the CI run of commit b6b7eb7, whose settled-edge check also has its energy case, the cross-check stage took 19 s, the characterisation 782 s and the whole .ci/run 29 min 54 s. The wf grid, characterisation, and extraction with calibration and cross-check stages are over their budgets, and signoff/pending gives the reasons. The enumeration used 229.9 CPU s over its cases and 109.9 CPU s in the enumerator's unit tests. The faults check of the signoff run took 32 s.
 
 ## Datasheets
 
