@@ -8,7 +8,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import pex
+from . import library, pex
 from .kit import KitError, kit_root
 
 RELATIVE = 0.10
@@ -135,15 +135,7 @@ def compare(own, reference):
 
 def listed_misses(pending):
     """{(cell, net): reason} of the calibration rows of the pending list."""
-    path = Path(pending)
-    if not path.is_file():
-        raise CalibrationError(f"no pending list at {path}")
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and (match := PENDING_KEY.fullmatch(words[0])):
-            found[match.groups()] = words[1].strip() if len(words) > 1 else ""
-    return found
+    return library.listed_rows(pending, PENDING_KEY, CalibrationError)
 
 
 def table(rows, misses):

@@ -81,27 +81,41 @@ def check_keys(raw, where, known, required=(), error=LibraryError):
         raise error(f"{where}: no {', '.join(missing)}")
 
 
-def read_tables(path, reader, error=LibraryError, what="cell list", noun="entries", item="cell", others=()):
-    """The [[cell]] tables of a TOML file, each read by reader(raw, number, source), with no name twice.
-    Tables named in others are left to the caller."""
+def read_tables(path, reader, error=LibraryError, what="cell list", noun="entries", item="cell", others=(),
+                table="cell"):
+    """The [[cell]] tables of a TOML file, or those that table names, each read by
+    reader(raw, number, source), with no name twice. Tables named in others are left to the caller."""
     path = Path(path)
     if not path.is_file():
         raise error(f"{path}: no such {what}")
     try:
         data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as caught:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as caught:
         raise error(f"{path}: {caught}") from None
-    cells = data.get("cell")
-    if not isinstance(cells, list) or not cells:
-        raise error(f"{path}: no [[cell]] {noun}")
-    unknown = sorted(set(data) - {"cell"} - set(others))
+    rows = data.get(table)
+    if not isinstance(rows, list) or not rows:
+        raise error(f"{path}: no [[{table}]] {noun}")
+    unknown = sorted(set(data) - {table} - set(others))
     if unknown:
         raise error(f"{path}: unknown table {', '.join(unknown)}")
-    found = [reader(raw, number + 1, str(path)) for number, raw in enumerate(cells)]
+    found = [reader(raw, number + 1, str(path)) for number, raw in enumerate(rows)]
     names = [entry.name for entry in found]
     doubled = sorted({name for name in names if names.count(name) > 1})
     if doubled:
         raise error(f"{path}: {item} {', '.join(doubled)} is listed twice")
+    return found
+
+
+def listed_rows(path, key, error=LibraryError):
+    """{key's groups: reason} of the rows of a pending list whose key fully matches the pattern key."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such pending list")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and (match := key.fullmatch(words[0])):
+            found[match.groups()] = words[1].strip() if len(words) > 1 else ""
     return found
 
 

@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -195,25 +194,8 @@ def read_case(raw, number, corners, entries, source):
 
 def load_cases(path, corners, entries):
     """The [[edge]] rows of a case file, each checked against the corners and the cell list."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettledError(f"{path}: no such case file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SettledError(f"{path}: {error}") from None
-    unknown = sorted(set(data) - {"edge"})
-    if unknown:
-        raise SettledError(f"{path}: unknown key {', '.join(unknown)}")
-    rows = data.get("edge")
-    if not isinstance(rows, list) or not rows:
-        raise SettledError(f"{path}: no [[edge]] rows")
-    cases = [read_case(raw, number + 1, corners, entries, path) for number, raw in enumerate(rows)]
-    names = [case.name for case in cases]
-    doubled = sorted({name for name in names if names.count(name) > 1})
-    if doubled:
-        raise SettledError(f"{path}: edge {', '.join(doubled)} is listed twice")
-    return cases
+    return library.read_tables(path, lambda raw, number, source: read_case(raw, number, corners, entries, source),
+                               SettledError, "case file", "rows", "edge", table="edge")
 
 
 # Liberty
@@ -415,15 +397,7 @@ def run(job):
 
 def listed_misses(pending):
     """{case name: reason} of the settled rows of the pending list."""
-    path = Path(pending)
-    if not path.is_file():
-        raise SettledError(f"{path}: no such pending list")
-    found = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and (match := PENDING_KEY.fullmatch(words[0])):
-            found[match.group(1)] = words[1].strip() if len(words) > 1 else ""
-    return found
+    return {key[0]: reason for key, reason in library.listed_rows(pending, PENDING_KEY, SettledError).items()}
 
 
 def outcome(result, misses):

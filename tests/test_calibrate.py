@@ -129,7 +129,7 @@ def test_listed_miss_passes_and_stale_row_fails(tmp_path):
 
 
 def test_missing_pending_list_fails(tmp_path):
-    with pytest.raises(calibrate.CalibrationError, match="no pending list"):
+    with pytest.raises(calibrate.CalibrationError, match="no such pending list"):
         calibrate.listed_misses(tmp_path / "pending")
 
 

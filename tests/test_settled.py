@@ -205,6 +205,17 @@ def test_garbled_case_file_fails(tmp_path, known):
         settled.load_cases(path, *known)
 
 
+@pytest.mark.parametrize("text, words", [
+    (b"[[edge]]\nname = 1\n[limits]\nslew = 1\n", "unknown table limits"),
+    (b"\xff\xfe[[edge]]\n", "can't decode|codec"),
+])
+def test_stray_table_or_unreadable_case_file_fails(tmp_path, known, text, words):
+    path = tmp_path / "cases.toml"
+    path.write_bytes(text)
+    with pytest.raises(SettledError, match=f"cases.toml: .*({words})"):
+        settled.load_cases(path, *known)
+
+
 @pytest.mark.parametrize("changes, words", [
     ({"slope_ns": 0.02}, "unknown key slope_ns"),
     ({"output": "Z"}, "output 'Z' is no output of NOR3_2"),
